@@ -1,0 +1,50 @@
+# detenta: 12-track SKY130 cells at 0.5 V
+#   make        set up the Python environment and build every cell's views into lef/
+#   make test   pytest, the build-only views, the template check and the whole sign-off run
+
+PYTHON_311 ?= python3.11
+VENV ?= .venv
+PY := $(VENV)/bin/python
+DETENTA := $(VENV)/bin/detenta
+SIGNOFF ?= signoff
+PYTEST_ARGS ?=
+
+.PHONY: all setup views cells check pytest signoff pending test clean
+
+all: cells
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON_311) -c 'import sys; assert sys.version_info[:2] == (3, 11), sys.version' || \
+		{ echo "make: $(PYTHON_311) must be Python 3.11"; exit 1; }
+	$(PYTHON_311) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+# build-only: writes build/gds, build/mag and build/lef, never lef/
+views: setup
+	$(DETENTA) build
+
+# builds, then copies the LEF views (and site.lef) into lef/
+cells: setup
+	$(DETENTA) build --install lef
+
+check: views
+	$(DETENTA) check
+
+pytest: setup
+	$(PY) -m pytest $(PYTEST_ARGS)
+
+signoff: views
+	$(SIGNOFF) run signoff/detenta.toml
+
+pending:
+	@echo "signoff/pending:"
+	@grep -v '^#' signoff/pending | grep -v '^$$'
+
+test: pytest check signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,303 @@
+=============
+Design review
+=============
+
+The plan (detenta architecture) was reviewed once before any design work, for
+ordinary operation, for limits, errors and mode changes, and for budgets. The
+findings are listed in "Design review of the first-release plan" as R1 to R15.
+The table below is our record of them, with the fix that the plan adopted and
+the test or run that covers each one. Built so far are the template and the
+tap_1 and dlp_1 layouts, whose DRC, LVS, extraction, LEF, abutment and
+originality are judged by ``signoff run signoff/detenta.toml``, and the CI
+script (.ci/run). Where the cover is not built yet, the row names the pending
+key that holds it, and CI prints the pending list at the end of each run.
+
+First review
+============
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 25 36
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A sampled row without a corners key is judged at the typical corner
+       alone, so the pulse of pgen_1 would not be simulated at ss.
+     - high
+     - Every sampled row names tt_0p50 and ss_0p50, as the locked limits do.
+     - The sign-off report lists both corners for each sampled row. The
+       limits are in place, but the benches are not built yet
+       (``release:cell:pgen_1``, ``release:cell:dftspc_1``,
+       ``release:cell:dfsp_1``).
+   * - R2
+     - The block sign-off needs a fast corner with minimum RC, and CI built
+       Liberty for tt and ss only. The block run would fail on every change,
+       and the hold of the pulsed latches (the pulse width) would not be timed
+       at the fast corner.
+     - high
+     - CI also characterises ff_0p50, and the block configuration declares ss
+       as slow, tt as typical and ff as fast.
+     - Corner and slack checks of ``signoff run signoff/accumulator.toml``,
+       with hold at ff_0p50. Not built yet (``release:make_lib``,
+       ``release:make_block``).
+   * - R3
+     - A plain 9-transistor TSPC loses a floating node in 4 to 15 us at ff and
+       at the fast-pMOS skew, which is shorter than the 15.26 us half period of
+       the 32.768 kHz clock. The rows at tt and ss still pass.
+     - high
+     - The floating nodes of dftspc_1 get clock-gated keepers or stacked
+       long-L off devices, and the cell is sized at ff and at the fast-pMOS
+       skew. The hold and minimum-supply rows also run at ff_0p50, fs_0p50 and
+       sf_0p50 in ``make corners``.
+     - dynamic_hold and the min_supply rows in the corners run, with sf_0p50
+       (kit section fs) named as the worst case. A cut inner node of dftspc_1
+       must fail LVS or the logic check. Not built yet
+       (``release:cell:dftspc_1``, ``release:make_corners``,
+       ``release:fault:cut_tspc_node``).
+   * - R4
+     - The CI budget does not close on 2 cores. The figures of the plan gave
+       128 minutes there, and each ngspice process spends about 6 s loading
+       the models.
+     - high
+     - One ngspice process per table or bisection, stepped with ``alter``.
+       Benches that share a circuit are merged, constraint tables are 3 by 3,
+       and the budget is 30 minutes on 8 cores and 60 on 2.
+     - CI runs through .ci/run, and its times on 8 cores and on 2 cores
+       (taskset -c 0,1) are kept in the CI notes, not in this table. The
+       characteriser and the merged benches are not built yet
+       (``release:make_lib``), and their times are recorded when they land.
+   * - R5
+     - With an area mapping the adder has 37 levels and about 10 us of carry
+       path at ss, which misses the 10 us period by 1 to 2 us. The latch clock
+       arrives 0.6 us after the flop clock, outside the 2 % window, and the
+       150 ps clock-slew bar cannot be met at 0.5 V.
+     - high
+     - Synthesis with a delay target and a balancing script, a delay in the
+       flop branch of the clock tree matched to pgen_1, and slower_variant
+       with a measured scale and the run that measured it.
+     - Slack and clock checks of the block sign-off. Not built yet
+       (``release:make_block``).
+   * - R6
+     - After synthesis of ``acc <= clr ? 0 : acc + din`` no constant net is
+       left and inv_2 may not be chosen, so the routed block lacks conb_1 and
+       inv_2 and the routed check fails.
+     - high
+     - The RTL instantiates conb_1 and inv_2 by name.
+     - Routed check of ``signoff run signoff/detenta.toml``. Not built yet
+       (``release:make_block``).
+   * - R7
+     - In a simulation without delays, D of a pulsed-latch bit depends on its
+       Q while the latch is open. Bits 0 to 5 oscillate, and the block bench
+       and gate-level simulation fail.
+     - high
+     - The block simulations use a model of the pgen_1 and dlp_1 pair that
+       captures on the rising clock, kept apart from the cell models. The
+       transistor-level race-through row and the hold check at ff back it.
+     - race_through, and the bench, gate-level simulation and slack checks of
+       the block sign-off. Not built yet (``release:cell:pgen_1``,
+       ``release:make_block``).
+   * - R8
+     - CI ran the targets that copy fresh views over lef/ and lib/, so the
+       rebuilt check compared each view with itself and a stale LEF passed.
+     - medium
+     - Build-only targets write under build/ alone and CI runs only those.
+       The targets that copy views into lef/ and lib/ run after the build,
+       outside CI.
+     - Covered. CI runs the build-only target ``make views``, which writes
+       under build/ only, and the rebuilt check of the sign-off compares
+       lef/\*.lef with build/lef/\*.lef. The Liberty half comes with
+       ``make lib`` (``release:make_lib``).
+   * - R9
+     - A chain that just writes at ss (5 stages) gives a runt at tt and ff,
+       which need 7 and 9. If a stage is one inverter, removing it flips the
+       polarity of the gate and gives a wide pulse that a row with only a
+       lower bound passes.
+     - medium
+     - Delay stages loaded like the write path of the latch, so that the pulse
+       tracks it, non-inverting stage pairs, and a row bounded on both sides.
+     - pulse_write at tt_0p50 and ss_0p50, which the shortened-chain fault
+       must fail at both. Not built yet (``release:cell:pgen_1``,
+       ``release:fault:short_chain``).
+   * - R10
+     - For two equal inverters, exchanging H with L (and H' with L') in
+       Eq. (26) leaves the yield unchanged, so a test on a symmetric case
+       cannot catch that planted fault.
+     - medium
+     - Eq. (26) is tested on the latch with its fitted equivalent inverter,
+       against a direct 2-D integration.
+     - Model tests in pytest, which the exchanged H and L fault must fail.
+       Not built yet (``release:retain``, ``release:fault:swapped_h_l``).
+   * - R11
+     - In ngspice 45, ``reset`` or ``alterparam`` in a \*_mm section draws new
+       mismatch (one current moved from 59 nA to 27 nA), so a bisection that
+       uses them tests a different latch at each step. A D input left at
+       0.50 V while VDD dwells at 0.20 V overrides the latch.
+     - medium
+     - The supply is stepped with ``alter`` on its source, and D and GATE are
+       driven from sources that follow the supply.
+     - A pytest case holds one device current unchanged across the bisection
+       steps. Not built yet (``release:mc``).
+   * - R12
+     - At 2000 trials the 99.9 % point read as the third-worst trial spreads
+       by about 17 mV, most of the 20 mV tolerance, and 2000 trials without a
+       failure show only 99.85 %.
+     - medium
+     - The point is read from a fit rather than from one trial, the empirical
+       point is kept as a cross-check, and extrapolations are labelled. The
+       plan fits one normal to the per-trial retention VDD, which case 4 of the
+       second review below replaces with a fit per stored value.
+     - The ``make study`` report. The 300-trial run in CI checks only the
+       mean and sigma. Not built yet (``release:study``, ``release:mc``,
+       ``release:mc:retention_point``).
+   * - R13
+     - One sample had a retention VDD below 0.04 V with a 100 us dwell,
+       0.155 V at 10 ms (passing again lower down) and 0.17 V at 200 ms.
+     - medium
+     - The dwell is doubled until no trial changes, with a spot check of
+       monotonicity and a DC test of bistability on the same trials.
+     - A pytest case on the Monte-Carlo bench, and the study report states the
+       dwell. Not built yet (``release:mc``, ``release:study``).
+   * - R14
+     - The alpha0 of the plan, taken from the gradient of Eq. (7), is about
+       1.9 times the exact value.
+     - low
+     - Eq. (17) is used with the nMOS factor k_n W_n / L_n restored.
+     - A pytest case against the gradient of a simulated VTC at Vin = 0. The
+       flipped sign of x_alpha in Eq. (21) is planted against the same model
+       tests. Not built yet (``release:retain``,
+       ``release:fault:flipped_x_alpha``).
+   * - R15
+     - In these models the section sf has the fast nMOS and the slow pMOS,
+       against the comment in the library file.
+     - low
+     - Skewed corners are named by what the devices do, nMOS first, so our
+       fs_0p50 uses the kit section sf (Specification, section Supply and
+       corners).
+     - The fit test prints the measured currents per section. Not built yet
+       (``release:fit``).
+
+Second review of the plan
+=========================
+
+Six further cases were raised against the plan as written. We reasoned each
+one through against the plan and the device figures, and all six hold. Where
+a figure in a case is an assumption or slightly off, the row says so. None of
+the parts concerned is built, so each row gives the rule that the part must
+keep and the pending key that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 34 26 14
+
+   * - Case
+     - Failing case
+     - Does it hold for the plan
+     - Rule for the part when built
+     - Status
+   * - 1
+     - A dynamic_hold bench that keeps D still can pass a plain
+       9-transistor TSPC that loses data. After a 0 is captured and D then
+       rises while CLK stays high, the first node X discharges, the second
+       node Y floats low against the off precharge pMOS, and the output flips.
+     - Held. The D-driven pull-down of the first stage still works while CLK
+       is high, and a D change after the hold time is legal. With 2 fF on Y
+       and 107 pA of leakage, Y rises by 0.25 V in 4.7 us, well inside the
+       15.26 us half period. The 107 pA belongs to the fast-pMOS corner
+       (sf_0p50), so the loss shows in ``make corners`` rather than at
+       tt_0p50, where the same device leaks about 25 times less. With D still,
+       X also floats high and is held only by leakage, so "holds for ever"
+       overstates that state, but the conclusion stands. The keepers of the
+       plan may well cover Y, yet a bench with D still would not show it if
+       they did not.
+     - For each captured value, the dynamic_hold bench switches D to the
+       opposite value just after the hold time and keeps it there while CLK
+       is held high. Q is judged for the whole hold, and nodes that legally
+       follow D are not judged. The min_supply_dftspc_1 bench and its stretch
+       row drive D the same way.
+     - Not built yet (``release:cell:dftspc_1``)
+   * - 2
+     - min_supply_dlp_1 names only dlp_1 and the slowest clock. With that
+       clock on GATE the latch is open for half a period and writes easily at
+       0.40 V, while in the register GATE gets the short pulse of pgen_1.
+     - Held. No locked row runs pgen_1 at 0.40 V, since pulse_write is judged
+       at 0.50 V and at 0.45 V in ``make corners``. The scaling in the case
+       (write time 10 times, delay chain 7 times) is an assumption, but the
+       arithmetic is right (1.2 x 7 / 10 = 0.84), and the delay stages are
+       loaded to track the write path without any row checking that tracking
+       at 0.40 V.
+     - The min_supply_dlp_1 bench clocks pgen_1 with the slowest clock and
+       lets its output drive eight dlp_1. All eight must capture and hold
+       both values. The stretch row at 0.30 V shares the bench.
+     - Not built yet (``release:spec:min_supply_dlp_1_with_pgen``)
+   * - 3
+     - pulse_write compares the pulse of pgen_1 with the shortest writing
+       pulse, which the simple bench finds with an ideal source of full swing
+       and sharp edges. A slow pulse from pgen_1 that stops short of the rail
+       can show a ratio above 1.2 at half supply and still fail to write.
+     - Held. The row does not say how the shortest pulse is found. The nMOS
+       current spans 146 nA to 1.1 pA over 0.5 V, one decade per 98 mV, so a
+       pulse that peaks at 0.42 V leaves the write devices about 0.15 of their
+       current, nearer a sixth than the fifth in the case. The conclusion is
+       unchanged. race_through does make the pulse of pgen_1 write, but into
+       one latch only.
+     - The shortest writing pulse is found by driving a copy of the output
+       stage of pgen_1, loaded by eight dlp_1, from a source of variable
+       width, and both widths are measured at the same level. The pulse of
+       pgen_1 itself must also write both values into all eight latches in
+       all samples.
+     - Not built yet (``release:spec:pulse_write_pgen_load``)
+   * - 4
+     - The retention VDD of a trial is the worse of its two values. In a
+       balanced latch, mismatch that hurts one value helps the other, so the
+       per-trial VDD is m + s\|z\| for a standard normal z. This is not normal,
+       and a normal fitted to it places the 99.9 % point too low.
+     - Held for a balanced latch. The half-normal has mean 0.80 s and
+       deviation 0.60 s, so the fitted point is m + 0.80 s + 3.09 x 0.60 s =
+       m + 2.66 s, while P(\|z\| > t) = 0.1 % gives m + 3.29 s. A normal fit of
+       2000 trials places its 99.9 % point with a spread of 0.054 times the
+       deviation, so the 3 mV spread of the plan means a fitted deviation of
+       56 mV, s = 93 mV and an error of 0.63 s, or 58 mV. dlp_1 is not
+       balanced, because one side is a clocked inverter, and the size of the
+       error then depends on the gap between the two means, but one normal
+       still does not describe the tail.
+     - For each stored value, the failure fraction is fitted as a probit line
+       against VDD over its failing tail. The two failure probabilities are
+       added, and the retention VDD is read where the sum reaches 0.1 %. Like
+       Eq. (26), this counts a latch as failing when it loses either value,
+       so the 20 mV comparison with the model is like for like. The empirical
+       point stays as a cross-check.
+     - Not built yet (``release:mc:retention_point``)
+   * - 5
+     - race_through loads pgen_1 with one latch, but pgen_1 may drive eight,
+       and at ss its pulse widens with load. The pulse can pass pulse_write
+       and race_through and still make the latches toggle twice at eight.
+     - Held. The gates are balanced for an n/p ratio of 2.5, and at ss the
+       ratio is 1.9, so added load delays the falling edge 2.5 / 1.9 = 1.32
+       times as much as the rising edge and the pulse widens. At tt and ff
+       (2.9 and 3.7) it narrows with load instead, which makes the one-latch
+       bench the wide case there. The widths of 2.1, 2.2 and 2.35 times are
+       assumed, but no row ties the double-toggle point to the 2.5 bound of
+       pulse_write.
+     - race_through runs with one and with eight dlp_1 on one pgen_1, each
+       latch with its own inverter from Q to D, and reports the worst toggle
+       count of any latch on any edge.
+     - Not built yet (``release:spec:race_through_eight``)
+   * - 6
+     - The plan writes switching energy in fJ next to capacitance in pF.
+       Liberty has no energy unit and reads internal_power in
+       capacitive_load_unit times voltage_unit squared, which is 1 pJ for
+       1 pF and 1 V, so 3 fJ written as 3 reads as 3 pJ.
+     - Held. The Liberty reader of OpenSTA derives its energy scale as the
+       capacitance scale times the square of the voltage scale, so internal
+       power in a block report would come out 1000 times too high. The
+       Liberty bar (5 % or 2 ps) judges timing, and a hand check against the
+       fJ figure of the characteriser shares the error.
+     - internal_power is written in pJ, to match pF and V. For one cell, the
+       power that OpenSTA reports from the finished Liberty file, internal
+       and switching together at a known toggle rate and load, is compared
+       with the simulated supply charge times VDD.
+     - Not built yet (``release:make_lib:energy_unit``)

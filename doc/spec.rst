@@ -1,0 +1,211 @@
+=============
+Specification
+=============
+
+detenta is a 12-track standard-cell library for SKY130 whose cells run from a
+single 0.50 V supply (VPWR against VGND). The targets on this page are binding
+for the first release. They restate the plan (detenta architecture, sections
+Devices at 0.5 V, Specification and Retention study) in one place. The rows that
+the sign-off command judges are carried by the locked limits of the sign-off
+configuration, under the row names given in the tables below. No figure on
+this page has been measured by a run of this repository yet.
+
+Supply and corners
+==================
+
+A corner name gives the process and then the supply, with 0p50 for the nominal
+supply and 0p45 for 0.45 V. All corners are at 25 C. We name the skewed corners
+by what the devices do, with the nMOS letter first. In the combined models of
+the kit the section labelled sf has the fast nMOS and the slow pMOS, against
+the comment at the top of the library file, so our fs_0p50 is built on the kit
+section sf and our sf_0p50 on the kit section fs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 10 10 58
+
+   * - Corner
+     - nMOS
+     - pMOS
+     - Kit section
+     - Where it is judged
+   * - tt_0p50
+     - typical
+     - typical
+     - tt
+     - Sign-off configuration (corner of the locked limits) for all rows, and
+       ``make corners``
+   * - ss_0p50
+     - slow
+     - slow
+     - ss
+     - Sign-off configuration (corner of the locked limits) for all rows, and
+       the block clock period in ``signoff run signoff/accumulator.toml``
+   * - ff_0p50
+     - fast
+     - fast
+     - ff
+     - Liberty in CI, the hold check of the block sign-off, and
+       ``make corners``
+   * - fs_0p50
+     - fast
+     - slow
+     - sf
+     - ``make corners``
+   * - sf_0p50
+     - slow
+     - fast
+     - fs
+     - ``make corners``
+   * - tt_0p45
+     - typical
+     - typical
+     - tt
+     - ``make corners``
+   * - ss_0p45
+     - slow
+     - slow
+     - ss
+     - ``make corners``
+
+Devices
+=======
+
+Every transistor is a pfet_01v8 or an nfet_01v8_lvt. The drive figures below
+are those of the plan for the combined models at 27 C, W = 1 um, L = 0.15 um
+and \|VGS\| = \|VDS\| = 0.5 V, with the off current taken at VGS = 0. They set
+the template and the n/p sizing. ``detenta fit`` will measure them again per kit
+section and print them with its test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Device
+     - On, tt
+     - On, ss
+     - On, ff
+     - Off, tt
+   * - nfet_01v8_lvt
+     - 146 nA
+     - 36 nA
+     - 621 nA
+     - 1.1 pA
+   * - pfet_01v8
+     - 51 nA
+     - 19 nA
+     - 169 nA
+     - 10.5 pA
+   * - nMOS over pMOS on current
+     - 2.9
+     - 1.9
+     - 3.7
+     -
+
+Gates are balanced with the pMOS about 2.5 times as wide as the nMOS. In the
+kit section sf (our fs_0p50) the on currents are 769 nA for the nMOS and 20 nA
+for the pMOS. In the kit section fs (our sf_0p50) an off pfet_01v8 of
+W = 0.42 um leaks about 107 pA, and the plan takes this as the worst case for a
+floating node that an off pMOS pulls on.
+
+Mismatch is a threshold shift on each device instance, drawn in the \*_mm
+sections of the combined library, with sigma(dVth) = A / sqrt(W L mult). The
+model and the Monte-Carlo read A from the kit file at run time, and the values
+below serve only as a cross-check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Device
+     - A
+   * - nfet_01v8_lvt
+     - 5.456 mV um
+   * - pfet_01v8
+     - 5.856 mV um
+
+Registers and block
+===================
+
+Each sampled row runs 30 mismatch samples at every corner it names. In CI the
+rows are judged at tt_0p50 and ss_0p50, and ``make corners`` repeats them at the
+other five corners. The bench rules that each row must keep are listed in the
+design review (Design review, section Second review of the plan), by case
+number.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 50 32
+
+   * - Item
+     - Target
+     - Where it is judged
+   * - Slowest clock
+     - 30.52 us period (32.768 kHz)
+     - Used by dynamic_hold and the min_supply rows
+   * - Pulse write margin
+     - The pulse of pgen_1, loaded by eight dlp_1, is between 1.2 and 2.5
+       times as wide as the shortest pulse that writes the latch, for both
+       values and in all samples
+     - pulse_write (case 3)
+   * - Race-through
+     - pgen_1 driving dlp_1, with an inverter from Q back to D, gives one
+       toggle per rising CLK edge, with no missed and no extra toggle
+     - race_through (case 5)
+   * - Dynamic hold
+     - dftspc_1 keeps Q while the clock is held high, and again while it is
+       held low, each time for at least the slowest clock period
+     - dynamic_hold (case 1)
+   * - Minimum supply
+     - dlp_1, dftspc_1 and dfsp_1 each capture and hold both values at 0.40 V
+       when clocked with the slowest clock
+     - min_supply_dlp_1, min_supply_dftspc_1 and min_supply_dfsp_1 (cases 1
+       and 2)
+   * - Minimum supply, stretch
+     - The same at 0.30 V
+     - min_supply_dlp_1_stretch, min_supply_dftspc_1_stretch and
+       min_supply_dfsp_1_stretch, marked as stretch rows
+   * - Block clock period
+     - 10 us at ss_0p50, with launch, logic, setup and derate inside it
+     - Slack check of ``signoff run signoff/accumulator.toml``
+   * - Liberty
+     - Delays and constraints re-simulate within 5 % or 2 ps
+     - Liberty and arc checks of ``signoff run signoff/detenta.toml`` (units in
+       case 6)
+   * - CI run time
+     - At most 60 minutes, on a machine with 8 cores or with 2
+     - .ci/run, with times kept in the CI notes
+
+Retention
+=========
+
+The retention targets compare the analytical model of the reference
+"Analytical Stability Modeling for CMOS Latches in Low Voltage Operation"
+(sections 3 and 4) with ngspice Monte-Carlo on the kit mismatch. A latch is
+retained at a given VDD when it keeps both values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 50 32
+
+   * - Item
+     - Target
+     - Where it is judged
+   * - Retention yield
+     - 99.9 % of latches keep both values (3.09 sigma)
+     - ``detenta retain`` for the model and ``detenta mc`` for Monte-Carlo
+       (reading of the yield point in case 4)
+   * - Model against Monte-Carlo
+     - The VDD at the retention yield agrees within 20 mV at each of the
+       three sizings below
+     - ``make study``, with each miss entered as a pending row
+   * - Sizings
+     - The three normalised sizings (p1, n1, p2, n2) of the reference
+       (section 5.3, Table 1), with 1 scaled to W = 0.42 um:
+       (1.5, 1, 1, 1.5), (1.5, 1, 1.5, 1) and (4.5, 3, 4.5, 3), with 2000
+       trials each at tt
+     - ``make study``
+   * - dlp_1 sizing
+     - The smallest of the three sizings whose VDD at the retention yield is
+       at most 0.25 V at tt and at ss
+     - ``make study``

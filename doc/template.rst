@@ -1,0 +1,192 @@
+========
+Template
+========
+
+Every detenta cell is 4.08 um tall, which is 12 tracks of 0.34 um, and a whole
+number of 0.46 um sites wide. VGND runs along the bottom edge and VPWR along the
+top, and rows are mirrored so that neighbours share a rail. The nMOS devices sit
+in a row near VGND, the pMOS devices in a taller row near VPWR, and the band
+between them holds the gate contacts and the wiring. The numbers below are the
+ones in ``src/detenta/template.py``, and the template check (``detenta check``)
+holds every built cell to them.
+
+We quote the kit's rule names as the KLayout deck and Magic's sky130A rules
+print them.
+
+Site, rails and pins
+====================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 48
+
+   * - Item
+     - Value
+     - Rule that sets it
+   * - Height
+     - 4.08 um
+     - 12 tracks of the 0.34 um horizontal li1 and met1 pitch
+   * - Site
+     - detenta_12t, 0.46 by 4.08 um, SYMMETRY Y, CLASS CORE
+     - the 0.46 um vertical track pitch
+   * - Rails
+     - met1 0.48 um wide centred on each edge, li1 0.17 um under it, an mcon
+       at x = 0.23 + 0.46 k
+     - met1 and li1 of the neighbour row merge with ours
+   * - Signal pins
+     - li1, the pin shape centred on x = 0.23 + 0.46 i and y = 0.17 + 0.34 j
+     - the routing tracks, so that every pin is reached on a track crossing
+   * - Cell edge clearances
+     - diffusion 0.135 um, poly 0.105 um, li1 0.085 um (rails excepted)
+     - half of difftap.3 (0.27), poly.2 (0.21) and li.3 (0.17), so that any
+       two cells abut in either flip
+
+Device rows and gate contacts
+=============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 48
+
+   * - Item
+     - Value
+     - Rule that sets it
+   * - nMOS row
+     - y = 0.24 to 0.76 um
+     - bottom: the 0.13 um poly endcap (poly.8) plus the 0.105 um poly
+       clearance to the edge
+   * - pMOS row
+     - y = 2.50 to 3.84 um
+     - top: the same endcap and clearance below VPWR; bottom: a gate contact
+       at y = 2.21 um keeps 0.19 um from diffusion (licon.14)
+   * - Row ratio
+     - 1.34 um of pMOS row to 0.52 um of nMOS row, 2.6 to 1
+     - the plan's device table asks for pMOS about 2.5 times the nMOS width
+   * - Gate contact rows
+     - licon centres at y = 1.19, 1.53, 1.87 and 2.21 um
+     - on the li1 track grid, 0.19 um from both rows (licon.14)
+   * - npc stripe
+     - y = 1.00 to 2.40 um, full width
+     - encloses every gate contact by 0.1 um and stays 0.09 um from the
+       diffusion contacts
+
+Wells, implants and lvtn
+========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 48
+
+   * - Item
+     - Value
+     - Rule that sets it
+   * - nwell
+     - y = 1.70 to 4.27 um, and 0.19 um past both sides
+     - the edge lies between the nMOS row plus 0.34 um (nwell to ndiff) and
+       the pMOS row less 0.18 um (nwell enclosure of pdiff); past the top it
+       meets the mirrored row's nwell
+   * - nsdm and psdm
+     - nsdm below y = 1.70 um, psdm above it, full width
+     - each encloses its diffusion by far more than 0.125 um
+   * - lvtn stripe
+     - y = 0 to 1.10 um, full width
+     - encloses every nMOS gate by 0.18 um (lvtn.4b) and merges with the
+       mirrored row below
+   * - Boundary
+     - areaid.standardc (81/4) and the 235/4 outline over the whole cell
+     - the kit's standard-cell area marker
+
+tap_1 and the tap interval
+==========================
+
+tap_1 is one site wide. It has a ptap on the nMOS row tied to VGND and an ntap
+on the pMOS row tied to VPWR. Each tap gets its own implant box, psdm from the
+bottom edge to y = 0.925 um and nsdm from y = 3.155 um to the top edge, and
+the logic cells' stripes continue between the boxes. tap_1 draws no lvtn,
+because it has no nMOS. The block's platform (``make block``, not built yet)
+is to place a tap_1 every 27.6 um (60 sites) in each row, so no point lies more than 13.8 um plus half a tap
+from a tap, inside the 15 um of LU.2 and LU.3.
+
+Cells
+=====
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Sites
+     - Size
+     - Area
+   * - tap_1
+     - 1
+     - 0.46 by 4.08 um
+     - 1.877 um²
+   * - dlp_1
+     - 10
+     - 4.60 by 4.08 um
+     - 18.77 um²
+
+The areas are the figures tap_1.area_um2 and dlp_1.area_um2 that
+``signoff run signoff/detenta.toml`` reported on 2026-12-20.
+
+Where the plan and the layout differ
+====================================
+
+We measured three departures from the plan with Magic's full rules and the
+kit's KLayout deck, and the template now carries them.
+
+* The nwell also runs 0.19 um past the cell sides. With the nwell cut at the
+  cell edge, a lone dlp_1 failed diff/tap.8 (nwell enclosure of pdiff) where
+  its pMOS diffusion is 0.145 um from the side, and the one-site tap_1 failed
+  nwell.1 (0.84 um width).
+* The nsdm and psdm edge is not at one height in tap_1. With tap_1 drawn as
+  a full psdm band under the ptap, the first sign-off run found nsdm.1, nsdm.2,
+  psdm.1 and psdm.2 faults where the bands of tap_1 and dlp_1 met at a corner
+  (drc and abutment, 24 faults in the row array). The implant boxes described
+  above removed them.
+* The lvtn stripe is drawn in every cell that has an nMOS row, which leaves a
+  0.46 um gap at each tap_1. That is more than the 0.38 um lvtn spacing.
+
+dlp_1
+=====
+
+dlp_1 is the latch of the reference "Analytical Stability Modeling for CMOS
+Latches in Low Voltage Operation" (Fig. 2 and section 4): an inverter with a
+clocked-inverter feedback and a clocked input, followed by an output
+inverter, with a local inverter for the complement of GATE. It is transparent
+while GATE is high. The first sizing uses equal inverters with nMOS 0.42 um
+and pMOS 1.05 um wide.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Layer
+     - Centre (um)
+   * - D
+     - input
+     - li1
+     - (3.45, 1.87)
+   * - GATE
+     - input
+     - li1
+     - (3.45, 1.19)
+   * - Q
+     - output
+     - li1
+     - (0.23, 1.53)
+   * - VPWR, VGND
+     - supply
+     - met1 rails
+     -
+   * - VPB, VNB
+     - body
+     - nwell, substrate
+     -
+
+The two clocked inverters share their output contact, and their clock gates
+are split between the nMOS and pMOS rows. GATE and its complement must
+therefore cross, and we take the complement over the pMOS row on met1, while
+GATE stays on li1. The storage node also runs on met1, from the shared
+contact to the gates of the storage and output inverters.

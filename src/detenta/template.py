@@ -1,0 +1,257 @@
+"""The 12-track template: site, rails, wells, implants, lvtn stripe and pin grid.
+
+Every number here is recorded once in doc/template.rst with the rule that sets it.
+All values are in um and on the 5 nm manufacturing grid.
+"""
+
+import math
+
+import gdsfactory as gf
+
+from detenta.layers import LAYER, activate
+
+GRID = 0.005
+
+# site and rows
+SITE_WIDTH = 0.46
+HEIGHT = 4.08
+TRACK_PITCH_Y = 0.34
+TRACK_OFFSET_Y = 0.17
+TRACK_PITCH_X = 0.46
+TRACK_OFFSET_X = 0.23
+
+# supply rails, centred on the bottom (VGND) and top (VPWR) edges
+RAIL_MET1_WIDTH = 0.48
+RAIL_LI1_WIDTH = 0.17
+RAIL_MCON_PITCH = 0.46
+
+# device rows: the nMOS row and the pMOS row hold diffusion of at most these heights
+NMOS_ROW = (0.24, 0.76)
+PMOS_ROW = (2.50, 3.84)
+
+# wells and implants
+WELL_EDGE = 1.70
+NWELL_TOP = HEIGHT + 0.19
+NWELL_SIDE = 0.19
+LVTN_STRIPE = (0.0, 1.10)
+NPC_STRIPE = (1.00, 2.40)
+
+# tap cells: the ptap's psdm ends and the ntap's nsdm starts at these heights
+TAP_IMPLANT = (NMOS_ROW[0] + 0.56 + 0.125, PMOS_ROW[1] - 0.56 - 0.125)
+
+# gate contact rows between the device rows (licon centres, on the track grid)
+PAD_ROWS = (1.19, 1.53, 1.87, 2.21)
+
+# tap_1 is placed every TAP_INTERVAL in each row
+TAP_INTERVAL = 60 * SITE_WIDTH
+TAP_REACH = 15.0
+
+# device and contact rules used by the drawing helpers (sky130 periphery rules)
+GATE_LENGTH = 0.15
+POLY_ENDCAP = 0.13
+LICON = 0.17
+LICON_SPACE = 0.17
+LICON_DIFF_ENCLOSURE = 0.04
+LICON_DIFF_ENCLOSURE_END = 0.06
+LICON_POLY_ENCLOSURE = 0.05
+LICON_POLY_ENCLOSURE_END = 0.08
+LI_LICON_ENCLOSURE_END = 0.08
+MCON = 0.17
+MET1_MCON_ENCLOSURE = 0.03
+MET1_MCON_ENCLOSURE_END = 0.06
+TAP_LICON_ENCLOSURE = 0.12
+
+
+def snap(value: float) -> float:
+    return round(round(value / GRID) * GRID, 4)
+
+
+def on_grid(value: float) -> bool:
+    return abs(value / GRID - round(value / GRID)) < 1e-6
+
+
+def track_x(index: int) -> float:
+    return snap(TRACK_OFFSET_X + index * TRACK_PITCH_X)
+
+
+def track_y(index: int) -> float:
+    return snap(TRACK_OFFSET_Y + index * TRACK_PITCH_Y)
+
+
+def on_pin_grid(x: float, y: float) -> bool:
+    ix = (x - TRACK_OFFSET_X) / TRACK_PITCH_X
+    iy = (y - TRACK_OFFSET_Y) / TRACK_PITCH_Y
+    return abs(ix - round(ix)) < 1e-6 and abs(iy - round(iy)) < 1e-6
+
+
+class CellLayout:
+    """A cell being drawn: a gdsfactory component with the template around it."""
+
+    def __init__(self, name: str, sites: int, kind: str = "logic"):
+        if sites < 1 or int(sites) != sites:
+            raise ValueError(f"{name}: width must be a whole number of sites, got {sites}")
+        if kind not in ("logic", "tap", "fill"):
+            raise ValueError(f"{name}: unknown cell kind {kind!r}")
+        activate()
+        self.name = name
+        self.sites = int(sites)
+        self.width = snap(self.sites * SITE_WIDTH)
+        self.kind = kind
+        # a cell drawn again in the same process replaces the earlier one
+        existing = gf.kcl.layout.cell(name)
+        if existing is not None:
+            gf.kcl.layout.delete_cell(existing.cell_index())
+        self.component = gf.Component(name)
+        self.pins = []
+        self._template()
+
+    # drawing primitives
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        if x1 - x0 < GRID / 2 or y1 - y0 < GRID / 2:
+            raise ValueError(f"{self.name}: empty rectangle on {layer} at ({x0}, {y0})")
+        self.component.add_polygon([(x0, y0), (x1, y0), (x1, y1), (x0, y1)], layer=layer)
+
+    def wire(self, layer_name, points, width=None):
+        """A Manhattan path drawn with the layer's cross-section."""
+        from detenta import layers
+
+        xs = {"li1": layers.li1_xs, "met1": layers.met1_xs, "met2": layers.met2_xs}[layer_name]
+        half = (width or layers.WIDTH[layer_name]) / 2
+        layer = getattr(LAYER, layer_name)
+        for (xa, ya), (xb, yb) in zip(points, points[1:]):
+            if xa != xb and ya != yb:
+                raise ValueError(f"{self.name}: wire segment ({xa}, {ya})-({xb}, {yb}) is not Manhattan")
+            self.rect(layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
+        return xs
+
+    # template
+
+    def _template(self):
+        w, h = self.width, HEIGHT
+        self.rect(LAYER.standardc, 0, 0, w, h)
+        self.rect(LAYER.boundary, 0, 0, w, h)
+
+        # rails: met1 over li1, joined by mcons on the track positions
+        half = RAIL_MET1_WIDTH / 2
+        li_half = RAIL_LI1_WIDTH / 2
+        for y in (0.0, h):
+            self.rect(LAYER.met1, 0, y - half, w, y + half)
+            self.rect(LAYER.li1, 0, y - li_half, w, y + li_half)
+            for i in range(self.sites):
+                x = track_x(i)
+                self.rect(LAYER.mcon, x - MCON / 2, y - MCON / 2, x + MCON / 2, y + MCON / 2)
+        self.pin("VGND", 0, -half, w, half, layer="met1", check_grid=False)
+        self.pin("VPWR", 0, h - half, w, h + half, layer="met1", check_grid=False)
+
+        # wells and implants
+        self.rect(LAYER.nwell, -NWELL_SIDE, WELL_EDGE, w + NWELL_SIDE, NWELL_TOP)
+        if self.kind == "tap":
+            # each tap gets the opposite implant in a box of its own, and the stripes
+            # run on between, so that no two implant corners meet at a point
+            self.rect(LAYER.psdm, 0, 0, w, TAP_IMPLANT[0])
+            self.rect(LAYER.nsdm, 0, TAP_IMPLANT[0], w, WELL_EDGE)
+            self.rect(LAYER.psdm, 0, WELL_EDGE, w, TAP_IMPLANT[1])
+            self.rect(LAYER.nsdm, 0, TAP_IMPLANT[1], w, h)
+        else:
+            self.rect(LAYER.nsdm, 0, 0, w, WELL_EDGE)
+            self.rect(LAYER.psdm, 0, WELL_EDGE, w, h)
+            self.rect(LAYER.lvtn, 0, LVTN_STRIPE[0], w, LVTN_STRIPE[1])
+            self.rect(LAYER.npc, 0, NPC_STRIPE[0], w, NPC_STRIPE[1])
+
+            # body pins: VPB on the nwell and VNB on the substrate under the nMOS row
+            x = track_x(0)
+            self.pin("VPB", x - 0.085, 3.23 - 0.085, x + 0.085, 3.23 + 0.085, layer="nwell", check_grid=False)
+            self.pin("VNB", x - 0.085, 0.51 - 0.085, x + 0.085, 0.51 + 0.085, layer="pwell", check_grid=False)
+
+    # devices
+
+    def gate(self, x, y0, y1):
+        """A poly gate column of GATE_LENGTH centred on x from y0 to y1."""
+        self.rect(LAYER.poly, x - GATE_LENGTH / 2, y0, x + GATE_LENGTH / 2, y1)
+
+    def diffusion(self, x0, x1, y0, y1):
+        self.rect(LAYER.diff, x0, y0, x1, y1)
+
+    def licons(self, x, y0, y1, enclosure_end=LICON_DIFF_ENCLOSURE_END):
+        """A column of licons inside [y0, y1], returning the li extent that covers them."""
+        span = (y1 - y0) - 2 * enclosure_end
+        count = max(1, int(math.floor((span - LICON) / (LICON + LICON_SPACE) + 1e-9)) + 1)
+        used = count * LICON + (count - 1) * LICON_SPACE
+        start = snap((y0 + y1) / 2 - used / 2)
+        for k in range(count):
+            yb = start + k * (LICON + LICON_SPACE)
+            self.rect(LAYER.licon1, x - LICON / 2, yb, x + LICON / 2, yb + LICON)
+        return start, snap(start + used)
+
+    def diff_contact(self, x, y0, y1, li_to=None):
+        """Licons on diffusion between y0 and y1, with li over them.
+
+        li_to extends the li strip to a y value, such as a rail.
+        """
+        lo, hi = self.licons(x, y0, y1)
+        top, bottom = hi + LI_LICON_ENCLOSURE_END, lo - LI_LICON_ENCLOSURE_END
+        if li_to is not None:
+            top, bottom = max(hi, li_to), min(lo, li_to)
+        self.rect(LAYER.li1, x - LICON / 2, bottom, x + LICON / 2, top)
+        if li_to is not None:
+            # Magic's li.5 wants a strap to a rail to enclose its licons sideways too
+            side = LICON / 2 + LI_LICON_ENCLOSURE_END
+            self.rect(LAYER.li1, x - side, lo, x + side, hi)
+        return lo, hi
+
+    def poly_pad(self, x, y, gate_x=None, li="vertical"):
+        """A licon on poly centred at (x, y), joined to the gate column at gate_x."""
+        px = LICON / 2 + LICON_POLY_ENCLOSURE
+        py = LICON / 2 + LICON_POLY_ENCLOSURE_END
+        self.rect(LAYER.poly, x - px, y - py, x + px, y + py)
+        if gate_x is not None and abs(gate_x - x) > 1e-9:
+            self.rect(LAYER.poly, min(x, gate_x) - GATE_LENGTH / 2, y - py,
+                      max(x, gate_x) + GATE_LENGTH / 2, y + py)
+        self.rect(LAYER.licon1, x - LICON / 2, y - LICON / 2, x + LICON / 2, y + LICON / 2)
+        if li == "vertical":
+            self.rect(LAYER.li1, x - LICON / 2, y - LICON / 2 - LI_LICON_ENCLOSURE_END,
+                      x + LICON / 2, y + LICON / 2 + LI_LICON_ENCLOSURE_END)
+        else:
+            self.rect(LAYER.li1, x - LICON / 2 - LI_LICON_ENCLOSURE_END, y - LICON / 2,
+                      x + LICON / 2 + LI_LICON_ENCLOSURE_END, y + LICON / 2)
+
+    def mcon(self, x, y, met1="vertical"):
+        """An mcon with its met1 landing; li must already cover it."""
+        self.rect(LAYER.mcon, x - MCON / 2, y - MCON / 2, x + MCON / 2, y + MCON / 2)
+        ex, ey = MET1_MCON_ENCLOSURE, MET1_MCON_ENCLOSURE_END
+        if met1 != "vertical":
+            ex, ey = ey, ex
+        self.rect(LAYER.met1, x - MCON / 2 - ex, y - MCON / 2 - ey, x + MCON / 2 + ex, y + MCON / 2 + ey)
+
+    def li(self, x0, y0, x1, y1):
+        self.rect(LAYER.li1, x0, y0, x1, y1)
+
+    def met1(self, x0, y0, x1, y1):
+        self.rect(LAYER.met1, x0, y0, x1, y1)
+
+    # pins
+
+    def pin(self, name, x0, y0, x1, y1, layer="li1", check_grid=True):
+        """A pin shape with its label at the centre.
+
+        Signal pins sit on li1 and are centred on a crossing of the track grid.
+        """
+        cx, cy = snap((x0 + x1) / 2), snap((y0 + y1) / 2)
+        if check_grid and not on_pin_grid(cx, cy):
+            raise ValueError(f"{self.name}: pin {name} centre ({cx}, {cy}) is off the track grid")
+        pin_layer = {"li1": LAYER.li1_pin, "met1": LAYER.met1_pin, "nwell": LAYER.nwell_pin,
+                     "pwell": LAYER.pwell_pin}[layer]
+        self.rect(pin_layer, x0, y0, x1, y1)
+        self.component.add_label(name, position=(cx, cy), layer=pin_layer)
+        self.pins.append({"name": name, "layer": layer, "box": (snap(x0), snap(y0), snap(x1), snap(y1))})
+
+    def signal_pin(self, name, x, y, height=0.17):
+        """A signal pin of li1 centred on the track crossing (x, y); li must cover it."""
+        self.pin(name, x - LICON / 2, y - height / 2, x + LICON / 2, y + height / 2)
+
+    def write_gds(self, path):
+        """Write the cell alone, without KLayout's context cell, which Magic can't read."""
+        self.component.write_gds(path, with_metadata=False)

@@ -1,0 +1,3 @@
+// ok_1: template only
+module ok_1 ();
+endmodule
