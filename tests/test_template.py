@@ -132,3 +132,16 @@ def test_missing_and_garbled_gds_fail(tmp_path):
 def test_wrong_cell_name_fails(built_gds):
     path, kind = built_gds["tap_1"]
     assert "no cell" in templatecheck.check(path, "dlp_1", kind)[0]
+
+
+def test_wire_uses_the_layer_cross_section(tmp_path):
+    cell = t.CellLayout("wire_1", sites=4)
+    cell.wire("met1", [(0.5, 2.0), (1.5, 2.0), (1.5, 3.0)])
+    path = tmp_path / "wire_1.gds"
+    cell.write_gds(path)
+    layout = kdb.Layout()
+    layout.read(str(path))
+    index = layout.find_layer(*LAYER.met1)
+    met1 = kdb.Region(layout.cell("wire_1").begin_shapes_rec(index)).merged()
+    route = met1 & kdb.Region(kdb.Box(0, 1000, 1840, 3500))
+    assert route.bbox() == kdb.Box(500, 1930, 1570, 3000)

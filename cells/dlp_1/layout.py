@@ -97,20 +97,19 @@ def layout():
     cell.mcon(C_X, N_MCON_Y, met1="horizontal")
     cell.mcon(C_X, X_P_MCON_Y)
     cell.mcon(0.73, R1)
-    cell.met1(C_X - HALF_M1, N_MCON_Y, C_X + HALF_M1, X_P_MCON_Y)
+    cell.wire("met1", [(C_X, N_MCON_Y), (C_X, X_P_MCON_Y)])
+    cell.wire("met1", [(C_X, X_MET1_Y), (0.73, X_MET1_Y), (0.73, R1)], width=0.23)
+
+    # a notch narrower than the met1 spacing would open between the landing and the route
     cell.met1(C_X - 0.145, N_MCON_Y, C_X + 0.145, X_MET1_Y + HALF_M1)
-    cell.met1(0.73 - HALF_M1, X_MET1_Y - HALF_M1, C_X + HALF_M1, X_MET1_Y + HALF_M1)
-    cell.met1(0.73 - 0.115, X_MET1_Y - HALF_M1, 0.73 + 0.115, R1)
 
     # GB: met1 over the pMOS row to the two clocked-device pads
     cell.mcon(C_GB, N_MCON_Y, met1="horizontal")
     cell.mcon(C_GB, GB_MET1_Y, met1="horizontal")
     cell.mcon(*s2n)
     cell.mcon(*s1p)
-    cell.met1(C_GB - HALF_M1, N_MCON_Y, C_GB + HALF_M1, GB_MET1_Y)
-    cell.met1(s2n[0] - HALF_M1, GB_MET1_Y - HALF_M1, C_GB + HALF_M1, GB_MET1_Y + HALF_M1)
-    cell.met1(s2n[0] - HALF_M1, s2n[1], s2n[0] + HALF_M1, GB_MET1_Y)
-    cell.met1(s1p[0] - HALF_M1, s1p[1], s1p[0] + HALF_M1, GB_MET1_Y)
+    cell.wire("met1", [(C_GB, N_MCON_Y), (C_GB, GB_MET1_Y), (s2n[0], GB_MET1_Y), (s2n[0], s2n[1])])
+    cell.wire("met1", [(s1p[0], GB_MET1_Y), (s1p[0], s1p[1])])
 
     # pins
     cell.signal_pin("Q", track_x(0), R2)

@@ -8,9 +8,10 @@ import math
 
 import gdsfactory as gf
 
-from detenta.layers import LAYER, activate
+from detenta.layers import LAYER, activate, li1_xs, met1_xs, met2_xs
 
 GRID = 0.005
+CROSS_SECTIONS = {"li1": li1_xs, "met1": met1_xs, "met2": met2_xs}
 
 # site and rows
 SITE_WIDTH = 0.46
@@ -115,17 +116,13 @@ class CellLayout:
         self.component.add_polygon([(x0, y0), (x1, y0), (x1, y1), (x0, y1)], layer=layer)
 
     def wire(self, layer_name, points, width=None):
-        """A Manhattan path drawn with the layer's cross-section."""
-        from detenta import layers
+        """A route through points, drawn with the layer's own cross-section.
 
-        xs = {"li1": layers.li1_xs, "met1": layers.met1_xs, "met2": layers.met2_xs}[layer_name]
-        half = (width or layers.WIDTH[layer_name]) / 2
-        layer = getattr(LAYER, layer_name)
-        for (xa, ya), (xb, yb) in zip(points, points[1:]):
-            if xa != xb and ya != yb:
-                raise ValueError(f"{self.name}: wire segment ({xa}, {ya})-({xb}, {yb}) is not Manhattan")
-            self.rect(layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
-        return xs
+        The ends stop at the first and last point, so they should land on a pad.
+        """
+        xs = CROSS_SECTIONS[layer_name](width) if width else CROSS_SECTIONS[layer_name]()
+        path = gf.Path([(snap(x), snap(y)) for x, y in points])
+        self.component << gf.path.extrude(path, xs)
 
     # template
 
@@ -253,5 +250,6 @@ class CellLayout:
         self.pin(name, x - LICON / 2, y - height / 2, x + LICON / 2, y + height / 2)
 
     def write_gds(self, path):
-        """Write the cell alone, without KLayout's context cell, which Magic can't read."""
+        """Write the cell flat and alone, without KLayout's context cell, which Magic can't read."""
+        self.component.flatten()
         self.component.write_gds(path, with_metadata=False)
