@@ -129,8 +129,12 @@ First review
      - medium
      - Eq. (26) is tested on the latch with its fitted equivalent inverter,
        against a direct 2-D integration.
-     - Model tests in pytest, which the exchanged H and L fault must fail.
-       Not built yet (``release:retain``, ``release:fault:swapped_h_l``).
+     - ``tests/test_model.py`` holds Eq. (26) to a 2-D integration at 1e-7,
+       and the planted fault swapped_h_l fails it in ``signoff run``. The
+       case is weaker than the review thought: the exchange leaves the yield
+       unchanged whenever du and dv have equal spreads, and for dlp_1 they
+       differ by 0.2 %, so the exchange moves the yield by at most 2e-4
+       (Retention model, section Checks).
    * - R11
      - In ngspice 45, ``reset`` or ``alterparam`` in a \*_mm section draws new
        mismatch (one current moved from 59 nA to 27 nA), so a bisection that
@@ -166,10 +170,12 @@ First review
        1.9 times the exact value.
      - low
      - Eq. (17) is used with the nMOS factor k_n W_n / L_n restored.
-     - A pytest case against the gradient of a simulated VTC at Vin = 0. The
-       flipped sign of x_alpha in Eq. (21) is planted against the same model
-       tests. Not built yet (``release:retain``,
-       ``release:fault:flipped_x_alpha``).
+     - ``tests/test_vtc.py`` holds alpha0 against the simulated gradient at
+       Vin = 0 and 0.16 V: the restored form is 4 % off, the Eq. (7) gradient
+       1.9 times. At 0.3 V the restored form comes out 1.7 times low, because
+       the pfet fit covers gate voltages up to about 0.16 V only. The flipped
+       sign of x_alpha in Eq. (21) is the planted fault flipped_x_alpha, which
+       fails the Eq. (18) test in ``signoff run``.
    * - R15
      - In these models the section sf has the fast nMOS and the slow pMOS,
        against the comment in the library file.
@@ -177,8 +183,9 @@ First review
      - Skewed corners are named by what the devices do, nMOS first, so our
        fs_0p50 uses the kit section sf (Specification, section Supply and
        corners).
-     - The fit test prints the measured currents per section. Not built yet
-       (``release:fit``).
+     - ``tests/test_fit.py`` holds it: at kit section sf the nfet_01v8_lvt
+       (W = 0.42 um) carries 523 nA at 0.5 V against 3.49 nA at section fs,
+       and the pfet_01v8 (W = 1.05 um) 11.3 nA against 215 nA.
 
 Second review of the plan
 =========================
@@ -301,3 +308,47 @@ keep and the pending key that holds it.
        and switching together at a known toggle rate and load, is compared
        with the simulated supply charge times VDD.
      - Not built yet (``release:make_lib:energy_unit``)
+
+Found while building
+====================
+
+These cases came up in the first layouts and fits. None of them was in either
+review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 30 26
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - With the nwell cut at the cell edge, a lone dlp_1 fails the nwell
+       enclosure of its pMOS diffusion, and a one-site cell fails the 0.84 um
+       nwell width.
+     - medium
+     - The nwell runs 0.19 um past both cell sides (Template).
+     - ``signoff run``, checks drc and abutment, and the template check.
+   * - tap_1 drawn with full psdm and nsdm bands meets the logic cells'
+       bands at a corner, which KLayout's nsdm and psdm width and spacing
+       rules flag.
+     - medium
+     - tap_1 carries its own implant boxes, and the stripes run on between
+       them (Template).
+     - ``signoff run``, checks drc and abutment.
+   * - ngspice's default gmin puts 1 pS across each junction, which adds
+       about 0.5 pA to an off current of the same size, so the plan's
+       nfet_01v8_lvt off current of 1.1 pA is about half artefact (0.61 pA
+       with gmin = 1e-15 S).
+     - medium
+     - The fit deck sets gmin to 1e-15 S. Leakage and Monte-Carlo decks must
+       do the same (``release:make_lib``, ``release:mc``).
+     - ``tests/test_fit.py``.
+   * - The pfet's subthreshold slope falls from VGS = 0, so the fit holds up
+       to about 0.16 V at tt. Above about 0.2 V the model overstates the pMOS
+       current and alpha0.
+     - low
+     - None yet. The retention point of dlp_1 lies inside the fitted range;
+       the Monte-Carlo comparison will show whether a larger sizing needs a
+       fit per supply (``release:study``).
+     - ``tests/test_vtc.py`` at 0.16 V.

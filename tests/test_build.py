@@ -51,8 +51,8 @@ def test_site_lef_matches_the_committed_one():
     assert (ROOT / "lef" / "site.lef").read_text() == build.site_lef()
 
 
-@pytest.mark.skipif(shutil.which("magic") is None, reason="Magic is not installed")
 def test_magic_writes_the_lef_of_a_template_cell(tmp_path):
+    assert shutil.which("magic"), "Magic is not on PATH"
     lef = tmp_path / "lef"
     build.build(CASES / "raising_cell", tmp_path / "build", ["ok_1"], install_dir=lef)
     text = (lef / "ok_1.lef").read_text()

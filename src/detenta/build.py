@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from detenta import template
+from detenta import kit, template
 
 SITE_NAME = "detenta_12t"
 LEF_CLASS = {"logic": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
@@ -79,13 +79,10 @@ def site_lef():
 
 
 def magic_rcfile():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BuildError("PDK_ROOT is not set, so Magic can't find the sky130A technology")
-    rcfile = Path(root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    if not rcfile.is_file():
-        raise BuildError(f"Magic's startup file {rcfile} is missing")
-    return rcfile
+    try:
+        return kit.libs_tech("magic", "sky130A.magicrc", what="Magic's startup file")
+    except kit.KitError as error:
+        raise BuildError(str(error)) from error
 
 
 def write_views(cells_dir: Path, name: str, build_dir: Path):

@@ -35,6 +35,8 @@ def check_main(argv):
 COMMANDS = {
     "build": lambda argv: __import__("detenta.build", fromlist=["main"]).main(argv),
     "check": check_main,
+    "fit": lambda argv: __import__("detenta.fit", fromlist=["main"]).main(argv),
+    "retain": lambda argv: __import__("detenta.retain", fromlist=["main"]).main(argv),
 }
 
 

@@ -1,0 +1,350 @@
+import math
+import re
+
+import numpy as np
+import pytest
+
+from detenta import fit, kit, spice
+
+SUPPLY = (0.15, 0.6, 0.05)
+BENCHES = {
+    "nfet": fit.Bench("nfet_01v8_lvt", 0.42, 0.15),
+    "pfet": fit.Bench("pfet_01v8", 1.05, 0.15),
+    "nfet stack": fit.Bench("nfet_01v8_lvt", 0.42, 0.15, stack=True),
+    "pfet stack": fit.Bench("pfet_01v8", 1.05, 0.15, stack=True),
+}
+# thermal voltage at 25 C from the SI constants, kept apart from the module's
+THERMAL_VOLTAGE = 1.380649e-23 * 298.15 / 1.602176634e-19
+
+
+def sweeps_of(benches, process, build_dir):
+    results = fit.load_or_fit_many(list(benches.values()), process, SUPPLY, build_dir)
+    sweeps = [fit.load_sweep(b.device, process, b.w, b.l, b.stack, build_dir) for b in benches.values()]
+    return {name: (result, data) for name, result, data in zip(benches, results, sweeps)}
+
+
+@pytest.fixture(scope="module")
+def tt_build(tmp_path_factory):
+    """One ngspice process for the four benches at tt."""
+    build_dir = tmp_path_factory.mktemp("build")
+    sweeps_of(BENCHES, "tt", build_dir)
+    return build_dir
+
+
+@pytest.fixture(scope="module")
+def tt_fits(tt_build):
+    return sweeps_of(BENCHES, "tt", tt_build)
+
+
+@pytest.fixture(scope="module")
+def skewed_fits(tmp_path_factory):
+    """Plain nfet and pfet at both skewed corners, one ngspice process each."""
+    build_dir = tmp_path_factory.mktemp("build")
+    plain = {name: BENCHES[name] for name in ("nfet", "pfet")}
+    return {process: sweeps_of(plain, process, build_dir) for process in ("fs", "sf")}
+
+
+@pytest.fixture
+def no_spice(monkeypatch):
+    def refuse(*args, **kwargs):
+        raise spice.SpiceError("this test must not run ngspice")
+
+    monkeypatch.setattr(spice, "run", refuse)
+
+
+def synthetic_sweep(log_current, vds=(0.3, 0.6)):
+    vgs = fit.gate_voltages()
+    vds = np.array(vds)
+    return fit.Sweep("nfet_01v8_lvt", "tt", "tt", 1.0, 0.5, False, vgs, vds,
+                     np.exp(log_current(vgs[None, :], vds[:, None])), 1e-7, 1e-12, "")
+
+
+# fit against the sweep
+
+@pytest.mark.parametrize("name", BENCHES)
+def test_fit_agrees_with_a_hand_calculation_from_two_points(tt_fits, name):
+    result, data = tt_fits[name]
+    mask = fit.subthreshold(data.vgs, data.vds, data.current)
+    log_current = np.log(data.current)
+    low, top = 0, len(data.vds) - 1
+
+    # n from two gate voltages at the top drain voltage
+    kept = np.flatnonzero(mask[top])
+    first, last = kept[0], kept[-1]
+    n = (data.vgs[last] - data.vgs[first]) / (THERMAL_VOLTAGE * (log_current[top, last] - log_current[top, first]))
+
+    # eta from two drain voltages at one gate voltage
+    common = np.flatnonzero(mask[low] & mask[top])
+    gate = common[len(common) // 2]
+    without_drain_factor = log_current[:, gate] - np.log(1 - np.exp(-data.vds / THERMAL_VOLTAGE))
+    rise = without_drain_factor[top] - without_drain_factor[low]
+    eta = n * THERMAL_VOLTAGE * rise / (data.vds[top] - data.vds[low])
+
+    # k from one point with the fitted n and eta
+    vgs, vds = data.vgs[gate], data.vds[low]
+    k = data.current[low, gate] / (
+        data.w / data.l * math.exp((vgs + result.eta * vds) / (result.n * THERMAL_VOLTAGE))
+        * (1 - math.exp(-vds / THERMAL_VOLTAGE)))
+
+    print(f"\n{name} at tt: fit n {result.n:.4f} k {result.k:.4e} eta {result.eta:.4f}; "
+          f"hand n {n:.4f} from VGS {data.vgs[first]:.3f} and {data.vgs[last]:.3f} at VDS {data.vds[top]:.2f}, "
+          f"eta {eta:.4f} from VDS {data.vds[low]:.2f} and {data.vds[top]:.2f} at VGS {vgs:.3f}, k {k:.4e}")
+    # Two points see their own stretch of the curve, whose slope drifts by a
+    # few per cent across the range, so at tt the hand values differ from
+    # the fit by up to 4 % for n, 8 % for eta (a small difference of two
+    # logs) and 6 % for k (one point's residual). The bounds leave about
+    # 2.5 times that; a factor of 2 (-50 % or +100 %) or a lost W/L (2.8 or
+    # 7) lands far outside them.
+    assert n == pytest.approx(result.n, rel=0.10)
+    assert eta == pytest.approx(result.eta, rel=0.20)
+    assert k == pytest.approx(result.k, rel=0.15)
+
+
+@pytest.mark.parametrize("name", BENCHES)
+def test_fitted_model_reproduces_the_subthreshold_points(tt_fits, name):
+    result, data = tt_fits[name]
+    mask = fit.subthreshold(data.vgs, data.vds, data.current)
+    vgs, vds = np.meshgrid(data.vgs, data.vds)
+    error = np.log(data.current[mask]) - np.log(result.current(vgs[mask], vds[mask]))
+    rms = float(np.sqrt(np.mean(error ** 2)))
+    print(f"\n{name} at tt: RMS ln-error {rms:.4f}, largest {np.abs(error).max():.3f}, {mask.sum()} points")
+    assert rms == pytest.approx(result.rms_log, rel=1e-6)
+    assert result.points == mask.sum()
+    # An ln-error of 0.1 moves a trip voltage of the latch model by n vT 0.1,
+    # about 4 mV, small beside the 20 mV by which the model and Monte-Carlo
+    # must agree. The fits reach 0.03 to 0.05 at tt and 0.07 for the nMOS
+    # stack at ss.
+    assert rms < 0.1
+
+
+@pytest.mark.parametrize("name", BENCHES)
+def test_the_fit_keeps_gates_inside_their_supply(tt_fits, name):
+    result, data = tt_fits[name]
+    assert 0 <= result.vgs_range[0] < result.vgs_range[1] <= result.vds_range[1]
+    assert SUPPLY[0] <= result.vds_range[0] < result.vds_range[1] <= SUPPLY[1]
+    assert result.section == "tt" and result.supply == SUPPLY
+    assert 1 < result.n < 2.5 and 0 < result.eta < 0.3
+
+
+def test_a_stack_is_weaker_than_one_device(tt_fits):
+    for device in ("nfet", "pfet"):
+        assert tt_fits[f"{device} stack"][1].on_current < tt_fits[device][1].on_current
+
+
+def test_the_off_current_carries_no_gmin(tt_fits):
+    # ngspice's default gmin of 1e-12 S alone would add 0.5 pA at 0.5 V
+    assert tt_fits["nfet"][1].off_current < 0.5e-12
+
+
+def test_skewed_corner_names_follow_the_devices(skewed_fits):
+    """R15: our fs (kit section sf) has the fast nMOS and the slow pMOS."""
+    on = {(process, name): fits[name][1].on_current for process, fits in skewed_fits.items() for name in fits}
+    print("\non currents at W = 0.42 (nfet) and 1.05 (pfet) um: "
+          + ", ".join(f"{name} {process} {current:.3e} A" for (process, name), current in on.items()))
+    assert skewed_fits["fs"]["nfet"][0].section == "sf"
+    assert skewed_fits["sf"]["nfet"][0].section == "fs"
+    assert on["fs", "nfet"] > on["sf", "nfet"]
+    assert on["fs", "pfet"] < on["sf", "pfet"]
+
+
+# stored results
+
+def test_a_stored_fit_is_reused_only_for_the_same_inputs(tt_fits, tt_build, no_spice):
+    bench = BENCHES["pfet stack"]
+    stored = fit.load_or_fit(bench.device, "tt", bench.w, bench.l, True, "0.15:0.6", tt_build)
+    assert stored == tt_fits["pfet stack"][0]
+    assert fit.FitResult.from_json(stored.to_json()) == stored
+    with pytest.raises(spice.SpiceError, match="must not run"):
+        fit.load_or_fit(bench.device, "tt", bench.w, bench.l, True, "0.15:0.5", tt_build)
+    with pytest.raises(spice.SpiceError, match="must not run"):
+        fit.load_or_fit(bench.device, "tt", 1.0, bench.l, True, "0.15:0.6", tt_build)
+
+
+def test_the_command_prints_the_fit_and_the_currents(tt_fits, tt_build, no_spice, capsys):
+    result, data = tt_fits["nfet"]
+    code = fit.main(["--dev", "nfet_01v8_lvt", "--vdd", "0.15:0.6", "--w", "0.42",
+                     "--build-dir", str(tt_build)])
+    out = capsys.readouterr().out
+    assert code == 0
+    assert f"n    {result.n:.4f}" in out
+    assert f"k    {result.k:.4e} A" in out
+    assert f"eta  {result.eta:.4f}" in out
+    assert f"{result.points} points" in out
+    assert f"on   {data.on_current:.4e} A" in out
+    assert f"off  {data.off_current:.4e} A" in out
+    assert "nfet_01v8_lvt_tt_w0.42_l0.15.json" in out
+
+
+# fit on made-up data
+
+def test_fit_recovers_the_parameters_of_exact_data():
+    n, k, eta = 1.4, 2e-14, 0.08
+
+    def log_current(vgs, vds):
+        return (math.log(k * 2) + (vgs + eta * vds) / (n * THERMAL_VOLTAGE)
+                + np.log(1 - np.exp(-vds / THERMAL_VOLTAGE)))
+
+    result = fit.fit_sweep(synthetic_sweep(log_current), (0.3, 0.6, 0.3))
+    assert result.n == pytest.approx(n, rel=1e-6)
+    assert result.k == pytest.approx(k, rel=1e-6)
+    assert result.eta == pytest.approx(eta, rel=1e-6)
+    assert result.rms_log < 1e-6
+    assert result.vgs_range == (0.0, 0.6) and result.vds_range == (0.3, 0.6)
+    assert result.points == 61 + 121
+
+
+@pytest.mark.parametrize("steep_first", [True, False])
+def test_the_steepest_part_of_a_curve_is_kept_wherever_it_lies(steep_first):
+    # slopes of 30 and 10 per volt on either side of VGS = 0.3
+    def log_current(vgs, vds):
+        steep, shallow = (30, 10) if steep_first else (10, 30)
+        return np.where(vgs < 0.3, steep * vgs, steep * 0.3 + shallow * (vgs - 0.3)) + 0 * vds
+
+    data = synthetic_sweep(log_current, vds=(0.6, 0.6001))
+    mask = fit.subthreshold(data.vgs, data.vds, data.current)
+    kept = data.vgs[mask[0]]
+    if steep_first:
+        assert kept.min() == 0 and kept.max() == pytest.approx(0.295)
+    else:
+        assert kept.min() == pytest.approx(0.305) and kept.max() == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("order", [(20, 30), (30, 20)])
+def test_each_curve_is_judged_by_its_own_steepest_slope(order):
+    # a straight line on each curve, of a different slope: every point is kept
+    def log_current(vgs, vds):
+        return np.where(vds < 0.5, order[0], order[1]) * vgs
+
+    data = synthetic_sweep(log_current)
+    mask = fit.subthreshold(data.vgs, data.vds, data.current)
+    assert mask[0].sum() == 61 and mask[1].sum() == 121
+
+
+def test_a_leakage_floor_is_left_out():
+    def log_current(vgs, vds):
+        return np.log(np.exp(25 * vgs) * 1e-12 + 3e-12) + 0 * vds
+
+    data = synthetic_sweep(log_current)
+    mask = fit.subthreshold(data.vgs, data.vds, data.current)
+    assert not mask[:, data.vgs < 0.05].any()
+    assert mask[1, data.vgs > 0.15].all()
+
+
+# deck
+
+def test_the_deck_sweeps_the_kits_devices_at_25_c():
+    benches = [BENCHES["nfet"], BENCHES["pfet stack"]]
+    text = fit.deck(benches, "fs", SUPPLY)
+    lines = text.splitlines()
+    assert f'.lib "{kit.combined_lib()}" sf' in lines
+    assert ".temp 25" in lines
+    assert "set num_threads=1" in lines
+    assert "dc Vg 0 0.6 0.005 Vd 0.15 0.6 0.05" in lines
+    assert "XD0 d0 gn 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15" in lines
+    # the pMOS stack: data device at the rail, clock device fully on
+    assert "XD1 x1 gp 0 0 sky130_fd_pr__pfet_01v8 w=1.05 l=0.15" in lines
+    assert "XC1 d1 dp x1 0 sky130_fd_pr__pfet_01v8 w=1.05 l=0.15" in lines
+
+
+def test_the_drain_grid_follows_the_range():
+    np.testing.assert_allclose(fit.drain_voltages((0.15, 0.6, 0.05)), np.arange(10) * 0.05 + 0.15)
+    np.testing.assert_allclose(fit.drain_voltages((0.2, 0.5, 0.1)), [0.2, 0.3, 0.4, 0.5])
+    np.testing.assert_allclose(fit.drain_voltages((0.2, 0.45, 0.1)), [0.2, 0.3, 0.4])
+    assert fit.parse_supply("0.15:0.6") == (0.15, 0.6, 0.05)
+    assert fit.parse_supply("0.2:0.5:0.1") == (0.2, 0.5, 0.1)
+
+
+# kit
+
+def test_pelgrom_reads_the_kit():
+    assert kit.pelgrom("nfet_01v8_lvt") == 5.456e-3
+    assert kit.pelgrom("pfet_01v8") == 5.856e-3
+    assert kit.pelgrom("sky130_fd_pr__pfet_01v8") == 5.856e-3
+
+
+def fake_kit(root, global_text):
+    combined = root / "sky130A" / "libs.tech" / "combined"
+    (combined / "continuous").mkdir(parents=True)
+    (combined / "sky130.lib.spice").write_text("* fake kit\n")
+    (combined / "continuous" / "models_global.spice").write_text(global_text)
+
+
+def test_pelgrom_needs_the_exact_parameter(tmp_path, monkeypatch):
+    # pfet_01v8_lvt's name begins with pfet_01v8's, and must not stand in for it
+    fake_kit(tmp_path, ".param\n+ sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt = 1.089e-02 ;  Pmos LowVt VT\n"
+                       "+ sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt = 7.0e-03\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert kit.pelgrom("nfet_01v8_lvt") == 7.0e-3
+    with pytest.raises(kit.KitError, match="does not set sw_mm_vth0_sky130_fd_pr__pfet_01v8$"):
+        kit.pelgrom("pfet_01v8")
+
+
+def test_pelgrom_needs_a_kit(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(kit.KitError, match="PDK_ROOT is not set"):
+        kit.pelgrom("nfet_01v8_lvt")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(kit.KitError, match="combined model library .* is missing"):
+        kit.combined_lib()
+
+
+def test_pelgrom_knows_only_the_librarys_devices():
+    for name in ("nfet_9v9", "nfet_01v8", "nokit_fd_pr__nfet_01v8_lvt"):
+        with pytest.raises(kit.KitError, match="unknown device"):
+            kit.pelgrom(name)
+
+
+def test_sections_name_the_skewed_corners_by_their_devices():
+    assert [kit.section(p) for p in ("tt", "ss", "ff", "fs", "sf")] == ["tt", "ss", "ff", "sf", "fs"]
+    with pytest.raises(kit.KitError, match="unknown corner"):
+        kit.section("typical")
+
+
+# command input
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--dev", "nfet_9v9"], "unknown device 'nfet_9v9'"),
+    (["--dev", "nokit_fd_pr__nfet_01v8_lvt"], "unknown device 'nokit_fd_pr__nfet_01v8_lvt'"),
+    (["--vdd", "0.6:0.15"], "reversed"),
+    (["--vdd", "0.3:0.3"], "empty"),
+    (["--vdd", "0.15:0.6:0"], "step .* must be positive"),
+    (["--vdd", "0.15:0.6:-0.05"], "step .* must be positive"),
+    (["--vdd", "0:0.6"], "above 0 V"),
+    (["--vdd", "-0.1:0.6"], "above 0 V"),
+    (["--vdd", "0.15:1.9"], "at most 1.8 V"),
+    (["--vdd", "0.15:0.6:0.0001"], "at least 1 mV"),
+    (["--vdd", "0.15:0.18"], "one drain voltage"),
+    (["--vdd", "0.15"], "LO:HI or LO:HI:STEP"),
+    (["--vdd", "low:high"], "LO:HI or LO:HI:STEP"),
+    (["--w", "0"], "W must be a positive length"),
+    (["--w", "-0.42"], "W must be a positive length"),
+    (["--l", "0"], "L must be a positive length"),
+    (["--l", "nan"], "L must be a positive length"),
+    (["--w", "wide"], "invalid float value"),
+    (["--corner", "typical"], "unknown corner 'typical'"),
+    (["--vdd", None], "--vdd"),
+])
+def test_bad_input_stops_with_exit_code_2(tmp_path, no_spice, capsys, arguments, message):
+    given = {"--dev": "nfet_01v8_lvt", "--vdd": "0.15:0.6"}
+    given.update(zip(arguments[::2], arguments[1::2]))
+    argv = [f"{option}={value}" for option, value in given.items() if value is not None]
+    code = fit.main(argv + ["--build-dir", str(tmp_path / "build")])
+    err = capsys.readouterr().err
+    assert code == 2
+    assert err.startswith("detenta fit: ")
+    assert re.search(message, err), err
+    assert not (tmp_path / "build").exists()
+
+
+def test_a_failed_simulation_exits_1(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(spice, "NGSPICE", "ngspice_not_installed")
+    code = fit.main(["--dev", "pfet_01v8", "--vdd", "0.15:0.6", "--build-dir", str(tmp_path)])
+    assert code == 1
+    assert "ngspice_not_installed is not on PATH" in capsys.readouterr().err
+
+
+def test_a_missing_kit_exits_1(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("PDK_ROOT")
+    code = fit.main(["--dev", "pfet_01v8", "--vdd", "0.15:0.6", "--build-dir", str(tmp_path)])
+    assert code == 1
+    assert "PDK_ROOT is not set" in capsys.readouterr().err

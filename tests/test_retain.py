@@ -1,0 +1,61 @@
+import pytest
+
+from detenta import retain
+
+from conftest import CELLS
+
+
+def test_dlp_1_loop_is_found():
+    _, transistors = retain.read_schematic(CELLS / "dlp_1" / "dlp_1.spice", "dlp_1")
+    loop = retain.find_loop(transistors)
+    assert (loop.x, loop.y) == ("x", "y")
+    assert [t.name for t in loop.inverter] == ["XMsp", "XMsn"]
+    assert [t.name for t in loop.pull_up] == ["XMfp1", "XMfp2"]
+    assert [t.name for t in loop.pull_down] == ["XMfn1", "XMfn2"]
+    assert (loop.inverter[0].w, loop.inverter[1].w) == (1.05, 0.42)
+
+
+def test_sizes_read_with_units_and_multipliers(tmp_path):
+    path = tmp_path / "a.spice"
+    path.write_text(".subckt a A Y VGND VNB VPB VPWR\n"
+                    "XM1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1050n l=0.15u m=2\n"
+                    "XM2 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt\n+ w=0.42 l=0.15\n.ends\n")
+    _, transistors = retain.read_schematic(path, "a")
+    assert [(t.w, t.l) for t in transistors] == [(2.1, 0.15), (0.42, 0.15)]
+
+
+def test_a_schematic_without_a_loop_fails(tmp_path):
+    path = tmp_path / "inv.spice"
+    path.write_text(".subckt inv A Y VGND VNB VPB VPWR\n"
+                    "XM1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.05 l=0.15\n"
+                    "XM2 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15\n.ends\n")
+    _, transistors = retain.read_schematic(path, "inv")
+    with pytest.raises(retain.RetainError, match="found 0"):
+        retain.find_loop(transistors)
+
+
+def test_garbled_device_line_fails(tmp_path):
+    path = tmp_path / "bad.spice"
+    path.write_text(".subckt bad A Y\nXM1 Y A sky130_fd_pr__pfet_01v8 w=1 l=0.15\n.ends\n")
+    with pytest.raises(retain.RetainError, match="can't read the device line"):
+        retain.read_schematic(path, "bad")
+
+
+@pytest.mark.parametrize("args,message", [
+    (["nosuch_1"], "schematic"),
+    (["dlp_1", "--vdd", "0.5:0.15:0.01"], "reversed or empty"),
+    (["dlp_1", "--vdd", "0.3:0.3:0.01"], "reversed or empty"),
+    (["dlp_1", "--vdd", "0.15:0.5:0"], "step must be positive"),
+    (["dlp_1", "--vdd", "0.15:0.5"], "LOW:HIGH:STEP"),
+    (["dlp_1", "--vdd", "0.15:2.5:0.1"], "0 to 1.8 V"),
+    (["dlp_1", "--corner", "nokit"], "nokit"),
+])
+def test_bad_input_stops_with_a_message(args, message, capsys, tmp_path):
+    code = retain.main(args + ["--cells-dir", str(CELLS), "--build-dir", str(tmp_path)])
+    assert code == 2
+    assert message in capsys.readouterr().err
+
+
+def test_range_is_inclusive():
+    assert retain.parse_range("0.15:0.5:0.01")[-1] == 0.5
+    assert len(retain.parse_range("0.15:0.5:0.01")) == 36

@@ -12,6 +12,13 @@ On a fresh machine of this kind, two commands do everything:
     make        # Python 3.11 venv with the package, then every cell's GDS, .mag and LEF; LEF copied into lef/
     make test   # pytest, the build-only views, the template check and the whole sign-off run
 
+The retention model of the latch-stability study runs from the same environment:
+
+    .venv/bin/detenta fit --dev nfet_01v8_lvt --vdd 0.15:0.6 --corner tt --w 0.42   # Eq. (1) fit, stored under build/fit/
+    .venv/bin/detenta retain dlp_1 --vdd 0.15:0.5:0.01 --corner tt                  # model yield and VDD at 99.9 %
+
+doc/retention.rst describes the model and its results.
+
 `make test` is what CI runs (.ci/run). `make views` builds under build/ only and never touches
 lef/, so the sign-off's rebuilt check compares fresh views with the committed ones.
 
@@ -22,6 +29,7 @@ lef/, so the sign-off's rebuilt check compares fresh views with the committed on
 | Python 3.11 | the `detenta` package and its command |
 | gdsfactory 9.45.0, klayout, numpy, scipy, pytest | layout sources, GDS checks and tests (installed by `make setup`) |
 | Magic with the sky130A technology ($PDK_ROOT) | .mag and LEF views |
+| ngspice with $PDK_ROOT's sky130A combined models | device fits and the model's checks |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, abutment, originality, logic and the specification rows |
 
 gdsfactory is pinned at 9.45.0, the newest release that the package index serves for Python 3.11.
@@ -34,9 +42,9 @@ also lists every cell, row and fault of the specification that isn't built yet.
 
 | path | contents |
 |---|---|
-| src/detenta/ | layer map, cross-sections, template, build and template check |
+| src/detenta/ | layer map, cross-sections, template, build and template check; ngspice runner, device fit, bivariate normal CDF and the retention model |
 | cells/NAME/ | layout.py (gdsfactory), NAME.spice (schematic), NAME.v (Verilog model) |
 | lef/ | committed LEF views and site.lef |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | specification, template and design review |
-| tests/ | pytest; tests/cases holds our own inputs |
+| doc/ | specification, template, retention model and design review |
+| tests/ | pytest; tests/cases holds our own inputs, tests/faults the planted faults |
