@@ -117,17 +117,26 @@ Cells
      - Sites
      - Size
      - Area
+     - Nearest kit cell
+     - Its area
    * - tap_1
      - 1
      - 0.46 by 4.08 um
      - 1.877 um²
+     - sky130_fd_sc_hd__tapvpwrvgnd_1
+     - 1.251 um²
    * - dlp_1
      - 10
      - 4.60 by 4.08 um
      - 18.77 um²
+     - sky130_fd_sc_hd__dlxtp_1
+     - 15.01 um²
 
-The areas are the figures tap_1.area_um2 and dlp_1.area_um2 that
-``signoff run signoff/detenta.toml`` reported on 2026-12-20.
+Our areas are the figures tap_1.area_um2 and dlp_1.area_um2 that
+``signoff run signoff/detenta.toml`` reported on 2026-12-20, and the kit's
+come from the SIZE lines of its sky130_fd_sc_hd LEF. dlp_1 takes 1.25 times the
+area of the kit's latch, in ten sites where the kit's uses twelve of a site
+two thirds as tall.
 
 Where the plan and the layout differ
 ====================================

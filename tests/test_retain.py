@@ -15,21 +15,21 @@ def test_dlp_1_loop_is_found():
     assert (loop.inverter[0].w, loop.inverter[1].w) == (1.05, 0.42)
 
 
+def _inverter(tmp_path, pmos, nmos):
+    path = tmp_path / "inv.spice"
+    path.write_text(f".subckt inv A Y VGND VNB VPB VPWR\nXM1 Y A VPWR VPB {pmos}\nXM2 Y A VGND VNB {nmos}\n.ends\n")
+    return retain.read_schematic(path, "inv")[1]
+
+
 def test_sizes_read_with_units_and_multipliers(tmp_path):
-    path = tmp_path / "a.spice"
-    path.write_text(".subckt a A Y VGND VNB VPB VPWR\n"
-                    "XM1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1050n l=0.15u m=2\n"
-                    "XM2 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt\n+ w=0.42 l=0.15\n.ends\n")
-    _, transistors = retain.read_schematic(path, "a")
+    transistors = _inverter(tmp_path, "sky130_fd_pr__pfet_01v8 w=1050n l=0.15u m=2",
+                            "sky130_fd_pr__nfet_01v8_lvt\n+ w=0.42 l=0.15")
     assert [(t.w, t.l) for t in transistors] == [(2.1, 0.15), (0.42, 0.15)]
 
 
 def test_a_schematic_without_a_loop_fails(tmp_path):
-    path = tmp_path / "inv.spice"
-    path.write_text(".subckt inv A Y VGND VNB VPB VPWR\n"
-                    "XM1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.05 l=0.15\n"
-                    "XM2 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15\n.ends\n")
-    _, transistors = retain.read_schematic(path, "inv")
+    transistors = _inverter(tmp_path, "sky130_fd_pr__pfet_01v8 w=1.05 l=0.15",
+                            "sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15")
     with pytest.raises(retain.RetainError, match="found 0"):
         retain.find_loop(transistors)
 
