@@ -134,7 +134,7 @@ First review
        case is weaker than the review thought: the exchange leaves the yield
        unchanged whenever du and dv have equal spreads, and for dlp_1 they
        differ by 0.2 %, so the exchange moves the yield by at most 2e-4
-       (Retention model, section Checks).
+       (Retention model, section Checks, which names the run).
    * - R11
      - In ngspice 45, ``reset`` or ``alterparam`` in a \*_mm section draws new
        mismatch (one current moved from 59 nA to 27 nA), so a bisection that
@@ -172,8 +172,10 @@ First review
      - Eq. (17) is used with the nMOS factor k_n W_n / L_n restored.
      - ``tests/test_vtc.py`` holds alpha0 against the simulated gradient at
        Vin = 0 and 0.16 V: the restored form is 4 % off, the Eq. (7) gradient
-       1.9 times. At 0.3 V the restored form comes out 1.7 times low, because
-       the pfet fit covers gate voltages up to about 0.16 V only. The flipped
+       1.9 times (``pytest -s tests/test_vtc.py``, 2026-12-20). The same
+       bench run by hand at 0.3 V gave a simulated gradient of 1.99e-4
+       against 1.18e-4 from the restored form, 1.7 times low, because the
+       pfet fit covers gate voltages up to about 0.16 V only. The flipped
        sign of x_alpha in Eq. (21) is the planted fault flipped_x_alpha, which
        fails the Eq. (18) test in ``signoff run``.
    * - R15
@@ -183,9 +185,11 @@ First review
      - Skewed corners are named by what the devices do, nMOS first, so our
        fs_0p50 uses the kit section sf (Specification, section Supply and
        corners).
-     - ``tests/test_fit.py`` holds it: at kit section sf the nfet_01v8_lvt
-       (W = 0.42 um) carries 523 nA at 0.5 V against 3.49 nA at section fs,
-       and the pfet_01v8 (W = 1.05 um) 11.3 nA against 215 nA.
+     - ``tests/test_fit.py`` holds it. ``detenta fit --vdd 0.15:0.6`` at
+       our fs and sf (2026-12-20) printed, at 0.5 V, 523 nA for the
+       nfet_01v8_lvt (W = 0.42 um) at kit section sf against 3.49 nA at
+       section fs, and 11.3 nA against 215 nA for the pfet_01v8
+       (W = 1.05 um).
 
 Second review of the plan
 =========================
@@ -338,8 +342,10 @@ review.
      - ``signoff run``, checks drc and abutment.
    * - ngspice's default gmin puts 1 pS across each junction, which adds
        about 0.5 pA to an off current of the same size, so the plan's
-       nfet_01v8_lvt off current of 1.1 pA is about half artefact (0.61 pA
-       with gmin = 1e-15 S).
+       nfet_01v8_lvt off current of 1.1 pA is about half artefact. An
+       operating-point run of one device (W = 1 um, 27 C, tt, VDS = 0.5 V,
+       2026-12-20) gave 1.11 pA with the default gmin and 0.61 pA with
+       gmin = 1e-15 S.
      - medium
      - The fit deck sets gmin to 1e-15 S. Leakage and Monte-Carlo decks must
        do the same (``release:make_lib``, ``release:mc``).

@@ -22,7 +22,9 @@ current. Only points with VGS at or below VDS take part, as in a latch, and
 only the subthreshold part of each curve, where the local slope of ln I
 against VGS is at least 0.8 of that curve's largest slope. The deck sets gmin
 to 1e-15 S, because the default 1 pS across each junction adds about 0.5 pA to
-an off current of the same size.
+an off current of the same size (1.11 pA against 0.61 pA for an
+nfet_01v8_lvt 1 um wide at tt, 27 C and 0.5 V, in an operating-point run on
+2026-12-20).
 
 With ``--stack`` the same command fits the equivalent inverter of section 4.1:
 two equal devices in series, the data device at the rail with its gate swept
@@ -107,8 +109,9 @@ on 2026-12-20.
 
 The pfet's steepest slope is at VGS = 0 and falls below 0.8 of it by 0.16 V
 at tt, so its fit holds only for small gate voltages. That covers retention
-near 0.16 V, but above about 0.2 V Eq. (1) overstates the pMOS current (by 19
-times at 0.5 V).
+near 0.16 V, but above about 0.2 V Eq. (1) overstates the pMOS current. At
+0.5 V the tt fit gives 0.89 uA where its own sweep has 47.7 nA, 19 times less
+(both from the stored result of the tt pfet fit above).
 
 Model
 =====
@@ -184,10 +187,11 @@ Checks
        four supplies
    * - Eqs. (8) to (11)
      - the simulated VTC of the storage inverter at 0.16 V, within 8 mV (the
-       largest error seen is 3.7 mV, on V_IL)
+       largest error in ``pytest -s tests/test_vtc.py`` on 2026-12-20 was
+       3.7 mV, on V_IL)
    * - alpha0
-     - the simulated gradient at Vin = 0 at 0.16 V, within 30 % (4 % seen);
-       the Eq. (7) gradient is 1.9 times off
+     - the simulated gradient at Vin = 0 at 0.16 V, within 30 % (4 % in the
+       same run); the Eq. (7) gradient is 1.9 times off
    * - The fit
      - a hand calculation from two points of one sweep (n from the slope,
        eta from two drain voltages)
@@ -196,5 +200,6 @@ Exchanging H with L (and H' with L') in Eq. (26) leaves the yield unchanged
 whenever du and dv have the same spread, which holds for any two inverters
 with equal shift spreads, not only for two equal inverters. For dlp_1 the two
 spreads differ by about 0.2 %, so the exchange moves the yield by at most
-2e-4. The planted fault is caught only because the Eq. (26) test is held to
+2e-4 (evaluated with the model on the parameters in
+``tests/cases/retain/dlp_1_tt.json`` at 0.10, 0.13 and 0.16 V on 2026-12-20). The planted fault is caught only because the Eq. (26) test is held to
 1e-7.

@@ -106,7 +106,9 @@ Gates are balanced with the pMOS about 2.5 times as wide as the nMOS. In the
 kit section sf (our fs_0p50) the on currents are 769 nA for the nMOS and 20 nA
 for the pMOS. In the kit section fs (our sf_0p50) an off pfet_01v8 of
 W = 0.42 um leaks about 107 pA, and the plan takes this as the worst case for a
-floating node that an off pMOS pulls on.
+floating node that an off pMOS pulls on. The 1.1 pA off current of the
+nfet_01v8_lvt includes about 0.5 pA from ngspice's default gmin (Design
+review, section Found while building).
 
 Mismatch is a threshold shift on each device instance, drawn in the \*_mm
 sections of the combined library, with sigma(dVth) = A / sqrt(W L mult). The

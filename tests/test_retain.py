@@ -43,11 +43,12 @@ def test_garbled_device_line_fails(tmp_path):
 
 @pytest.mark.parametrize("args,message", [
     (["nosuch_1"], "schematic"),
-    (["dlp_1", "--vdd", "0.5:0.15:0.01"], "reversed or empty"),
-    (["dlp_1", "--vdd", "0.3:0.3:0.01"], "reversed or empty"),
-    (["dlp_1", "--vdd", "0.15:0.5:0"], "step must be positive"),
+    (["dlp_1", "--vdd", "0.5:0.15:0.01"], "supply range 0.5:0.15 is reversed"),
+    (["dlp_1", "--vdd", "0.3:0.3:0.01"], "supply range 0.3:0.3 is empty"),
+    (["dlp_1", "--vdd", "0.15:0.5:0"], "must be positive"),
     (["dlp_1", "--vdd", "0.15:0.5"], "LOW:HIGH:STEP"),
-    (["dlp_1", "--vdd", "0.15:2.5:0.1"], "0 to 1.8 V"),
+    (["dlp_1", "--vdd", "0.15:2.5:0.1"], "at most 1.8 V"),
+    (["dlp_1", "--vdd", "0.15:0.5:x"], "LO:HI or LO:HI:STEP"),
     (["dlp_1", "--corner", "nokit"], "nokit"),
 ])
 def test_bad_input_stops_with_a_message(args, message, capsys, tmp_path):

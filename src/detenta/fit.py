@@ -11,12 +11,11 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy import constants
 
-from detenta import kit, spice
+from detenta import kit, model, spice
 
-TEMPERATURE = 298.15
-THERMAL_VOLTAGE = constants.k * TEMPERATURE / constants.e
+TEMPERATURE_C = 25.0
+THERMAL_VOLTAGE = model.thermal_voltage(TEMPERATURE_C)
 VGS_STEP = 0.005
 VGS_STOP = 0.6
 VDS_STEP = 0.05
@@ -179,7 +178,7 @@ def deck(benches: list[Bench], process: str, supply) -> str:
     lines = [
         f"* detenta fit at {process}",
         f'.lib "{kit.combined_lib()}" {kit.section(process)}',
-        f".temp {TEMPERATURE - constants.zero_Celsius:g}",
+        f".temp {TEMPERATURE_C:g}",
         # The default gmin of 1e-12 S across every junction adds 0.5 pA at
         # 0.5 V to the drain current, more than the off current of an
         # nfet_01v8_lvt at W = 0.42 um; abstol must also sit below that current.

@@ -173,21 +173,14 @@ def read_params(path: Path):
 
 
 def parse_range(text: str):
-    try:
-        parts = [float(v) for v in text.split(":")]
-    except ValueError as error:
-        raise RetainError(f"can't read the supply range {text!r}") from error
-    if len(parts) != 3:
+    """LOW:HIGH:STEP in volts, checked as the fit checks its drain range."""
+    if len(text.split(":")) != 3:
         raise RetainError(f"the supply range {text!r} must be LOW:HIGH:STEP")
-    low, high, step = parts
-    if step <= 0:
-        raise RetainError(f"the supply step must be positive, got {step}")
-    if high <= low:
-        raise RetainError(f"the supply range {text!r} is reversed or empty")
-    if low <= 0 or high > 1.8:
-        raise RetainError(f"the supply range {text!r} must lie within 0 to 1.8 V")
-    count = int(math.floor((high - low) / step + 1e-9)) + 1
-    return [round(low + i * step, 6) for i in range(count)]
+    try:
+        supply = fit.parse_supply(text)
+    except fit.InputError as error:
+        raise RetainError(str(error).replace("drain range", "supply range")) from error
+    return [float(v) for v in fit.drain_voltages(supply)]
 
 
 def probit(value: float) -> float:
