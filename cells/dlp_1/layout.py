@@ -1,118 +1,166 @@
 """dlp_1: pulsed latch, transparent while GATE is high."""
 
-from detenta.layers import LAYER
+from detenta.layers import LAYER, WIDTH
 from detenta.template import (
     GATE_LENGTH,
     HEIGHT,
+    LI_LICON_ENCLOSURE_END,
     LICON,
+    LICON_DIFF_ENCLOSURE,
+    LICON_POLY_ENCLOSURE_END,
+    MCON,
+    MET1_MCON_ENCLOSURE,
+    MET1_MCON_ENCLOSURE_END,
     NMOS_ROW,
     PAD_ROWS,
     PMOS_ROW,
     POLY_ENDCAP,
     CellLayout,
+    snap,
     track_x,
+    track_y,
 )
 
-WN = 0.42
-WP = 1.05
+NMOS_WIDTH = 0.42
+PMOS_WIDTH = 1.05
+LI_SPACE = 0.17
 
 # nMOS at the bottom of its row, pMOS at the top of its own
-N_DIFF = (NMOS_ROW[0], NMOS_ROW[0] + WN)
-P_DIFF = (PMOS_ROW[1] - WP, PMOS_ROW[1])
+NMOS_DIFF = (NMOS_ROW[0], NMOS_ROW[0] + NMOS_WIDTH)
+PMOS_DIFF = (PMOS_ROW[1] - PMOS_WIDTH, PMOS_ROW[1])
+DIFF_END = LICON / 2 + LICON_DIFF_ENCLOSURE
 
-# contact (c) and gate (g) columns, left to right
-C_Q, G_X1, C_PWR1, G_X2, C_Y = 0.27, 0.50, 0.73, 0.96, 1.19
-C_PWR2, G_Y, G_S2, C_X, G_S1, G_D, C_PWR3, G_GATE, C_GB = 1.71, 1.94, 2.45, 2.70, 2.95, 3.46, 3.70, 3.95, 4.18
+# pin tracks
+Q_TRACK = track_x(0)
+D_TRACK = track_x(7)
+GATE_TRACK = track_x(8)
 
-R1, R2, R3, R4 = PAD_ROWS
-DIFF_END = 0.125
+# output and storage inverters
+Q_CONTACT = 0.27
+OUTPUT_GATE = 0.50
+LEFT_SUPPLY = 0.73
+STORAGE_GATE = 0.96
+Y_CONTACT = 1.19
 
-# mcon heights on the contact columns
-N_MCON_Y = 0.53
-X_P_MCON_Y = 3.06
-GB_MET1_Y = 3.57
-X_MET1_Y = 0.85
+# feedback and input clocked inverters, then the GATE inverter
+MIDDLE_SUPPLY = 1.71
+FEEDBACK_GATE = 1.94
+FEEDBACK_CLOCK = 2.45
+X_CONTACT = 2.70
+INPUT_CLOCK = 2.95
+D_GATE = D_TRACK
+RIGHT_SUPPLY = 3.70
+INVERTER_GATE = 3.95
+GATE_N_CONTACT = snap(GATE_TRACK + LICON + LI_SPACE)
 
+ROW_1, ROW_2, ROW_3, ROW_4 = PAD_ROWS
+PAD_HALF_HEIGHT = LICON / 2 + LICON_POLY_ENCLOSURE_END
 HALF_LI = LICON / 2
-HALF_M1 = 0.07
+
+# li under the pMOS contacts, free across the whole cell
+PMOS_CHANNEL = track_y(7)
+
+# poly link between the two gate_n stubs, midway between the pad rows it passes
+JUMPER_Y = snap((ROW_2 + ROW_3) / 2)
+
+# GATE runs between two track rows so that it offers no access point on D's track
+GATE_RUN_Y = snap((ROW_1 + ROW_2) / 2)
+
+# pin bars, centred on their tracks
+Q_BAR_HALF_WIDTH = Q_CONTACT + HALF_LI - Q_TRACK
+GATE_BAR_BOTTOM = ROW_1 - HALF_LI - LI_LICON_ENCLOSURE_END
+GATE_BAR_TOP = snap(2 * ROW_2 - GATE_BAR_BOTTOM)
+
+# storage node on met1
+X_NMOS_MCON_Y = 0.53
+X_PMOS_MCON_Y = 3.06
+X_ROUTE_Y = 0.85
+X_ROUTE_WIDTH = MCON + 2 * MET1_MCON_ENCLOSURE
+HALF_MET1 = WIDTH["met1"] / 2
+LANDING_HALF_WIDTH = MCON / 2 + MET1_MCON_ENCLOSURE_END
 
 
 def layout():
     cell = CellLayout("dlp_1", sites=10)
 
-    # diffusion: output and storage inverters, then the two clocked inverters and the gate inverter
-    for x0, x1 in ((C_Q - DIFF_END, C_Y + DIFF_END), (C_PWR2 - DIFF_END, C_GB + DIFF_END)):
-        cell.diffusion(x0, x1, *N_DIFF)
-        cell.diffusion(x0, x1, *P_DIFF)
+    # diffusion strips
+    for left, right in ((Q_CONTACT, Y_CONTACT), (MIDDLE_SUPPLY, GATE_N_CONTACT)):
+        cell.diffusion(left - DIFF_END, right + DIFF_END, *NMOS_DIFF)
+        cell.diffusion(left - DIFF_END, right + DIFF_END, *PMOS_DIFF)
 
-    n_bottom = N_DIFF[0] - POLY_ENDCAP
-    p_top = P_DIFF[1] + POLY_ENDCAP
+    n_bottom = NMOS_DIFF[0] - POLY_ENDCAP
+    p_top = PMOS_DIFF[1] + POLY_ENDCAP
 
-    # gates that run through both rows
-    for x in (G_X1, G_X2, G_Y, G_D, G_GATE):
+    # gates through both rows
+    for x in (OUTPUT_GATE, STORAGE_GATE, FEEDBACK_GATE, D_GATE, INVERTER_GATE):
         cell.gate(x, n_bottom, p_top)
 
-    # clocked devices: each column is cut between its nMOS and its pMOS pad
-    cell.gate(G_S2, n_bottom, R2)
-    cell.gate(G_S2, R4, p_top)
-    cell.gate(G_S1, n_bottom, R1)
-    cell.gate(G_S1, R3, p_top)
+    # GATE stubs of the clocked inverters
+    cell.gate(FEEDBACK_CLOCK, ROW_4, p_top)
+    cell.gate(INPUT_CLOCK, n_bottom, ROW_1)
+
+    # gate_n stubs, joined by a poly jumper that passes under GATE's li
+    jumper_low = JUMPER_Y - GATE_LENGTH / 2
+    jumper_high = JUMPER_Y + GATE_LENGTH / 2
+    cell.gate(FEEDBACK_CLOCK, n_bottom, jumper_high)
+    cell.gate(INPUT_CLOCK, jumper_low, p_top)
+    cell.rect(LAYER.poly, FEEDBACK_CLOCK - GATE_LENGTH / 2, jumper_low,
+              INPUT_CLOCK + GATE_LENGTH / 2, jumper_high)
 
     # gate pads
-    s2n = (2.36, R2)
-    s1p = (3.04, R3)
-    cell.poly_pad(0.73, R1, gate_x=G_X1)
-    cell.rect(LAYER.poly, G_X1 - GATE_LENGTH / 2, R1 - 0.165, G_X2 + GATE_LENGTH / 2, R1 + 0.165)
-    cell.poly_pad(1.81, R2, gate_x=G_Y)
-    cell.poly_pad(*s2n, gate_x=G_S2)
-    cell.poly_pad(G_S2, R4, gate_x=G_S2, li="horizontal")
-    cell.poly_pad(G_S1, R1, gate_x=G_S1, li="horizontal")
-    cell.poly_pad(*s1p, gate_x=G_S1)
-    cell.poly_pad(3.52, R3, gate_x=G_D, li="horizontal")
-    cell.poly_pad(3.89, R1, gate_x=G_GATE)
+    cell.poly_pad(LEFT_SUPPLY, ROW_1, gate_x=OUTPUT_GATE)
+    cell.rect(LAYER.poly, OUTPUT_GATE - GATE_LENGTH / 2, ROW_1 - PAD_HALF_HEIGHT,
+              STORAGE_GATE + GATE_LENGTH / 2, ROW_1 + PAD_HALF_HEIGHT)
+    cell.poly_pad(FEEDBACK_GATE, ROW_2)
+    cell.poly_pad(FEEDBACK_CLOCK, ROW_4)
+    cell.poly_pad(INPUT_CLOCK, ROW_1, li="horizontal")
+    cell.poly_pad(INPUT_CLOCK, ROW_4)
+    cell.poly_pad(D_GATE, ROW_3, li="horizontal")
+    cell.poly_pad(GATE_TRACK, ROW_1, gate_x=INVERTER_GATE)
 
     # diffusion contacts, supply columns strapped to the rails
-    for x in (C_PWR1, C_PWR2, C_PWR3):
-        cell.diff_contact(x, *N_DIFF, li_to=0.0)
-        cell.diff_contact(x, *P_DIFF, li_to=HEIGHT)
+    for x in (LEFT_SUPPLY, MIDDLE_SUPPLY, RIGHT_SUPPLY):
+        cell.diff_contact(x, *NMOS_DIFF, li_to=0.0)
+        cell.diff_contact(x, *PMOS_DIFF, li_to=HEIGHT)
     contacts = {}
-    for x in (C_Q, C_Y, C_X, C_GB):
-        n_lo, n_hi = cell.diff_contact(x, *N_DIFF)
-        p_lo, p_hi = cell.diff_contact(x, *P_DIFF)
-        contacts[x] = (n_lo, n_hi, p_lo, p_hi)
+    for x in (Q_CONTACT, Y_CONTACT, X_CONTACT, GATE_N_CONTACT):
+        contacts[x] = cell.diff_contact(x, *NMOS_DIFF) + cell.diff_contact(x, *PMOS_DIFF)
 
-    # Q and Y: li straps from the nMOS to the pMOS contact
-    for x in (C_Q, C_Y):
-        n_lo, n_hi, p_lo, p_hi = contacts[x]
-        cell.li(x - HALF_LI, n_hi, x + HALF_LI, p_lo)
-    cell.li(0.145, R2 - HALF_LI, C_Q + HALF_LI, R2 + HALF_LI)
-    cell.li(C_Y - HALF_LI, R2 - HALF_LI, 1.81 + HALF_LI, R2 + HALF_LI)
+    # Q bar
+    n_low, _, _, p_high = contacts[Q_CONTACT]
+    cell.li(Q_TRACK - Q_BAR_HALF_WIDTH, n_low - LI_LICON_ENCLOSURE_END,
+            Q_TRACK + Q_BAR_HALF_WIDTH, p_high + LI_LICON_ENCLOSURE_END)
 
-    # GATE: li from its own pad along R1, up beside the X column and over to the S2 pMOS pad
-    cell.li(C_X - HALF_LI, R1 - HALF_LI, 3.89 + HALF_LI, R1 + HALF_LI)
-    cell.li(C_X - HALF_LI, R1 - HALF_LI, C_X + HALF_LI, R4 + HALF_LI)
-    cell.li(G_S2 - HALF_LI, R4 - HALF_LI, C_X + HALF_LI, R4 + HALF_LI)
+    # y strap to the feedback gate
+    _, n_high, p_low, _ = contacts[Y_CONTACT]
+    cell.li(Y_CONTACT - HALF_LI, n_high, Y_CONTACT + HALF_LI, p_low)
+    cell.li(Y_CONTACT - HALF_LI, ROW_2 - HALF_LI, FEEDBACK_GATE + HALF_LI, ROW_2 + HALF_LI)
 
-    # X: met1 from both contacts to the pad of the storage and output inverters
-    cell.mcon(C_X, N_MCON_Y, met1="horizontal")
-    cell.mcon(C_X, X_P_MCON_Y)
-    cell.mcon(0.73, R1)
-    cell.wire("met1", [(C_X, N_MCON_Y), (C_X, X_P_MCON_Y)])
-    cell.wire("met1", [(C_X, X_MET1_Y), (0.73, X_MET1_Y), (0.73, R1)], width=0.23)
+    # GATE: pin bar, run over the input nMOS pad and up to the feedback pMOS pad
+    cell.li(GATE_TRACK - HALF_LI, GATE_BAR_BOTTOM, GATE_TRACK + HALF_LI, GATE_BAR_TOP)
+    cell.li(FEEDBACK_CLOCK - HALF_LI, GATE_RUN_Y - HALF_LI, GATE_TRACK + HALF_LI, GATE_RUN_Y + HALF_LI)
+    cell.li(FEEDBACK_CLOCK - HALF_LI, GATE_RUN_Y - HALF_LI, FEEDBACK_CLOCK + HALF_LI, ROW_4)
 
-    # a notch narrower than the met1 spacing would open between the landing and the route
-    cell.met1(C_X - 0.145, N_MCON_Y, C_X + 0.145, X_MET1_Y + HALF_M1)
+    # gate_n: strap, channel under the pMOS contacts, input pMOS pad
+    _, n_high, p_low, _ = contacts[GATE_N_CONTACT]
+    cell.li(GATE_N_CONTACT - HALF_LI, n_high, GATE_N_CONTACT + HALF_LI, p_low)
+    cell.li(INPUT_CLOCK - HALF_LI, PMOS_CHANNEL - HALF_LI, GATE_N_CONTACT + HALF_LI, PMOS_CHANNEL + HALF_LI)
+    cell.li(INPUT_CLOCK - HALF_LI, ROW_4, INPUT_CLOCK + HALF_LI, PMOS_CHANNEL)
 
-    # GB: met1 over the pMOS row to the two clocked-device pads
-    cell.mcon(C_GB, N_MCON_Y, met1="horizontal")
-    cell.mcon(C_GB, GB_MET1_Y, met1="horizontal")
-    cell.mcon(*s2n)
-    cell.mcon(*s1p)
-    cell.wire("met1", [(C_GB, N_MCON_Y), (C_GB, GB_MET1_Y), (s2n[0], GB_MET1_Y), (s2n[0], s2n[1])])
-    cell.wire("met1", [(s1p[0], GB_MET1_Y), (s1p[0], s1p[1])])
+    # x: met1 from both contacts to the output and storage gate pad
+    cell.mcon(X_CONTACT, X_NMOS_MCON_Y, met1="horizontal")
+    cell.mcon(X_CONTACT, X_PMOS_MCON_Y)
+    cell.mcon(LEFT_SUPPLY, ROW_1)
+    cell.wire("met1", [(X_CONTACT, X_NMOS_MCON_Y), (X_CONTACT, X_PMOS_MCON_Y)])
+    cell.wire("met1", [(X_CONTACT, X_ROUTE_Y), (LEFT_SUPPLY, X_ROUTE_Y), (LEFT_SUPPLY, ROW_1)],
+              width=X_ROUTE_WIDTH)
+
+    # fill the landing up to the route; the notch between them is narrower than the met1 spacing
+    cell.met1(X_CONTACT - LANDING_HALF_WIDTH, X_NMOS_MCON_Y,
+              X_CONTACT + LANDING_HALF_WIDTH, X_ROUTE_Y + HALF_MET1)
 
     # pins
-    cell.signal_pin("Q", track_x(0), R2)
-    cell.signal_pin("D", track_x(7), R3)
-    cell.signal_pin("GATE", track_x(7), R1)
+    cell.signal_pin("Q", Q_TRACK, ROW_2)
+    cell.signal_pin("D", D_TRACK, ROW_3)
+    cell.signal_pin("GATE", GATE_TRACK, ROW_2)
     return cell
