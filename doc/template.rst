@@ -6,9 +6,8 @@ Every detenta cell is 4.08 um tall, which is 12 tracks of 0.34 um, and a whole
 number of 0.46 um sites wide. VGND runs along the bottom edge and VPWR along the
 top, and rows are mirrored so that neighbours share a rail. The nMOS devices sit
 in a row near VGND, the pMOS devices in a taller row near VPWR, and the band
-between them holds the gate contacts and the wiring. The numbers below are the
-ones in ``src/detenta/template.py``, and the template check (``detenta check``)
-holds every built cell to them.
+between them holds the gate contacts and the wiring. The template check (``detenta check``) reads each built
+GDS and holds it to the numbers below.
 
 We quote the kit's rule names as the KLayout deck and Magic's sky130A rules
 print them.
@@ -36,10 +35,42 @@ Site, rails and pins
    * - Signal pins
      - li1, the pin shape centred on x = 0.23 + 0.46 i and y = 0.17 + 0.34 j
      - the routing tracks, so that every pin is reached on a track crossing
+       (see Pin access below)
    * - Cell edge clearances
-     - diffusion 0.135 um, poly 0.105 um, li1 0.085 um (rails excepted)
-     - half of difftap.3 (0.27), poly.2 (0.21) and li.3 (0.17), so that any
-       two cells abut in either flip
+     - diffusion 0.135 um, poly 0.105 um, li1 0.085 um, met1 0.07 um (rails
+       excepted)
+     - half of difftap.3 (0.27), poly.2 (0.21), li.3 (0.17) and met1.2
+       (0.14), so that any two cells abut in either flip
+
+Pin access
+==========
+
+The block's router reaches an li1 pin with the kit's tech LEF vias, an
+L1M1_PR at a crossing of the li1 tracks and then an M1M2_PR up to a vertical
+met2 track. A pin is only as good as the crossings where that stack lands, so
+every signal pin must have at least one access crossing, where
+
+* the pin's li1 covers the li1 of L1M1_PR,
+* the pin's li1 there is a bar centred on a track, which means its extent
+  along the horizontal line through the crossing is symmetric about the
+  crossing, or its extent along the vertical line is,
+* the met1 of both vias keeps the tech LEF's met1 spacing from every met1
+  shape of the cell, rails included, measured as DRC measures it, and stays
+  half that spacing inside the cell sides,
+* the met2 of M1M2_PR keeps the met2 spacing from any met2 of the cell.
+
+A met2 track carries one pin, so a pin whose only access track is also an
+access track of another pin needs an access crossing on a second track. The
+template check takes the vias (L1M1_PR and M1M2_PR, the plain ones with each
+metal along its preferred direction) and the spacings from the kit's tech LEF
+when it runs. For example, the met1 of the two vias spans 0.32 by 0.26 um about
+the crossing, so with the 0.14 um met1 spacing no other met1 may come within
+0.30 um of a crossing sideways and within 0.27 um up or down. The rule came
+from a routing probe of the first dlp_1 (Design review, R19).
+
+``detenta build`` lists each cell's access crossings in its pin table, which
+``make cells`` copies to doc/pins/ and the sign-off's rebuilt check compares
+with a fresh build.
 
 Device rows and gate contacts
 =============================
@@ -61,7 +92,8 @@ Device rows and gate contacts
        at y = 2.21 um keeps 0.19 um from diffusion (licon.14)
    * - Row ratio
      - 1.34 um of pMOS row to 0.52 um of nMOS row, 2.6 to 1
-     - the plan's device table asks for pMOS about 2.5 times the nMOS width
+     - the pMOS width that balances a gate (Specification, section
+       Devices)
    * - Gate contact rows
      - licon centres at y = 1.19, 1.53, 1.87 and 2.21 um
      - on the li1 track grid, 0.19 um from both rows (licon.14)
@@ -138,11 +170,11 @@ come from the SIZE lines of its sky130_fd_sc_hd LEF. dlp_1 takes 1.25 times the
 area of the kit's latch, in ten sites where the kit's uses twelve of a site
 two thirds as tall.
 
-Where the plan and the layout differ
-====================================
+Rules found with DRC
+====================
 
-We measured three departures from the plan with Magic's full rules and the
-kit's KLayout deck, and the template now carries them.
+Three template rules came out of DRC runs (Magic's full rules and the kit's
+KLayout deck) on the first cells.
 
 * The nwell also runs 0.19 um past the cell sides. With the nwell cut at the
   cell edge, a lone dlp_1 failed diff/tap.8 (nwell enclosure of pdiff) where

@@ -1,17 +1,18 @@
 import klayout.db as kdb
 import pytest
 
+from detenta import build, kit, techlef, templatecheck
 from detenta import template as t
-from detenta import templatecheck
 from detenta.layers import LAYER
 
-from conftest import CELLS
+from conftest import CASES, CELLS
 
 
 def test_every_cell_keeps_the_template(built_gds):
     assert set(built_gds) >= {"dlp_1", "tap_1"}
     for name, (path, kind) in built_gds.items():
-        assert templatecheck.check(path, name, kind) == [], name
+        pins = build.signal_ports(CELLS, name)
+        assert templatecheck.check(path, name, kind, pins) == [], name
 
 
 def test_pmos_row_is_about_two_and_a_half_times_the_nmos_row():
@@ -73,7 +74,7 @@ def _move_layer(layer, dx=0.0, dy=0.0, only=None):
 def test_a_layer_moved_by_one_grid_step_fails(built_gds, tmp_path, layer, dx, dy, fault):
     source, kind = built_gds["dlp_1"]
     target = _edited(source, "dlp_1", tmp_path / "dlp_1.gds", _move_layer(layer, dx, dy))
-    faults = templatecheck.check(target, "dlp_1", kind)
+    faults = templatecheck.check(target, "dlp_1", kind, build.signal_ports(CELLS, "dlp_1"))
     assert any(fault in text for text in faults), faults
 
 
@@ -117,8 +118,9 @@ def test_a_pin_without_a_label_fails(built_gds, tmp_path):
                 shape.delete()
 
     target = _edited(source, "dlp_1", tmp_path / "dlp_1.gds", unlabel)
-    faults = templatecheck.check(target, "dlp_1", kind)
+    faults = templatecheck.check(target, "dlp_1", kind, build.signal_ports(CELLS, "dlp_1"))
     assert any("has no label" in text for text in faults), faults
+    assert any("pin D is missing" in text for text in faults), faults
 
 
 def test_missing_and_garbled_gds_fail(tmp_path):
@@ -145,3 +147,155 @@ def test_wire_uses_the_layer_cross_section(tmp_path):
     met1 = kdb.Region(layout.cell("wire_1").begin_shapes_rec(index)).merged()
     route = met1 & kdb.Region(kdb.Box(0, 1000, 1840, 3500))
     assert route.bbox() == kdb.Box(500, 1930, 1570, 3000)
+
+
+# pin access: one crossing at (1.15, 1.87), whose via pads span x 0.99 to 1.31 and y 1.74 to 2.00
+CROSSING = (t.track_x(2), t.track_y(5))
+SPACING = 0.14
+
+
+def _access_cell(tmp_path, name, pads=(("A", CROSSING),), li=(), met1=(), sites=4):
+    cell = t.CellLayout(name, sites=sites)
+    for pin, (x, y) in pads:
+        cell.li(x - t.LICON / 2, y - t.LICON / 2, x + t.LICON / 2, y + t.LICON / 2)
+        cell.signal_pin(pin, x, y)
+    for box in li:
+        cell.li(*box)
+    for box in met1:
+        cell.met1(*box)
+    path = tmp_path / f"{name}.gds"
+    cell.write_gds(path)
+    return path
+
+
+def _pad_edges():
+    x, y = CROSSING
+    return x - 0.16, x + 0.16, y - 0.13, y + 0.13
+
+
+def _neighbour(side, gap):
+    left, right, bottom, top = _pad_edges()
+    if side == "left":
+        return (0.30, 1.60, left - gap, 2.14)
+    if side == "right":
+        return (right + gap, 1.60, 1.70, 2.14)
+    if side == "above":
+        return (0.90, top + gap, 1.40, 2.40)
+    return (right + gap, top + gap, 1.70, 2.40)
+
+
+@pytest.mark.parametrize("side", ["left", "right", "above", "diagonal"])
+def test_a_pin_just_clear_of_met1_passes(tmp_path, side):
+    # diagonal: 0.10 um in x and in y is 0.141 um apart, as DRC measures it
+    gap = 0.10 if side == "diagonal" else SPACING
+    path = _access_cell(tmp_path, "clear_1", met1=[_neighbour(side, gap)])
+    assert templatecheck.check(path, "clear_1", pins=["A"]) == []
+
+
+@pytest.mark.parametrize("side", ["left", "right", "above", "diagonal"])
+def test_a_pin_just_not_clear_of_met1_fails(tmp_path, side):
+    gap = (0.10 if side == "diagonal" else SPACING) - t.GRID
+    path = _access_cell(tmp_path, "near_1", met1=[_neighbour(side, gap)])
+    faults = templatecheck.check(path, "near_1", pins=["A"])
+    assert faults == ["near_1: pin A has no track crossing where L1M1_PR and M1M2_PR land on li1 centred "
+                      "on a track, clear of the cell's met1 by 0.14 um"]
+
+
+def test_a_missing_pin_fails(tmp_path):
+    path = _access_cell(tmp_path, "missing_1")
+    faults = templatecheck.check(path, "missing_1", pins=["A", "B"])
+    assert faults == ["missing_1: pin B is missing (no B label on the li1 pin layer)"]
+
+
+def test_a_pin_that_is_no_port_fails(tmp_path):
+    path = _access_cell(tmp_path, "extra_1")
+    assert templatecheck.check(path, "extra_1", pins=[]) == ["extra_1: li1 pin A is not a signal port of the cell"]
+
+
+def test_an_off_track_bar_with_a_tab_has_no_access(tmp_path):
+    x, y = t.track_x(0), t.track_y(4)
+    bar = (0.185, 0.285, 0.355, 3.82)
+    tab = (0.145, y - t.LICON / 2, 0.185, y + t.LICON / 2)
+    path = _access_cell(tmp_path, "tab_1", pads=(("Q", (x, y)),), li=[bar, tab])
+    faults = templatecheck.check(path, "tab_1", pins=["Q"])
+    assert len(faults) == 1 and "pin Q has no track crossing" in faults[0]
+
+    centred = (0.105, 0.285, 0.355, 3.82)
+    path = _access_cell(tmp_path, "bar_1", pads=(("Q", (x, y)),), li=[centred])
+    assert templatecheck.check(path, "bar_1", pins=["Q"]) == []
+    crossings = templatecheck.access_points(path, "bar_1", ["Q"])["Q"].crossings
+    assert (x, y) in crossings and (x, t.track_y(11)) not in crossings
+
+
+def test_a_t_junction_is_no_access_point(tmp_path):
+    x, y = t.track_x(1), t.track_y(5)
+    bar = (x - 0.085, 0.50, x + 0.085, 3.50)
+    branch = (x + 0.085, y - 0.085, 1.40, y + 0.085)
+    path = _access_cell(tmp_path, "tee_1", pads=(("A", (x, t.track_y(3))),), li=[bar, branch])
+    crossings = templatecheck.access_points(path, "tee_1", ["A"])["A"].crossings
+    assert (x, y) not in crossings
+    assert (t.track_x(2), y) in crossings
+    assert (x, t.track_y(3)) in crossings
+
+
+def test_pins_on_one_met2_track_need_a_second(tmp_path):
+    x = t.track_x(2)
+    a, b = (x, t.track_y(3)), (x, t.track_y(6))
+    path = _access_cell(tmp_path, "shared_1", pads=(("A", a), ("B", b)))
+    faults = templatecheck.check(path, "shared_1", pins=["A", "B"])
+    assert faults == [f"shared_1: pin A shares its only met2 track (x = {x}) with B and needs a crossing on a second track",
+                      f"shared_1: pin B shares its only met2 track (x = {x}) with A and needs a crossing on a second track"]
+
+    # B reaches a second track, A still has only the shared one
+    b_bar = (x - 0.085, b[1] - 0.085, t.track_x(3) + 0.085, b[1] + 0.085)
+    path = _access_cell(tmp_path, "shared_2", pads=(("A", a), ("B", b)), li=[b_bar])
+    faults = templatecheck.check(path, "shared_2", pins=["A", "B"])
+    assert len(faults) == 1 and "pin A shares its only met2 track" in faults[0]
+
+    # the same with the pins' roles exchanged
+    a_bar = (x - 0.085, a[1] - 0.085, t.track_x(3) + 0.085, a[1] + 0.085)
+    path = _access_cell(tmp_path, "shared_3", pads=(("A", a), ("B", b)), li=[a_bar])
+    faults = templatecheck.check(path, "shared_3", pins=["A", "B"])
+    assert len(faults) == 1 and "pin B shares its only met2 track" in faults[0]
+
+    path = _access_cell(tmp_path, "shared_4", pads=(("A", a), ("B", b)), li=[a_bar, b_bar])
+    assert templatecheck.check(path, "shared_4", pins=["A", "B"]) == []
+
+
+def test_met1_within_half_the_spacing_of_a_side_fails(tmp_path):
+    inside = (SPACING / 2, 0.60, 0.40, 0.90)
+    path = _access_cell(tmp_path, "side_1", met1=[inside])
+    assert templatecheck.check(path, "side_1", pins=["A"]) == []
+    past = (SPACING / 2 - t.GRID, 0.60, 0.40, 0.90)
+    path = _access_cell(tmp_path, "side_2", met1=[past])
+    assert templatecheck.check(path, "side_2", pins=["A"]) == ["side_2: met1 comes within 0.07 um of a cell side"]
+    width = 4 * t.SITE_WIDTH
+    past = (width - 0.40, 0.60, width - SPACING / 2 + t.GRID, 0.90)
+    path = _access_cell(tmp_path, "side_3", met1=[past])
+    assert templatecheck.check(path, "side_3", pins=["A"]) == ["side_3: met1 comes within 0.07 um of a cell side"]
+
+
+def test_the_kit_tech_lef_is_read():
+    tech = techlef.read(kit.tech_lef())
+    assert tech.spacing("met1") == 0.14 and tech.spacing("met2") == 0.14
+    assert tech.via("L1M1_PR")["li1"] == [(-0.085, -0.085, 0.085, 0.085)]
+    assert tech.via("M1M2_PR")["met1"] == [(-0.16, -0.13, 0.16, 0.13)]
+
+
+@pytest.mark.parametrize("case,fault", [
+    ("none.tlef", "No such file"),
+    ("garbled_rect.tlef", "'zero' is not a number"),
+    ("no_m1m2.tlef", "no VIA M1M2_PR"),
+    ("not_a_lef.tlef", "no LAYER or VIA block"),
+])
+def test_a_missing_or_garbled_tech_lef_fails_the_check(tmp_path, case, fault):
+    path = _access_cell(tmp_path, "lefless_1")
+    faults = templatecheck.check(path, "lefless_1", pins=["A"], tech=CASES / "techlef" / case)
+    assert len(faults) == 1 and fault in faults[0], faults
+
+
+def test_no_kit_fails_the_check(tmp_path, monkeypatch):
+    path = _access_cell(tmp_path, "nokit_1")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    faults = templatecheck.check(path, "nokit_1", pins=["A"])
+    assert len(faults) == 1 and "the kit's tech LEF" in faults[0] and "is missing" in faults[0]

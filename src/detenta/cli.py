@@ -22,10 +22,11 @@ def check_main(argv):
     for name in names:
         try:
             kind = build.load_layout(Path(args.cells_dir), name).kind
+            pins = build.signal_ports(Path(args.cells_dir), name)
         except build.BuildError as error:
             faults.append(str(error))
             continue
-        faults += templatecheck.check(Path(args.build_dir) / "gds" / f"{name}.gds", name, kind)
+        faults += templatecheck.check(Path(args.build_dir) / "gds" / f"{name}.gds", name, kind, pins)
     for fault in faults:
         print(f"detenta check: {fault}", file=sys.stderr)
     print(f"{len(names)} cells checked, {len(faults)} faults")

@@ -18,15 +18,25 @@ class KitError(Exception):
     pass
 
 
-def libs_tech(*parts: str, what: str) -> Path:
-    """A file of the kit's tool set-up, $PDK_ROOT/sky130A/libs.tech/..."""
+def _kit_file(folder: str, parts, what: str) -> Path:
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise KitError(f"PDK_ROOT is not set, so {what} can't be found")
-    path = Path(root, "sky130A", "libs.tech", *parts)
+    path = Path(root, "sky130A", folder, *parts)
     if not path.is_file():
         raise KitError(f"{what} {path} is missing")
     return path
+
+
+def libs_tech(*parts: str, what: str) -> Path:
+    """A file of the kit's tool set-up, $PDK_ROOT/sky130A/libs.tech/..."""
+    return _kit_file("libs.tech", parts, what)
+
+
+def tech_lef() -> Path:
+    """The routing rules and vias that the block's router uses (the sky130hd nom tech LEF)."""
+    return _kit_file("libs.ref", ("sky130_fd_sc_hd", "techlef", "sky130_fd_sc_hd__nom.tlef"),
+                     "the kit's tech LEF")
 
 
 def combined_lib() -> Path:

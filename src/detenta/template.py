@@ -1,8 +1,4 @@
-"""The 12-track template: site, rails, wells, implants, lvtn stripe and pin grid.
-
-Every number here is recorded once in doc/template.rst with the rule that sets it.
-All values are in um and on the 5 nm manufacturing grid.
-"""
+"""The 12-track template, in um on the 5 nm grid."""
 
 import math
 
@@ -24,7 +20,7 @@ TRACK_OFFSET_X = 0.23
 # supply rails, centred on the bottom (VGND) and top (VPWR) edges
 RAIL_MET1_WIDTH = 0.48
 RAIL_LI1_WIDTH = 0.17
-RAIL_MCON_PITCH = 0.46
+SUPPLY_PORTS = ("VPWR", "VGND", "VPB", "VNB")
 
 # device rows: the nMOS row and the pMOS row hold diffusion of at most these heights
 NMOS_ROW = (0.24, 0.76)
@@ -43,16 +39,11 @@ TAP_IMPLANT = (NMOS_ROW[0] + 0.56 + 0.125, PMOS_ROW[1] - 0.56 - 0.125)
 # gate contact rows between the device rows (licon centres, on the track grid)
 PAD_ROWS = (1.19, 1.53, 1.87, 2.21)
 
-# tap_1 is placed every TAP_INTERVAL in each row
-TAP_INTERVAL = 60 * SITE_WIDTH
-TAP_REACH = 15.0
-
 # device and contact rules used by the drawing helpers (sky130 periphery rules)
 GATE_LENGTH = 0.15
 POLY_ENDCAP = 0.13
 LICON = 0.17
 LICON_SPACE = 0.17
-LICON_DIFF_ENCLOSURE = 0.04
 LICON_DIFF_ENCLOSURE_END = 0.06
 LICON_POLY_ENCLOSURE = 0.05
 LICON_POLY_ENCLOSURE_END = 0.08
@@ -65,10 +56,6 @@ TAP_LICON_ENCLOSURE = 0.12
 
 def snap(value: float) -> float:
     return round(round(value / GRID) * GRID, 4)
-
-
-def on_grid(value: float) -> bool:
-    return abs(value / GRID - round(value / GRID)) < 1e-6
 
 
 def track_x(index: int) -> float:
@@ -231,11 +218,13 @@ class CellLayout:
 
     # pins
 
-    def pin(self, name, x0, y0, x1, y1, layer="li1", check_grid=True):
+    def pin(self, name, x0, y0, x1, y1, layer="li1", check_grid=True, use="signal"):
         """A pin shape with its label at the centre.
 
         Signal pins sit on li1 and are centred on a crossing of the track grid.
         """
+        if use not in ("signal", "clock"):
+            raise ValueError(f"{self.name}: pin {name} has an unknown use {use!r}")
         cx, cy = snap((x0 + x1) / 2), snap((y0 + y1) / 2)
         if check_grid and not on_pin_grid(cx, cy):
             raise ValueError(f"{self.name}: pin {name} centre ({cx}, {cy}) is off the track grid")
@@ -243,11 +232,12 @@ class CellLayout:
                      "pwell": LAYER.pwell_pin}[layer]
         self.rect(pin_layer, x0, y0, x1, y1)
         self.component.add_label(name, position=(cx, cy), layer=pin_layer)
-        self.pins.append({"name": name, "layer": layer, "box": (snap(x0), snap(y0), snap(x1), snap(y1))})
+        self.pins.append({"name": name, "layer": layer, "use": use,
+                          "box": (snap(x0), snap(y0), snap(x1), snap(y1))})
 
-    def signal_pin(self, name, x, y, height=0.17):
+    def signal_pin(self, name, x, y, height=0.17, use="signal"):
         """A signal pin of li1 centred on the track crossing (x, y); li must cover it."""
-        self.pin(name, x - LICON / 2, y - height / 2, x + LICON / 2, y + height / 2)
+        self.pin(name, x - LICON / 2, y - height / 2, x + LICON / 2, y + height / 2, use=use)
 
     def write_gds(self, path):
         """Write the cell flat and alone, without KLayout's context cell, which Magic can't read."""

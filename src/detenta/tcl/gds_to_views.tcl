@@ -1,7 +1,4 @@
-# Read one cell's GDS and write its .mag and LEF views.
-# Environment: CELL, GDS, MAG_DIR, LEF_DIR, WIDTH and HEIGHT (internal units of 5 nm),
-# CLASS (LEF class), SITE, and INPUTS, OUTPUTS and PORTS (space-separated; PORTS in the
-# schematic's order, which the LEF keeps).
+# GDS to .mag and LEF for one cell, driven by the environment that detenta build sets
 
 set cell $env(CELL)
 gds readonly false
@@ -20,11 +17,14 @@ property LEFsymmetry "X Y"
 
 set inputs [split $env(INPUTS)]
 set outputs [split $env(OUTPUTS)]
+set clocks [split $env(CLOCKS)]
 for {set i [port first]} {$i >= 0} {set i [port $i next]} {
     set name [port $i name]
     switch -- $name {
-        VPWR - VPB { port $i class inout; port $i use power }
-        VGND - VNB { port $i class inout; port $i use ground }
+        VPWR { port $i class inout; port $i use power; port $i shape abutment }
+        VGND { port $i class inout; port $i use ground; port $i shape abutment }
+        VPB { port $i class inout; port $i use power }
+        VNB { port $i class inout; port $i use ground }
         default {
             if {[lsearch -exact $inputs $name] >= 0} {
                 port $i class input
@@ -34,7 +34,11 @@ for {set i [port first]} {$i >= 0} {set i [port $i next]} {
                 puts stderr "gds_to_views: port $name of $cell is neither an input nor an output"
                 exit 1
             }
-            port $i use signal
+            if {[lsearch -exact $clocks $name] >= 0} {
+                port $i use clock
+            } else {
+                port $i use signal
+            }
         }
     }
     if {$i == [port last]} break
