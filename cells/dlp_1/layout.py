@@ -6,7 +6,6 @@ from detenta.template import (
     HEIGHT,
     LI_LICON_ENCLOSURE_END,
     LICON,
-    LICON_DIFF_ENCLOSURE,
     LICON_POLY_ENCLOSURE_END,
     MCON,
     MET1_MCON_ENCLOSURE,
@@ -24,6 +23,8 @@ from detenta.template import (
 NMOS_WIDTH = 0.42
 PMOS_WIDTH = 1.05
 LI_SPACE = 0.17
+LICON_DIFF_ENCLOSURE = 0.04
+GROUND_RAIL_Y = 0.0
 
 # nMOS at the bottom of its row, pMOS at the top of its own
 NMOS_DIFF = (NMOS_ROW[0], NMOS_ROW[0] + NMOS_WIDTH)
@@ -63,7 +64,7 @@ PMOS_CHANNEL = track_y(7)
 # poly link between the two gate_n stubs, midway between the pad rows it passes
 JUMPER_Y = snap((ROW_2 + ROW_3) / 2)
 
-# GATE runs between two track rows so that it offers no access point on D's track
+# GATE's run lies between two track rows, so the router finds no GATE crossing on D's track
 GATE_RUN_Y = snap((ROW_1 + ROW_2) / 2)
 
 # pin bars, centred on their tracks
@@ -120,7 +121,7 @@ def layout():
 
     # diffusion contacts, supply columns strapped to the rails
     for x in (LEFT_SUPPLY, MIDDLE_SUPPLY, RIGHT_SUPPLY):
-        cell.diff_contact(x, *NMOS_DIFF, li_to=0.0)
+        cell.diff_contact(x, *NMOS_DIFF, li_to=GROUND_RAIL_Y)
         cell.diff_contact(x, *PMOS_DIFF, li_to=HEIGHT)
     contacts = {}
     for x in (Q_CONTACT, Y_CONTACT, X_CONTACT, GATE_N_CONTACT):
@@ -155,7 +156,7 @@ def layout():
     cell.wire("met1", [(X_CONTACT, X_ROUTE_Y), (LEFT_SUPPLY, X_ROUTE_Y), (LEFT_SUPPLY, ROW_1)],
               width=X_ROUTE_WIDTH)
 
-    # fill the landing up to the route; the notch between them is narrower than the met1 spacing
+    # fill the landing up to the route, because the notch between them is narrower than the met1 spacing
     cell.met1(X_CONTACT - LANDING_HALF_WIDTH, X_NMOS_MCON_Y,
               X_CONTACT + LANDING_HALF_WIDTH, X_ROUTE_Y + HALF_MET1)
 
