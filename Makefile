@@ -1,6 +1,4 @@
-# detenta: 12-track SKY130 cells at 0.5 V
-#   make        set up the Python environment and build every cell's views into lef/
-#   make test   pytest, the build-only views, the template check and the whole sign-off run
+# detenta, 12-track SKY130 cells at 0.5 V
 
 PYTHON_311 ?= python3.11
 VENV ?= .venv
@@ -23,13 +21,13 @@ $(VENV)/.installed: pyproject.toml
 	$(PY) -m pip install --quiet -e '.[test]'
 	touch $@
 
-# build-only: writes build/gds, build/mag and build/lef, never lef/
+# Writes under build/ only. CI runs this target, so the sign-off compares fresh views with lef/.
 views: setup
 	$(DETENTA) build
 
-# builds, then copies the LEF views (and site.lef) into lef/
+# build, then copy the LEF views and site.lef into lef/ and the pin tables into doc/pins/
 cells: setup
-	$(DETENTA) build --install lef
+	$(DETENTA) build --install lef --tables doc/pins
 
 check: views
 	$(DETENTA) check

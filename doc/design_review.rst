@@ -131,10 +131,10 @@ First review
        against a direct 2-D integration.
      - ``tests/test_model.py`` holds Eq. (26) to a 2-D integration at 1e-7,
        and the planted fault swapped_h_l fails it in ``signoff run``. The
-       case is weaker than the review thought: the exchange leaves the yield
+       case is weaker than the review thought. The exchange leaves the yield
        unchanged whenever du and dv have equal spreads, and for dlp_1 they
-       differ by 0.2 %, so the exchange moves the yield by at most 2e-4
-       (Retention model, section Checks, which names the run).
+       differ only slightly, so the yield moves by little. Retention model,
+       section Checks, gives the change and the test that prints it.
    * - R11
      - In ngspice 45, ``reset`` or ``alterparam`` in a \*_mm section draws new
        mismatch (one current moved from 59 nA to 27 nA), so a bisection that
@@ -166,18 +166,18 @@ First review
      - A pytest case on the Monte-Carlo bench, and the study report states the
        dwell. Not built yet (``release:mc``, ``release:study``).
    * - R14
-     - The alpha0 of the plan, taken from the gradient of Eq. (7), is about
-       1.9 times the exact value.
+     - The alpha0 of the plan, taken from the gradient of Eq. (7), is well
+       above the exact value.
      - low
      - Eq. (17) is used with the nMOS factor k_n W_n / L_n restored.
      - ``tests/test_vtc.py`` holds alpha0 against the simulated gradient at
-       Vin = 0 and 0.16 V: the restored form is 4 % off, the Eq. (7) gradient
-       1.9 times (``pytest -s tests/test_vtc.py``, 2026-12-20). The same
-       bench run by hand at 0.3 V gave a simulated gradient of 1.99e-4
-       against 1.18e-4 from the restored form, 1.7 times low, because the
-       pfet fit covers gate voltages up to about 0.16 V only. The flipped
-       sign of x_alpha in Eq. (21) is the planted fault flipped_x_alpha, which
-       fails the Eq. (18) test in ``signoff run``.
+       Vin = 0 with VDD = 0.16 V, with a bound that the Eq. (7) gradient
+       fails. The same file simulates the inverter again at 0.3 V, above the
+       range of the pfet fit, where the restored form comes out low. Retention
+       model, section Checks, gives both ratios from
+       ``pytest -s tests/test_vtc.py``. The flipped sign of x_alpha in
+       Eq. (21) is the planted fault flipped_x_alpha, which fails the Eq. (18)
+       test in ``signoff run``.
    * - R15
      - In these models the section sf has the fast nMOS and the slow pMOS,
        against the comment in the library file.
@@ -313,6 +313,43 @@ keep and the pending key that holds it.
        with the simulated supply charge times VDD.
      - Not built yet (``release:make_lib:energy_unit``)
 
+Routability of the first cell
+=============================
+
+The LEF views of the first landing were placed and routed with OpenROAD
+outside the project, with the kit's nom tech LEF, the sky130hd track pitches
+and tap_1 every 13.8 um. The case is R19 of "Design review of the
+first-release plan", section Review of the first cell's routability.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 26 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - 400 dlp_1 wired at random at about 64 % utilisation do not route.
+       Detailed routing still had 258 violations after 5 iterations, most at
+       D, where the kit's dlxtp_1 on the same netlist reached none in 4. D's
+       only on-track crossing left 0.135 um between an M1M2_PR pad and the
+       cell's own met1, D and GATE shared their one met2 track, and Q's li1
+       bar ran off its track with only a tab on the crossing.
+     - high
+     - Every signal pin has an access crossing where the tech LEF's L1M1_PR
+       and M1M2_PR land on li1 centred on a track, clear of the cell's met1,
+       and a pin whose only access track another pin shares needs a second
+       one (Template, section Pin access). The template check holds every
+       cell to it, and dlp_1 was drawn again to meet it.
+     - ``detenta check`` in ``make test``, with the cases in
+       ``tests/test_template.py``: a pin just clear of met1 and one just not
+       clear on each side and diagonally, an off-track bar with a tab, a
+       T-junction, pins sharing one met2 track, a missing pin, and a missing
+       or garbled tech LEF. The routed check on the block waits for
+       ``make block`` (``detenta:routed``).
+
 Found while building
 ====================
 
@@ -340,21 +377,21 @@ review.
      - tap_1 carries its own implant boxes, and the stripes run on between
        them (Template).
      - ``signoff run``, checks drc and abutment.
-   * - ngspice's default gmin puts 1 pS across each junction, which adds
-       about 0.5 pA to an off current of the same size, so the plan's
-       nfet_01v8_lvt off current of 1.1 pA is about half artefact. An
-       operating-point run of one device (W = 1 um, 27 C, tt, VDS = 0.5 V,
-       2026-12-20) gave 1.11 pA with the default gmin and 0.61 pA with
-       gmin = 1e-15 S.
+   * - ngspice's default gmin adds a current across each junction as large
+       as the off current of an nfet_01v8_lvt, so much of the plan's off
+       current for that device is artefact. Retention model, section Device
+       fit, gives the figures and the test that prints them.
      - medium
      - The fit deck sets gmin to 1e-15 S. Leakage and Monte-Carlo decks must
        do the same (``release:make_lib``, ``release:mc``).
-     - ``tests/test_fit.py``.
-   * - The pfet's subthreshold slope falls from VGS = 0, so the fit holds up
-       to about 0.16 V at tt. Above about 0.2 V the model overstates the pMOS
-       current and alpha0.
+     - ``test_the_default_gmin_adds_a_current_the_size_of_the_off_current``
+       and ``test_the_off_current_carries_no_gmin`` in ``tests/test_fit.py``.
+   * - The pfet's subthreshold slope falls from VGS = 0, so its fit holds
+       only for small gate voltages (Retention model, section Device fit).
+       Above that range the model overstates the pMOS current and
+       underestimates alpha0.
      - low
-     - None yet. The retention point of dlp_1 lies inside the fitted range;
-       the Monte-Carlo comparison will show whether a larger sizing needs a
+     - None yet. The retention point of dlp_1 lies inside the fitted range.
+       The Monte-Carlo comparison will show whether a larger sizing needs a
        fit per supply (``release:study``).
-     - ``tests/test_vtc.py`` at 0.16 V.
+     - ``tests/test_vtc.py`` at 0.16 V and at 0.3 V.

@@ -20,11 +20,13 @@ thread. It then fits n, k and eta of Eq. (1) (section 3.3, with no threshold
 shift and no body bias) by linear least squares on the logarithm of the drain
 current. Only points with VGS at or below VDS take part, as in a latch, and
 only the subthreshold part of each curve, where the local slope of ln I
-against VGS is at least 0.8 of that curve's largest slope. The deck sets gmin
-to 1e-15 S, because the default 1 pS across each junction adds about 0.5 pA to
-an off current of the same size (1.11 pA against 0.61 pA for an
-nfet_01v8_lvt 1 um wide at tt, 27 C and 0.5 V, in an operating-point run on
-2026-12-20).
+against VGS is at least 0.8 of that curve's largest slope.
+
+The deck sets gmin to 1e-15 S. ngspice's default of 1 pS across each junction
+adds about 0.5 pA to an off current of the same size. For example, an off
+nfet_01v8_lvt (W = 1 um, L = 0.15 um, tt, 25 C, VDS = 0.5 V) carries 1.035 pA
+with the default gmin and 0.536 pA with gmin = 1e-15 S, as printed by
+``pytest -s tests/test_fit.py -k default_gmin``.
 
 With ``--stack`` the same command fits the equivalent inverter of section 4.1:
 two equal devices in series, the data device at the rail with its gate swept
@@ -147,18 +149,26 @@ supply at the retention yield (99.9 %) is found by bisection to 10 uV.
 Results
 =======
 
+These figures are the model's alone and have not yet been compared with
+Monte-Carlo, because ``detenta mc`` is not built yet (pending key
+``release:study:model_vs_mc``). Until that comparison is made they must not
+be read as the retention supply of the latch.
+
 .. list-table::
    :header-rows: 1
 
    * - Cell
      - Corner
-     - VDD at 99.9 %
+     - VDD at 99.9 %, model
+     - Against Monte-Carlo
    * - dlp_1 (first sizing)
      - tt_0p50
      - 0.1627 V
+     - not compared yet
    * - dlp_1 (first sizing)
      - ss_0p50
      - 0.1636 V
+     - not compared yet
 
 Both come from ``detenta retain dlp_1 --corner tt`` and ``--corner ss`` (supply
 range 0.15 to 0.5 V in 10 mV steps) on 2026-12-20. The figure was made with
@@ -187,19 +197,22 @@ Checks
        four supplies
    * - Eqs. (8) to (11)
      - the simulated VTC of the storage inverter at 0.16 V, within 8 mV (the
-       largest error in ``pytest -s tests/test_vtc.py`` on 2026-12-20 was
-       3.7 mV, on V_IL)
+       largest error in ``pytest -s tests/test_vtc.py`` is 3.7 mV, on V_IL)
    * - alpha0
-     - the simulated gradient at Vin = 0 at 0.16 V, within 30 % (4 % in the
-       same run); the Eq. (7) gradient is 1.9 times off
+     - the simulated gradient at Vin = 0 at 0.16 V, within 30 %. In
+       ``pytest -s tests/test_vtc.py`` the restored form is 1.040 times the
+       simulated gradient and the Eq. (7) gradient 1.89 times. At 0.3 V, above
+       the range of the pfet fit, the simulated gradient is 1.67 times the
+       restored form in the same run.
    * - The fit
      - a hand calculation from two points of one sweep (n from the slope,
        eta from two drain voltages)
 
 Exchanging H with L (and H' with L') in Eq. (26) leaves the yield unchanged
 whenever du and dv have the same spread, which holds for any two inverters
-with equal shift spreads, not only for two equal inverters. For dlp_1 the two
-spreads differ by about 0.2 %, so the exchange moves the yield by at most
-2e-4 (evaluated with the model on the parameters in
-``tests/cases/retain/dlp_1_tt.json`` at 0.10, 0.13 and 0.16 V on 2026-12-20). The planted fault is caught only because the Eq. (26) test is held to
-1e-7.
+with equal shift spreads, not only for two equal inverters. For dlp_1 the
+spread of dv is 0.18 % larger than that of du, and the exchange moves the
+yield by 2.1e-4 at 0.10 V, 1.0e-4 at 0.13 V and 1.1e-5 at 0.16 V, as printed
+by ``pytest -s tests/test_model.py -k exchanging`` on the parameters in
+``tests/cases/retain/dlp_1_tt.json``. The planted fault is caught only
+because the Eq. (26) test is held that tightly.

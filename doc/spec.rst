@@ -4,11 +4,10 @@ Specification
 
 detenta is a 12-track standard-cell library for SKY130 whose cells run from a
 single 0.50 V supply (VPWR against VGND). The targets on this page are binding
-for the first release. They restate the plan (detenta architecture, sections
-Devices at 0.5 V, Specification and Retention study) in one place. The rows that
-the sign-off command judges are carried by the locked limits of the sign-off
-configuration, under the row names given in the tables below. No figure on
-this page has been measured by a run of this repository yet.
+for the first release. The rows that the sign-off command judges are carried
+by the locked limits of the sign-off configuration, under the row names given
+in the tables below. No figure on this page has been measured by a run of this
+repository yet.
 
 Supply and corners
 ==================
@@ -72,9 +71,10 @@ Devices
 =======
 
 Every transistor is a pfet_01v8 or an nfet_01v8_lvt. The drive figures below
-are those of the plan for the combined models at 27 C, W = 1 um, L = 0.15 um
-and \|VGS\| = \|VDS\| = 0.5 V, with the off current taken at VGS = 0. They set
-the template and the n/p sizing. ``detenta fit`` will measure them again per kit
+are taken from the plan (detenta architecture, section Devices at 0.5 V), for
+the combined models at 27 C, W = 1 um, L = 0.15 um and
+\|VGS\| = \|VDS\| = 0.5 V, with the off current taken at VGS = 0. They set the
+template and the n/p sizing. ``detenta fit`` will measure them again per kit
 section and print them with its test.
 
 .. list-table::
@@ -105,10 +105,11 @@ section and print them with its test.
 Gates are balanced with the pMOS about 2.5 times as wide as the nMOS. In the
 kit section sf (our fs_0p50) the on currents are 769 nA for the nMOS and 20 nA
 for the pMOS. In the kit section fs (our sf_0p50) an off pfet_01v8 of
-W = 0.42 um leaks about 107 pA, and the plan takes this as the worst case for a
-floating node that an off pMOS pulls on. The 1.1 pA off current of the
-nfet_01v8_lvt includes about 0.5 pA from ngspice's default gmin (Design
-review, section Found while building).
+W = 0.42 um leaks about 107 pA, and we take this as the worst case for a
+floating node that an off pMOS pulls on. The off current of the nfet_01v8_lvt
+in the table was taken with ngspice's default gmin, which adds a current of
+about the same size, so the device itself leaks less (Retention model, section
+Device fit).
 
 Mismatch is a threshold shift on each device instance, drawn in the \*_mm
 sections of the combined library, with sigma(dVth) = A / sqrt(W L mult). The
@@ -131,9 +132,8 @@ Registers and block
 
 Each sampled row runs 30 mismatch samples at every corner it names. In CI the
 rows are judged at tt_0p50 and ss_0p50, and ``make corners`` repeats them at the
-other five corners. The bench rules that each row must keep are listed in the
-design review (Design review, section Second review of the plan), by case
-number.
+other five corners. Each target below includes the rule that its bench must
+keep.
 
 .. list-table::
    :header-rows: 1
@@ -148,21 +148,32 @@ number.
    * - Pulse write margin
      - The pulse of pgen_1, loaded by eight dlp_1, is between 1.2 and 2.5
        times as wide as the shortest pulse that writes the latch, for both
-       values and in all samples
-     - pulse_write (case 3)
+       values and in all samples. The shortest writing pulse is found by
+       driving a copy of the output stage of pgen_1, loaded by eight dlp_1,
+       from a source of variable width, and both widths are measured at the
+       same level. The pulse of pgen_1 itself must also write both values into
+       all eight latches.
+     - pulse_write
    * - Race-through
      - pgen_1 driving dlp_1, with an inverter from Q back to D, gives one
-       toggle per rising CLK edge, with no missed and no extra toggle
-     - race_through (case 5)
+       toggle per rising CLK edge, with no missed and no extra toggle. The
+       bench runs with one and with eight dlp_1 on one pgen_1, each latch with
+       its own inverter, and the worst latch on the worst edge counts.
+     - race_through
    * - Dynamic hold
      - dftspc_1 keeps Q while the clock is held high, and again while it is
-       held low, each time for at least the slowest clock period
-     - dynamic_hold (case 1)
+       held low, each time for at least the slowest clock period. For each
+       captured value, D is switched to the opposite value just after the hold
+       time and kept there while CLK is held high, and Q is judged for the
+       whole hold.
+     - dynamic_hold
    * - Minimum supply
      - dlp_1, dftspc_1 and dfsp_1 each capture and hold both values at 0.40 V
-       when clocked with the slowest clock
-     - min_supply_dlp_1, min_supply_dftspc_1 and min_supply_dfsp_1 (cases 1
-       and 2)
+       when clocked with the slowest clock. For dlp_1 the slowest clock drives
+       pgen_1, whose output drives eight dlp_1, and all eight must capture and
+       hold both values. The dftspc_1 bench moves D as the dynamic hold bench
+       does.
+     - min_supply_dlp_1, min_supply_dftspc_1 and min_supply_dfsp_1
    * - Minimum supply, stretch
      - The same at 0.30 V
      - min_supply_dlp_1_stretch, min_supply_dftspc_1_stretch and
@@ -171,9 +182,9 @@ number.
      - 10 us at ss_0p50, with launch, logic, setup and derate inside it
      - Slack check of ``signoff run signoff/accumulator.toml``
    * - Liberty
-     - Delays and constraints re-simulate within 5 % or 2 ps
-     - Liberty and arc checks of ``signoff run signoff/detenta.toml`` (units in
-       case 6)
+     - Delays and constraints re-simulate within 5 % or 2 ps. internal_power
+       is written in pJ, to match capacitance in pF and voltage in V.
+     - Liberty and arc checks of ``signoff run signoff/detenta.toml``
    * - CI run time
      - At most 60 minutes, on a machine with 8 cores or with 2
      - .ci/run, with times kept in the CI notes
@@ -194,9 +205,11 @@ retained at a given VDD when it keeps both values.
      - Target
      - Where it is judged
    * - Retention yield
-     - 99.9 % of latches keep both values (3.09 sigma)
+     - 99.9 % of latches keep both values (3.09 sigma). In Monte-Carlo the
+       failure fraction of each stored value is fitted as a probit line
+       against VDD over its failing tail, the two failure probabilities are
+       added, and the retention VDD is read where the sum reaches 0.1 %.
      - ``detenta retain`` for the model and ``detenta mc`` for Monte-Carlo
-       (reading of the yield point in case 4)
    * - Model against Monte-Carlo
      - The VDD at the retention yield agrees within 20 mV at each of the
        three sizings below

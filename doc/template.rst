@@ -198,36 +198,33 @@ inverter, with a local inverter for the complement of GATE. It is transparent
 while GATE is high. The first sizing uses equal inverters with nMOS 0.42 um
 and pMOS 1.05 um wide.
 
-.. list-table::
-   :header-rows: 1
+The pin table below is generated from the layout by ``detenta build``. The
+router access column lists every crossing where the template's pin access
+rule holds.
 
-   * - Pin
-     - Direction
-     - Layer
-     - Centre (um)
-   * - D
-     - input
-     - li1
-     - (3.45, 1.87)
-   * - GATE
-     - input
-     - li1
-     - (3.45, 1.19)
-   * - Q
-     - output
-     - li1
-     - (0.23, 1.53)
-   * - VPWR, VGND
-     - supply
-     - met1 rails
-     -
-   * - VPB, VNB
-     - body
-     - nwell, substrate
-     -
+.. include:: pins/dlp_1.rst
 
 The two clocked inverters share their output contact, and their clock gates
-are split between the nMOS and pMOS rows. GATE and its complement must
-therefore cross, and we take the complement over the pMOS row on met1, while
-GATE stays on li1. The storage node also runs on met1, from the shared
-contact to the gates of the storage and output inverters.
+are split between the nMOS and pMOS rows, so GATE and its complement must
+cross. We join the two gate_n stubs with a poly jumper at y = 1.70 um, which
+passes under GATE's li1, and bring gate_n from the GATE inverter to the input
+pMOS pad on li1 along y = 2.55 um, just under the pMOS contacts. The storage
+node is the only net on met1, from the shared contact to the gates of the
+storage and output inverters, so the met1 stays clear of the pins.
+
+GATE's horizontal li1 run lies at y = 1.36 um, between two track rows. On the
+1.19 um row it would give GATE an access crossing on D's track as well, and
+D, which has one access crossing, would then share its only met2 track. Q's
+bar is 0.25 um wide so that it covers its contacts at x = 0.27 um and is still
+centred on the 0.23 um track.
+
+LEF view
+--------
+
+GATE is written with USE CLOCK, as the enable of a latch, and the rails with
+SHAPE ABUTMENT. Magic writes NOWIREEXTENSIONATPIN in every LEF header, and
+``detenta build`` drops it, because LEF 5.6 made it obsolete and OpenROAD warns
+about it. Magic writes the VNB port as the p-substrate under the nMOS
+diffusion, grown by 0.13 um, so it follows the devices and is not symmetric
+about the cell. We leave it so, because VNB is a body
+connection that tap_1 makes through the substrate and no router wires it.

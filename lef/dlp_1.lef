@@ -19,7 +19,7 @@ MACRO dlp_1
   END D
   PIN GATE
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE CLOCK ;
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER li1 ;

@@ -93,7 +93,7 @@ def test_fit_agrees_with_a_hand_calculation_from_two_points(tt_fits, name):
     # few per cent across the range, so at tt the hand values differ from
     # the fit by up to 4 % for n, 8 % for eta (a small difference of two
     # logs) and 6 % for k (one point's residual). The bounds leave about
-    # 2.5 times that; a factor of 2 (-50 % or +100 %) or a lost W/L (2.8 or
+    # 2.5 times that. A factor of 2 (-50 % or +100 %) or a lost W/L (2.8 or
     # 7) lands far outside them.
     assert n == pytest.approx(result.n, rel=0.10)
     assert eta == pytest.approx(result.eta, rel=0.20)
@@ -132,8 +132,40 @@ def test_a_stack_is_weaker_than_one_device(tt_fits):
 
 
 def test_the_off_current_carries_no_gmin(tt_fits):
-    # ngspice's default gmin of 1e-12 S alone would add 0.5 pA at 0.5 V
+    # the bound is the current that the default gmin alone would add
     assert tt_fits["nfet"][1].off_current < 0.5e-12
+
+
+def test_the_default_gmin_adds_a_current_the_size_of_the_off_current(tmp_path):
+    # one off nfet_01v8_lvt, solved with the default gmin and again with the fit deck's
+    deck = "\n".join([
+        "* off current against gmin",
+        f'.lib "{kit.combined_lib()}" {kit.section("tt")}',
+        f".temp {fit.TEMPERATURE_C:g}",
+        ".option abstol=1e-17 reltol=1e-5",
+        "Vd d 0 0.5",
+        "Vm d dm 0",
+        "XM dm 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "op",
+        "wrdata default_gmin.txt i(Vm)",
+        "option gmin=1e-15",
+        "op",
+        "wrdata low_gmin.txt i(Vm)",
+        ".endc",
+        ".end",
+    ])
+    spice.run(deck, tmp_path, timeout=fit.SPICE_TIMEOUT)
+    with_default = spice.read_wrdata(tmp_path / "default_gmin.txt", 2)[0, -1]
+    off_current = spice.read_wrdata(tmp_path / "low_gmin.txt", 2)[0, -1]
+    added = with_default - off_current
+    print(f"\nnfet_01v8_lvt W = 1 um, L = 0.15 um, tt, {fit.TEMPERATURE_C:g} C, VDS = 0.5 V, VGS = 0: "
+          f"{with_default:.3e} A with the default gmin, {off_current:.3e} A with gmin = 1e-15 S, "
+          f"{added:.3e} A added")
+    assert off_current > 0
+    assert 0.3 < added / off_current < 3
 
 
 def test_skewed_corner_names_follow_the_devices(skewed_fits):

@@ -65,16 +65,20 @@ def test_eq26_against_direct_integration(latch, vdd):
     assert model.eye_yield(m) == pytest.approx(expected, abs=1e-7)
 
 
-def test_exchanging_h_and_l_changes_this_case(latch):
+@pytest.mark.parametrize("vdd", [0.1, 0.13, 0.16])
+def test_exchanging_h_and_l_changes_this_case(latch, vdd):
     # Exchanging H with L (and H' with L') leaves Eq. (26) unchanged whenever du and dv have
-    # equal spreads, not only for equal inverters. Here the two spreads differ by about 0.2 %,
-    # so the exchange moves the yield by about 1e-4, well above the 1e-7 of the test above.
+    # equal spreads, not only for equal inverters. The small difference in spread here must
+    # still move the yield well past the tolerance of the Eq. (26) test.
     plain, clocked = latch
-    m = model.margins(plain, clocked, 0.13, VT)
+    m = model.margins(plain, clocked, vdd, VT)
     su, sv = m.sigma_u, m.sigma_v
     exchanged = (model.bvn_cdf(m.l / su, m.l2 / sv, m.rho) - model.bvn_cdf(m.l / su, m.h / sv, m.rho)
                  - model.bvn_cdf(m.h2 / su, m.l2 / sv, m.rho) + model.bvn_cdf(m.h2 / su, m.h / sv, m.rho))
-    assert abs(exchanged - model.eye_yield(m)) > 1e-5
+    change = exchanged - model.eye_yield(m)
+    print(f"\nat {vdd:.2f} V: spread of dv over du {sv / su:.5f}, yield {model.eye_yield(m):.6f}, "
+          f"exchanged {exchanged:.6f}, change {change:+.2e}")
+    assert abs(change) > 1e-5
 
 
 def test_identical_inverters_give_symmetric_constants(latch):

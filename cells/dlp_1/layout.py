@@ -5,7 +5,9 @@ from detenta.template import (
     GATE_LENGTH,
     HEIGHT,
     LI_LICON_ENCLOSURE_END,
+    LI_SPACE,
     LICON,
+    LICON_DIFF_ENCLOSURE,
     LICON_POLY_ENCLOSURE_END,
     MCON,
     MET1_MCON_ENCLOSURE,
@@ -22,8 +24,6 @@ from detenta.template import (
 
 NMOS_WIDTH = 0.42
 PMOS_WIDTH = 1.05
-LI_SPACE = 0.17
-LICON_DIFF_ENCLOSURE = 0.04
 GROUND_RAIL_Y = 0.0
 
 # nMOS at the bottom of its row, pMOS at the top of its own
@@ -163,5 +163,5 @@ def layout():
     # pins
     cell.signal_pin("Q", Q_TRACK, ROW_2)
     cell.signal_pin("D", D_TRACK, ROW_3)
-    cell.signal_pin("GATE", GATE_TRACK, ROW_2)
+    cell.signal_pin("GATE", GATE_TRACK, ROW_2, use="clock")
     return cell

@@ -129,7 +129,7 @@ def check_supply(low: float, high: float, step: float = VDS_STEP) -> tuple[float
     if step <= 0:
         raise InputError(f"the step of the drain range must be positive, not {step:g} V")
     if low > high:
-        raise InputError(f"the drain range {low:g}:{high:g} is reversed; give the low end first")
+        raise InputError(f"the drain range {low:g}:{high:g} is reversed (the low end comes first)")
     if low == high:
         raise InputError(f"the drain range {low:g}:{high:g} is empty")
     if low <= 0 or high > SUPPLY_LIMIT:
@@ -137,7 +137,7 @@ def check_supply(low: float, high: float, step: float = VDS_STEP) -> tuple[float
     if step < VDS_STEP_MIN:
         raise InputError(f"the step of the drain range must be at least {VDS_STEP_MIN * 1000:g} mV, not {step:g} V")
     if len(drain_voltages((low, high, step))) < 2:
-        raise InputError(f"the drain range {low:g}:{high:g}:{step:g} gives one drain voltage; eta needs two")
+        raise InputError(f"the drain range {low:g}:{high:g}:{step:g} gives one drain voltage, and eta needs two")
     return (float(low), float(high), float(step))
 
 
@@ -179,9 +179,8 @@ def deck(benches: list[Bench], process: str, supply) -> str:
         f"* detenta fit at {process}",
         f'.lib "{kit.combined_lib()}" {kit.section(process)}',
         f".temp {TEMPERATURE_C:g}",
-        # The default gmin of 1e-12 S across every junction adds 0.5 pA at
-        # 0.5 V to the drain current, more than the off current of an
-        # nfet_01v8_lvt at W = 0.42 um; abstol must also sit below that current.
+        # Lower gmin, because the default adds a current across each junction
+        # as large as the off current we fit. abstol must sit below it too.
         ".option gmin=1e-15 abstol=1e-17 reltol=1e-5",
         "Vg gn 0 0",
         "Vd dn 0 0",
@@ -239,12 +238,12 @@ def sweep(benches: list[Bench], process: str, supply, folder: Path) -> list[Swee
 def subthreshold(vgs: np.ndarray, vds: np.ndarray, current: np.ndarray) -> np.ndarray:
     """Mask of the points that Eq. (1) describes, current[i, j] at vds[i] and vgs[j].
 
-    Below subthreshold, junction and gate leakage flatten ln I; above it the
-    device turns on and ln I bends over. Both ends lower the slope, so a
-    point is kept where the local slope d(ln I)/dVGS of its own drain
+    Below subthreshold, junction and gate leakage flatten ln I. Above it the
+    device turns on and ln I bends over. Both ends lower the slope, so we
+    keep a point where the local slope d(ln I)/dVGS of its own drain
     voltage's curve is at least SLOPE_FRACTION of that curve's steepest
     slope. That needs no threshold voltage and follows the corner. Only
-    gates inside their supply count, 0 <= VGS <= VDS, as in a latch.
+    gates inside their supply count (0 <= VGS <= VDS), as in a latch.
     """
     slope = np.gradient(np.log(current), vgs, axis=1)
     steepest = slope.max(axis=1, keepdims=True)
@@ -258,9 +257,10 @@ def fit_sweep(data: Sweep, supply) -> FitResult:
     """Least squares of Eq. (1) in logs, with dVth = 0 and VBS = 0.
 
     The model is that of "Analytical Stability Modeling for CMOS Latches in
-    Low Voltage Operation", section 3.3; a stack gives the equivalent inverter
-    of its section 4.1. Taking logs, ln I - ln(1 - exp(-VDS/vT)) - ln(W/L) =
-    ln k + VGS/(n vT) + eta VDS/(n vT), linear in (1, VGS, VDS).
+    Low Voltage Operation", section 3.3. A stack gives the equivalent inverter
+    of its section 4.1. In logs the model is linear in (1, VGS, VDS):
+
+        ln I - ln(1 - exp(-VDS/vT)) - ln(W/L) = ln k + VGS/(n vT) + eta VDS/(n vT)
     """
     mask = subthreshold(data.vgs, data.vds, data.current)
     vgs = np.broadcast_to(data.vgs[None, :], mask.shape)[mask]

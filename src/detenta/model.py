@@ -1,11 +1,5 @@
-"""Retention model of a latch: the stability model of "Analytical Stability Modeling for CMOS
-Latches in Low Voltage Operation", sections 3 and 4.
-
-Inverter 1 is the latch's plain inverter and inverter 2 the equivalent inverter of its clocked
-inverter (section 4.1). The reference writes Eqs. (21) and (22) for two inverters with the same
-n and eta; we keep each inverter's own n, eta and k, which gives the same expressions when the
-two agree.
-"""
+"""Retention model of a latch, after "Analytical Stability Modeling for CMOS Latches in Low
+Voltage Operation", sections 3 and 4."""
 
 import math
 from dataclasses import dataclass
@@ -50,7 +44,7 @@ class Inverter:
 # unity-gain points, Eqs. (8) to (11)
 
 def v_il(inv: Inverter, vdd: float, vt: float, shift: float = 0.0) -> float:
-    """Eq. (8); shift is (n/2)(dVth_p/n_p - dVth_n/n_n), which moves V_IL and V_IH down."""
+    """Eq. (8). shift is (n/2)(dVth_p/n_p - dVth_n/n_n), which moves V_IL and V_IH down."""
     n, p, m = inv.n, inv.pmos, inv.nmos
     return (n / 2 * (1 / p.n - m.eta / m.n) * vdd
             - n * vt / 2 * (math.log(2 / n + 1) + math.log(m.strength / p.strength))
@@ -81,7 +75,7 @@ def shift(inv: Inverter, dvth_p: float, dvth_n: float) -> float:
 def alpha0(inv: Inverter, vdd: float, vt: float) -> float:
     """Minus the VTC gradient at Vin = 0.
 
-    Eq. (17) as printed lacks the nMOS factor; with k_n W_n / L_n restored it is the exact
+    Eq. (17) as printed lacks the nMOS factor. With k_n W_n / L_n restored it is the exact
     gradient of the VTC under approximations (5) and (6). It is infinite where the pMOS can't
     hold the output up at all.
     """
@@ -110,6 +104,9 @@ def pair_n(inv1: Inverter, inv2: Inverter) -> float:
 
 # constant terms, Eqs. (21) and (22)
 
+# The reference writes these for two inverters that share n and eta. We keep each inverter's
+# own n, eta and k, because inverter 2 is the equivalent inverter of the clocked one (section
+# 4.1) and its fit differs. With equal inverters they reduce to the printed form.
 def h_const(inv1: Inverter, inv2: Inverter, vdd: float, vt: float, x: float) -> float:
     n1, n2 = inv1.n, inv2.n
     p1, m1, p2, m2 = inv1.pmos, inv1.nmos, inv2.pmos, inv2.nmos

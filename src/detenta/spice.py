@@ -43,7 +43,7 @@ def one_thread(deck: str) -> str:
     counts = {match.group(1) for match in threads if match}
     if counts - {"1"}:
         asked = ",".join(sorted(counts))
-        raise SpiceError(f"the deck asks for num_threads={asked}; every ngspice process runs one thread")
+        raise SpiceError(f"the deck asks for num_threads={asked}, but every ngspice process runs one thread")
     if not counts:
         lines.insert(starts[0] + 1, "set num_threads=1")
     return "\n".join(lines) + "\n"

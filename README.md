@@ -2,14 +2,14 @@
 
 detenta is a 12-track standard-cell library for SKY130 that runs from a 0.5 V supply. It holds
 the registers and the few gates around them on the critical paths of an always-on sensor-hub
-accumulator. Every transistor is a pfet_01v8 or an nfet_01v8_lvt. The template is described in
-doc/template.rst and the specification in doc/spec.rst.
+accumulator. Every transistor is a pfet_01v8 or an nfet_01v8_lvt. The documents Template and
+Specification under doc/ describe the cell template and the targets of the first release.
 
 ## Set-up and use
 
 On a fresh machine of this kind, two commands do everything:
 
-    make        # Python 3.11 venv with the package, then every cell's GDS, .mag and LEF; LEF copied into lef/
+    make        # Python 3.11 venv with the package, then every cell's GDS, .mag and LEF, with LEF copied into lef/
     make test   # pytest, the build-only views, the template check and the whole sign-off run
 
 The retention model of the latch-stability study runs from the same environment:
@@ -17,7 +17,7 @@ The retention model of the latch-stability study runs from the same environment:
     .venv/bin/detenta fit --dev nfet_01v8_lvt --vdd 0.15:0.6 --corner tt --w 0.42   # Eq. (1) fit, stored under build/fit/
     .venv/bin/detenta retain dlp_1 --vdd 0.15:0.5:0.01 --corner tt                  # model yield and VDD at 99.9 %
 
-doc/retention.rst describes the model and its results.
+The document Retention model describes the model and its results.
 
 `make test` is what CI runs (.ci/run). `make views` builds under build/ only and never touches
 lef/, so the sign-off's rebuilt check compares fresh views with the committed ones.
@@ -29,6 +29,7 @@ lef/, so the sign-off's rebuilt check compares fresh views with the committed on
 | Python 3.11 | the `detenta` package and its command |
 | gdsfactory 9.45.0, klayout, numpy, scipy, pytest | layout sources, GDS checks and tests (installed by `make setup`) |
 | Magic with the sky130A technology ($PDK_ROOT) | .mag and LEF views |
+| the sky130_fd_sc_hd nom tech LEF ($PDK_ROOT) | the vias and spacings of the template check's pin access rule |
 | ngspice with $PDK_ROOT's sky130A combined models | device fits and the model's checks |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, abutment, originality, logic and the specification rows |
 
@@ -42,9 +43,9 @@ also lists every cell, row and fault of the specification that isn't built yet.
 
 | path | contents |
 |---|---|
-| src/detenta/ | layer map, cross-sections, template, build and template check; ngspice runner, device fit, bivariate normal CDF and the retention model |
+| src/detenta/ | layer map, cross-sections, template, build, template check, ngspice runner, device fit, bivariate normal CDF and the retention model |
 | cells/NAME/ | layout.py (gdsfactory), NAME.spice (schematic), NAME.v (Verilog model) |
 | lef/ | committed LEF views and site.lef |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | specification, template, retention model and design review |
-| tests/ | pytest; tests/cases holds our own inputs, tests/faults the planted faults |
+| doc/ | specification, template, retention model and design review, with the pin tables that `make cells` generates in doc/pins/ |
+| tests/ | pytest tests, with our own inputs in tests/cases and the planted faults in tests/faults |
