@@ -206,17 +206,17 @@ rule holds.
 
 The two clocked inverters share their output contact, and their clock gates
 are split between the nMOS and pMOS rows, so GATE and its complement must
-cross. We join the two gate_n stubs with a poly jumper at y = 1.70 um, which
-passes under GATE's li1, and bring gate_n from the GATE inverter to the input
-pMOS pad on li1 along y = 2.55 um, just under the pMOS contacts. The storage
-node is the only net on met1, from the shared contact to the gates of the
-storage and output inverters, so the met1 stays clear of the pins.
+cross. We join the two gate_n stubs with a poly jumper between the middle pad
+rows, which passes under GATE's li1, and bring gate_n from the GATE inverter
+to the input pMOS pad on li1 along the track row just under the pMOS contacts.
+The storage node is the only net on met1, from the shared contact to the gates
+of the storage and output inverters, so the met1 stays clear of the pins.
 
-GATE's horizontal li1 run lies at y = 1.36 um, between two track rows. On the
-1.19 um row it would give GATE an access crossing on D's track as well, and
-D, which has one access crossing, would then share its only met2 track. Q's
-bar is 0.25 um wide so that it covers its contacts at x = 0.27 um and is still
-centred on the 0.23 um track.
+GATE's horizontal li1 run lies between the first two pad rows, off the track
+rows. On the first row it would give GATE an access crossing on D's track as
+well, and D, which has one access crossing, would then share its only met2
+track. Q's bar is wider than its contacts, so that it covers them and is still
+centred on the first vertical track.
 
 LEF view
 --------

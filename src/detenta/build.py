@@ -135,9 +135,8 @@ def write_views(cells_dir: Path, name: str, build_dir: Path):
         folder.mkdir(parents=True, exist_ok=True)
     gds = gds_dir / f"{name}.gds"
     cell.write_gds(gds)
-    signals = [port for port in ports if port not in template.SUPPLY_PORTS]
     try:
-        access = templatecheck.access_points(gds, name, signals)
+        access = templatecheck.access_points(gds, name, signal_ports(cells_dir, name))
     except templatecheck.CheckError as error:
         raise BuildError(f"{name}: {error}") from error
     (pins_dir / f"{name}.rst").write_text(pin_table(cell, inputs, outputs, access))
