@@ -7,7 +7,7 @@ DETENTA := $(VENV)/bin/detenta
 SIGNOFF ?= signoff
 PYTEST_ARGS ?=
 
-.PHONY: all setup views cells check pytest signoff pending test clean
+.PHONY: all setup views cells check pytest study mc-check signoff pending test clean
 
 all: cells
 
@@ -35,6 +35,15 @@ check: views
 pytest: setup
 	$(PY) -m pytest $(PYTEST_ARGS)
 
+# model and Monte-Carlo at the study's sizings and corners, about an hour on 8 cores
+study: setup
+	$(DETENTA) study
+
+# a short run held against the committed study, with a seed of its own
+mc-check: setup
+	$(DETENTA) mc dlp_1 --trials 300 --vdd 0.10:0.40 --corner tt --seed 2 \
+		--against reports/retention_study.json --out build/mc/check.tsv
+
 signoff: views
 	$(SIGNOFF) run signoff/detenta.toml
 
@@ -42,7 +51,7 @@ pending:
 	@echo "signoff/pending:"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 
-test: pytest check signoff pending
+test: pytest check mc-check signoff pending
 
 clean:
 	rm -rf build

@@ -8,7 +8,8 @@ findings are listed in "Design review of the first-release plan" as R1 to R15.
 The table below is our record of them, with the fix that the plan adopted and
 the test or run that covers each one. Built so far are the template and the
 tap_1 and dlp_1 layouts, whose DRC, LVS, extraction, LEF, abutment and
-originality are judged by ``signoff run signoff/detenta.toml``, and the CI
+originality are judged by ``signoff run signoff/detenta.toml``, the retention
+model with its Monte-Carlo and the first part of the sizing study, and the CI
 script (.ci/run). Where the cover is not built yet, the row names the pending
 key that holds it, and CI prints the pending list at the end of each run.
 
@@ -143,8 +144,10 @@ First review
      - medium
      - The supply is stepped with ``alter`` on its source, and D and GATE are
        driven from sources that follow the supply.
-     - A pytest case holds one device current unchanged across the bisection
-       steps. Not built yet (``release:mc``).
+     - ``test_one_device_current_is_unchanged_across_the_supply_steps_of_a_trial``
+       in ``tests/test_mc.py`` (a new seed moves the same current, so the
+       probe sees mismatch). ``test_an_alter_that_ngspice_ignores_is_caught``
+       holds the check that the supply dwelt where it was asked to.
    * - R12
      - At 2000 trials the 99.9 % point read as the third-worst trial spreads
        by about 17 mV, most of the 20 mV tolerance, and 2000 trials without a
@@ -154,17 +157,23 @@ First review
        point is kept as a cross-check, and extrapolations are labelled. The
        plan fits one normal to the per-trial retention VDD, which case 4 of the
        second review below replaces with a fit per stored value.
-     - The ``make study`` report. The 300-trial run in CI checks only the
-       mean and sigma. Not built yet (``release:study``, ``release:mc``,
-       ``release:mc:retention_point``).
+     - The ``make study`` report (reports/retention_study.md) gives the
+       fitted and the empirical point for each sizing and corner and labels
+       extrapolations. The 300-trial run in CI (``make mc-check``) holds only
+       the mean and sigma against the study.
    * - R13
      - One sample had a retention VDD below 0.04 V with a 100 us dwell,
        0.155 V at 10 ms (passing again lower down) and 0.17 V at 200 ms.
      - medium
      - The dwell is doubled until no trial changes, with a spot check of
        monotonicity and a DC test of bistability on the same trials.
-     - A pytest case on the Monte-Carlo bench, and the study report states the
-       dwell. Not built yet (``release:mc``, ``release:study``).
+     - The dwell doubling and its limit are tested in ``tests/test_mc.py``
+       (``test_dwell_*``), and every run prints its dwell, which the study
+       report lists per sizing and corner. Each trial's retention VDD is
+       compared with a DC bistability test of the same drawn latch, and the
+       study report counts the disagreements. The search walks down from a
+       passing supply because read-back is not monotonic
+       (``test_search_is_not_fooled_by_a_pass_below_the_boundary``).
    * - R14
      - The alpha0 of the plan, taken from the gradient of Eq. (7), is well
        above the exact value.
@@ -196,9 +205,9 @@ Second review of the plan
 
 Six further cases were raised against the plan as written. We reasoned each
 one through against the plan and the device figures, and all six hold. Where
-a figure in a case is an assumption or slightly off, the row says so. None of
-the parts concerned is built, so each row gives the rule that the part must
-keep and the pending key that holds it.
+a figure in a case is an assumption or slightly off, the row says so. Only
+the part of case 4 is built. For the other cases each row gives the rule that
+the part must keep and the pending key that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -281,7 +290,10 @@ keep and the pending key that holds it.
        Eq. (26), this counts a latch as failing when it loses either value,
        so the 20 mV comparison with the model is like for like. The empirical
        point stays as a cross-check.
-     - Not built yet (``release:mc:retention_point``)
+     - ``tests/test_mcstats.py`` (a synthetic sample with a known quantile,
+       the worse of two with either value worse, the fitted yield against the
+       count), and the ``make study`` report, which prints the fitted yield
+       against the count at the VDD where one trial in ten fails.
    * - 5
      - race_through loads pgen_1 with one latch, but pgen_1 may drive eight,
        and at ss its pulse widens with load. The pulse can pass pulse_write
@@ -382,8 +394,8 @@ review.
        current for that device is artefact. Retention model, section Device
        fit, gives the figures and the test that prints them.
      - medium
-     - The fit deck sets gmin to 1e-15 S. Leakage and Monte-Carlo decks must
-       do the same (``release:make_lib``, ``release:mc``).
+     - The fit and Monte-Carlo decks set gmin to 1e-15 S. Leakage decks must
+       do the same (``release:make_lib``).
      - ``test_the_default_gmin_adds_a_current_the_size_of_the_off_current``
        and ``test_the_off_current_carries_no_gmin`` in ``tests/test_fit.py``.
    * - The pfet's subthreshold slope falls from VGS = 0, so its fit holds
@@ -391,7 +403,9 @@ review.
        Above that range the model overstates the pMOS current and
        underestimates alpha0.
      - low
-     - None yet. The retention point of dlp_1 lies inside the fitted range.
-       The Monte-Carlo comparison will show whether a larger sizing needs a
-       fit per supply (``release:study``).
+     - None yet. The Monte-Carlo puts the model 39 to 93 mV low at every
+       sizing of the study (reports/retention_study.md), and its points lie
+       between 0.16 and 0.26 V, above the pfet's fitted range. Whether this
+       fit is the step that loses the accuracy is part of the model's repair
+       (``release:study``).
      - ``tests/test_vtc.py`` at 0.16 V and at 0.3 V.

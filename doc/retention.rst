@@ -7,8 +7,8 @@ We estimate the share of latches that keep both values at a given supply with
 the stability model of the reference "Analytical Stability Modeling for CMOS
 Latches in Low Voltage Operation" (sections 3 and 4). ``detenta fit`` measures
 the device parameters the model needs, and ``detenta retain`` turns them into
-a yield against VDD. The Monte-Carlo comparison (``detenta mc``) is not built
-yet.
+a yield against VDD. ``detenta mc`` simulates the whole latch with the kit's
+mismatch models, and ``make study`` sets the two side by side.
 
 Device fit
 ==========
@@ -146,35 +146,149 @@ For each supply the model computes:
 Where alpha reaches 1 the eye can't open, and the yield is taken as zero. The
 supply at the retention yield (99.9 %) is found by bisection to 10 uV.
 
+Monte-Carlo
+===========
+
+``detenta mc`` simulates the latch's schematic in ngspice with the \*_mm
+section of the kit's combined library, in which every device instance draws
+its own threshold shift. Each worker is one ngspice process with one thread,
+kept open in pipe mode, and one model load (about 10 s) serves all of its
+trials. Trial i is drawn with ``setseed`` and ``mc_source`` from a seed made
+from the run's seed and i alone, so a run gives the same trials on any number
+of workers.
+
+.. code-block:: text
+
+   detenta mc dlp_1 --trials 2000 --vdd 0.10:0.40 [--corner tt|ss] [--sizing P1,N1,P2,N2]
+                    [--seed S] [--workers K] [--dwell T] [--out TSV] [--summary JSON] [--against JSON]
+   detenta mc dlp_1 --trials 2000 --vdd 0.25 ...
+
+With a range, every trial gives the retention VDD of each stored value. With
+one supply, each trial is kept or lost there and the run gives the yield with
+its 95 % interval (Clopper-Pearson). ``--sizing`` gives the storage inverter
+(P1, N1) and both stacks of the clocked inverter (P2, N2) new widths in
+multiples of 0.42 um, in a copy of the schematic. Bad input stops the command
+with one line and exit code 2 before anything is run or written. A trial whose
+simulation fails is listed by number, is left out of every figure, and makes
+the command exit with 1.
+
+One trial
+---------
+
+A trial is a set of short transients on one drawn latch. Each one writes a
+value at 0.50 V with GATE high, moves D to the other value once GATE has
+fallen, ramps VDD down to the test supply in 100 us, dwells, ramps back in
+100 us and reads Q 20 us later. D and GATE are behavioural sources that give a
+fraction of VDD, so they follow the ramped supply. We move D because the
+input stack's leakage then works against the stored value, as it can in the
+register. Left at the stored value, it would help the latch.
+
+The test supply is changed with ``alter`` on the supply's waveform. In the
+\*_mm sections ``reset`` and ``alterparam`` draw new mismatch (R11), and a
+test holds one device's current unchanged across the supply steps of a
+trial. Note that ngspice ignores an ``alter`` it can't read without a word,
+so every transient also checks that the supply dwelt where it was asked to.
+
+Below its retention VDD a latch has one state left, and on the way back up it
+falls into the value nearer that state. A value can therefore read back
+correctly again well below the supply where it was first lost. For example,
+trial 1 of seed 1 of dlp_1 at tt keeps Q = 1 from 0.115 to 0.145 V, loses it
+at 0.150 and 0.155 V and keeps it from 0.160 V up (a scan in 5 mV steps made
+while the command was written). A bisection over the whole range can stop in
+such a pocket, so the search walks down in 10 mV steps from a supply known to
+keep the value, to the first loss, and bisects only that step, to 1 mV.
+
+DC test
+-------
+
+Every trial is also tested in DC on the same drawn latch. The schematic copy
+carries a 0 V source between y and the gates of the feedback inverter's data
+devices, which changes nothing in a transient. A DC sweep of that source
+from +VDD to 0 forces the latch into Q = 0 and releases it, following the
+state for as long as it exists, and a sweep from -VDD to 0 does the same for
+Q = 1. With GATE low and D at the other value, a value holds when its sweep
+ends with x and y in that value's order, and the latch is bistable when both
+hold. The lowest bistable supply is found by bisection to 1 mV and is compared
+with the trial's retention VDD, the worse of its two values. A difference of
+more than one step (1 mV) is printed and listed, never dropped. The transient
+search starts 30 mV above the bistable supply and first checks the top of
+the range.
+
+A third method, with no mismatch, checks both. The open-loop butterfly drives
+the feedback gates from a source, and the latch is bistable where y against
+that input crosses the diagonal three times.
+``pytest -s tests/test_mc.py -k butterfly`` prints the transient search and
+the butterfly at tt, which must agree within one step.
+
+Dwell
+-----
+
+A short dwell hides slow failures (R13). The dwell starts at 1 ms and is
+doubled until no trial of the probe set (trials 0 to 7 of the run's seed)
+changes its retention VDD, and the run uses the first doubling that changed
+none. A run that has not settled after 12 doublings (4.1 s) fails. The
+comparison uses the worse of each trial's two values. Below that supply the
+other value reads back by chance, as above, and its own VDD moves from one
+dwell to the next even at seconds. The dwell is printed with each run.
+
+Yield figures
+-------------
+
+The 99.9 % point comes from a fit per stored value (the second review's case
+4). For each value, the largest 10 % of the trials' retention VDDs (at least
+10) are plotted against the normal quantile of their exceedance, (j - 0.5)/n
+for the j-th largest, and a straight line gives that value's failure
+probability against VDD. A trial that loses the value even at the top of the
+range keeps its place in the order but stays out of the line. Trials that
+keep the value down to the bottom of the range are left out of the tail, and
+a value lost above the bottom by fewer than 10 trials adds nothing only when
+no trial loses it at the point itself. The two failure probabilities are
+added, which counts a latch as failing when it loses either value, as Eq. (26)
+does, and the retention VDD is where the sum reaches 0.1 %.
+
+Beside it the command prints the empirical point, the ceil(0.999 n)-th
+smallest of the trials' worse values (the third largest of 2000), and labels
+the fitted point an extrapolation when no trial fails above it. As a hand
+check it also prints, at the VDD where one trial in ten fails, the yield that
+the fits give and the counted yield.
+
 Results
 =======
 
-These figures are the model's alone and have not yet been compared with
-Monte-Carlo, because ``detenta mc`` is not built yet (pending key
-``release:study:model_vs_mc``). Until that comparison is made they must not
-be read as the retention supply of the latch.
+The model's VDD at 99.9 % is below the Monte-Carlo's at every sizing and
+corner of the study, by 39 to 93 mV, and it ranks the sizings in another
+order. reports/retention_study.md gives every figure, the orderings, the
+per-value fits, the DC comparison and the run times, and its two plots show
+the yield against VDD on a normal-probability axis. The table below repeats
+dlp_1's own sizing from that report, made by ``detenta study --workers 8``
+(2000 trials, seed 1). Each miss of the 20 mV tolerance is a pending row,
+and the repair of the model is the next step of the study.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
      - Corner
-     - VDD at 99.9 %, model
-     - Against Monte-Carlo
+     - Model
+     - Monte-Carlo, probit
+     - Monte-Carlo, empirical
    * - dlp_1 (first sizing)
      - tt_0p50
      - 0.1627 V
-     - not compared yet
+     - 0.2360 V
+     - 0.2359 V
    * - dlp_1 (first sizing)
      - ss_0p50
      - 0.1636 V
-     - not compared yet
+     - 0.2555 V
+     - 0.2559 V
 
-Both come from ``detenta retain dlp_1 --corner tt`` and ``--corner ss`` (supply
-range 0.15 to 0.5 V in 10 mV steps) on 2026-12-20. The figure was made with
-``detenta retain dlp_1 --vdd 0.06:0.22:0.005 --corner tt --plot doc/retention_dlp_1_tt.png``.
-Above about 1 % the yield lies close to a straight line on the
-normal-probability axis, as section 5.1 of the reference finds.
+The model's figures also come from ``detenta retain dlp_1 --corner tt`` and
+``--corner ss``. The figure below was made with
+``detenta retain dlp_1 --vdd 0.06:0.22:0.005 --corner tt --plot doc/retention_dlp_1_tt.png``
+and shows the model alone. Above about 1 % its yield lies close to a straight
+line on the normal-probability axis, as section 5.1 of the reference finds,
+and the Monte-Carlo's does too (reports/retention_study_tt.png).
 
 .. image:: retention_dlp_1_tt.png
 

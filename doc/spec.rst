@@ -217,10 +217,20 @@ retained at a given VDD when it keeps both values.
    * - Sizings
      - The three normalised sizings (p1, n1, p2, n2) of the reference
        (section 5.3, Table 1), with 1 scaled to W = 0.42 um:
-       (1.5, 1, 1, 1.5), (1.5, 1, 1.5, 1) and (4.5, 3, 4.5, 3), with 2000
-       trials each at tt
+       (1.5, 1, 1, 1.5), (1.5, 1, 1.5, 1) and (4.5, 3, 4.5, 3), and dlp_1's
+       own, with 2000 trials each at tt and at ss
      - ``make study``
    * - dlp_1 sizing
      - The smallest of the three sizings whose VDD at the retention yield is
        at most 0.25 V at tt and at ss
      - ``make study``
+   * - Short Monte-Carlo
+     - 300 trials of dlp_1 at tt (seed 2, 0.10 to 0.40 V) keep the mean and
+       the sigma of each stored value's retention VDD within four standard
+       errors of the study's run at the same sizing and corner. With n = 300,
+       N the study's trials, and sigma and mu4 the study's sigma and fourth
+       central moment, the mean may move by 4 sigma sqrt(1/n + 1/N) and the
+       sigma by 4 sqrt(mu4 - sigma^4) / (2 sigma) sqrt(1/n + 1/N). The fourth
+       moment is used because values kept down to 0.10 V pile up there and
+       make the sample far from normal.
+     - ``make mc-check`` in ``make test``, against reports/retention_study.json

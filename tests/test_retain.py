@@ -34,6 +34,14 @@ def test_a_schematic_without_a_loop_fails(tmp_path):
         retain.find_loop(transistors)
 
 
+def test_an_element_other_than_a_transistor_fails(tmp_path):
+    path = tmp_path / "rc.spice"
+    path.write_text(".subckt rc A Y VGND\nXM1 Y A VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15\n"
+                    "C1 Y VGND 1f\n.ends\n")
+    with pytest.raises(retain.RetainError, match="holds C1"):
+        retain.read_schematic(path, "rc")
+
+
 def test_garbled_device_line_fails(tmp_path):
     path = tmp_path / "bad.spice"
     path.write_text(".subckt bad A Y\nXM1 Y A sky130_fd_pr__pfet_01v8 w=1 l=0.15\n.ends\n")
@@ -50,6 +58,8 @@ def test_garbled_device_line_fails(tmp_path):
     (["dlp_1", "--vdd", "0.15:2.5:0.1"], "at most 1.8 V"),
     (["dlp_1", "--vdd", "0.15:0.5:x"], "LO:HI or LO:HI:STEP"),
     (["dlp_1", "--corner", "nokit"], "nokit"),
+    (["dlp_1", "--sizing", "1,1,1"], "four numbers"),
+    (["dlp_1", "--sizing", "1,1,0.99,1"], "below the kit's 0.42 um"),
 ])
 def test_bad_input_stops_with_a_message(args, message, capsys, tmp_path):
     code = retain.main(args + ["--cells-dir", str(CELLS), "--build-dir", str(tmp_path)])

@@ -108,3 +108,35 @@ def test_wrdata_rows_are_read_and_blank_lines_skipped():
 def test_bad_wrdata_files_raise(name, columns, message):
     with pytest.raises(spice.SpiceError, match=message):
         spice.read_wrdata(FIT_CASES / name, columns)
+
+
+# sessions
+
+DIVIDER = "* divider\nV1 a 0 DC 1\nR1 a b 1k\nR2 b 0 3k\n.end\n"
+
+
+def test_a_session_reads_values_in_one_exchange(tmp_path):
+    with spice.Session(DIVIDER, tmp_path) as session:
+        session.command("op")
+        assert session.values("v(b)", "v(a)-v(b)") == pytest.approx([0.75, 0.25])
+        session.command("alter V1 dc = 2", "op")
+        assert session.values("v(b)") == pytest.approx([1.5])
+
+
+def test_a_session_error_belongs_to_its_command(tmp_path):
+    with spice.Session(DIVIDER, tmp_path) as session:
+        session.command("op")
+        with pytest.raises(spice.SpiceError, match="v\\(nosuch\\)"):
+            session.values("v(nosuch)")
+        with pytest.raises(spice.SpiceError, match="dc Vnone"):
+            session.command("dc Vnone 0 1 0.1")
+        assert session.values("v(b)") == pytest.approx([0.75])
+
+
+def test_a_session_that_stops_is_reported(tmp_path):
+    session = spice.Session(DIVIDER, tmp_path)
+    session.process.kill()
+    session.process.wait()
+    with pytest.raises(spice.SpiceError, match="stopped"):
+        session.command("op")
+    session.close()

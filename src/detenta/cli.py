@@ -36,7 +36,9 @@ def check_main(argv):
 COMMANDS = {
     "build": lambda argv: __import__("detenta.build", fromlist=["main"]).main(argv),
     "check": check_main,
+    "study": lambda argv: __import__("detenta.study", fromlist=["main"]).main(argv),
     "fit": lambda argv: __import__("detenta.fit", fromlist=["main"]).main(argv),
+    "mc": lambda argv: __import__("detenta.mc", fromlist=["main"]).main(argv),
     "retain": lambda argv: __import__("detenta.retain", fromlist=["main"]).main(argv),
 }
 

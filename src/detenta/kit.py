@@ -83,3 +83,20 @@ def pelgrom(name: str) -> float:
     if not value > 0:
         raise KitError(f"{path}: {parameter} = {match.group(1)} is not positive")
     return value
+
+
+def min_width(name: str) -> float:
+    """The narrowest width in um that the kit's model bins of a device cover."""
+    path = combined_lib().parent / "continuous" / "models_fet.spice"
+    if not path.is_file():
+        raise KitError(f"the kit's device models {path} are missing")
+    text = path.read_text(errors="replace")
+    start = re.search(rf"^\.subckt\s+{re.escape(model(name))}\s", text, re.MULTILINE | re.IGNORECASE)
+    if start is None:
+        raise KitError(f"{path} has no subcircuit {model(name)}")
+    end = re.compile(r"^\.ends", re.MULTILINE | re.IGNORECASE).search(text, start.end())
+    block = text[start.end():end.start() if end else len(text)]
+    widths = [float(value) for value in re.findall(r"\bwmin\s*=\s*([0-9.eE+-]+)", block, re.IGNORECASE)]
+    if not widths:
+        raise KitError(f"{path}: {model(name)} has no wmin in its bins")
+    return round(min(widths) * 1e6, 6)

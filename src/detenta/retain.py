@@ -9,6 +9,7 @@ from pathlib import Path
 from detenta import fit, kit, model, spice
 
 TARGET_YIELD = 0.999
+UNIT_WIDTH = 0.42
 FIT_RANGE = (0.15, 0.6)
 KIT_PREFIX = "sky130_fd_pr__"
 
@@ -63,8 +64,11 @@ def read_schematic(path: Path, cell: str):
             if inside:
                 break
             continue
-        if not inside or words[0][0].upper() not in "XM":
+        if not inside:
             continue
+        if words[0][0].upper() not in "XM":
+            # the Monte-Carlo rebuilds the subcircuit from the transistors, so nothing else may be dropped
+            raise RetainError(f"{path}: {cell} holds {words[0]}, and only kit transistors can be read")
         nodes = [w for w in words[1:] if "=" not in w]
         params = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
         if len(nodes) != 5 or not nodes[4].startswith(KIT_PREFIX):
@@ -130,6 +134,51 @@ def find_loop(transistors, supply="VPWR", ground="VGND") -> LatchLoop:
         if (data.w, data.l) != (clock.w, clock.l):
             raise RetainError(f"{data.name} and {clock.name}: stacked devices of unequal size")
     return loop
+
+
+def parse_sizing(text: str) -> tuple[float, float, float, float]:
+    """P1,N1,P2,N2 in multiples of 0.42 um."""
+    words = text.split(",")
+    try:
+        values = tuple(float(word) for word in words)
+    except ValueError:
+        values = ()
+    if len(values) != 4 or not all(math.isfinite(value) for value in values):
+        raise RetainError(f"--sizing takes four numbers P1,N1,P2,N2 (multiples of {UNIT_WIDTH} um), not {text!r}")
+    return values
+
+
+def resize(transistors, loop: LatchLoop, sizing):
+    """The latch with the storage inverter at (P1, N1) and both stacks of the clocked one at (P2, N2)."""
+    import dataclasses
+
+    widths = {loop.inverter[0].name: sizing[0], loop.inverter[1].name: sizing[1]}
+    widths.update({t.name: sizing[2] for t in loop.pull_up})
+    widths.update({t.name: sizing[3] for t in loop.pull_down})
+    resized = []
+    for transistor in transistors:
+        if transistor.name in widths:
+            width = round(widths[transistor.name] * UNIT_WIDTH, 6)
+            least = kit.min_width(transistor.device)
+            if width < least - 1e-9:
+                raise RetainError(f"{transistor.name} would be {width:g} um wide, below the kit's "
+                                  f"{least:g} um for {transistor.device}")
+            transistor = dataclasses.replace(transistor, w=width)
+        resized.append(transistor)
+    return resized
+
+
+def latch(cells_dir: Path, cell: str, sizing_text: str | None = None):
+    """Ports, transistors and loop of a cell's schematic, resized when a sizing is given."""
+    schematic = Path(cells_dir) / cell / f"{cell}.spice"
+    if not schematic.is_file():
+        raise RetainError(f"unknown cell {cell}: no schematic {schematic}")
+    ports, transistors = read_schematic(schematic, cell)
+    loop = find_loop(transistors)
+    if sizing_text is not None:
+        transistors = resize(transistors, loop, parse_sizing(sizing_text))
+        loop = find_loop(transistors)
+    return ports, transistors, loop
 
 
 def inverters(loop: LatchLoop, process: str, build_dir: Path, fit_range=FIT_RANGE):
@@ -230,6 +279,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt", help="tt, ss, ff, fs or sf")
     parser.add_argument("--cells-dir", default="cells")
     parser.add_argument("--build-dir", default="build")
+    parser.add_argument("--sizing", help=f"P1,N1,P2,N2 in multiples of {UNIT_WIDTH} um (default: the cell's own)")
     parser.add_argument("--plot", metavar="PNG", help="write the yield on a normal-probability axis")
     parser.add_argument("--save-params", metavar="JSON", help="write the two inverters' model parameters")
     args = parser.parse_args(argv)
@@ -237,9 +287,7 @@ def main(argv=None):
     try:
         supplies = parse_range(args.vdd)
         kit.section(args.corner)
-        schematic = Path(args.cells_dir) / args.cell / f"{args.cell}.spice"
-        _, transistors = read_schematic(schematic, args.cell)
-        loop = find_loop(transistors)
+        _, _, loop = latch(Path(args.cells_dir), args.cell, args.sizing)
     except (RetainError, kit.KitError) as error:
         print(f"detenta retain: {error}", file=sys.stderr)
         return 2

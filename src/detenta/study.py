@@ -1,0 +1,377 @@
+"""detenta study: the retention model against Monte-Carlo at the study's sizings and corners."""
+
+import argparse
+import json
+import math
+import sys
+import tempfile
+import time
+from pathlib import Path
+
+from detenta import fit, kit, mc, mcstats, model, retain, spice
+
+SIZINGS = {"A": "1.5,1,1,1.5", "B": "1.5,1,1.5,1", "C": "4.5,3,4.5,3", "own": None}
+CORNERS = ("tt", "ss")
+TOLERANCE = 0.020
+HOLD_SIGMAS = 4.0
+CELL = "dlp_1"
+SPAN = (0.10, 0.40)
+TRIALS = 2000
+SEED = 1
+BENCHMARK_TRIALS = 16
+
+
+class StudyError(Exception):
+    pass
+
+
+def name(sizing: str, corner: str) -> str:
+    return f"{sizing}/{corner}"
+
+
+def stem(sizing: str, corner: str) -> str:
+    return f"{CELL}_{sizing}_{corner}"
+
+
+# model
+
+def model_point(sizing: str, corner: str, build_dir: Path):
+    """The model's VDD at 99.9 % and its yield curve over the span, with the time it took."""
+    start = time.perf_counter()
+    _, _, loop = retain.latch(Path("cells"), CELL, SIZINGS[sizing])
+    plain, clocked = retain.inverters(loop, corner, build_dir)
+    vt = model.thermal_voltage()
+    supplies = [round(SPAN[0] + 0.005 * i, 6) for i in range(round((SPAN[1] - SPAN[0]) / 0.005) + 1)]
+    curve = retain.sweep(plain, clocked, supplies, vt)
+    point = model.supply_at_yield(plain, clocked, retain.TARGET_YIELD, vt, SPAN[0], SPAN[1])
+    return point, curve, time.perf_counter() - start
+
+
+# Monte-Carlo
+
+def monte_carlo(sizing: str, corner: str, trials: int, seed: int, workers: int, build_dir: Path):
+    ports, transistors, loop = retain.latch(Path("cells"), CELL, SIZINGS[sizing])
+    text = mc.deck(CELL, ports, transistors, loop, corner)
+    folder = Path(build_dir) / "study" / stem(sizing, corner)
+    done, summary = mc.run(text, folder, trials, seed, SPAN, workers, None, mc.RESOLUTION,
+                           f"{CELL} {corner} {sizing}")
+    return done, summary
+
+
+def benchmark(workers: int, build_dir: Path):
+    """Trials per second on one worker and on all of them, at a fixed dwell, model loads included."""
+    ports, transistors, loop = retain.latch(Path("cells"), CELL)
+    text = mc.deck(CELL, ports, transistors, loop, "tt")
+    rates = {}
+    for count in sorted({1, workers}):
+        trials = BENCHMARK_TRIALS * count
+        _, summary = mc.run(text, Path(build_dir) / "study" / f"benchmark_{count}", trials, SEED, SPAN, count,
+                            0.008, mc.RESOLUTION, f"benchmark on {count}")
+        rates[count] = {"trials": trials, "seconds": summary["seconds"], "rate": summary["rate"]}
+    return rates
+
+
+def run_all(trials: int, seed: int, workers: int, build_dir: Path, command: str):
+    results = {"command": command, "cell": CELL, "span": list(SPAN), "trials": trials, "seed": seed,
+               "workers": workers, "runs": {}}
+    for corner in CORNERS:
+        for sizing in SIZINGS:
+            point, curve, model_seconds = model_point(sizing, corner, Path(tempfile.mkdtemp(prefix="fit-")))
+            done, summary = monte_carlo(sizing, corner, trials, seed, workers, build_dir)
+            mc.write_trials(Path(build_dir) / "study" / f"{stem(sizing, corner)}.tsv", done, SPAN, command)
+            summary.update(model_point=point, model_curve=curve, model_seconds=model_seconds,
+                           sizing=SIZINGS[sizing] or "own", worse=[max(t.vdd) for t in done if not t.error])
+            results["runs"][name(sizing, corner)] = summary
+            Path(build_dir, "study", "results.json").write_text(json.dumps(results, indent=1) + "\n")
+    results["benchmark"] = benchmark(workers, build_dir)
+    Path(build_dir, "study", "results.json").write_text(json.dumps(results, indent=1) + "\n")
+    return results
+
+
+# the committed figures that CI holds its short run against
+
+def reference(results: dict) -> dict:
+    entries = {}
+    for key, run in results["runs"].items():
+        entry = {"trials": run["trials_run"] - len(run["trials_failed"]), "span": results["span"],
+                 "resolution": run.get("resolution", mc.RESOLUTION), "dwell": run["dwell"],
+                 "model_point": run["model_point"], "point": run.get("point"),
+                 "empirical_point": run.get("empirical_point"), "check": run.get("check")}
+        for value in (0, 1):
+            found = run.get(f"q{value}", {})
+            entry[f"q{value}"] = {k: found[k] for k in ("mean", "sigma", "fourth_moment") if k in found}
+        entries[key] = entry
+    return {"generator": results["command"], "cell": results["cell"], "runs": entries}
+
+
+def hold(summary: dict, study: dict, key: str, sigmas: float = HOLD_SIGMAS) -> list[str]:
+    """Faults of a short run's mean and sigma per stored value against the study's."""
+    try:
+        entry = study["runs"][key]
+        trials_study = int(entry["trials"])
+        span, resolution = [float(v) for v in entry["span"]], float(entry["resolution"])
+    except (KeyError, TypeError, ValueError) as error:
+        return [f"the study has no usable entry {key}: {error!r}"]
+    faults = []
+    if list(summary.get("span", [])) != span or summary.get("resolution") != resolution:
+        faults.append(f"the run's span {summary.get('span')} and resolution {summary.get('resolution')} "
+                      f"are not the study's {span} and {resolution}")
+    trials = summary.get("trials_run", 0) - len(summary.get("trials_failed", []))
+    for value in (0, 1):
+        theirs, ours = entry.get(f"q{value}", {}), summary.get(f"q{value}", {})
+        if not all(k in theirs for k in ("mean", "sigma", "fourth_moment")):
+            faults.append(f"Q={value}: the study has no mean, sigma and fourth moment")
+            continue
+        if not all(k in ours for k in ("mean", "sigma")):
+            faults.append(f"Q={value}: the run has no mean and sigma (trials above the range)")
+            continue
+        sigma, moment = float(theirs["sigma"]), float(theirs["fourth_moment"])
+        scale = math.sqrt(1 / trials + 1 / trials_study)
+        mean_bound = sigmas * sigma * scale
+        # the spread of a sample sigma from the fourth moment, which a censored sample needs
+        sigma_bound = sigmas * math.sqrt(max(moment - sigma ** 4, 0.0)) / (2 * sigma) * scale
+        for what, got, want, bound in (("mean", ours["mean"], theirs["mean"], mean_bound),
+                                       ("sigma", ours["sigma"], theirs["sigma"], sigma_bound)):
+            verdict = "within" if abs(got - want) <= bound else "outside"
+            line = (f"Q={value} {what}: {got * 1e3:.2f} mV against the study's {want * 1e3:.2f} mV, "
+                    f"{verdict} {bound * 1e3:.2f} mV")
+            print(line)
+            if verdict == "outside":
+                faults.append(line)
+    return faults
+
+
+def read_study(path: Path) -> dict:
+    try:
+        study = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise StudyError(f"can't read the study {path}: {error}") from None
+    if not isinstance(study, dict) or not isinstance(study.get("runs"), dict):
+        raise StudyError(f"{path} holds no study runs")
+    return study
+
+
+# report
+
+def ordering(points: dict) -> str:
+    known = sorted((value, key) for key, value in points.items() if value is not None)
+    return " < ".join(key for _, key in known) or "none"
+
+
+def report(results: dict) -> str:
+    rows, pending = [], []
+    for corner in CORNERS:
+        for sizing in SIZINGS:
+            run = results["runs"].get(name(sizing, corner))
+            if run is None:
+                rows.append(f"| {sizing} | {corner} | not run | | | | |")
+                continue
+            model_value, probit = run["model_point"], run.get("point")
+            difference = None if model_value is None or probit is None else model_value - probit
+            within = "n/a" if difference is None else ("yes" if abs(difference) <= TOLERANCE else "no")
+            label = " (extrapolated)" if run.get("point_extrapolated") else ""
+            rows.append(f"| {sizing} | {corner} | {fmt(model_value)} | {fmt(probit)}{label} | "
+                        f"{fmt(run['empirical_point'])} | {fmt(difference, signed=True)} | {within} |")
+            if within != "yes":
+                pending.append((name(sizing, corner), model_value, probit))
+    lines = [
+        "# Retention study: model against Monte-Carlo",
+        "",
+        f"Generated by `{results['command']}` (src/detenta/study.py) from {results['trials']} trials per sizing "
+        f"and corner, seed {results['seed']}, {results['workers']} workers, VDD {results['span'][0]:g} to "
+        f"{results['span'][1]:g} V."
+        + (f" The report was written again by `{results['report']}` from that run's tables of trials."
+           if "report" in results else ""),
+        "",
+        f"Sizings are P1, N1, P2, N2 in multiples of {retain.UNIT_WIDTH} um: "
+        + ", ".join(f"{key} = ({value})" for key, value in SIZINGS.items() if value)
+        + ", and own = dlp_1's schematic (2.5, 1, 2.5, 1).",
+        "",
+        "## VDD at 99.9 %",
+        "",
+        "| sizing | corner | model (V) | Monte-Carlo, probit (V) | Monte-Carlo, empirical (V) | "
+        "model - probit (mV) | within 20 mV |",
+        "|---|---|---|---|---|---|---|",
+        *rows,
+        "",
+        "## Stability ordering (lowest VDD at 99.9 % first)",
+        "",
+        "| corner | model | Monte-Carlo (probit) |",
+        "|---|---|---|",
+    ]
+    for corner in CORNERS:
+        runs = {s: results["runs"].get(name(s, corner), {}) for s in SIZINGS}
+        lines.append(f"| {corner} | {ordering({s: r.get('model_point') for s, r in runs.items()})} | "
+                     f"{ordering({s: r.get('point') for s, r in runs.items()})} |")
+    lines += ["", "## Per stored value", "",
+              "| sizing | corner | dwell (ms) | Q | mean (V) | sigma (mV) | at 0.10 V | above 0.40 V | "
+              "tail mean (V) | tail sigma (mV) |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        for sizing in SIZINGS:
+            run = results["runs"].get(name(sizing, corner))
+            if run is None:
+                continue
+            for value in (0, 1):
+                found = run.get(f"q{value}", {})
+                lines.append(f"| {sizing} | {corner} | {run['dwell'] * 1e3:g} | {value} | {fmt(found.get('mean'))} | "
+                             f"{fmt(found.get('sigma'), scale=1e3, digits=2)} | {found.get('below_range', '')} | "
+                             f"{found.get('above_range', '')} | {fmt(found.get('tail_mean'))} | "
+                             f"{fmt(found.get('tail_sigma'), scale=1e3, digits=2)} |")
+    lines += ["", "## Checks", "",
+              "| sizing | corner | fits against the count | DC bistability against the worse value | "
+              "trials failed in simulation |",
+              "|---|---|---|---|---|"]
+    for corner in CORNERS:
+        for sizing in SIZINGS:
+            run = results["runs"].get(name(sizing, corner))
+            if run is None:
+                continue
+            check = run.get("check")
+            counted = (f"at {check['vdd']:.4f} V: yield {check['fitted_yield']:.4f} from the fits, "
+                       f"{check['counted_yield']:.4f} counted" if check else "no fit")
+            disagree = run["dc_disagreements"]
+            worst = max((abs(t - d) for _, t, d in disagree if math.isfinite(t - d)), default=0.0)
+            dc = (f"{run['dc_compared'] - len(disagree)} of {run['dc_compared']} agree within one step"
+                  + (f", largest difference {worst * 1e3:.1f} mV" if disagree else ""))
+            lines.append(f"| {sizing} | {corner} | {counted} | {dc} | {len(run['trials_failed'])} |")
+    lines += ["", "Each disagreement by trial, as the trial's retention VDD minus its DC bistable VDD in mV:", ""]
+    for corner in CORNERS:
+        for sizing in SIZINGS:
+            run = results["runs"].get(name(sizing, corner))
+            if run and run["dc_disagreements"]:
+                listed = ", ".join(f"{index} ({fmt(transient - held, signed=True)})"
+                                   for index, transient, held in run["dc_disagreements"])
+                lines += [f"- {sizing}/{corner}: {listed}"]
+    lines.append("")
+    bench = results.get("benchmark")
+    if bench:
+        lines += ["## Run time", "", "| workers | trials | seconds | trials/s |", "|---|---|---|---|"]
+        for count, entry in sorted(bench.items(), key=lambda item: int(item[0])):
+            lines.append(f"| {count} | {entry['trials']} | {entry['seconds']:.1f} | {entry['rate']:.2f} |")
+        lines += ["", "| sizing | corner | model (s) | Monte-Carlo (s) | ratio |", "|---|---|---|---|---|"]
+        for corner in CORNERS:
+            for sizing in SIZINGS:
+                run = results["runs"].get(name(sizing, corner))
+                if run:
+                    lines.append(f"| {sizing} | {corner} | {run['model_seconds']:.2f} | {run['seconds']:.0f} | "
+                                 f"{run['seconds'] / run['model_seconds']:.0f} |")
+        lines.append("")
+        lines.append("The model's time includes its four device fits in one ngspice process from an empty cache. "
+                     "The Monte-Carlo's includes its dwell search and model loads.")
+        lines.append("")
+    lines += ["## Misses", ""]
+    if pending:
+        lines += [f"- `release:study:model_vs_mc:{key}`: model {fmt(m)} V, Monte-Carlo {fmt(p)} V"
+                  for key, m, p in pending]
+    else:
+        lines.append("None.")
+    return "\n".join(lines) + "\n"
+
+
+def fmt(value, signed=False, scale=None, digits=4):
+    if value is None or (isinstance(value, float) and not math.isfinite(value)):
+        return "n/a" if value is None else "above range"
+    if signed:
+        return f"{value * 1e3:+.1f}"
+    if scale:
+        return f"{value * scale:.{digits}f}"
+    return f"{value:.{digits}f}"
+
+
+def plot(results: dict, corner: str, path: Path):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy as np
+
+    figure, axes = plt.subplots(2, 2, figsize=(8, 6), dpi=100, sharex=True, sharey=True)
+    for axis, sizing in zip(axes.flat, SIZINGS):
+        run = results["runs"].get(name(sizing, corner))
+        if run is None:
+            continue
+        worse = np.sort(np.array(run["worse"], dtype=float))
+        supplies = np.unique(worse[np.isfinite(worse)])
+        counted = np.array([np.mean(worse <= u) for u in supplies])
+        keep = (counted > 0) & (counted < 1)
+        axis.plot(supplies[keep], [retain.probit(y) for y in counted[keep]], ".", markersize=2, label="Monte-Carlo")
+        fits = [mcstats.TailFit(run[f"q{v}"]["tail_mean"], run[f"q{v}"]["tail_sigma"], 0, 0)
+                for v in (0, 1) if "tail_mean" in run.get(f"q{v}", {})]
+        if len(fits) == 2:
+            grid = np.linspace(supplies.min(), supplies.max() + 0.05, 200)
+            fitted = [mcstats.yield_at(fits, u) for u in grid]
+            # the fits describe the failing tails only, so the line starts at 50 %
+            axis.plot(grid, [retain.probit(y) if 0.5 <= y < 1 else np.nan for y in fitted], "-", label="probit fits")
+        curve = [(v, y) for v, y in run["model_curve"] if 0 < y < 1]
+        axis.plot([v for v, _ in curve], [retain.probit(y) for _, y in curve], "--", label="model")
+        axis.axhline(retain.probit(retain.TARGET_YIELD), color="grey", linewidth=0.8)
+        axis.set_title(f"{sizing} ({SIZINGS[sizing] or '2.5,1,2.5,1'}), {corner}", fontsize=9)
+        axis.grid(True, linewidth=0.3)
+    ticks = [0.01, 0.1, 0.5, 0.9, 0.99, 0.999, 0.9999]
+    for axis in axes.flat:
+        axis.set_yticks([retain.probit(t) for t in ticks])
+        axis.set_yticklabels([f"{100 * t:g} %" for t in ticks])
+        axis.set_ylim(retain.probit(0.005), retain.probit(0.99995))
+    for axis in axes[1]:
+        axis.set_xlabel("VDD (V)")
+    for axis in axes[:, 0]:
+        axis.set_ylabel("yield")
+    axes[0, 0].legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def refresh(results: dict, build_dir: Path):
+    """Each run's figures again from its table of trials."""
+    for key, run in results["runs"].items():
+        sizing, corner = key.split("/")
+        trials = mc.read_trials(Path(build_dir) / "study" / f"{stem(sizing, corner)}.tsv")
+        run.update(mc.summarize(trials, tuple(results["span"]), run["resolution"]))
+        run["worse"] = [max(t.vdd) for t in trials if not t.error]
+
+
+def write_report(results: dict, reports: Path):
+    reports.mkdir(parents=True, exist_ok=True)
+    (reports / "retention_study.md").write_text(report(results))
+    (reports / "retention_study.json").write_text(json.dumps(reference(results), indent=1) + "\n")
+    for corner in CORNERS:
+        plot(results, corner, reports / f"retention_study_{corner}.png")
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    parser = mc.Parser(prog="detenta study", description=__doc__)
+    parser.add_argument("--trials", type=int, default=TRIALS)
+    parser.add_argument("--seed", type=int, default=SEED)
+    parser.add_argument("--workers", type=int, default=mc.workers_here())
+    parser.add_argument("--build-dir", default="build")
+    parser.add_argument("--reports", default="reports")
+    parser.add_argument("--report-only", action="store_true", help="write the report from the last run's results")
+    try:
+        args = parser.parse_args(argv)
+        if args.trials < 2 * mcstats.MIN_TAIL or args.workers <= 0:
+            raise mc.InputError(f"--trials must be at least {2 * mcstats.MIN_TAIL} and --workers at least 1")
+    except mc.InputError as error:
+        print(f"detenta study: {error}", file=sys.stderr)
+        return 2
+    results_path = Path(args.build_dir, "study", "results.json")
+    try:
+        if args.report_only:
+            results = json.loads(results_path.read_text())
+            refresh(results, Path(args.build_dir))
+            results["report"] = "detenta study " + " ".join(argv)
+        else:
+            Path(args.build_dir, "study").mkdir(parents=True, exist_ok=True)
+            results = run_all(args.trials, args.seed, args.workers, Path(args.build_dir),
+                              "detenta study " + " ".join(argv))
+    except (OSError, ValueError) as error:
+        print(f"detenta study: {error}", file=sys.stderr)
+        return 1
+    except (spice.SpiceError, fit.FitError, kit.KitError, retain.RetainError) as error:
+        print(f"detenta study: {error}", file=sys.stderr)
+        return 1
+    write_report(results, Path(args.reports))
+    print((Path(args.reports) / "retention_study.md").read_text())
+    return 0

@@ -16,8 +16,12 @@ The retention model of the latch-stability study runs from the same environment:
 
     .venv/bin/detenta fit --dev nfet_01v8_lvt --vdd 0.15:0.6 --corner tt --w 0.42   # Eq. (1) fit, stored under build/fit/
     .venv/bin/detenta retain dlp_1 --vdd 0.15:0.5:0.01 --corner tt                  # model yield and VDD at 99.9 %
+    .venv/bin/detenta mc dlp_1 --trials 2000 --vdd 0.10:0.40 --corner tt             # Monte-Carlo retention VDD per trial
+    make study                                                                       # model against Monte-Carlo, reports/retention_study.md
 
-The document Retention model describes the model and its results.
+The document Retention model describes the model, the Monte-Carlo and their results. `make study`
+takes about an hour on 8 cores. `make test` runs a 300-trial Monte-Carlo (`make mc-check`) and
+holds it against the committed study.
 
 `make test` is what CI runs (.ci/run). `make views` builds under build/ only and never touches
 lef/, so the sign-off's rebuilt check compares fresh views with the committed ones.
@@ -30,7 +34,7 @@ lef/, so the sign-off's rebuilt check compares fresh views with the committed on
 | gdsfactory 9.45.0, klayout, numpy, scipy, pytest | layout sources, GDS checks and tests (installed by `make setup`) |
 | Magic with the sky130A technology ($PDK_ROOT) | .mag and LEF views |
 | the sky130_fd_sc_hd nom tech LEF ($PDK_ROOT) | the vias and spacings of the template check's pin access rule |
-| ngspice with $PDK_ROOT's sky130A combined models | device fits and the model's checks |
+| ngspice with $PDK_ROOT's sky130A combined models | device fits, the model's checks and the Monte-Carlo |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, abutment, originality, logic and the specification rows |
 
 gdsfactory is pinned at 9.45.0, the newest release that the package index serves for Python 3.11.
@@ -43,9 +47,10 @@ also lists every cell, row and fault of the specification that isn't built yet.
 
 | path | contents |
 |---|---|
-| src/detenta/ | layer map, cross-sections, template, build, template check, ngspice runner, device fit, bivariate normal CDF and the retention model |
+| src/detenta/ | layer map, cross-sections, template, build, template check, ngspice runner, device fit, bivariate normal CDF, the retention model, the Monte-Carlo and the sizing study |
 | cells/NAME/ | layout.py (gdsfactory), NAME.spice (schematic), NAME.v (Verilog model) |
 | lef/ | committed LEF views and site.lef |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
+| reports/ | the sizing study's report, its normal-probability plots and the figures that CI holds its short Monte-Carlo against, all written by `make study` |
 | doc/ | specification, template, retention model and design review, with the pin tables that `make cells` generates in doc/pins/ |
 | tests/ | pytest tests, with our own inputs in tests/cases and the planted faults in tests/faults |
