@@ -363,3 +363,8 @@ def test_progress_in_a_log_is_a_line_per_tenth():
         progress(done, 300)
     lines = stream.getvalue().splitlines()
     assert len(lines) == 11 and lines[0].startswith("run: 1/300") and lines[-1].startswith("run: 300/300 trials,") and "s left" in lines[-1]
+    stream = io.StringIO()
+    probes = mc.Progress("dwell", stream, tenths=False)
+    for done in range(1, 9):
+        probes(done, 8)
+    assert stream.getvalue().splitlines() == [stream.getvalue().splitlines()[-1]] and "8/8" in stream.getvalue()

@@ -359,8 +359,8 @@ class Pool:
 class Progress:
     """Trials done, rate and time left on stderr: one line kept up to date on a terminal, every tenth in a log."""
 
-    def __init__(self, label: str, stream=sys.stderr):
-        self.label, self.stream = label, stream
+    def __init__(self, label: str, stream=sys.stderr, tenths: bool = True):
+        self.label, self.stream, self.every_tenth = label, stream, tenths
         self.start = time.perf_counter()
         self.shown = -1.0
         self.tenths = -1
@@ -370,7 +370,7 @@ class Progress:
         terminal = self.stream.isatty()
         if terminal and done < total and now - self.shown < 1.0:
             return
-        if not terminal and done * 10 // total == self.tenths:
+        if not terminal and (done * 10 // total == self.tenths or (not self.every_tenth and done < total)):
             return
         self.shown, self.tenths = now, done * 10 // total
         elapsed = now - self.start
@@ -609,7 +609,7 @@ def run(text: str, folder: Path, trials: int, seed: int, span, workers: int, dwe
         summary = {}
         if dwell is None:
             probe_span = span if isinstance(span, tuple) else DWELL_SPAN
-            pool.progress = Progress(f"{label}: dwell")
+            pool.progress = Progress(f"{label}: dwell", tenths=False)
             dwell, steps = settle_dwell(pool, seed, probe_span)
             summary["dwell_note"] = (f"the first doubling from {FIRST_DWELL:g} s that changed no probe trial "
                                      f"(trials 0 to {PROBE_TRIALS - 1}; trials changed per doubling: "
