@@ -3,14 +3,16 @@
 import argparse
 import concurrent.futures
 import hashlib
+import json
 import math
 import os
-import re
 import sys
 import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
+
+import numpy as np
 
 from detenta import fit, kit, mcstats, retain, spice
 
@@ -136,8 +138,6 @@ BUTTERFLY_POINTS = 200
 
 def butterfly_bistable(session, supply: float, data: int) -> bool:
     """y against the feedback input crosses the diagonal three times: both eyes of the butterfly open."""
-    import numpy as np
-
     supply = float(supply)
     session.command("destroy all", f"alter Vdd dc = {supply!r}", f"alter Vdata dc = {data}",
                     f"dc vin 0 {supply!r} {supply / BUTTERFLY_POINTS!r}")
@@ -418,8 +418,6 @@ def settle_dwell(pool: Pool, seed: int, span, first: float = FIRST_DWELL, doubli
 
 def value_statistics(values, low: float):
     """Mean, sigma and fourth central moment of one value's retention VDDs, and its tail fit."""
-    import numpy as np
-
     array = np.asarray(values, dtype=float)
     found = {"below_range": int(np.sum(array <= low)), "above_range": int(np.sum(~np.isfinite(array)))}
     finite = array[np.isfinite(array)]
@@ -445,8 +443,6 @@ def value_statistics(values, low: float):
 
 def summarize(trials, span, resolution: float) -> dict:
     """The yield figures of a run with a range: per-value fits, the 99.9 % points and the DC comparison."""
-    import numpy as np
-
     low, high = span
     good = [t for t in trials if not t.error]
     summary = {"trials_run": len(trials), "trials_failed": [(t.index, t.error) for t in trials if t.error]}
@@ -629,8 +625,6 @@ def run(text: str, folder: Path, trials: int, seed: int, span, workers: int, dwe
 
 
 def main(argv=None) -> int:
-    import json
-
     argv = sys.argv[1:] if argv is None else argv
     parser = Parser(prog="detenta mc", description=__doc__)
     parser.add_argument("cell")

@@ -153,6 +153,15 @@ def read_study(path: Path) -> dict:
 
 # report
 
+def each_run(results: dict):
+    """(sizing, corner, run) of every run made, corner by corner."""
+    for corner in CORNERS:
+        for sizing in SIZINGS:
+            run = results["runs"].get(name(sizing, corner))
+            if run is not None:
+                yield sizing, corner, run
+
+
 def ordering(points: dict) -> str:
     known = sorted((value, key) for key, value in points.items() if value is not None)
     return " < ".join(key for _, key in known) or "none"
@@ -207,42 +216,32 @@ def report(results: dict) -> str:
               "| sizing | corner | dwell (ms) | Q | mean (V) | sigma (mV) | at 0.10 V | above 0.40 V | "
               "tail mean (V) | tail sigma (mV) |",
               "|---|---|---|---|---|---|---|---|---|---|"]
-    for corner in CORNERS:
-        for sizing in SIZINGS:
-            run = results["runs"].get(name(sizing, corner))
-            if run is None:
-                continue
-            for value in (0, 1):
-                found = run.get(f"q{value}", {})
-                lines.append(f"| {sizing} | {corner} | {run['dwell'] * 1e3:g} | {value} | {fmt(found.get('mean'))} | "
-                             f"{fmt(found.get('sigma'), scale=1e3, digits=2)} | {found.get('below_range', '')} | "
-                             f"{found.get('above_range', '')} | {fmt(found.get('tail_mean'))} | "
-                             f"{fmt(found.get('tail_sigma'), scale=1e3, digits=2)} |")
+    for sizing, corner, run in each_run(results):
+        for value in (0, 1):
+            found = run.get(f"q{value}", {})
+            lines.append(f"| {sizing} | {corner} | {run['dwell'] * 1e3:g} | {value} | {fmt(found.get('mean'))} | "
+                         f"{fmt(found.get('sigma'), scale=1e3, digits=2)} | {found.get('below_range', '')} | "
+                         f"{found.get('above_range', '')} | {fmt(found.get('tail_mean'))} | "
+                         f"{fmt(found.get('tail_sigma'), scale=1e3, digits=2)} |")
     lines += ["", "## Checks", "",
               "| sizing | corner | fits against the count | DC bistability against the worse value | "
               "trials failed in simulation |",
               "|---|---|---|---|---|"]
-    for corner in CORNERS:
-        for sizing in SIZINGS:
-            run = results["runs"].get(name(sizing, corner))
-            if run is None:
-                continue
-            check = run.get("check")
-            counted = (f"at {check['vdd']:.4f} V: yield {check['fitted_yield']:.4f} from the fits, "
-                       f"{check['counted_yield']:.4f} counted" if check else "no fit")
-            disagree = run["dc_disagreements"]
-            worst = max((abs(t - d) for _, t, d in disagree if math.isfinite(t - d)), default=0.0)
-            dc = (f"{run['dc_compared'] - len(disagree)} of {run['dc_compared']} agree within one step"
-                  + (f", largest difference {worst * 1e3:.1f} mV" if disagree else ""))
-            lines.append(f"| {sizing} | {corner} | {counted} | {dc} | {len(run['trials_failed'])} |")
+    for sizing, corner, run in each_run(results):
+        check = run.get("check")
+        counted = (f"at {check['vdd']:.4f} V: yield {check['fitted_yield']:.4f} from the fits, "
+                   f"{check['counted_yield']:.4f} counted" if check else "no fit")
+        disagree = run["dc_disagreements"]
+        worst = max((abs(t - d) for _, t, d in disagree if math.isfinite(t - d)), default=0.0)
+        dc = (f"{run['dc_compared'] - len(disagree)} of {run['dc_compared']} agree within one step"
+              + (f", largest difference {worst * 1e3:.1f} mV" if disagree else ""))
+        lines.append(f"| {sizing} | {corner} | {counted} | {dc} | {len(run['trials_failed'])} |")
     lines += ["", "Each disagreement by trial, as the trial's retention VDD minus its DC bistable VDD in mV:", ""]
-    for corner in CORNERS:
-        for sizing in SIZINGS:
-            run = results["runs"].get(name(sizing, corner))
-            if run and run["dc_disagreements"]:
-                listed = ", ".join(f"{index} ({fmt(transient - held, signed=True)})"
-                                   for index, transient, held in run["dc_disagreements"])
-                lines += [f"- {sizing}/{corner}: {listed}"]
+    for sizing, corner, run in each_run(results):
+        if run["dc_disagreements"]:
+            listed = ", ".join(f"{index} ({fmt(transient - held, signed=True)})"
+                               for index, transient, held in run["dc_disagreements"])
+            lines.append(f"- {sizing}/{corner}: {listed}")
     lines.append("")
     bench = results.get("benchmark")
     if bench:
@@ -250,12 +249,9 @@ def report(results: dict) -> str:
         for count, entry in sorted(bench.items(), key=lambda item: int(item[0])):
             lines.append(f"| {count} | {entry['trials']} | {entry['seconds']:.1f} | {entry['rate']:.2f} |")
         lines += ["", "| sizing | corner | model (s) | Monte-Carlo (s) | ratio |", "|---|---|---|---|---|"]
-        for corner in CORNERS:
-            for sizing in SIZINGS:
-                run = results["runs"].get(name(sizing, corner))
-                if run:
-                    lines.append(f"| {sizing} | {corner} | {run['model_seconds']:.2f} | {run['seconds']:.0f} | "
-                                 f"{run['seconds'] / run['model_seconds']:.0f} |")
+        for sizing, corner, run in each_run(results):
+            lines.append(f"| {sizing} | {corner} | {run['model_seconds']:.2f} | {run['seconds']:.0f} | "
+                         f"{run['seconds'] / run['model_seconds']:.0f} |")
         lines.append("")
         lines.append("The model's time includes its four device fits in one ngspice process from an empty cache. "
                      "The Monte-Carlo's includes its dwell search and model loads.")
