@@ -173,7 +173,9 @@ First review
        compared with a DC bistability test of the same drawn latch, and the
        study report counts the disagreements. The search walks down from a
        passing supply because read-back is not monotonic
-       (``test_search_is_not_fooled_by_a_pass_below_the_boundary``).
+       (``test_read_back_is_not_monotonic_below_the_retention_vdd`` on a
+       drawn latch, ``test_search_is_not_fooled_by_a_pass_below_the_boundary``
+       on the search).
    * - R14
      - The alpha0 of the plan, taken from the gradient of Eq. (7), is well
        above the exact value.

@@ -192,10 +192,10 @@ so every transient also checks that the supply dwelt where it was asked to.
 Below its retention VDD a latch has one state left, and on the way back up it
 falls into the value nearer that state. A value can therefore read back
 correctly again well below the supply where it was first lost. For example,
-trial 1 of seed 1 of dlp_1 at tt keeps Q = 1 from 0.115 to 0.145 V, loses it
-at 0.150 and 0.155 V and keeps it from 0.160 V up (a scan in 5 mV steps made
-while the command was written). A bisection over the whole range can stop in
-such a pocket, so the search walks down in 10 mV steps from a supply known to
+trial 1 of seed 1 of dlp_1 at tt, with a 0.1 s dwell, keeps Q = 1 at 0.13 V,
+loses it at 0.152 V and keeps it at 0.17 V, as
+``pytest -s tests/test_mc.py -k monotonic`` prints. A bisection over the whole
+range can stop in such a pocket, so the search walks down in 10 mV steps from a supply known to
 keep the value, to the first loss, and bisects only that step, to 1 mV.
 
 DC test

@@ -368,3 +368,41 @@ def test_progress_in_a_log_is_a_line_per_tenth():
     for done in range(1, 9):
         probes(done, 8)
     assert stream.getvalue().splitlines() == [stream.getvalue().splitlines()[-1]] and "8/8" in stream.getvalue()
+
+
+# the kit's minimum width
+
+def _fake_models(root, text):
+    continuous = root / "sky130A" / "libs.tech" / "combined" / "continuous"
+    continuous.mkdir(parents=True)
+    (continuous.parent / "sky130.lib.spice").write_text("* fake kit\n")
+    if text is not None:
+        (continuous / "models_fet.spice").write_text(text)
+
+
+def test_min_width_takes_the_narrowest_bin_of_that_device(tmp_path, monkeypatch):
+    _fake_models(tmp_path, ".subckt  sky130_fd_pr__nfet_01v8_lvt  d g s b\n+ wmin = 1E-6\n+ wmin = 3.6E-7\n.ends\n"
+                           ".subckt  sky130_fd_pr__pfet_01v8  d g s b\n+ wmin = 5E-7\n.ends\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert kit.min_width("nfet_01v8_lvt") == 0.36
+    assert kit.min_width("pfet_01v8") == 0.5
+
+
+@pytest.mark.parametrize("text,message", [
+    (None, "device models .* are missing"),
+    (".subckt  sky130_fd_pr__pfet_01v8  d g s b\n+ wmin = 5E-7\n.ends\n", "no subcircuit"),
+    (".subckt  sky130_fd_pr__nfet_01v8_lvt  d g s b\n+ lmin = 1.5E-7\n.ends\n", "no wmin"),
+])
+def test_min_width_fails_on_a_missing_or_garbled_model_file(tmp_path, monkeypatch, text, message):
+    _fake_models(tmp_path, text)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match=message):
+        kit.min_width("nfet_01v8_lvt")
+
+
+def test_read_back_is_not_monotonic_below_the_retention_vdd(bench):
+    # trial 1 of seed 1 at tt keeps Q = 1 at 0.13 V, loses it at 0.152 V and keeps it from 0.16 V up
+    bench.draw(mc.trial_seed(1, 1))
+    kept = {supply: bench.retains(1, supply, 0.1) for supply in (0.13, 0.152, 0.17)}
+    print(f"trial 1 of seed 1, Q = 1, dwell 0.1 s: {kept}")
+    assert kept == {0.13: True, 0.152: False, 0.17: True}

@@ -1,5 +1,6 @@
 """The SKY130 kit's device models."""
 
+import functools
 import os
 import re
 from pathlib import Path
@@ -90,13 +91,19 @@ def min_width(name: str) -> float:
     path = combined_lib().parent / "continuous" / "models_fet.spice"
     if not path.is_file():
         raise KitError(f"the kit's device models {path} are missing")
+    return _min_width(path, model(name))
+
+
+# the model file is 4 MB, and a resized latch asks for six widths
+@functools.lru_cache(maxsize=None)
+def _min_width(path: Path, subckt: str) -> float:
     text = path.read_text(errors="replace")
-    start = re.search(rf"^\.subckt\s+{re.escape(model(name))}\s", text, re.MULTILINE | re.IGNORECASE)
+    start = re.search(rf"^\.subckt\s+{re.escape(subckt)}\s", text, re.MULTILINE | re.IGNORECASE)
     if start is None:
-        raise KitError(f"{path} has no subcircuit {model(name)}")
+        raise KitError(f"{path} has no subcircuit {subckt}")
     end = re.compile(r"^\.ends", re.MULTILINE | re.IGNORECASE).search(text, start.end())
     block = text[start.end():end.start() if end else len(text)]
     widths = [float(value) for value in re.findall(r"\bwmin\s*=\s*([0-9.eE+-]+)", block, re.IGNORECASE)]
     if not widths:
-        raise KitError(f"{path}: {model(name)} has no wmin in its bins")
+        raise KitError(f"{path}: {subckt} has no wmin in its bins")
     return round(min(widths) * 1e6, 6)

@@ -1,6 +1,5 @@
 """detenta mc: Monte-Carlo retention of a latch in ngspice with the kit's mismatch models."""
 
-import argparse
 import concurrent.futures
 import hashlib
 import json
@@ -37,8 +36,7 @@ RAMP_TIME = 100e-6
 SETTLE_TIME = 20e-6
 
 
-class InputError(ValueError):
-    pass
+InputError = fit.InputError
 
 
 # inputs
@@ -329,14 +327,15 @@ class Pool:
         return self.local.bench
 
     def one(self, trial: Trial, dwell: float, span, with_dc: bool) -> Trial:
+        # a session that can't load stops the run, rather than failing every trial in turn
+        bench = self.bench()
         try:
-            bench = self.bench()
             return bench.run(trial, dwell, span, with_dc)
         except spice.SpiceError as error:
             trial.error = str(error).splitlines()[0] if str(error) else "ngspice failed"
             # a session that stopped can't draw the next trial, so the thread starts a new one
-            if getattr(self.local, "bench", None) is not None and self.local.bench.session.process.poll() is not None:
-                self.local.bench.close()
+            if bench.session.process.poll() is not None:
+                bench.close()
                 self.local.bench = None
             return trial
 
@@ -591,11 +590,6 @@ def report(summary: dict, header: str, span) -> str:
 
 # command
 
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        raise InputError(message)
-
-
 def run(text: str, folder: Path, trials: int, seed: int, span, workers: int, dwell, resolution: float,
         label: str):
     """Dwell, then every trial; returns (trials, summary)."""
@@ -626,7 +620,7 @@ def run(text: str, folder: Path, trials: int, seed: int, span, workers: int, dwe
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    parser = Parser(prog="detenta mc", description=__doc__)
+    parser = fit.Parser(prog="detenta mc", description=__doc__)
     parser.add_argument("cell")
     parser.add_argument("--trials", type=int, required=True)
     parser.add_argument("--vdd", required=True, help="a supply, or LOW:HIGH for each trial's retention VDD")

@@ -338,7 +338,7 @@ def write_report(results: dict, reports: Path):
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    parser = mc.Parser(prog="detenta study", description=__doc__)
+    parser = fit.Parser(prog="detenta study", description=__doc__)
     parser.add_argument("--trials", type=int, default=TRIALS)
     parser.add_argument("--seed", type=int, default=SEED)
     parser.add_argument("--workers", type=int, default=mc.workers_here())
