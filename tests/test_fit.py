@@ -6,7 +6,7 @@ import pytest
 
 from detenta import fit, kit, spice
 
-SUPPLY = (0.15, 0.6, 0.05)
+SUPPLY = (0.10, 0.25, 0.05)
 BENCHES = {
     "nfet": fit.Bench("nfet_01v8_lvt", 0.42, 0.15),
     "pfet": fit.Bench("pfet_01v8", 1.05, 0.15),
@@ -61,10 +61,21 @@ def synthetic_sweep(log_current, vds=(0.3, 0.6)):
 
 # fit against the sweep
 
+def one_supply(data, supply):
+    """The curves of one supply of a sweep, as a sweep of their own."""
+    rows = np.isclose(data.supply, supply)
+    return fit.Sweep(data.device, data.process, data.section, data.w, data.l, data.stack, data.vgs,
+                     data.vds[rows], data.current[rows], data.on_current, data.off_current, data.deck,
+                     supply=data.supply[rows])
+
+
 @pytest.mark.parametrize("name", BENCHES)
 def test_fit_agrees_with_a_hand_calculation_from_two_points(tt_fits, name):
-    result, data = tt_fits[name]
-    mask = fit.subthreshold(data.vgs, data.vds, data.current)
+    # at the top supply alone, because a stack's current moves with the supply on its clock gate
+    _, pooled = tt_fits[name]
+    data = one_supply(pooled, SUPPLY[1])
+    result = fit.fit_sweep(data, SUPPLY)
+    mask = fit.subthreshold(data.vgs, data.vds, data.current, data.supply)
     log_current = np.log(data.current)
     low, top = 0, len(data.vds) - 1
 
@@ -73,12 +84,13 @@ def test_fit_agrees_with_a_hand_calculation_from_two_points(tt_fits, name):
     first, last = kept[0], kept[-1]
     n = (data.vgs[last] - data.vgs[first]) / (THERMAL_VOLTAGE * (log_current[top, last] - log_current[top, first]))
 
-    # eta from two drain voltages at one gate voltage
-    common = np.flatnonzero(mask[low] & mask[top])
+    # eta from a straight line through every drain voltage at one gate voltage, because a
+    # stack's log current bends with the drain voltage and two points would catch one end of it
+    common = np.flatnonzero(mask.all(axis=0))
     gate = common[len(common) // 2]
     without_drain_factor = log_current[:, gate] - np.log(1 - np.exp(-data.vds / THERMAL_VOLTAGE))
-    rise = without_drain_factor[top] - without_drain_factor[low]
-    eta = n * THERMAL_VOLTAGE * rise / (data.vds[top] - data.vds[low])
+    rise = np.polyfit(data.vds, without_drain_factor, 1)[0]
+    eta = n * THERMAL_VOLTAGE * rise
 
     # k from one point with the fitted n and eta
     vgs, vds = data.vgs[gate], data.vds[low]
@@ -86,15 +98,14 @@ def test_fit_agrees_with_a_hand_calculation_from_two_points(tt_fits, name):
         data.w / data.l * math.exp((vgs + result.eta * vds) / (result.n * THERMAL_VOLTAGE))
         * (1 - math.exp(-vds / THERMAL_VOLTAGE)))
 
-    print(f"\n{name} at tt: fit n {result.n:.4f} k {result.k:.4e} eta {result.eta:.4f}; "
+    print(f"\n{name} at tt, supply {SUPPLY[1]:g} V: fit n {result.n:.4f} k {result.k:.4e} eta {result.eta:.4f}; "
           f"hand n {n:.4f} from VGS {data.vgs[first]:.3f} and {data.vgs[last]:.3f} at VDS {data.vds[top]:.2f}, "
-          f"eta {eta:.4f} from VDS {data.vds[low]:.2f} and {data.vds[top]:.2f} at VGS {vgs:.3f}, k {k:.4e}")
+          f"eta {eta:.4f} from VDS {data.vds[low]:.2f} to {data.vds[top]:.2f} at VGS {vgs:.3f}, k {k:.4e}")
     # Two points see their own stretch of the curve, whose slope drifts by a
-    # few per cent across the range, so at tt the hand values differ from
-    # the fit by up to 4 % for n, 8 % for eta (a small difference of two
-    # logs) and 6 % for k (one point's residual). The bounds leave about
-    # 2.5 times that. A factor of 2 (-50 % or +100 %) or a lost W/L (2.8 or
-    # 7) lands far outside them.
+    # few per cent across the range, so the hand values differ from the fit
+    # by several per cent, most for eta (a small difference of two logs)
+    # and k (one point's residual). A factor of 2 (-50 % or +100 %) or a
+    # lost W/L (2.8 or 7) lands far outside the bounds.
     assert n == pytest.approx(result.n, rel=0.10)
     assert eta == pytest.approx(result.eta, rel=0.20)
     assert k == pytest.approx(result.k, rel=0.15)
@@ -103,7 +114,7 @@ def test_fit_agrees_with_a_hand_calculation_from_two_points(tt_fits, name):
 @pytest.mark.parametrize("name", BENCHES)
 def test_fitted_model_reproduces_the_subthreshold_points(tt_fits, name):
     result, data = tt_fits[name]
-    mask = fit.subthreshold(data.vgs, data.vds, data.current)
+    mask = fit.subthreshold(data.vgs, data.vds, data.current, data.supply)
     vgs, vds = np.meshgrid(data.vgs, data.vds)
     error = np.log(data.current[mask]) - np.log(result.current(vgs[mask], vds[mask]))
     rms = float(np.sqrt(np.mean(error ** 2)))
@@ -121,7 +132,8 @@ def test_fitted_model_reproduces_the_subthreshold_points(tt_fits, name):
 def test_the_fit_keeps_gates_inside_their_supply(tt_fits, name):
     result, data = tt_fits[name]
     assert 0 <= result.vgs_range[0] < result.vgs_range[1] <= result.vds_range[1]
-    assert SUPPLY[0] <= result.vds_range[0] < result.vds_range[1] <= SUPPLY[1]
+    assert fit.DRAIN_STEP <= result.vds_range[0] < result.vds_range[1] <= SUPPLY[1]
+    assert np.all(data.vds <= data.supply + 1e-9)
     assert result.section == "tt" and result.supply == SUPPLY
     assert 1 < result.n < 2.5 and 0 < result.eta < 0.3
 
@@ -183,18 +195,18 @@ def test_skewed_corner_names_follow_the_devices(skewed_fits):
 
 def test_a_stored_fit_is_reused_only_for_the_same_inputs(tt_fits, tt_build, no_spice):
     bench = BENCHES["pfet stack"]
-    stored = fit.load_or_fit(bench.device, "tt", bench.w, bench.l, True, "0.15:0.6", tt_build)
+    stored = fit.load_or_fit(bench.device, "tt", bench.w, bench.l, True, "0.10:0.25", tt_build)
     assert stored == tt_fits["pfet stack"][0]
     assert fit.FitResult.from_json(stored.to_json()) == stored
     with pytest.raises(spice.SpiceError, match="must not run"):
-        fit.load_or_fit(bench.device, "tt", bench.w, bench.l, True, "0.15:0.5", tt_build)
+        fit.load_or_fit(bench.device, "tt", bench.w, bench.l, True, "0.10:0.20", tt_build)
     with pytest.raises(spice.SpiceError, match="must not run"):
-        fit.load_or_fit(bench.device, "tt", 1.0, bench.l, True, "0.15:0.6", tt_build)
+        fit.load_or_fit(bench.device, "tt", 1.0, bench.l, True, "0.10:0.25", tt_build)
 
 
 def test_the_command_prints_the_fit_and_the_currents(tt_fits, tt_build, no_spice, capsys):
     result, data = tt_fits["nfet"]
-    code = fit.main(["--dev", "nfet_01v8_lvt", "--vdd", "0.15:0.6", "--w", "0.42",
+    code = fit.main(["--dev", "nfet_01v8_lvt", "--vdd", "0.10:0.25", "--w", "0.42",
                      "--build-dir", str(tt_build)])
     out = capsys.readouterr().out
     assert code == 0
@@ -271,11 +283,33 @@ def test_the_deck_sweeps_the_kits_devices_at_25_c():
     assert f'.lib "{kit.combined_lib()}" sf' in lines
     assert ".temp 25" in lines
     assert "set num_threads=1" in lines
-    assert "dc Vg 0 0.6 0.005 Vd 0.15 0.6 0.05" in lines
+    # one sweep per supply, the drain from 10 mV up to that supply
+    for index, supply in enumerate((0.1, 0.15, 0.2, 0.25)):
+        at = lines.index(f"alter Vs dc = {supply:g}")
+        assert lines[at + 1] == f"dc Vg 0 0.6 0.005 Vd 0.01 {supply:g} 0.01"
+        assert lines[at + 2].startswith(f"wrdata sweep{index}.txt v(dn) v(sn) ")
     assert "XD0 d0 gn 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15" in lines
-    # the pMOS stack: data device at the rail, clock device fully on
+    # the pMOS stack: data device at the rail, clock device's gate at the supply (mirrored)
     assert "XD1 x1 gp 0 0 sky130_fd_pr__pfet_01v8 w=1.05 l=0.15" in lines
-    assert "XC1 d1 dp x1 0 sky130_fd_pr__pfet_01v8 w=1.05 l=0.15" in lines
+    assert "XC1 d1 sp x1 0 sky130_fd_pr__pfet_01v8 w=1.05 l=0.15" in lines
+    assert "Es sp 0 sn 0 -1" in lines
+
+
+def test_the_drains_under_a_supply_reach_it():
+    np.testing.assert_allclose(fit.drains_under(0.1), np.arange(1, 11) * 0.01)
+    np.testing.assert_allclose(fit.drains_under(0.105), np.arange(1, 11) * 0.01)
+    assert fit.drains_under(0.25)[-1] == 0.25
+
+
+def test_a_curve_keeps_gates_up_to_its_own_supply():
+    def log_current(vgs, vds):
+        return 20 * vgs + 0 * vds
+
+    data = synthetic_sweep(log_current, vds=(0.1, 0.1))
+    data.supply = np.array([0.1, 0.3])
+    mask = fit.subthreshold(data.vgs, data.vds, data.current, data.supply)
+    assert data.vgs[mask[0]].max() == pytest.approx(0.1)
+    assert data.vgs[mask[1]].max() == pytest.approx(0.3)
 
 
 def test_the_drain_grid_follows_the_range():

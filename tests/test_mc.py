@@ -13,7 +13,8 @@ DWELL = 0.008
 
 @pytest.fixture(scope="module")
 def dlp_1():
-    return retain.latch(CELLS, "dlp_1")
+    # the first sizing, whose trials these tests pin
+    return retain.latch(CELLS, "dlp_1", "2.5,1,2.5,1")
 
 
 @pytest.fixture(scope="module")
@@ -285,8 +286,36 @@ def test_a_missing_or_garbled_study_fails(tmp_path, text):
 
 def test_the_committed_study_names_the_run_that_ci_holds():
     reference = study.read_study(CELLS.parent / "reports" / "retention_study.json")
-    entry = reference["runs"]["own/tt"]
+    _, _, loop = retain.latch(CELLS, "dlp_1")
+    entry = reference["runs"][study.key_for(reference, retain.sizing_of(loop), "tt")]
     assert entry["span"] == list(study.SPAN) and entry["trials"] >= 2000
+
+
+def test_the_study_run_is_found_by_its_widths(tmp_path):
+    reference = _study(tmp_path / "study.json")
+    reference["runs"]["own/tt"]["sizing"] = "2.5,1,2.5,1"
+    reference["runs"]["A/tt"] = dict(reference["runs"]["own/tt"], sizing="1.5,1,1,1.5")
+    assert study.key_for(reference, "1.5,1,1,1.5", "tt") == "A/tt"
+    assert study.key_for(reference, "2.5,1.0,2.5,1", "tt") == "own/tt"
+    with pytest.raises(study.StudyError, match="0 runs"):
+        study.key_for(reference, "1.5,1,1,1.5", "ss")
+    with pytest.raises(study.StudyError, match="0 runs"):
+        study.key_for(reference, "1.5,1,1,1.6", "tt")
+    reference["runs"]["again/tt"] = dict(reference["runs"]["A/tt"])
+    with pytest.raises(study.StudyError, match="2 runs"):
+        study.key_for(reference, "1.5,1,1,1.5", "tt")
+    reference["runs"]["again/tt"]["sizing"] = "wide"
+    with pytest.raises(study.StudyError, match="don't all state a sizing"):
+        study.key_for(reference, "1.5,1,1,1.5", "tt")
+
+
+@pytest.mark.parametrize("edge", [0.1734, 0.3979])
+def test_the_butterfly_search_brackets_the_edge(monkeypatch, edge):
+    monkeypatch.setattr(mc, "butterfly_bistable", lambda session, supply, data: supply >= edge + 0.002 * data)
+    found = mc.butterfly_retention(None, 0.10, 0.40)
+    assert edge + 0.002 <= found <= edge + 0.002 + mc.RESOLUTION
+    assert mc.butterfly_retention(None, 0.10, edge) is None
+    assert mc.butterfly_retention(None, edge + 0.01, 0.40) == edge + 0.01
 
 
 def test_the_study_fits_meet_the_count_where_one_trial_in_ten_fails():

@@ -9,7 +9,7 @@ from detenta import model, retain
 from conftest import CASES
 
 VT = model.thermal_voltage()
-LATCH = CASES / "retain" / "dlp_1_tt.json"
+LATCH = CASES / "retain" / "first_tt.json"
 
 
 @pytest.fixture(scope="module")
@@ -121,9 +121,67 @@ def test_alpha0_restored_differs_from_the_eq7_gradient(latch):
 
 def test_yield_rises_with_supply_and_the_point_is_bracketed(latch):
     plain, clocked = latch
-    values = [model.retention_yield(plain, clocked, v, VT) for v in np.arange(0.1, 0.5, 0.02)]
-    assert all(b >= a - 1e-12 for a, b in zip(values, values[1:]))
+    supplies = np.arange(0.1, 0.5, 0.02)
+    values = [model.retention_yield(plain, clocked, v, VT) for v in supplies]
+    held = [value for value in values if value is not None]
+    # the model holds from one supply upwards
+    assert values[-len(held):] == held and 0 < len(held) < len(values)
+    assert all(b >= a - 1e-12 for a, b in zip(held, held[1:]))
     point = model.supply_at_yield(plain, clocked, 0.999, VT, 0.1, 0.5)
     assert model.retention_yield(plain, clocked, point, VT) >= 0.999
-    assert model.retention_yield(plain, clocked, point - 2e-4, VT) < 0.999
+    below = model.retention_yield(plain, clocked, point - 2e-4, VT)
+    assert below is None or below < 0.999
     assert model.supply_at_yield(plain, clocked, 0.999, VT, 0.1, point - 0.01) is None
+
+
+# validity of the unity-gain points
+
+def _inverter(p_strength=1.0, n_strength=1.0, n_eta=0.1):
+    return model.Inverter(model.Device(1.6, 1e-13 * p_strength, 0.1, 1.0, 0.15, 0.01),
+                          model.Device(1.6, 1e-13 * n_strength, n_eta, 1.0, 0.15, 0.01))
+
+
+EDGES = {
+    # a strong pMOS lifts V_IH above VDD, a strong nMOS takes V_IL below 0, both at low supply
+    "V_IH of inverter 1": (_inverter(p_strength=30), 1, lambda inv, v: model.v_ih(inv, v, VT) - v),
+    "V_IL of inverter 1": (_inverter(n_strength=30), 1, lambda inv, v: model.v_il(inv, v, VT)),
+    "V_IH of inverter 2": (_inverter(p_strength=30), 2, lambda inv, v: model.v_ih(inv, v, VT) - v),
+    "V_IL of inverter 2": (_inverter(n_strength=30), 2, lambda inv, v: model.v_il(inv, v, VT)),
+}
+
+
+@pytest.mark.parametrize("edge", EDGES)
+def test_the_model_holds_just_inside_each_edge_and_not_just_outside(edge):
+    from scipy.optimize import brentq
+
+    skewed, which, margin = EDGES[edge]
+    balanced = _inverter()
+    pair = (skewed, balanced) if which == 1 else (balanced, skewed)
+    supply = brentq(lambda v: margin(skewed, v), 0.05, 1.0, xtol=1e-12)
+    inside, outside = supply + 1e-4, supply - 1e-4
+    assert model.outside(balanced, balanced, outside, VT) == ""
+    assert model.outside(*pair, inside, VT) == ""
+    assert isinstance(model.retention_yield(*pair, inside, VT), float)
+    assert model.outside(*pair, outside, VT).startswith(edge)
+    assert model.retention_yield(*pair, outside, VT) is None
+    assert model.validity_edge(*pair, VT, 0.05, 1.0, tolerance=1e-6) == pytest.approx(supply, abs=2e-6)
+    point = model.supply_at_yield(*pair, 0.5, VT, 0.05, 1.0)
+    assert point is not None and point >= supply
+
+
+def test_the_model_needs_v_il_below_v_ih():
+    # a made-up nMOS whose drain lowers its current lifts V_IL faster than V_IH
+    from scipy.optimize import brentq
+
+    odd = _inverter(n_eta=-0.9)
+    balanced = _inverter()
+    supply = brentq(lambda v: model.v_ih(odd, v, VT) - model.v_il(odd, v, VT), 0.05, 2.0, xtol=1e-12)
+    assert model.outside(odd, balanced, supply - 1e-4, VT) == ""
+    assert model.outside(odd, balanced, supply + 1e-4, VT) == "V_IL of inverter 1 is not below its V_IH"
+    assert model.retention_yield(odd, balanced, supply + 1e-4, VT) is None
+
+
+def test_no_validity_edge_where_the_model_never_holds():
+    skewed = _inverter(p_strength=1e6)
+    assert model.validity_edge(skewed, skewed, VT, 0.05, 0.3) is None
+    assert model.supply_at_yield(skewed, skewed, 0.5, VT, 0.05, 0.3) is None

@@ -70,3 +70,32 @@ def test_bad_input_stops_with_a_message(args, message, capsys, tmp_path):
 def test_range_is_inclusive():
     assert retain.parse_range("0.15:0.5:0.01")[-1] == 0.5
     assert len(retain.parse_range("0.15:0.5:0.01")) == 36
+
+
+# the latch without mismatch as a bound (Design review, R18)
+
+def test_a_model_point_below_the_latch_without_mismatch_is_an_error(capsys):
+    assert retain.check_bound(0.1689, 0.1700, resolution=0.001) == 1
+    assert "lies below the retention VDD of the latch without mismatch" in capsys.readouterr().err
+    assert retain.check_bound(0.1691, 0.1700, resolution=0.001) == 0
+    assert retain.check_bound(0.1800, 0.1700, resolution=0.001) == 0
+    assert retain.check_bound(None, 0.1700) == 0
+    assert retain.check_bound(0.1600, None) == 0
+
+
+def test_retain_prints_the_butterfly_beside_the_model_and_fails_below_it(capsys, tmp_path):
+    # the first sizing at tt: the model's point lies 2 mV below the butterfly's
+    code = retain.main(["dlp_1", "--sizing", "2.5,1,2.5,1", "--cells-dir", str(CELLS),
+                        "--build-dir", str(tmp_path)])
+    captured = capsys.readouterr()
+    print(captured.out.splitlines()[-4:])
+    assert "latch without mismatch (ngspice butterfly): bistable from 0.17" in captured.out
+    assert "VDD at 99.9 %: 0.16" in captured.out
+    assert code == 1 and "lies below" in captured.err
+
+
+def test_sizing_is_read_back_in_unit_widths():
+    _, _, loop = retain.latch(CELLS, "dlp_1", "2.5,1,2.5,1")
+    assert retain.sizing_of(loop) == "2.5,1,2.5,1"
+    _, _, loop = retain.latch(CELLS, "dlp_1", "1.5,1,1,1.5")
+    assert retain.sizing_of(loop) == "1.5,1,1,1.5"

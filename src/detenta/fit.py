@@ -19,7 +19,9 @@ THERMAL_VOLTAGE = model.thermal_voltage(TEMPERATURE_C)
 VGS_STEP = 0.005
 VGS_STOP = 0.6
 VDS_STEP = 0.05
-VDS_STEP_MIN = 0.001  # finer drain steps only cost ngspice time
+VDS_STEP_MIN = 0.001  # finer supply steps only cost ngspice time
+# drain grid under each supply: from one step up to the supply
+DRAIN_STEP = 0.01
 SUPPLY_LIMIT = 1.8
 SLOPE_FRACTION = 0.8
 ON_VOLTAGE = 0.5
@@ -44,7 +46,10 @@ class Bench:
 
 @dataclass
 class Sweep:
-    """Drain current magnitudes, current[i, j] at vds[i] and vgs[j]."""
+    """Drain current magnitudes on curves of VGS, current[i, j] at vds[i], supply[i] and vgs[j].
+
+    A stack's clock device has its gate at the curve's supply, as in a latch holding its data.
+    """
 
     device: str
     process: str
@@ -58,11 +63,16 @@ class Sweep:
     on_current: float
     off_current: float
     deck: str
+    supply: np.ndarray | None = None
+
+    def __post_init__(self):
+        if self.supply is None:
+            self.supply = np.array(self.vds, dtype=float)
 
     def save(self, path: Path):
         info = {name: getattr(self, name) for name in ("device", "process", "section", "w", "l", "stack")}
         with open(path, "wb") as file:
-            np.savez(file, vgs=self.vgs, vds=self.vds, current=self.current,
+            np.savez(file, vgs=self.vgs, vds=self.vds, supply=self.supply, current=self.current,
                      on_off=np.array([self.on_current, self.off_current]),
                      info=np.array(json.dumps(info)), deck=np.array(self.deck))
 
@@ -71,7 +81,7 @@ class Sweep:
         with np.load(path, allow_pickle=False) as data:
             info = json.loads(str(data["info"]))
             on_current, off_current = data["on_off"]
-            return cls(**info, vgs=data["vgs"], vds=data["vds"], current=data["current"],
+            return cls(**info, vgs=data["vgs"], vds=data["vds"], supply=data["supply"], current=data["current"],
                        on_current=float(on_current), off_current=float(off_current), deck=str(data["deck"]))
 
 
@@ -151,29 +161,33 @@ def gate_voltages() -> np.ndarray:
     return np.round(VGS_STEP * np.arange(round(VGS_STOP / VGS_STEP) + 1), 9)
 
 
+def drains_under(supply: float) -> np.ndarray:
+    return np.round(DRAIN_STEP * np.arange(1, math.floor(supply / DRAIN_STEP + 1e-9) + 1), 9)
+
+
 # deck
 
 def bench_lines(index: int, bench: Bench) -> list[str]:
-    """One bench on the shared gate and drain nodes, with an ammeter into its drain.
+    """One bench on the shared gate, drain and supply nodes, with an ammeter into its drain.
 
     The pMOS benches sit on mirrored nodes, gate at -VGS and drain at -VDS
     with source and body at 0, so every ammeter reads a positive current.
+    A stack's clock device is fully on, its gate at the supply (the far rail).
     """
     model = kit.model(bench.device)
     size = f"w={bench.w:g} l={bench.l:g}"
-    gate, drain = ("gp", "dp") if kit.is_pmos(bench.device) else ("gn", "dn")
+    gate, drain, rail = ("gp", "dp", "sp") if kit.is_pmos(bench.device) else ("gn", "dn", "sn")
     ammeter = f"Vm{index} d{index} {drain} 0" if kit.is_pmos(bench.device) else f"Vm{index} {drain} d{index} 0"
     lines = [f"* {bench.device} {size}" + (" stack" if bench.stack else ""), ammeter]
     if bench.stack:
         lines += [f"XD{index} x{index} {gate} 0 0 {model} {size}",
-                  f"XC{index} d{index} {drain} x{index} 0 {model} {size}"]
+                  f"XC{index} d{index} {rail} x{index} 0 {model} {size}"]
     else:
         lines += [f"XD{index} d{index} {gate} 0 0 {model} {size}"]
     return lines
 
 
 def deck(benches: list[Bench], process: str, supply) -> str:
-    vds = drain_voltages(supply)
     ammeters = " ".join(f"i(Vm{i})" for i in range(len(benches)))
     lines = [
         f"* detenta fit at {process}",
@@ -184,8 +198,10 @@ def deck(benches: list[Bench], process: str, supply) -> str:
         ".option gmin=1e-15 abstol=1e-17 reltol=1e-5",
         "Vg gn 0 0",
         "Vd dn 0 0",
+        "Vs sn 0 0",
         "Eg gp 0 gn 0 -1",
         "Ed dp 0 dn 0 -1",
+        "Es sp 0 sn 0 -1",
     ]
     for index, bench in enumerate(benches):
         lines += bench_lines(index, bench)
@@ -193,8 +209,16 @@ def deck(benches: list[Bench], process: str, supply) -> str:
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
-        f"dc Vg 0 {VGS_STOP:g} {VGS_STEP:g} Vd {vds[0]:g} {vds[-1]:g} {supply[2]:g}",
-        f"wrdata sweep.txt v(dn) {ammeters}",
+    ]
+    for index, rail in enumerate(drain_voltages(supply)):
+        drains = drains_under(rail)
+        lines += [
+            f"alter Vs dc = {rail:g}",
+            f"dc Vg 0 {VGS_STOP:g} {VGS_STEP:g} Vd {drains[0]:g} {drains[-1]:g} {DRAIN_STEP:g}",
+            f"wrdata sweep{index}.txt v(dn) v(sn) {ammeters}",
+        ]
+    lines += [
+        f"alter Vs dc = {ON_VOLTAGE:g}",
         f"dc Vg 0 {ON_VOLTAGE:g} {ON_VOLTAGE:g} Vd {ON_VOLTAGE:g} {ON_VOLTAGE:g} {ON_VOLTAGE:g}",
         f"wrdata on_off.txt v(dn) {ammeters}",
         ".endc",
@@ -208,48 +232,57 @@ def sweep(benches: list[Bench], process: str, supply, folder: Path) -> list[Swee
     folder = Path(folder)
     text = deck(benches, process, supply)
     spice.run(text, folder, timeout=SPICE_TIMEOUT)
-    vgs, vds = gate_voltages(), drain_voltages(supply)
-    columns = 2 + len(benches)
-    data = spice.read_wrdata(folder / "sweep.txt", columns)
-    on_off = spice.read_wrdata(folder / "on_off.txt", columns)
-
-    # grid check
-    if len(data) != len(vgs) * len(vds):
-        raise spice.SpiceError(f"{folder / 'sweep.txt'}: {len(data)} rows where the sweep has {len(vgs) * len(vds)}")
-    if not (np.allclose(data[:, 0], np.tile(vgs, len(vds)), atol=1e-6)
-            and np.allclose(data[:, 1], np.repeat(vds, len(vgs)), atol=1e-6)):
-        raise spice.SpiceError(f"{folder / 'sweep.txt'}: the voltages are not the grid of the deck")
+    vgs = gate_voltages()
+    columns = 3 + len(benches)
+    parts, drains, supplies = [], [], []
+    for index, rail in enumerate(drain_voltages(supply)):
+        path = folder / f"sweep{index}.txt"
+        data = spice.read_wrdata(path, columns)
+        under = drains_under(rail)
+        if len(data) != len(vgs) * len(under):
+            raise spice.SpiceError(f"{path}: {len(data)} rows where the sweep has {len(vgs) * len(under)}")
+        if not (np.allclose(data[:, 0], np.tile(vgs, len(under)), atol=1e-6)
+                and np.allclose(data[:, 1], np.repeat(under, len(vgs)), atol=1e-6)
+                and np.allclose(data[:, 2], rail, atol=1e-6)):
+            raise spice.SpiceError(f"{path}: the voltages are not the grid of the deck")
+        parts.append(data[:, 3:].reshape(len(under), len(vgs), len(benches)))
+        drains.append(under)
+        supplies.append(np.full(len(under), rail))
+    grid = np.concatenate(parts)
+    on_off = spice.read_wrdata(folder / "on_off.txt", 2 + len(benches))
     if len(on_off) != 2 or not np.allclose(on_off[:, :2], [[0, ON_VOLTAGE], [ON_VOLTAGE, ON_VOLTAGE]], atol=1e-6):
         raise spice.SpiceError(f"{folder / 'on_off.txt'}: not the on and off points of the deck")
 
     sweeps = []
     for index, bench in enumerate(benches):
-        current = data[:, 2 + index].reshape(len(vds), len(vgs))
+        current = grid[:, :, index]
         if not np.all(current > 0):
             raise FitError(f"{bench.device}: the drain current of the sweep is not positive everywhere")
         sweeps.append(Sweep(bench.device, process, kit.section(process), bench.w, bench.l, bench.stack,
-                            vgs, vds, current, on_current=float(on_off[1, 2 + index]),
-                            off_current=float(on_off[0, 2 + index]), deck=text))
+                            vgs, np.concatenate(drains), current, on_current=float(on_off[1, 2 + index]),
+                            off_current=float(on_off[0, 2 + index]), deck=text, supply=np.concatenate(supplies)))
     return sweeps
 
 
 # fit
 
-def subthreshold(vgs: np.ndarray, vds: np.ndarray, current: np.ndarray) -> np.ndarray:
-    """Mask of the points that Eq. (1) describes, current[i, j] at vds[i] and vgs[j].
+def subthreshold(vgs: np.ndarray, vds: np.ndarray, current: np.ndarray, supply=None) -> np.ndarray:
+    """Mask of the points that Eq. (1) describes, current[i, j] at vds[i], supply[i] and vgs[j].
 
     Below subthreshold, junction and gate leakage flatten ln I. Above it the
     device turns on and ln I bends over. Both ends lower the slope, so we
     keep a point where the local slope d(ln I)/dVGS of its own drain
     voltage's curve is at least SLOPE_FRACTION of that curve's steepest
     slope. That needs no threshold voltage and follows the corner. Only
-    gates inside their supply count (0 <= VGS <= VDS), as in a latch.
+    gates inside their supply count (0 <= VGS <= supply), as in a latch.
+    Without a supply each curve's drain voltage stands for it.
     """
+    supply = vds if supply is None else supply
     slope = np.gradient(np.log(current), vgs, axis=1)
     steepest = slope.max(axis=1, keepdims=True)
     if not np.all(steepest > 0):
         raise FitError("a curve of the sweep never rises with VGS")
-    inside = (vgs[None, :] >= 0) & (vgs[None, :] <= vds[:, None] + 1e-9)
+    inside = (vgs[None, :] >= 0) & (vgs[None, :] <= supply[:, None] + 1e-9)
     return (slope >= SLOPE_FRACTION * steepest) & inside
 
 
@@ -258,11 +291,13 @@ def fit_sweep(data: Sweep, supply) -> FitResult:
 
     The model is that of "Analytical Stability Modeling for CMOS Latches in
     Low Voltage Operation", section 3.3. A stack gives the equivalent inverter
-    of its section 4.1. In logs the model is linear in (1, VGS, VDS):
+    of its section 4.1, fitted in the latch's bias (clock gate at the supply).
+    Every supply's curves count, so the fit spans the supply range.
+    In logs the model is linear in (1, VGS, VDS):
 
         ln I - ln(1 - exp(-VDS/vT)) - ln(W/L) = ln k + VGS/(n vT) + eta VDS/(n vT)
     """
-    mask = subthreshold(data.vgs, data.vds, data.current)
+    mask = subthreshold(data.vgs, data.vds, data.current, data.supply)
     vgs = np.broadcast_to(data.vgs[None, :], mask.shape)[mask]
     vds = np.broadcast_to(data.vds[:, None], mask.shape)[mask]
     current = data.current[mask]

@@ -139,14 +139,43 @@ def butterfly_bistable(session, supply: float, data: int) -> bool:
     supply = float(supply)
     session.command("destroy all", f"alter Vdd dc = {supply!r}", f"alter Vdata dc = {data}",
                     f"dc vin 0 {supply!r} {supply / BUTTERFLY_POINTS!r}")
-    folder = session.folder
-    session.command(f"wrdata {folder / 'butterfly.txt'} v(x1.{STORE_NODES[1]})")
-    sweep = spice.read_wrdata(folder / "butterfly.txt", 2)
+    # ngspice runs in the session's folder and splits a path at commas
+    session.command(f"wrdata butterfly.txt v(x1.{STORE_NODES[1]})")
+    sweep = spice.read_wrdata(session.folder / "butterfly.txt", 2)
     if len(sweep) != BUTTERFLY_POINTS + 1:
         raise spice.SpiceError(f"the butterfly sweep gave {len(sweep)} points, not {BUTTERFLY_POINTS + 1}")
     gap = sweep[:, 1] - sweep[:, 0]
     signs = np.sign(gap[gap != 0])
     return int(np.sum(signs[1:] != signs[:-1])) >= 3
+
+
+def butterfly_retention(session, low: float, high: float, resolution: float = RESOLUTION) -> float | None:
+    """The lowest supply in [low, high] where both values' butterflies are bistable, to resolution, or None.
+
+    Bisection, which takes the loss of bistability to be a single edge in the supply, as it is
+    for a latch without mismatch.
+    """
+    def bistable(supply):
+        return all(butterfly_bistable(session, supply, data) for data in (0, 1))
+
+    if not bistable(high):
+        return None
+    if bistable(low):
+        return low
+    while high - low > resolution:
+        middle = (low + high) / 2
+        if bistable(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def nominal_retention(cell: str, ports, transistors, loop, process: str, low: float, high: float,
+                      folder: Path, resolution: float = RESOLUTION) -> float | None:
+    """Retention VDD of the latch without mismatch from its butterfly, in one ngspice session."""
+    with spice.Session(open_loop_deck(cell, ports, transistors, loop, process), folder) as session:
+        return butterfly_retention(session, low, high, resolution)
 
 
 def deck(cell: str, ports, transistors, loop, process: str, mismatch: bool = True) -> str:
@@ -687,7 +716,10 @@ def main(argv=None) -> int:
         from detenta import study
 
         try:
-            faults = study.hold(summary, study.read_study(Path(args.against)), f"{sizing}/{args.corner}")
+            reference = study.read_study(Path(args.against))
+            key = study.key_for(reference, args.sizing or retain.sizing_of(loop), args.corner)
+            print(f"held against the study's {key}")
+            faults = study.hold(summary, reference, key)
         except study.StudyError as error:
             faults = [str(error)]
         for fault in faults:

@@ -180,8 +180,43 @@ def eye_yield(m: Margins | None) -> float:
     return min(1.0, max(0.0, value))
 
 
-def retention_yield(inv1: Inverter, inv2: Inverter, vdd: float, vt: float) -> float:
+# The parallelogram of Eq. (18) stands on the four unity-gain points of each inverter. A skewed
+# inverter puts V_IH above VDD (or V_IL below 0) at low supply, where its VTC has no such point,
+# so the model says nothing there.
+def outside(inv1: Inverter, inv2: Inverter, vdd: float, vt: float) -> str:
+    """Why the model does not hold at this supply, or "" where it does."""
+    for label, inv in (("inverter 1", inv1), ("inverter 2", inv2)):
+        low, high = v_il(inv, vdd, vt), v_ih(inv, vdd, vt)
+        if low < 0.0:
+            return f"V_IL of {label} is {low * 1e3:.1f} mV, below 0"
+        if high > vdd:
+            return f"V_IH of {label} is {high * 1e3:.1f} mV, above VDD"
+        if low >= high:
+            return f"V_IL of {label} is not below its V_IH"
+    return ""
+
+
+def retention_yield(inv1: Inverter, inv2: Inverter, vdd: float, vt: float) -> float | None:
+    """Eq. (26) at one supply, or None outside the model's validity."""
+    if outside(inv1, inv2, vdd, vt):
+        return None
     return eye_yield(margins(inv1, inv2, vdd, vt))
+
+
+def validity_edge(inv1: Inverter, inv2: Inverter, vt: float, low: float, high: float,
+                  tolerance: float = 1e-5) -> float | None:
+    """The lowest supply in [low, high] from which the model holds, or None where it never does."""
+    if outside(inv1, inv2, high, vt):
+        return None
+    if not outside(inv1, inv2, low, vt):
+        return low
+    while high - low > tolerance:
+        middle = (low + high) / 2
+        if outside(inv1, inv2, middle, vt):
+            low = middle
+        else:
+            high = middle
+    return high
 
 
 def eyes_open(inv1: Inverter, inv2: Inverter, vdd: float, vt: float, x: float,
@@ -205,16 +240,45 @@ def variables(inv1: Inverter, inv2: Inverter, x: float, dvth) -> tuple[float, fl
     return d1 + x * d2, x * d1 + d2
 
 
-def supply_at_yield(inv1: Inverter, inv2: Inverter, target: float, vt: float,
-                    low: float, high: float, tolerance: float = 1e-5) -> float | None:
-    """The lowest supply in [low, high] whose yield reaches target, by bisection, or None."""
-    if retention_yield(inv1, inv2, high, vt) < target:
+def nominal_supply(inv1: Inverter, inv2: Inverter, vt: float, low: float, high: float,
+                   tolerance: float = 1e-5) -> float | None:
+    """The lowest supply in [low, high] where the model holds and both eyes open without mismatch."""
+    def holds(vdd):
+        if outside(inv1, inv2, vdd, vt):
+            return False
+        m = margins(inv1, inv2, vdd, vt)
+        return m is not None and m.l2 < 0 < m.h and m.l < 0 < m.h2
+
+    if not holds(high):
         return None
-    if retention_yield(inv1, inv2, low, vt) >= target:
+    if holds(low):
         return low
     while high - low > tolerance:
         middle = (low + high) / 2
-        if retention_yield(inv1, inv2, middle, vt) >= target:
+        if holds(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def supply_at_yield(inv1: Inverter, inv2: Inverter, target: float, vt: float,
+                    low: float, high: float, tolerance: float = 1e-5) -> float | None:
+    """The lowest supply in [low, high] where the model holds and its yield reaches target, or None.
+
+    Bisection, so the model must hold from some supply upwards and its yield rise with the supply.
+    """
+    def reaches(vdd):
+        value = retention_yield(inv1, inv2, vdd, vt)
+        return value is not None and value >= target
+
+    if not reaches(high):
+        return None
+    if reaches(low):
+        return low
+    while high - low > tolerance:
+        middle = (low + high) / 2
+        if reaches(middle):
             high = middle
         else:
             low = middle

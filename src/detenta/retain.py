@@ -2,6 +2,7 @@
 
 import math
 import sys
+import tempfile
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,7 +11,8 @@ from detenta import fit, kit, model, spice
 
 TARGET_YIELD = 0.999
 UNIT_WIDTH = 0.42
-FIT_RANGE = (0.15, 0.6)
+# the retention range, where the devices are fitted in the latch's bias
+FIT_RANGE = (0.10, 0.25, 0.025)
 KIT_PREFIX = "sky130_fd_pr__"
 
 
@@ -148,6 +150,12 @@ def parse_sizing(text: str) -> tuple[float, float, float, float]:
     return values
 
 
+def sizing_of(loop: LatchLoop) -> str:
+    """P1,N1,P2,N2 of a latch in multiples of the unit width."""
+    widths = (loop.inverter[0].w, loop.inverter[1].w, loop.pull_up[0].w, loop.pull_down[0].w)
+    return ",".join(f"{round(w / UNIT_WIDTH, 4):g}" for w in widths)
+
+
 def resize(transistors, loop: LatchLoop, sizing):
     """The latch with the storage inverter at (P1, N1) and both stacks of the clocked one at (P2, N2)."""
     import dataclasses
@@ -252,7 +260,7 @@ def plot(rows, point, path: Path, title: str):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    finite = [(v, probit(y)) for v, y in rows if 0.0 < y < 1.0]
+    finite = [(v, probit(y)) for v, y in rows if y is not None and 0.0 < y < 1.0]
     fig, axis = plt.subplots(figsize=(5, 3.4), dpi=100)
     axis.plot([v for v, _ in finite], [z for _, z in finite], "o-", markersize=3)
     ticks = [0.001, 0.01, 0.1, 0.5, 0.9, 0.99, 0.999, 0.999999]
@@ -273,9 +281,11 @@ def plot(rows, point, path: Path, title: str):
 def main(argv=None):
     import argparse
 
+    from detenta import mc
+
     parser = argparse.ArgumentParser(prog="detenta retain", description=__doc__)
     parser.add_argument("cell")
-    parser.add_argument("--vdd", default="0.15:0.5:0.01", help="LOW:HIGH:STEP in V")
+    parser.add_argument("--vdd", default="0.10:0.40:0.01", help="LOW:HIGH:STEP in V")
     parser.add_argument("--corner", default="tt", help="tt, ss, ff, fs or sf")
     parser.add_argument("--cells-dir", default="cells")
     parser.add_argument("--build-dir", default="build")
@@ -283,12 +293,14 @@ def main(argv=None):
     parser.add_argument("--plot", metavar="PNG", help="write the yield on a normal-probability axis")
     parser.add_argument("--save-params", metavar="JSON", help="write the two inverters' model parameters")
     args = parser.parse_args(argv)
+    argv = sys.argv[1:] if argv is None else argv
 
     try:
         supplies = parse_range(args.vdd)
         kit.section(args.corner)
-        _, _, loop = latch(Path(args.cells_dir), args.cell, args.sizing)
-    except (RetainError, kit.KitError) as error:
+        ports, transistors, loop = latch(Path(args.cells_dir), args.cell, args.sizing)
+        mc.check_ports(args.cell, ports)
+    except (RetainError, kit.KitError, mc.InputError) as error:
         print(f"detenta retain: {error}", file=sys.stderr)
         return 2
 
@@ -302,21 +314,63 @@ def main(argv=None):
     start = time.perf_counter()
     rows = sweep(plain, clocked, supplies, vt)
     point = model.supply_at_yield(plain, clocked, TARGET_YIELD, vt, supplies[0], supplies[-1])
+    edge = model.validity_edge(plain, clocked, vt, supplies[0], supplies[-1])
     elapsed = time.perf_counter() - start
 
     print(f"{args.cell} at {args.corner}: storage inverter {loop.inverter[0].name}/{loop.inverter[1].name}, "
           f"clocked inverter {loop.pull_up[0].name}/{loop.pull_down[0].name} (x = {loop.x}, y = {loop.y})")
     print(f"{'VDD (V)':>8} {'yield':>12} {'sigma':>7}")
     for vdd, value in rows:
-        print(f"{vdd:8.3f} {value:12.7f} {probit(value):7.2f}")
+        if value is None:
+            print(f"{vdd:8.3f}  outside the model: {model.outside(plain, clocked, vdd, vt)}")
+        else:
+            print(f"{vdd:8.3f} {value:12.7f} {probit(value):7.2f}")
+    if edge is None:
+        print(f"the model holds nowhere up to {supplies[-1]:.3f} V")
+    elif edge > supplies[0]:
+        print(f"the model holds from {edge:.4f} V")
     if point is None:
         print(f"VDD at {100 * TARGET_YIELD:g} %: not reached below {supplies[-1]:.3f} V")
     else:
-        print(f"VDD at {100 * TARGET_YIELD:g} %: {point:.4f} V")
+        at_edge = " (the edge of the model's validity)" if edge is not None and point - edge < 1e-4 else ""
+        print(f"VDD at {100 * TARGET_YIELD:g} %: {point:.4f} V{at_edge}")
     print(f"model sweep: {len(rows)} supplies in {elapsed * 1e3:.1f} ms")
     if args.plot:
         plot(rows, point, Path(args.plot), f"{args.cell}, {args.corner}, model (Eq. 26)")
     if args.save_params:
-        write_params(Path(args.save_params), plain, clocked,
-                     "detenta retain " + " ".join(argv if argv is not None else sys.argv[1:]))
+        write_params(Path(args.save_params), plain, clocked, "detenta retain " + " ".join(argv))
+
+    # the latch without mismatch bounds every yield point from below
+    try:
+        folder = Path(tempfile.mkdtemp(prefix=f"butterfly_{args.cell}_{args.corner}_", dir=_made(args.build_dir)))
+        nominal = mc.nominal_retention(args.cell, ports, transistors, loop, args.corner,
+                                       supplies[0], supplies[-1], folder)
+    except (spice.SpiceError, mc.InputError) as error:
+        print(f"detenta retain: {error}", file=sys.stderr)
+        return 1
+    if nominal is None:
+        print(f"latch without mismatch (ngspice butterfly): not bistable up to {supplies[-1]:.3f} V")
+    else:
+        print(f"latch without mismatch (ngspice butterfly): bistable from {nominal:.4f} V, "
+              f"to {mc.RESOLUTION * 1e3:g} mV")
+    return check_bound(point, nominal)
+
+
+def _made(folder) -> Path:
+    path = Path(folder)
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def check_bound(point: float | None, nominal: float | None, resolution: float = None) -> int:
+    """1 where the model's point lies below the nominal latch's retention VDD, which no yield can do."""
+    from detenta import mc
+
+    resolution = mc.RESOLUTION if resolution is None else resolution
+    if point is None or nominal is None:
+        return 0
+    if point < nominal - resolution:
+        print(f"detenta retain: the model's VDD at {100 * TARGET_YIELD:g} % ({point:.4f} V) lies below the "
+              f"retention VDD of the latch without mismatch ({nominal:.4f} V)", file=sys.stderr)
+        return 1
     return 0

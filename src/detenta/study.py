@@ -8,9 +8,10 @@ import tempfile
 import time
 from pathlib import Path
 
-from detenta import fit, kit, mc, mcstats, model, retain, spice
+from detenta import fit, kit, mc, mcstats, model, retain, spice, steps
 
-SIZINGS = {"A": "1.5,1,1,1.5", "B": "1.5,1,1.5,1", "C": "4.5,3,4.5,3", "own": None}
+# P1, N1, P2, N2 of the latch loop; "first" is the sizing dlp_1 was first drawn with
+SIZINGS = {"A": "1.5,1,1,1.5", "B": "1.5,1,1.5,1", "C": "4.5,3,4.5,3", "first": "2.5,1,2.5,1"}
 CORNERS = ("tt", "ss")
 TOLERANCE = 0.020
 HOLD_SIGMAS = 4.0
@@ -19,6 +20,15 @@ SPAN = (0.10, 0.40)
 TRIALS = 2000
 SEED = 1
 BENCHMARK_TRIALS = 16
+# where the model's unity-gain points are set beside the simulated VTCs
+STEPS_SUPPLY = 0.20
+
+# The model's VDD at 99.9 % before the fit and the validity guard were repaired (Design review,
+# R16 and R17), from the first run of this study (detenta study --workers 8, 2000 trials, seed 1).
+BEFORE_REPAIR = {
+    "A/tt": 0.1723, "B/tt": 0.1689, "C/tt": 0.1288, "first/tt": 0.1627,
+    "A/ss": 0.1911, "B/ss": 0.1716, "C/ss": 0.1199, "first/ss": 0.1636,
+}
 
 
 class StudyError(Exception):
@@ -45,6 +55,22 @@ def model_point(sizing: str, corner: str, build_dir: Path):
     curve = retain.sweep(plain, clocked, supplies, vt)
     point = model.supply_at_yield(plain, clocked, retain.TARGET_YIELD, vt, SPAN[0], SPAN[1])
     return point, curve, time.perf_counter() - start
+
+
+def model_side(sizing: str, corner: str, build_dir: Path) -> dict:
+    """The model's figures, the latch without mismatch, and the model's steps against simulated VTCs."""
+    fits = Path(tempfile.mkdtemp(prefix="fit-", dir=Path(build_dir, "study")))
+    point, curve, seconds = model_point(sizing, corner, fits)
+    ports, transistors, loop = retain.latch(Path("cells"), CELL, SIZINGS[sizing])
+    plain, clocked = retain.inverters(loop, corner, fits)
+    vt = model.thermal_voltage()
+    edge = model.validity_edge(plain, clocked, vt, SPAN[0], SPAN[1])
+    folder = Path(build_dir) / "study" / f"{stem(sizing, corner)}_nominal"
+    nominal = mc.nominal_retention(CELL, ports, transistors, loop, corner, SPAN[0], SPAN[1], folder / "butterfly")
+    compared = steps.compare(loop, corner, plain, clocked, SPAN[0] - 0.02, SPAN[1], STEPS_SUPPLY, folder / "vtc")
+    return {"model_point": point, "model_curve": curve, "model_seconds": seconds, "model_edge": edge,
+            "model_at_edge": point is not None and edge is not None and point - edge < 1e-4,
+            "model_before": BEFORE_REPAIR.get(name(sizing, corner)), "nominal": nominal, "steps": compared}
 
 
 # Monte-Carlo
@@ -76,11 +102,10 @@ def run_all(trials: int, seed: int, workers: int, build_dir: Path, command: str)
                "workers": workers, "runs": {}}
     for corner in CORNERS:
         for sizing in SIZINGS:
-            point, curve, model_seconds = model_point(sizing, corner, Path(tempfile.mkdtemp(prefix="fit-")))
             done, summary = monte_carlo(sizing, corner, trials, seed, workers, build_dir)
             mc.write_trials(Path(build_dir) / "study" / f"{stem(sizing, corner)}.tsv", done, SPAN, command)
-            summary.update(model_point=point, model_curve=curve, model_seconds=model_seconds,
-                           sizing=SIZINGS[sizing] or "own", worse=[max(t.vdd) for t in done if not t.error])
+            summary.update(model_side(sizing, corner, build_dir), sizing=SIZINGS[sizing],
+                           worse=[max(t.vdd) for t in done if not t.error])
             results["runs"][name(sizing, corner)] = summary
             Path(build_dir, "study", "results.json").write_text(json.dumps(results, indent=1) + "\n")
     results["benchmark"] = benchmark(workers, build_dir)
@@ -93,7 +118,8 @@ def run_all(trials: int, seed: int, workers: int, build_dir: Path, command: str)
 def reference(results: dict) -> dict:
     entries = {}
     for key, run in results["runs"].items():
-        entry = {"trials": run["trials_run"] - len(run["trials_failed"]), "span": results["span"],
+        entry = {"sizing": run["sizing"], "trials": run["trials_run"] - len(run["trials_failed"]),
+                 "span": results["span"],
                  "resolution": run.get("resolution", mc.RESOLUTION), "dwell": run["dwell"],
                  "model_point": run["model_point"], "point": run.get("point"),
                  "empirical_point": run.get("empirical_point"), "check": run.get("check")}
@@ -141,6 +167,19 @@ def hold(summary: dict, study: dict, key: str, sigmas: float = HOLD_SIGMAS) -> l
     return faults
 
 
+def key_for(study: dict, sizing: str, corner: str) -> str:
+    """The study's run at these widths (P1,N1,P2,N2) and corner, whatever its label."""
+    try:
+        wanted = retain.parse_sizing(sizing)
+        found = [key for key, entry in study["runs"].items()
+                 if key.endswith(f"/{corner}") and retain.parse_sizing(str(entry["sizing"])) == wanted]
+    except (retain.RetainError, KeyError, TypeError) as error:
+        raise StudyError(f"the study's runs don't all state a sizing: {error}") from None
+    if len(found) != 1:
+        raise StudyError(f"the study has {len(found)} runs at sizing {sizing} and {corner}, not one")
+    return found[0]
+
+
 def read_study(path: Path) -> dict:
     try:
         study = json.loads(Path(path).read_text())
@@ -168,50 +207,95 @@ def ordering(points: dict) -> str:
 
 
 def report(results: dict) -> str:
-    rows, pending = [], []
+    rows, nominal_rows, point_rows, pending = [], [], [], []
     for corner in CORNERS:
         for sizing in SIZINGS:
             run = results["runs"].get(name(sizing, corner))
             if run is None:
-                rows.append(f"| {sizing} | {corner} | not run | | | | |")
+                rows.append(f"| {sizing} | {corner} | not run | | | | | |")
                 continue
             model_value, probit = run["model_point"], run.get("point")
             difference = None if model_value is None or probit is None else model_value - probit
             within = "n/a" if difference is None else ("yes" if abs(difference) <= TOLERANCE else "no")
             label = " (extrapolated)" if run.get("point_extrapolated") else ""
-            rows.append(f"| {sizing} | {corner} | {fmt(model_value)} | {fmt(probit)}{label} | "
-                        f"{fmt(run['empirical_point'])} | {fmt(difference, signed=True)} | {within} |")
+            edge = " (validity edge)" if run.get("model_at_edge") else ""
+            rows.append(f"| {sizing} | {corner} | {fmt(run.get('model_before'))} | {fmt(model_value)}{edge} | "
+                        f"{fmt(probit)}{label} | {fmt(run['empirical_point'])} | {fmt(difference, signed=True)} | "
+                        f"{within} |")
             if within != "yes":
                 pending.append((name(sizing, corner), model_value, probit))
+            nominal, compared = run.get("nominal"), run.get("steps", {})
+            spread = None if nominal is None or probit is None else probit - nominal
+            below = "yes" if model_value is not None and nominal is not None and \
+                model_value < nominal - mc.RESOLUTION else "no"
+            nominal_rows.append(
+                f"| {sizing} | {corner} | {fmt(nominal)} | {fmt(compared.get('edge_simulated'))} | "
+                f"{fmt(run.get('model_edge'))} | {fmt(compared.get('eq18_simulated'))} | "
+                f"{fmt(compared.get('eq18_model'))} | {fmt(spread, signed=True)} | {below} |")
+            if compared:
+                for index, (simulated, modelled) in enumerate(zip(compared["simulated"], compared["model"]), 1):
+                    point_rows.append(
+                        f"| {sizing} | {corner} | {index} | "
+                        + " | ".join(f"{fmt(simulated[k])} / {fmt(modelled[k])}" for k in ("v_il", "v_ih", "v_ol"))
+                        + f" | {simulated['alpha0']:.2e} / {modelled['alpha0']:.2e} |")
     lines = [
         "# Retention study: model against Monte-Carlo",
         "",
-        f"Generated by `{results['command']}` (src/detenta/study.py) from {results['trials']} trials per sizing "
-        f"and corner, seed {results['seed']}, {results['workers']} workers, VDD {results['span'][0]:g} to "
-        f"{results['span'][1]:g} V."
+        f"The Monte-Carlo comes from `{results['command']}` (src/detenta/study.py), {results['trials']} trials "
+        f"per sizing and corner, seed {results['seed']}, {results['workers']} workers, VDD {results['span'][0]:g} "
+        f"to {results['span'][1]:g} V."
+        + (f" The model's figures, the latch without mismatch and the steps are from `{results['model_command']}`."
+           if "model_command" in results else "")
         + (f" The report was written again by `{results['report']}` from that run's tables of trials."
            if "report" in results else ""),
         "",
         f"Sizings are P1, N1, P2, N2 in multiples of {retain.UNIT_WIDTH} um: "
-        + ", ".join(f"{key} = ({value})" for key, value in SIZINGS.items() if value)
-        + ", and own = dlp_1's schematic (2.5, 1, 2.5, 1).",
+        + ", ".join(f"{key} = ({value})" for key, value in SIZINGS.items())
+        + ". The first is the sizing dlp_1 was first drawn with.",
         "",
         "## VDD at 99.9 %",
         "",
-        "| sizing | corner | model (V) | Monte-Carlo, probit (V) | Monte-Carlo, empirical (V) | "
-        "model - probit (mV) | within 20 mV |",
-        "|---|---|---|---|---|---|---|",
+        "The model before the repair is the first run of this study. After the repair the devices are fitted "
+        "in the latch's bias over the retention range, and the model says nothing where a unity-gain point "
+        "leaves 0 to VDD, so its point can sit at that edge.",
+        "",
+        "| sizing | corner | model before (V) | model after (V) | Monte-Carlo, probit (V) | "
+        "Monte-Carlo, empirical (V) | after - probit (mV) | within 20 mV |",
+        "|---|---|---|---|---|---|---|---|",
         *rows,
         "",
         "## Stability ordering (lowest VDD at 99.9 % first)",
         "",
-        "| corner | model | Monte-Carlo (probit) |",
-        "|---|---|---|",
+        "| corner | model before | model after | Monte-Carlo (probit) |",
+        "|---|---|---|---|",
     ]
     for corner in CORNERS:
         runs = {s: results["runs"].get(name(s, corner), {}) for s in SIZINGS}
-        lines.append(f"| {corner} | {ordering({s: r.get('model_point') for s, r in runs.items()})} | "
+        lines.append(f"| {corner} | {ordering({s: r.get('model_before') for s, r in runs.items()})} | "
+                     f"{ordering({s: r.get('model_point') for s, r in runs.items()})} | "
                      f"{ordering({s: r.get('point') for s, r in runs.items()})} |")
+    lines += [
+        "",
+        "## Where the model loses its accuracy",
+        "",
+        "Each column is the lowest VDD, to 1 mV, at which a step holds without mismatch. The butterfly is "
+        "that of the whole latch in ngspice, worse of both stored values. The simulated VTCs are those of "
+        "the storage inverter and of the clocked inverter with its clock devices fully on. The Eq. (18) "
+        "columns feed the parallelogram test with the unity-gain points and gradients at 0 of those VTCs, "
+        "or with the model's. The spread is the Monte-Carlo point less the butterfly's VDD.",
+        "",
+        "| sizing | corner | butterfly (V) | simulated points inside 0 to VDD (V) | model's points inside (V) | "
+        "Eq. (18), simulated points (V) | Eq. (18), model's points (V) | spread (mV) | model below butterfly |",
+        "|---|---|---|---|---|---|---|---|---|",
+        *nominal_rows,
+        "",
+        f"Unity-gain points at {STEPS_SUPPLY:g} V, simulated / model (V), and minus the gradient at Vin = 0. "
+        "Inverter 1 is the storage inverter, inverter 2 the clocked one.",
+        "",
+        "| sizing | corner | inverter | V_IL | V_IH | V_OL | alpha0 |",
+        "|---|---|---|---|---|---|---|",
+        *point_rows,
+    ]
     lines += ["", "## Per stored value", "",
               "| sizing | corner | dwell (ms) | Q | mean (V) | sigma (mV) | at 0.10 V | above 0.40 V | "
               "tail mean (V) | tail sigma (mV) |",
@@ -302,7 +386,7 @@ def plot(results: dict, corner: str, path: Path):
         curve = [(v, y) for v, y in run["model_curve"] if 0 < y < 1]
         axis.plot([v for v, _ in curve], [retain.probit(y) for _, y in curve], "--", label="model")
         axis.axhline(retain.probit(retain.TARGET_YIELD), color="grey", linewidth=0.8)
-        axis.set_title(f"{sizing} ({SIZINGS[sizing] or '2.5,1,2.5,1'}), {corner}", fontsize=9)
+        axis.set_title(f"{sizing} ({SIZINGS[sizing]}), {corner}", fontsize=9)
         axis.grid(True, linewidth=0.3)
     ticks = [0.01, 0.1, 0.5, 0.9, 0.99, 0.999, 0.9999]
     for axis in axes.flat:
@@ -345,6 +429,8 @@ def main(argv=None) -> int:
     parser.add_argument("--build-dir", default="build")
     parser.add_argument("--reports", default="reports")
     parser.add_argument("--report-only", action="store_true", help="write the report from the last run's results")
+    parser.add_argument("--model-only", action="store_true",
+                        help="the model's side again, beside the last run's Monte-Carlo")
     try:
         args = parser.parse_args(argv)
         if args.trials < 2 * mcstats.MIN_TAIL or args.workers <= 0:
@@ -354,11 +440,19 @@ def main(argv=None) -> int:
         return 2
     results_path = Path(args.build_dir, "study", "results.json")
     try:
-        if args.report_only:
+        if args.report_only or args.model_only:
             results = json.loads(results_path.read_text())
             refresh(results, Path(args.build_dir))
             results["report"] = "detenta study " + " ".join(argv)
-        else:
+        if args.model_only:
+            for key, run in results["runs"].items():
+                sizing, corner = key.split("/")
+                if sizing not in SIZINGS or SIZINGS[sizing] != run.get("sizing"):
+                    raise ValueError(f"the last run's {key} is not at the sizing of the study's {sizing}")
+                run.update(model_side(sizing, corner, Path(args.build_dir)))
+            results["model_command"] = results.pop("report")
+            results_path.write_text(json.dumps(results, indent=1) + "\n")
+        if not (args.report_only or args.model_only):
             Path(args.build_dir, "study").mkdir(parents=True, exist_ok=True)
             results = run_all(args.trials, args.seed, args.workers, Path(args.build_dir),
                               "detenta study " + " ".join(argv))

@@ -1,0 +1,147 @@
+"""The retention model's intermediate figures against simulated VTCs of the latch's two inverters."""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from detenta import kit, model, spice
+
+TEMPERATURE_C = 25.0
+VTC_POINTS = 1000
+RESOLUTION = 0.001
+
+
+@dataclass(frozen=True)
+class Points:
+    """Unity-gain points of one VTC and minus its gradient at Vin = 0."""
+
+    v_il: float
+    v_oh: float
+    v_ih: float
+    v_ol: float
+    alpha0: float
+    at_edge: bool
+
+
+def vtc_deck(loop, process: str) -> str:
+    """Inverter 1 (storage) and inverter 2 (clocked, its clock devices fully on) on one input."""
+    p1, n1 = loop.inverter
+    (p2, p2_clock), (n2, n2_clock) = loop.pull_up, loop.pull_down
+
+    def line(name, transistor, drain, gate, source, body):
+        return (f"X{name} {drain} {gate} {source} {body} {kit.model(transistor.device)} "
+                f"w={transistor.w:g} l={transistor.l:g}")
+
+    return "\n".join([
+        f"* detenta steps: VTCs of the latch's inverters at {process}",
+        f'.lib "{kit.combined_lib()}" {kit.section(process)}',
+        f".temp {TEMPERATURE_C:g}",
+        ".option gmin=1e-15 abstol=1e-17 reltol=1e-6",
+        "Vdd vdd 0 0.2",
+        "Vin in 0 0",
+        line("p1", p1, "out1", "in", "vdd", "vdd"),
+        line("n1", n1, "out1", "in", "0", "0"),
+        line("p2", p2, "up", "in", "vdd", "vdd"),
+        line("p2c", p2_clock, "out2", "0", "up", "vdd"),
+        line("n2c", n2_clock, "out2", "vdd", "down", "0"),
+        line("n2", n2, "down", "in", "0", "0"),
+        ".end",
+    ]) + "\n"
+
+
+def unity_points(vin, vout) -> Points | None:
+    """None where the VTC never reaches a gain of -1, as at a very low supply."""
+    gain = np.gradient(vout, vin)
+    steep = np.flatnonzero(gain <= -1.0)
+    if not len(steep):
+        return None
+    first, last = steep[0], steep[-1]
+    return Points(float(vin[first]), float(vout[first]), float(vin[last]), float(vout[last]),
+                  float(-(vout[1] - vout[0]) / (vin[1] - vin[0])),
+                  bool(first == 0 or last == len(vin) - 1))
+
+
+def simulate(session, supply: float) -> tuple[Points, Points]:
+    supply = float(supply)
+    session.command("destroy all", f"alter Vdd dc = {supply!r}",
+                    f"dc vin 0 {supply!r} {supply / VTC_POINTS!r}")
+    # ngspice runs in the session's folder and splits a path at commas
+    session.command("wrdata vtc.txt v(out1) v(out2)")
+    data = spice.read_wrdata(session.folder / "vtc.txt", 4)
+    if len(data) != VTC_POINTS + 1:
+        raise spice.SpiceError(f"the VTC sweep gave {len(data)} points, not {VTC_POINTS + 1}")
+    return unity_points(data[:, 0], data[:, 1]), unity_points(data[:, 2], data[:, 3])
+
+
+def modelled(inv1, inv2, supply: float, vt: float) -> tuple[Points, Points]:
+    def points(inv):
+        return Points(model.v_il(inv, supply, vt), model.v_oh(inv, supply, vt), model.v_ih(inv, supply, vt),
+                      model.v_ol(inv, vt), model.alpha0(inv, supply, vt), False)
+
+    return points(inv1), points(inv2)
+
+
+def parallelogram(first: Points | None, second: Points | None, n: float) -> bool:
+    """Eq. (18) at zero mismatch from the two inverters' points, with the pair's n."""
+    if first is None or second is None:
+        return False
+    alpha = ((first.alpha0 + 1) / 2 + (second.alpha0 + 1) / 2) / 2
+    if not alpha < 1.0:
+        return False
+    x = model.x_alpha(n, alpha)
+    return (x * second.v_ih + first.v_il - x * first.v_oh - second.v_ol > 0
+            and second.v_ih + x * first.v_il - first.v_oh - x * second.v_ol < 0
+            and x * first.v_ih + second.v_il - x * second.v_oh - first.v_ol > 0
+            and first.v_ih + x * second.v_il - second.v_oh - x * first.v_ol < 0)
+
+
+def lowest(passes, low: float, high: float, resolution: float = RESOLUTION) -> float | None:
+    """The lowest supply in [low, high] that passes, by bisection, or None."""
+    if not passes(high):
+        return None
+    if passes(low):
+        return low
+    while high - low > resolution:
+        middle = (low + high) / 2
+        if passes(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def compare(loop, process: str, inv1, inv2, low: float, high: float, at: float, folder: Path) -> dict:
+    """Supplies where each step first holds, and the points at one supply, model against simulation."""
+    vt = model.thermal_voltage(TEMPERATURE_C)
+    n = model.pair_n(inv1, inv2)
+    with spice.Session(vtc_deck(loop, process), folder) as session:
+        cache = {}
+
+        def points(supply):
+            if supply not in cache:
+                cache[supply] = simulate(session, supply)
+            return cache[supply]
+
+        simulated_eq18 = lowest(lambda v: parallelogram(*points(v), n), low, high)
+        simulated_edge = lowest(lambda v: all(p is not None and not p.at_edge for p in points(v)), low, high)
+        here = points(at)
+    if None in here:
+        raise spice.SpiceError(f"a simulated VTC at {at:g} V never reaches a gain of -1")
+    model_eq18 = lowest(lambda v: parallelogram(*modelled(inv1, inv2, v, vt), n), low, high)
+    model_edge = model.validity_edge(inv1, inv2, vt, low, high)
+    there = modelled(inv1, inv2, at, vt)
+    names = ("v_il", "v_oh", "v_ih", "v_ol", "alpha0")
+    return {
+        "eq18_simulated": simulated_eq18, "eq18_model": model_eq18,
+        "edge_simulated": simulated_edge, "edge_model": model_edge,
+        "at": at,
+        "simulated": [{name: getattr(p, name) for name in names} | {"at_edge": p.at_edge} for p in here],
+        "model": [{name: getattr(p, name) for name in names} for p in there],
+    }
+
+
+def worst_point_error(result: dict) -> float:
+    """The largest difference in V_IL or V_IH between model and simulation, in V."""
+    return max(abs(m[name] - s[name]) for m, s in zip(result["model"], result["simulated"])
+               for name in ("v_il", "v_ih"))
