@@ -164,11 +164,11 @@ Cells
      - sky130_fd_sc_hd__dlxtp_1
      - 15.01 um²
 
-Our areas are the figures tap_1.area_um2 and dlp_1.area_um2 that
-``signoff run signoff/detenta.toml`` reported on 2026-12-20, and the kit's
-come from the SIZE lines of its sky130_fd_sc_hd LEF. dlp_1 takes 1.25 times the
-area of the kit's latch, in ten sites where the kit's uses twelve of a site
-two thirds as tall.
+Our areas are the figures tap_1.area_um2 and dlp_1.area_um2 that the whole
+``signoff run signoff/detenta.toml`` reported on 2026-12-20 for dlp_1 drawn
+with sizing A, and the kit's come from the SIZE lines of its sky130_fd_sc_hd
+LEF. dlp_1 takes 1.25 times the area of the kit's latch, in ten sites where
+the kit's uses twelve of a site two thirds as tall.
 
 Rules found with DRC
 ====================
@@ -195,8 +195,17 @@ dlp_1 is the latch of the reference "Analytical Stability Modeling for CMOS
 Latches in Low Voltage Operation" (Fig. 2 and section 4): an inverter with a
 clocked-inverter feedback and a clocked input, followed by an output
 inverter, with a local inverter for the complement of GATE. It is transparent
-while GATE is high. The first sizing uses equal inverters with nMOS 0.42 um
-and pMOS 1.05 um wide.
+while GATE is high. Its storage loop uses sizing A of the retention study
+(P1, N1, P2, N2 = 1.5, 1, 1, 1.5 times 0.42 um). The storage inverter has a
+0.63 um pMOS and a 0.42 um nMOS, the feedback clocked inverter has 0.42 um pMOS
+and 0.63 um nMOS, and every other device is 0.42 um (nMOS) or 1.05 um (pMOS)
+wide. Where two devices of different width share a contact, the diffusion
+steps between their gates at least 0.25 um past the wider device's gate
+(poly.7) and 0.075 um from the narrower one's (poly.4), and the contact's
+licons sit in the narrower diffusion. The output and storage gates are
+0.475 um apart to make room for that step. The feedback nMOS reach
+y = 0.87 um, 0.11 um above the nMOS row, which still leaves 0.235 um to the
+first gate contact row (licon.14) and 0.23 um of lvtn (lvtn.4b).
 
 The pin table below is generated from the layout by ``detenta build``. The
 router access column lists every crossing where the template's pin access

@@ -20,7 +20,7 @@ MACRO dlp_1
   PIN GATE
     DIRECTION INPUT ;
     USE CLOCK ;
-    ANTENNAGATEAREA 0.441000 ;
+    ANTENNAGATEAREA 0.346500 ;
     PORT
       LAYER li1 ;
         RECT 2.365 1.445 2.535 2.375 ;
@@ -44,6 +44,7 @@ MACRO dlp_1
     USE GROUND ;
     PORT
       LAYER pwell ;
+        RECT 1.455 0.790 2.915 1.000 ;
         RECT 0.015 0.110 4.505 0.790 ;
     END
   END VNB
@@ -67,7 +68,7 @@ MACRO dlp_1
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.411600 ;
+    ANTENNADIFFAREA 0.404250 ;
     PORT
       LAYER li1 ;
         RECT 0.105 0.285 0.355 3.820 ;
@@ -76,12 +77,12 @@ MACRO dlp_1
   OBS
       LAYER li1 ;
         RECT 0.000 3.995 4.600 4.165 ;
-        RECT 0.645 3.740 0.815 3.995 ;
-        RECT 0.565 2.890 0.895 3.740 ;
-        RECT 1.105 1.615 1.275 3.820 ;
-        RECT 1.625 3.740 1.795 3.995 ;
-        RECT 1.545 2.890 1.875 3.740 ;
-        RECT 2.615 2.810 2.785 3.820 ;
+        RECT 0.645 3.780 0.815 3.995 ;
+        RECT 0.565 3.270 0.895 3.780 ;
+        RECT 1.625 3.715 1.795 3.995 ;
+        RECT 1.105 1.615 1.275 3.690 ;
+        RECT 1.545 3.545 1.875 3.715 ;
+        RECT 2.615 2.975 2.785 3.795 ;
         RECT 3.615 3.740 3.785 3.995 ;
         RECT 3.535 2.890 3.865 3.740 ;
         RECT 4.165 2.635 4.335 3.820 ;
@@ -94,8 +95,8 @@ MACRO dlp_1
         RECT 0.645 0.085 0.815 0.365 ;
         RECT 1.105 0.285 1.275 1.445 ;
         RECT 1.855 1.365 2.025 1.445 ;
-        RECT 1.545 0.365 1.875 0.535 ;
-        RECT 1.625 0.085 1.795 0.365 ;
+        RECT 1.545 0.300 1.875 0.810 ;
+        RECT 1.625 0.085 1.795 0.300 ;
         RECT 2.615 0.285 2.785 0.615 ;
         RECT 3.535 0.365 3.865 0.535 ;
         RECT 3.615 0.085 3.785 0.365 ;

@@ -12,7 +12,8 @@ def test_dlp_1_loop_is_found():
     assert [t.name for t in loop.inverter] == ["XMsp", "XMsn"]
     assert [t.name for t in loop.pull_up] == ["XMfp1", "XMfp2"]
     assert [t.name for t in loop.pull_down] == ["XMfn1", "XMfn2"]
-    assert (loop.inverter[0].w, loop.inverter[1].w) == (1.05, 0.42)
+    assert (loop.inverter[0].w, loop.inverter[1].w) == (0.63, 0.42)
+    assert [t.w for t in loop.pull_up + loop.pull_down] == [0.42, 0.42, 0.63, 0.63]
 
 
 def _inverter(tmp_path, pmos, nmos):

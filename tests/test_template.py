@@ -1,7 +1,7 @@
 import klayout.db as kdb
 import pytest
 
-from detenta import build, kit, techlef, templatecheck
+from detenta import build, kit, retain, techlef, templatecheck
 from detenta import template as t
 from detenta.layers import LAYER
 
@@ -18,6 +18,39 @@ def test_every_cell_keeps_the_template(built_gds):
 def test_pmos_row_is_about_two_and_a_half_times_the_nmos_row():
     ratio = (t.PMOS_ROW[1] - t.PMOS_ROW[0]) / (t.NMOS_ROW[1] - t.NMOS_ROW[0])
     assert 2.3 <= ratio <= 2.7
+
+
+def test_dlp_1_gates_have_the_schematic_widths(built_gds):
+    path, _ = built_gds["dlp_1"]
+    layout = kdb.Layout()
+    layout.read(str(path))
+    cell = layout.cell("dlp_1")
+
+    def region(layer):
+        return kdb.Region(cell.begin_shapes_rec(layout.find_layer(*layer))).merged()
+
+    gates = region(LAYER.diff) & region(LAYER.poly)
+    assert all(gate.is_box() for gate in gates.each())
+    pmos = gates.inside(region(LAYER.nwell))
+    drawn = sorted([("n", round(g.bbox().height() * layout.dbu, 3)) for g in (gates - pmos).each()]
+                   + [("p", round(g.bbox().height() * layout.dbu, 3)) for g in pmos.each()])
+    _, transistors = retain.read_schematic(CELLS / "dlp_1" / "dlp_1.spice", "dlp_1")
+    wanted = sorted(("p" if "pfet" in device.device else "n", device.w) for device in transistors)
+    assert drawn == wanted
+
+
+@pytest.mark.parametrize("wide,narrow,step", [
+    (2.45, 2.95, 2.785),
+    (2.95, 2.45, 2.61),
+    (0.495, 0.97, 0.82),
+])
+def test_diffusion_step_keeps_poly_7_and_poly_4(wide, narrow, step):
+    assert t.diffusion_step(wide, narrow) == pytest.approx(step)
+
+
+def test_gates_too_close_for_a_diffusion_step_fail():
+    with pytest.raises(ValueError, match="too close for a diffusion step"):
+        t.diffusion_step(0.50, 0.96)
 
 
 def test_pin_grid_is_the_track_grid():

@@ -8,6 +8,7 @@ from detenta.template import (
     LI_SPACE,
     LICON,
     LICON_DIFF_ENCLOSURE,
+    LICON_DIFF_ENCLOSURE_END,
     LICON_POLY_ENCLOSURE_END,
     MCON,
     MET1_MCON_ENCLOSURE,
@@ -17,30 +18,32 @@ from detenta.template import (
     PMOS_ROW,
     POLY_ENDCAP,
     CellLayout,
+    diffusion_step,
     snap,
     track_x,
     track_y,
 )
 
-NMOS_WIDTH = 0.42
-PMOS_WIDTH = 1.05
 GROUND_RAIL_Y = 0.0
-
-# nMOS at the bottom of its row, pMOS at the top of its own
-NMOS_DIFF = (NMOS_ROW[0], NMOS_ROW[0] + NMOS_WIDTH)
-PMOS_DIFF = (PMOS_ROW[1] - PMOS_WIDTH, PMOS_ROW[1])
 DIFF_END = LICON / 2 + LICON_DIFF_ENCLOSURE
+
+# device widths (nMOS, pMOS), as in dlp_1.spice
+OUTPUT = (0.42, 1.05)
+STORAGE = (0.42, 0.63)
+FEEDBACK = (0.63, 0.42)
+INPUT = (0.42, 1.05)
+INVERTER = (0.42, 1.05)
 
 # pin tracks
 Q_TRACK = track_x(0)
 D_TRACK = track_x(7)
 GATE_TRACK = track_x(8)
 
-# output and storage inverters
+# output and storage inverters, with the gates 0.475 um apart to leave room for the pMOS step at LEFT_SUPPLY
 Q_CONTACT = 0.27
-OUTPUT_GATE = 0.50
+OUTPUT_GATE = 0.495
 LEFT_SUPPLY = 0.73
-STORAGE_GATE = 0.96
+STORAGE_GATE = 0.97
 Y_CONTACT = 1.19
 
 # feedback and input clocked inverters, then the GATE inverter
@@ -72,6 +75,24 @@ Q_BAR_HALF_WIDTH = Q_CONTACT + HALF_LI - Q_TRACK
 GATE_BAR_BOTTOM = ROW_1 - HALF_LI - LI_LICON_ENCLOSURE_END
 GATE_BAR_TOP = snap(2 * ROW_2 - GATE_BAR_BOTTOM)
 
+# diffusion strips, left to right: end contact, gate columns with their devices, end contact
+LEFT_STRIP = (Q_CONTACT, [(OUTPUT_GATE, OUTPUT), (STORAGE_GATE, STORAGE)], Y_CONTACT)
+RIGHT_STRIP = (MIDDLE_SUPPLY,
+               [(FEEDBACK_GATE, FEEDBACK), (FEEDBACK_CLOCK, FEEDBACK), (INPUT_CLOCK, INPUT),
+                (D_GATE, INPUT), (INVERTER_GATE, INVERTER)],
+               GATE_N_CONTACT)
+
+# devices on either side of each contact column
+CONTACT_DEVICES = {
+    Q_CONTACT: (OUTPUT,),
+    LEFT_SUPPLY: (OUTPUT, STORAGE),
+    Y_CONTACT: (STORAGE,),
+    MIDDLE_SUPPLY: (FEEDBACK,),
+    X_CONTACT: (FEEDBACK, INPUT),
+    RIGHT_SUPPLY: (INPUT, INVERTER),
+    GATE_N_CONTACT: (INVERTER,),
+}
+
 # storage node on met1
 X_NMOS_MCON_Y = 0.53
 X_PMOS_MCON_Y = 3.06
@@ -81,16 +102,57 @@ HALF_MET1 = WIDTH["met1"] / 2
 LANDING_HALF_WIDTH = MCON / 2 + MET1_MCON_ENCLOSURE_END
 
 
+def nmos(width):
+    """nMOS diffusion sits on the bottom of its row."""
+    return (NMOS_ROW[0], snap(NMOS_ROW[0] + width))
+
+
+def pmos(width):
+    """pMOS diffusion hangs from the top of its row."""
+    return (snap(PMOS_ROW[1] - width), PMOS_ROW[1])
+
+
+def contact_span(x, row):
+    """Diffusion extent at a contact column: the narrower of its devices, so the licons sit inside both."""
+    width = min(device[row] for device in CONTACT_DEVICES[x])
+    return nmos(width) if row == 0 else pmos(width)
+
+
+def one_licon(span):
+    """The middle of a diffusion span, long enough for a single licon."""
+    middle = (span[0] + span[1]) / 2
+    half = LICON / 2 + LICON_DIFF_ENCLOSURE_END
+    return (middle - half, middle + half)
+
+
+def draw_strip(cell, strip, row):
+    """One row of a strip, stepping down or up between gates of different width."""
+    left, gates, right = strip
+    span = nmos if row == 0 else pmos
+    start = left - DIFF_END
+    for (gate, device), (next_gate, next_device) in zip(gates, gates[1:]):
+        width, next_width = device[row], next_device[row]
+        if width == next_width:
+            continue
+        if width > next_width:
+            step = diffusion_step(gate, next_gate)
+        else:
+            step = diffusion_step(next_gate, gate)
+        cell.diffusion(start, step, *span(width))
+        start = step
+    cell.diffusion(start, right + DIFF_END, *span(gates[-1][1][row]))
+
+
 def layout():
     cell = CellLayout("dlp_1", sites=10)
 
     # diffusion strips
-    for left, right in ((Q_CONTACT, Y_CONTACT), (MIDDLE_SUPPLY, GATE_N_CONTACT)):
-        cell.diffusion(left - DIFF_END, right + DIFF_END, *NMOS_DIFF)
-        cell.diffusion(left - DIFF_END, right + DIFF_END, *PMOS_DIFF)
+    for strip in (LEFT_STRIP, RIGHT_STRIP):
+        draw_strip(cell, strip, 0)
+        draw_strip(cell, strip, 1)
 
-    n_bottom = NMOS_DIFF[0] - POLY_ENDCAP
-    p_top = PMOS_DIFF[1] + POLY_ENDCAP
+    n_bottom = NMOS_ROW[0] - POLY_ENDCAP
+    p_top = PMOS_ROW[1] + POLY_ENDCAP
 
     # gates through both rows
     for x in (OUTPUT_GATE, STORAGE_GATE, FEEDBACK_GATE, D_GATE, INVERTER_GATE):
@@ -121,11 +183,16 @@ def layout():
 
     # diffusion contacts, supply columns strapped to the rails
     for x in (LEFT_SUPPLY, MIDDLE_SUPPLY, RIGHT_SUPPLY):
-        cell.diff_contact(x, *NMOS_DIFF, li_to=GROUND_RAIL_Y)
-        cell.diff_contact(x, *PMOS_DIFF, li_to=HEIGHT)
+        cell.diff_contact(x, *contact_span(x, 0), li_to=GROUND_RAIL_Y)
+        cell.diff_contact(x, *contact_span(x, 1), li_to=HEIGHT)
     contacts = {}
-    for x in (Q_CONTACT, Y_CONTACT, X_CONTACT, GATE_N_CONTACT):
-        contacts[x] = cell.diff_contact(x, *NMOS_DIFF) + cell.diff_contact(x, *PMOS_DIFF)
+    for x in (Q_CONTACT, X_CONTACT, GATE_N_CONTACT):
+        contacts[x] = cell.diff_contact(x, *contact_span(x, 0)) + cell.diff_contact(x, *contact_span(x, 1))
+
+    # y's pMOS contact takes one licon. Two would fill the 0.63 um diffusion, and their li would end
+    # 0.135 um from VPWR's li, inside the 0.17 um li spacing.
+    contacts[Y_CONTACT] = (cell.diff_contact(Y_CONTACT, *contact_span(Y_CONTACT, 0))
+                           + cell.diff_contact(Y_CONTACT, *one_licon(contact_span(Y_CONTACT, 1))))
 
     # Q bar
     n_low, _, _, p_high = contacts[Q_CONTACT]
@@ -148,7 +215,9 @@ def layout():
     cell.li(INPUT_CLOCK - HALF_LI, PMOS_CHANNEL - HALF_LI, GATE_N_CONTACT + HALF_LI, PMOS_CHANNEL + HALF_LI)
     cell.li(INPUT_CLOCK - HALF_LI, ROW_4, INPUT_CLOCK + HALF_LI, PMOS_CHANNEL)
 
-    # x: met1 from both contacts to the output and storage gate pad
+    # x: li from the pMOS licon down to its mcon, met1 from both contacts to the output and storage gate pad
+    _, _, p_low, _ = contacts[X_CONTACT]
+    cell.li(X_CONTACT - HALF_LI, X_PMOS_MCON_Y - MCON / 2, X_CONTACT + HALF_LI, p_low)
     cell.mcon(X_CONTACT, X_NMOS_MCON_Y, met1="horizontal")
     cell.mcon(X_CONTACT, X_PMOS_MCON_Y)
     cell.mcon(LEFT_SUPPLY, ROW_1)

@@ -42,6 +42,8 @@ PAD_ROWS = (1.19, 1.53, 1.87, 2.21)
 # device and contact rules used by the drawing helpers (sky130 periphery rules)
 GATE_LENGTH = 0.15
 POLY_ENDCAP = 0.13
+DIFF_EXTENSION = 0.25
+POLY_DIFF_SPACE = 0.075
 LICON = 0.17
 LICON_SPACE = 0.17
 LICON_DIFF_ENCLOSURE = 0.04
@@ -66,6 +68,25 @@ def track_x(index: int) -> float:
 
 def track_y(index: int) -> float:
     return snap(TRACK_OFFSET_Y + index * TRACK_PITCH_Y)
+
+
+def diffusion_step(wide_gate: float, narrow_gate: float) -> float:
+    """Where a diffusion strip steps down between the gate columns of a wider and a narrower device.
+
+    The wider device's diffusion must run DIFF_EXTENSION past its gate (poly.7), and the
+    narrower device's gate, which leaves its own diffusion there, must keep POLY_DIFF_SPACE
+    from the wider part (poly.4). The step is placed midway between the two limits.
+    """
+    half = GATE_LENGTH / 2
+    if wide_gate < narrow_gate:
+        low, high = wide_gate + half + DIFF_EXTENSION, narrow_gate - half - POLY_DIFF_SPACE
+    else:
+        low, high = narrow_gate + half + POLY_DIFF_SPACE, wide_gate - half - DIFF_EXTENSION
+    low, high = snap(low), snap(high)
+    if high < low:
+        raise ValueError(f"gates at {wide_gate} and {narrow_gate} are too close for a diffusion step "
+                         f"({DIFF_EXTENSION} um past one gate and {POLY_DIFF_SPACE} um from the other)")
+    return snap((low + high) / 2)
 
 
 def on_pin_grid(x: float, y: float) -> bool:
