@@ -9,8 +9,7 @@ The table below is our record of them, with the fix that the plan adopted and
 the test or run that covers each one. Built so far are the template and the
 tap_1 and dlp_1 layouts, whose DRC, LVS, extraction, LEF, abutment and
 originality are judged by ``signoff run signoff/detenta.toml``, the retention
-model with its Monte-Carlo and the first part of the sizing study, and the CI
-script (.ci/run). Where the cover is not built yet, the row names the pending
+model with its Monte-Carlo and the sizing study, and the CI script (.ci/run). Where the cover is not built yet, the row names the pending
 key that holds it, and CI prints the pending list at the end of each run.
 
 First review
@@ -327,6 +326,70 @@ the part must keep and the pending key that holds it.
        with the simulated supply charge times VDD.
      - Not built yet (``release:make_lib:energy_unit``)
 
+Retention model against the whole latch
+=======================================
+
+A review set the model's VDD at 99.9 % beside a static Monte-Carlo of the
+whole latch and beside the latch without mismatch. The cases are R16 to R18
+of "Design review of the first-release plan", section Review of the retention
+model against the whole latch. The figures in the last column come from
+``detenta study --workers 6`` and ``detenta study --model-only``
+(reports/retention_study.md) and from the tests named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 26 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - The equivalent inverter of the clocked stack was fitted with the
+       clock gate tied to the drain and from VDS = 0.15 V, not in the
+       latch's bias. The model did not follow the 27 to 40 mV that the stack
+       adds to the simulated retention VDD, and it ranked (1.5, 1, 1.5, 1)
+       above (1.5, 1, 1, 1.5).
+     - high
+     - Both stacks are fitted with the clock gate at the supply, for supplies
+       of 0.10 to 0.25 V in 25 mV steps and drain voltages from 10 mV up to
+       each supply (Retention model, section Device fit). The clocked
+       inverter's VTC is held against a simulated one.
+     - ``test_unity_gain_points_eqs_8_to_11`` in ``tests/test_vtc.py`` for
+       both inverters at 0.20 V (V_IL, V_OH, V_IH and V_OL within 8 mV, the
+       largest error 5.9 mV). In ``make study`` the model now ranks
+       (1.5, 1, 1.5, 1) last, as the Monte-Carlo does. The model still misses
+       the Monte-Carlo by 39 to 68 mV (``release:study:model_vs_mc:*``).
+   * - R17
+     - For a skewed inverter Eq. (10) put V_IH above VDD, and the model moved
+       1 mV from tt to ss where the latch without mismatch moves about 20 mV.
+       Its 99.9 % point at ss lay below the latch's own retention VDD.
+     - high
+     - A supply where a unity-gain point of either inverter leaves 0 to VDD,
+       or V_IL is not below V_IH, is outside the model, which gives no yield
+       there. Every device is fitted over the retention range.
+     - ``tests/test_model.py``: a case just inside and just outside each of
+       the four edges, V_IL meeting V_IH, and a pair that never holds.
+       ``test_the_model_moves_with_the_latch_from_tt_to_ss`` in
+       ``tests/test_vtc.py``: for the first sizing the model's retention VDD
+       without mismatch moves 27.8 mV and the latch's butterfly 19.9 mV,
+       held within 10 mV. The planted fault ``no_validity_guard`` in ``signoff run``
+       drops the guard and must fail the model tests.
+   * - R18
+     - A model figure was reported with no simulation of the whole latch
+       beside it.
+     - medium
+     - ``detenta retain`` bisects the butterfly of the same latch without
+       mismatch in ngspice, prints its retention VDD beside the model's, and
+       exits with 1 when the model's 99.9 % point lies more than 1 mV below
+       it. Model figures in the documents stand beside their Monte-Carlo.
+     - ``tests/test_retain.py``: the bound just inside and just past, and the
+       first sizing at tt, where the model's 0.1683 V lies below the
+       butterfly's 0.1703 V and the command fails. The study report lists
+       the butterfly for every run, and the model lies below it for C at tt
+       and the first sizing at tt.
+
 Routability of the first cell
 =============================
 
@@ -405,9 +468,10 @@ review.
        Above that range the model overstates the pMOS current and
        underestimates alpha0.
      - low
-     - None yet. The Monte-Carlo puts the model 39 to 93 mV low at every
-       sizing of the study (reports/retention_study.md), and its points lie
-       between 0.16 and 0.26 V, above the pfet's fitted range. Whether this
-       fit is the step that loses the accuracy is part of the model's repair
-       (``release:study``).
-     - ``tests/test_vtc.py`` at 0.16 V and at 0.3 V.
+     - Every device is now fitted over the retention range (0.10 to 0.25 V).
+       At 0.20 V the model's unity-gain points lie within 6.4 mV of the
+       simulated VTCs for all four sizings at tt and ss, so the fit is not
+       the step that loses the accuracy (Retention model, section Where the
+       accuracy goes).
+     - ``tests/test_vtc.py`` at 0.20 V and at 0.3 V, and the steps of
+       ``make study``.

@@ -13,14 +13,16 @@ mismatch models, and ``make study`` sets the two side by side.
 Device fit
 ==========
 
-``detenta fit`` sweeps one device in ngspice with the kit's combined models,
-VGS from 0 to 0.6 V in 5 mV steps at each drain voltage of the supply range
-(0.15 to 0.6 V in 50 mV steps by default), in one batch process with one
-thread. It then fits n, k and eta of Eq. (1) (section 3.3, with no threshold
-shift and no body bias) by linear least squares on the logarithm of the drain
-current. Only points with VGS at or below VDS take part, as in a latch, and
-only the subthreshold part of each curve, where the local slope of ln I
-against VGS is at least 0.8 of that curve's largest slope.
+``detenta fit`` sweeps one device in ngspice with the kit's combined models
+and fits n, k and eta of Eq. (1) (section 3.3, with no threshold shift and no
+body bias) by linear least squares on the logarithm of the drain current. The
+sweep follows the latch's bias at each supply of a range, 0.10 to 0.25 V in
+25 mV steps for the model: VGS from 0 to 0.6 V in 5 mV steps and VDS from
+10 mV up to the supply in 10 mV steps, all in one batch process with one
+thread. Only points with VGS at or below the supply take part, and only the
+subthreshold part of each curve, where the local slope of ln I against VGS is
+at least 0.8 of that curve's largest slope. The curves of every supply go
+into one fit, so the parameters hold across the retention range.
 
 The deck sets gmin to 1e-15 S. ngspice's default of 1 pS across each junction
 adds about 0.5 pA to an off current of the same size. For example, an off
@@ -30,22 +32,24 @@ with the default gmin and 0.536 pA with gmin = 1e-15 S, as printed by
 
 With ``--stack`` the same command fits the equivalent inverter of section 4.1:
 two equal devices in series, the data device at the rail with its gate swept
-and the clock device fully on between it and the output. The fit gives n', k'
-and eta' with the W/L of the data device.
+and the clock device between it and the output. The clock device's gate sits
+at the supply of each curve, as in a latch that holds its data (Design
+review, R16). The fit gives n', k' and eta' with the W/L of the data device.
 
 The Pelgrom coefficient of each device is read at run time from the kit's
 ``sw_mm_vth0`` parameters, so the threshold spread of a device is
 sigma = A / sqrt(W L).
 
-The table below lists the fits for dlp_1's devices (L = 0.15 um, nMOS
-0.42 um, pMOS 1.05 um wide), made with
-``detenta fit --dev DEVICE --vdd 0.15:0.6 --corner CORNER --w W --l 0.15 [--stack]``
-on 2026-12-20.
+The table below lists the fits for dlp_1's loop devices (sizing A,
+L = 0.15 um), made with
+``detenta fit --dev DEVICE --vdd 0.10:0.25:0.025 --corner CORNER --w W [--stack]``
+on 2026-12-20. Every fit spans VDS from 0.01 to 0.25 V.
 
 .. list-table::
    :header-rows: 1
 
    * - Device
+     - W (um)
      - Corner
      - n
      - k (A)
@@ -53,67 +57,74 @@ on 2026-12-20.
      - RMS ln error
      - VGS used (V)
    * - nfet_01v8_lvt
+     - 0.42
      - tt
-     - 1.589
-     - 4.63e-14
-     - 0.051
-     - 0.048
-     - 0 to 0.600
+     - 1.579
+     - 3.91e-14
+     - 0.078
+     - 0.021
+     - 0 to 0.250
    * - nfet_01v8_lvt stack
+     - 0.63
      - tt
-     - 1.675
-     - 4.01e-14
-     - 0.061
-     - 0.049
-     - 0 to 0.545
+     - 1.680
+     - 3.85e-14
+     - 0.070
+     - 0.083
+     - 0 to 0.215
    * - pfet_01v8
+     - 0.63
      - tt
-     - 1.684
-     - 2.71e-13
-     - 0.130
-     - 0.035
-     - 0 to 0.155
-   * - pfet_01v8 stack
-     - tt
-     - 1.826
-     - 2.48e-13
-     - 0.113
+     - 1.687
+     - 5.62e-13
+     - 0.091
      - 0.033
-     - 0 to 0.165
-   * - nfet_01v8_lvt
-     - ss
-     - 1.535
-     - 4.29e-15
-     - 0.052
-     - 0.036
-     - 0.025 to 0.600
-   * - nfet_01v8_lvt stack
-     - ss
-     - 1.631
-     - 3.75e-15
-     - 0.065
-     - 0.073
-     - 0.050 to 0.560
-   * - pfet_01v8
-     - ss
-     - 1.569
-     - 4.88e-14
-     - 0.098
-     - 0.042
-     - 0 to 0.210
+     - 0 to 0.160
    * - pfet_01v8 stack
+     - 0.42
+     - tt
+     - 1.702
+     - 5.60e-13
+     - 0.042
+     - 0.051
+     - 0 to 0.150
+   * - nfet_01v8_lvt
+     - 0.42
      - ss
-     - 1.689
-     - 4.62e-14
-     - 0.086
+     - 1.570
+     - 4.05e-15
+     - 0.079
+     - 0.034
+     - 0.040 to 0.250
+   * - nfet_01v8_lvt stack
+     - 0.63
+     - ss
+     - 1.768
+     - 7.36e-15
+     - 0.074
+     - 0.127
+     - 0.010 to 0.220
+   * - pfet_01v8
+     - 0.63
+     - ss
+     - 1.614
+     - 1.09e-13
+     - 0.071
      - 0.041
-     - 0 to 0.220
+     - 0 to 0.215
+   * - pfet_01v8 stack
+     - 0.42
+     - ss
+     - 1.624
+     - 6.13e-14
+     - 0.036
+     - 0.062
+     - 0 to 0.190
 
 The pfet's steepest slope is at VGS = 0 and falls below 0.8 of it by 0.16 V
-at tt, so its fit holds only for small gate voltages. That covers retention
-near 0.16 V, but above about 0.2 V Eq. (1) overstates the pMOS current. At
-0.5 V the tt fit gives 0.89 uA where its own sweep has 47.7 nA, 19 times less
-(both from the stored result of the tt pfet fit above).
+at tt, so its fit holds only for small gate voltages. That covers the
+retention range, but well above it Eq. (1) overstates the pMOS current (a
+test at 0.3 V holds this).
 
 Model
 =====
@@ -143,8 +154,29 @@ For each supply the model computes:
    CDF (Drezner and Wesolowsky's method, with Genz's for correlations above
    0.925).
 
-Where alpha reaches 1 the eye can't open, and the yield is taken as zero. The
-supply at the retention yield (99.9 %) is found by bisection to 10 uV.
+Where alpha reaches 1 the eye can't open, and the yield is taken as zero.
+
+The parallelogram of Eq. (18) stands on the four unity-gain points of each
+inverter. At a low supply a skewed inverter has no second unity-gain point
+inside its VTC, and Eq. (10) then puts V_IH above VDD (Design review, R17).
+At any supply where a unity-gain point of either inverter lies below 0 or
+above VDD, or V_IL is not below V_IH, the model gives no yield and
+``detenta retain`` prints the reason instead. The model holds from that edge
+upwards, and the supply at the retention yield (99.9 %) is found by bisection
+to 10 uV among the supplies where it holds. The point can therefore be the
+edge itself, and the command says so.
+
+The latch without mismatch bounds every yield point from below, because a
+latch that can't hold its data without mismatch loses it in at least half of
+the draws. After the model, ``detenta retain`` bisects the butterfly of the
+same latch in ngspice (the method of section DC test) to 1 mV, for both
+stored values, and prints its retention VDD. The command exits with 1 when
+the model's 99.9 % point lies more than 1 mV below it.
+
+.. code-block:: text
+
+   detenta retain dlp_1 [--corner tt] [--sizing P1,N1,P2,N2] [--vdd 0.10:0.40:0.01]
+                        [--plot PNG] [--save-params JSON]
 
 Monte-Carlo
 ===========
@@ -192,8 +224,8 @@ so every transient also checks that the supply dwelt where it was asked to.
 Below its retention VDD a latch has one state left, and on the way back up it
 falls into the value nearer that state. A value can therefore read back
 correctly again well below the supply where it was first lost. For example,
-trial 1 of seed 1 of dlp_1 at tt, with a 0.1 s dwell, keeps Q = 1 at 0.13 V,
-loses it at 0.152 V and keeps it at 0.17 V, as
+trial 1 of seed 1 of dlp_1's first sizing at tt, with a 0.1 s dwell, keeps
+Q = 1 at 0.13 V, loses it at 0.152 V and keeps it at 0.17 V, as
 ``pytest -s tests/test_mc.py -k monotonic`` prints. A bisection over the whole
 range can stop in such a pocket, so the search walks down in 10 mV steps from a supply known to
 keep the value, to the first loss, and bisects only that step, to 1 mV.
@@ -218,7 +250,8 @@ A third method, with no mismatch, checks both. The open-loop butterfly drives
 the feedback gates from a source, and the latch is bistable where y against
 that input crosses the diagonal three times.
 ``pytest -s tests/test_mc.py -k butterfly`` prints the transient search and
-the butterfly at tt, which must agree within one step.
+the butterfly for dlp_1's first sizing at tt, which must agree within one
+step.
 
 Dwell
 -----
@@ -255,14 +288,93 @@ the fits give and the counted yield.
 Results
 =======
 
-The model's VDD at 99.9 % is below the Monte-Carlo's at every sizing and
-corner of the study, by 39 to 93 mV, and it ranks the sizings in another
-order. reports/retention_study.md gives every figure, the orderings, the
-per-value fits, the DC comparison and the run times, and its two plots show
-the yield against VDD on a normal-probability axis. The table below repeats
-dlp_1's own sizing from that report, made by ``detenta study --workers 8``
-(2000 trials, seed 1). Each miss of the 20 mV tolerance is a pending row,
-and the repair of the model is the next step of the study.
+``make study`` runs the model and 2000 Monte-Carlo trials (seed 1) for four
+sizings at tt and ss. reports/retention_study.md gives every figure, the
+orderings, the per-value fits, the DC comparison, the steps below and the run
+times, and its two plots show the yield against VDD on a normal-probability
+axis. The table repeats the VDD at 99.9 % from that report. The Monte-Carlo
+is from ``detenta study --workers 6`` and the model from
+``detenta study --model-only``. "Before" is the model before the repair of
+R16 and R17, from the first run of the study.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sizing
+     - Corner
+     - Model before
+     - Model after
+     - Monte-Carlo
+     - After - Monte-Carlo
+   * - A (1.5, 1, 1, 1.5)
+     - tt
+     - 0.1723 V
+     - 0.1747 V
+     - 0.2183 V
+     - -43.6 mV
+   * - B (1.5, 1, 1.5, 1)
+     - tt
+     - 0.1689 V
+     - 0.1763 V (edge)
+     - 0.2434 V
+     - -67.1 mV
+   * - C (4.5, 3, 4.5, 3)
+     - tt
+     - 0.1288 V
+     - 0.1268 V
+     - 0.1711 V
+     - -44.3 mV
+   * - first (2.5, 1, 2.5, 1)
+     - tt
+     - 0.1627 V
+     - 0.1683 V (edge)
+     - 0.2360 V
+     - -67.7 mV
+   * - A
+     - ss
+     - 0.1911 V
+     - 0.1953 V (edge)
+     - 0.2386 V
+     - -43.4 mV
+   * - B
+     - ss
+     - 0.1716 V
+     - 0.2070 V (edge)
+     - 0.2643 V
+     - -57.3 mV
+   * - C
+     - ss
+     - 0.1199 V
+     - 0.1196 V
+     - 0.1587 V
+     - -39.1 mV
+   * - first
+     - ss
+     - 0.1636 V
+     - 0.1961 V (edge)
+     - 0.2555 V
+     - -59.4 mV
+
+"Edge" marks a point at the lowest supply where the model holds. After the
+repair the model moves with the corner, by 21 to 31 mV from tt to ss for A,
+B and the first sizing where the Monte-Carlo moves 19 to 21 mV, and it ranks
+B last at both corners, as the Monte-Carlo does. At ss its order
+C < A < first < B is the Monte-Carlo's. At tt it puts the first sizing below
+A. It still lies 39 to 68 mV below the Monte-Carlo in every run, outside the
+20 mV of the specification, and each run is a pending row with both figures.
+For C at tt and for the first sizing at tt the model's point even lies below
+the latch's own retention VDD without mismatch, which ``detenta retain``
+reports as an error.
+
+dlp_1's sizing
+--------------
+
+dlp_1 takes sizing A, the smallest of the study's sizings whose Monte-Carlo
+VDD at 99.9 % is at most 0.25 V at both corners. B (0.2643 V at ss) and the
+first sizing (0.2555 V at ss) miss that bound, and C meets it with three
+times the width. The storage inverter has a 0.63 um pMOS and a 0.42 um nMOS,
+and the feedback clocked inverter 0.42 um pMOS and 0.63 um nMOS (Template,
+section dlp_1).
 
 .. list-table::
    :header-rows: 1
@@ -270,27 +382,72 @@ and the repair of the model is the next step of the study.
    * - Cell
      - Corner
      - Model
+     - Without mismatch (butterfly)
      - Monte-Carlo, probit
      - Monte-Carlo, empirical
-   * - dlp_1 (first sizing)
+   * - dlp_1 (sizing A)
      - tt_0p50
-     - 0.1627 V
-     - 0.2360 V
-     - 0.2359 V
-   * - dlp_1 (first sizing)
+     - 0.1747 V
+     - 0.1475 V
+     - 0.2183 V
+     - 0.2172 V
+   * - dlp_1 (sizing A)
      - ss_0p50
-     - 0.1636 V
-     - 0.2555 V
-     - 0.2559 V
+     - 0.1953 V (edge)
+     - 0.1568 V
+     - 0.2386 V
+     - 0.2377 V
 
 The model's figures also come from ``detenta retain dlp_1 --corner tt`` and
 ``--corner ss``. The figure below was made with
-``detenta retain dlp_1 --vdd 0.06:0.22:0.005 --corner tt --plot doc/retention_dlp_1_tt.png``
-and shows the model alone. Above about 1 % its yield lies close to a straight
-line on the normal-probability axis, as section 5.1 of the reference finds,
-and the Monte-Carlo's does too (reports/retention_study_tt.png).
+``detenta retain dlp_1 --vdd 0.10:0.40:0.005 --corner tt --plot doc/retention_dlp_1_tt.png``
+and shows the model alone. It starts at 0.1716 V, where the model begins to
+hold and Eq. (26) already gives 99.905 %, and rises on a straight line on the
+normal-probability axis. The Monte-Carlo of the same latch, in
+reports/retention_study_tt.png (A), reaches 99.9 % at 0.2183 V.
 
 .. image:: retention_dlp_1_tt.png
+
+Where the accuracy goes
+-----------------------
+
+The study follows the model step by step against simulations of the same
+latch without mismatch (the tables "Where the model loses its accuracy" in
+the report). The VTCs are those of the storage inverter and of the clocked
+inverter with its clock devices fully on, in one ngspice session.
+
+1. Unity-gain points. At 0.20 V the model's V_IL and V_IH lie within 6.4 mV
+   of the simulated VTCs of both inverters in all eight runs. The clocked
+   inverter's V_OL is 3 to 12 mV low and its alpha0 0.60 to 0.80 of the
+   simulated gradient, because the stack needs more drain voltage than
+   Eq. (1) gives it. The fits are not where the tens of millivolts go.
+2. The parallelogram of Eq. (18). Fed with the simulated unity-gain points
+   and gradients, without mismatch, it opens 10 to 35 mV below the supply
+   where the butterfly of the whole latch becomes bistable. Fed with the
+   model's own points it opens 29 to 96 mV below the butterfly, at supplies
+   where those points have left their validity.
+3. What sets retention in the latch. A skewed inverter loses its low output
+   once its switching point meets the rail. The supply from which both
+   simulated VTCs keep their unity-gain points inside 0 to VDD lies within
+   17 mV of the butterfly for B, C and the first sizing, and 18 to 33 mV
+   above it for A. The validity guard holds the model at the same kind of
+   edge, which is where its point sits in five of the eight runs.
+4. The spread. The Monte-Carlo's 99.9 % point lies 42 to 82 mV above the
+   butterfly. Eq. (26) spreads the yield over a few millivolts above the
+   model's own supply without mismatch (3 mV for A at tt, 12 mV for C at tt,
+   29 mV for C at ss), because there the margins of Eq. (19) are still wide
+   against a shift spread of 8 to 15 mV. In the latch a shift moves the
+   switching point by as much, and V_IH - VDD falls by about half of any
+   rise in VDD, so the edge moves about twice as far as the shift. The
+   Monte-Carlo's failing tails have sigmas of 13 to 31 mV, about twice the
+   shift spread of each sizing.
+
+The accuracy is lost in Eqs. (18) and (26), not in the fits or the unity-gain
+points. The eye construction of the reference does not describe the failure
+that sets retention on SKY130 at these sizings, where one inverter's switching
+point meets the rail. Its nominal point lies 10 to 35 mV low even with exact
+points, and its yield curve is far too steep. With these equations the model
+can't reach the 20 mV of the specification here.
 
 Checks
 ======
@@ -304,29 +461,44 @@ Checks
      - scipy.stats.multivariate_normal on a grid of limits up to 8 and
        correlations up to 0.9999, to 1e-7
    * - Eq. (26)
-     - a direct 2-D integration of the normal density for dlp_1 at tt, at
-       0.10, 0.13 and 0.16 V, to 1e-7
+     - a direct 2-D integration of the normal density for the first sizing
+       at tt, at 0.10, 0.13 and 0.16 V, to 1e-7
    * - Eqs. (19) to (22)
      - Eq. (18) evaluated directly on 400 threshold draws (fixed seed) at
-       four supplies
+       four supplies, and the constants computed again from the model's
+       unity-gain points
    * - Eqs. (8) to (11)
-     - the simulated VTC of the storage inverter at 0.16 V, within 8 mV (the
-       largest error in ``pytest -s tests/test_vtc.py`` is 3.7 mV, on V_IL)
+     - the simulated VTCs of both inverters of the first sizing at tt at
+       0.20 V, within 8 mV (the largest error in
+       ``pytest -s tests/test_vtc.py`` is 5.9 mV, the clocked inverter's V_IL)
    * - alpha0
-     - the simulated gradient at Vin = 0 at 0.16 V, within 30 %. In
-       ``pytest -s tests/test_vtc.py`` the restored form is 1.040 times the
-       simulated gradient and the Eq. (7) gradient 1.89 times. At 0.3 V, above
-       the range of the pfet fit, the simulated gradient is 1.67 times the
-       restored form in the same run.
+     - the simulated gradient at Vin = 0 at 0.20 V, within 30 %. In
+       ``pytest -s tests/test_vtc.py`` the restored form is 0.874 times the
+       simulated gradient and the Eq. (7) gradient 1.58 times. At 0.3 V,
+       above the fit's range, the simulated gradient is 1.84 times the
+       restored form.
    * - The fit
-     - a hand calculation from two points of one sweep (n from the slope,
-       eta from two drain voltages)
+     - a hand calculation on the curves of the top supply (n from two gate
+       voltages, eta from a straight line through every drain voltage at
+       one gate voltage, k from one point), within 10, 20 and 15 %
+   * - Validity
+     - a supply just inside and one just outside each of the four edges, and
+       V_IL meeting V_IH
+   * - Movement from tt to ss
+     - the butterfly of the first sizing without mismatch, within 10 mV (the
+       model moves 27.8 mV and the latch 19.9 mV)
+   * - The bound
+     - the model's point 1.1 mV and 0.9 mV below the butterfly, and the first
+       sizing at tt, which ``detenta retain`` fails
+   * - Unity-gain points of a simulated VTC
+     - a tanh VTC with known points, one with a point past the rail, and one
+       that never reaches a gain of -1
 
 Exchanging H with L (and H' with L') in Eq. (26) leaves the yield unchanged
 whenever du and dv have the same spread, which holds for any two inverters
-with equal shift spreads, not only for two equal inverters. For dlp_1 the
-spread of dv is 0.18 % larger than that of du, and the exchange moves the
-yield by 2.1e-4 at 0.10 V, 1.0e-4 at 0.13 V and 1.1e-5 at 0.16 V, as printed
-by ``pytest -s tests/test_model.py -k exchanging`` on the parameters in
-``tests/cases/retain/dlp_1_tt.json``. The planted fault is caught only
-because the Eq. (26) test is held that tightly.
+with equal shift spreads, not only for two equal inverters. For the first
+sizing at tt the spread of dv is 0.35 % smaller than that of du, and the
+exchange moves the yield by 2.4e-4 at 0.10 V, 1.4e-4 at 0.13 V and 1.7e-5 at
+0.16 V, as printed by ``pytest -s tests/test_model.py -k exchanging`` on the
+parameters in ``tests/cases/retain/first_tt.json``. The planted fault is
+caught only because the Eq. (26) test is held that tightly.

@@ -217,13 +217,19 @@ retained at a given VDD when it keeps both values.
    * - Sizings
      - The three normalised sizings (p1, n1, p2, n2) of the reference
        (section 5.3, Table 1), with 1 scaled to W = 0.42 um:
-       (1.5, 1, 1, 1.5), (1.5, 1, 1.5, 1) and (4.5, 3, 4.5, 3), and dlp_1's
-       own, with 2000 trials each at tt and at ss
+       (1.5, 1, 1, 1.5), (1.5, 1, 1.5, 1) and (4.5, 3, 4.5, 3), and the
+       sizing dlp_1 was first drawn with (2.5, 1, 2.5, 1), with 2000 trials
+       each at tt and at ss
      - ``make study``
    * - dlp_1 sizing
      - The smallest of the three sizings whose VDD at the retention yield is
        at most 0.25 V at tt and at ss
      - ``make study``
+   * - Model bound
+     - The model's VDD at the retention yield never lies more than 1 mV
+       below the retention VDD of the same latch without mismatch (its
+       butterfly in ngspice)
+     - ``detenta retain``, which exits with 1, and the study report
    * - Short Monte-Carlo
      - 300 trials of dlp_1 at tt (seed 2, 0.10 to 0.40 V) keep the mean and
        the sigma of each stored value's retention VDD within four standard

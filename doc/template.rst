@@ -85,7 +85,9 @@ Device rows and gate contacts
    * - nMOS row
      - y = 0.24 to 0.76 um
      - bottom: the 0.13 um poly endcap (poly.8) plus the 0.105 um poly
-       clearance to the edge
+       clearance to the edge. An nMOS wider than the row's 0.52 um rises
+       above it, up to y = 0.915 um, where a gate contact at y = 1.19 um
+       still keeps 0.19 um (licon.14).
    * - pMOS row
      - y = 2.50 to 3.84 um
      - top: the same endcap and clearance below VPWR; bottom: a gate contact
@@ -151,24 +153,32 @@ Cells
      - Area
      - Nearest kit cell
      - Its area
+     - Retention VDD at 99.9 %, tt / ss
    * - tap_1
      - 1
      - 0.46 by 4.08 um
      - 1.877 um²
      - sky130_fd_sc_hd__tapvpwrvgnd_1
      - 1.251 um²
+     -
    * - dlp_1
      - 10
      - 4.60 by 4.08 um
      - 18.77 um²
      - sky130_fd_sc_hd__dlxtp_1
      - 15.01 um²
+     - 0.2183 / 0.2386 V
 
 Our areas are the figures tap_1.area_um2 and dlp_1.area_um2 that the whole
 ``signoff run signoff/detenta.toml`` reported on 2026-12-20 for dlp_1 drawn
 with sizing A, and the kit's come from the SIZE lines of its sky130_fd_sc_hd
 LEF. dlp_1 takes 1.25 times the area of the kit's latch, in ten sites where
 the kit's uses twelve of a site two thirds as tall.
+
+dlp_1's retention VDD is the Monte-Carlo's at its sizing A, from
+``detenta study --workers 6`` (2000 trials, seed 1). The model gives
+0.1747 V at tt and 0.1953 V at ss for the same latch, 43 mV low at both
+(Retention model, section Results).
 
 Rules found with DRC
 ====================
@@ -196,7 +206,9 @@ Latches in Low Voltage Operation" (Fig. 2 and section 4): an inverter with a
 clocked-inverter feedback and a clocked input, followed by an output
 inverter, with a local inverter for the complement of GATE. It is transparent
 while GATE is high. Its storage loop uses sizing A of the retention study
-(P1, N1, P2, N2 = 1.5, 1, 1, 1.5 times 0.42 um). The storage inverter has a
+(P1, N1, P2, N2 = 1.5, 1, 1, 1.5 times 0.42 um), the smallest sizing that
+keeps 99.9 % of latches down to 0.25 V at tt and ss (Retention model, section
+dlp_1's sizing). The storage inverter has a
 0.63 um pMOS and a 0.42 um nMOS, the feedback clocked inverter has 0.42 um pMOS
 and 0.63 um nMOS, and every other device is 0.42 um (nMOS) or 1.05 um (pMOS)
 wide. Where two devices of different width share a contact, the diffusion

@@ -81,7 +81,10 @@ def test_a_model_point_below_the_latch_without_mismatch_is_an_error(capsys):
     assert retain.check_bound(0.1691, 0.1700, resolution=0.001) == 0
     assert retain.check_bound(0.1800, 0.1700, resolution=0.001) == 0
     assert retain.check_bound(None, 0.1700) == 0
-    assert retain.check_bound(0.1600, None) == 0
+    assert retain.check_bound(None, None) == 0
+    capsys.readouterr()
+    assert retain.check_bound(0.1600, None) == 1
+    assert "never bistable" in capsys.readouterr().err
 
 
 def test_retain_prints_the_butterfly_beside_the_model_and_fails_below_it(capsys, tmp_path):

@@ -35,11 +35,13 @@ def test_a_vtc_that_never_reaches_unity_gain_has_no_points():
     assert steps.parallelogram(None, steps.unity_points(*tanh_vtc()), 1.5) is False
 
 
-def test_lowest_bisects_and_keeps_its_ends():
-    assert steps.lowest(lambda v: v >= 0.1734, 0.1, 0.4) == pytest.approx(0.1734, abs=steps.RESOLUTION)
-    assert steps.lowest(lambda v: v >= 0.1734, 0.1, 0.4) >= 0.1734
-    assert steps.lowest(lambda v: True, 0.1, 0.4) == 0.1
-    assert steps.lowest(lambda v: False, 0.1, 0.4) is None
+def test_lowest_supply_bisects_and_keeps_its_ends():
+    from detenta import model
+
+    found = model.lowest_supply(lambda v: v >= 0.1734, 0.1, 0.4, steps.RESOLUTION)
+    assert 0.1734 <= found <= 0.1734 + steps.RESOLUTION
+    assert model.lowest_supply(lambda v: True, 0.1, 0.4) == 0.1
+    assert model.lowest_supply(lambda v: False, 0.1, 0.4) is None
 
 
 @pytest.mark.parametrize("swap", [False, True])
@@ -49,3 +51,37 @@ def test_the_worst_point_error_is_the_largest_in_either_order(swap):
     if swap:
         simulated, modelled = simulated[::-1], modelled[::-1]
     assert steps.worst_point_error({"simulated": simulated, "model": modelled}) == pytest.approx(0.006)
+
+
+def test_margins_from_the_models_points_are_those_of_eqs_21_and_22():
+    from detenta import model, retain
+
+    from conftest import CASES
+
+    plain, clocked = retain.read_params(CASES / "retain" / "first_tt.json")
+    vt = model.thermal_voltage()
+    for supply in (0.12, 0.2, 0.3):
+        found = steps.margins(*steps.modelled(plain, clocked, supply, vt), model.pair_n(plain, clocked))
+        expected = model.margins(plain, clocked, supply, vt)
+        for name in ("h", "l", "h2", "l2"):
+            assert found[name] == pytest.approx(getattr(expected, name), abs=1e-12)
+
+
+def test_chords_to_the_alpha_gain_points_of_a_known_vtc():
+    # on the tanh VTC the gain is -alpha where cosh(u)^2 = V / (2 s alpha)
+    vin, vout = tanh_vtc()
+    alpha = 0.6
+    unity = math.acosh(math.sqrt(SUPPLY / (2 * 0.01)))
+    at_alpha = math.acosh(math.sqrt(SUPPLY / (2 * 0.01 * alpha)))
+    expected = -math.tanh(at_alpha) + math.tanh(unity)
+    expected = SUPPLY / 2 * expected / (0.01 * (at_alpha - unity))
+    low, high = steps.chords(vin, vout, alpha)
+    assert low == pytest.approx(expected, rel=0.02)
+    assert high == pytest.approx(expected, rel=0.02)
+    assert -1 < low < -alpha
+
+
+def test_no_chord_where_the_vtc_has_no_alpha_gain_point():
+    low, high = steps.chords(*tanh_vtc(centre=0.19), 0.6)
+    assert low is not None and high is None
+    assert steps.chords(*tanh_vtc(slope=0.2), 0.6) == (None, None)

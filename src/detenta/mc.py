@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from detenta import fit, kit, mcstats, retain, spice
+from detenta import fit, kit, mcstats, model, retain, spice
 
 SUPPLY_LIMIT = 0.6
 WRITE_SUPPLY = 0.5
@@ -158,17 +158,7 @@ def butterfly_retention(session, low: float, high: float, resolution: float = RE
     def bistable(supply):
         return all(butterfly_bistable(session, supply, data) for data in (0, 1))
 
-    if not bistable(high):
-        return None
-    if bistable(low):
-        return low
-    while high - low > resolution:
-        middle = (low + high) / 2
-        if bistable(middle):
-            high = middle
-        else:
-            low = middle
-    return high
+    return model.lowest_supply(bistable, low, high, resolution)
 
 
 def nominal_retention(cell: str, ports, transistors, loop, process: str, low: float, high: float,
@@ -278,13 +268,7 @@ class Bench:
         return self.holds(0, supply) and self.holds(1, supply)
 
     def bisect(self, passes, failing: float, passing: float) -> float:
-        while passing - failing > self.resolution:
-            middle = (passing + failing) / 2
-            if passes(middle):
-                passing = middle
-            else:
-                failing = middle
-        return passing
+        return model.bisect(passes, failing, passing, self.resolution)
 
     def lowest(self, passes, low: float, high: float, start: float | None = None) -> float:
         """The lowest supply in [low, high] from which passes holds all the way up, or inf.

@@ -203,20 +203,33 @@ def retention_yield(inv1: Inverter, inv2: Inverter, vdd: float, vt: float) -> fl
     return eye_yield(margins(inv1, inv2, vdd, vt))
 
 
+def lowest_supply(passes, low: float, high: float, tolerance: float = 1e-5) -> float | None:
+    """The lowest supply in [low, high] that passes, by bisection to tolerance, or None where high fails.
+
+    A supply that passes must pass at every higher one.
+    """
+    if not passes(high):
+        return None
+    if passes(low):
+        return low
+    return bisect(passes, low, high, tolerance)
+
+
+def bisect(passes, failing: float, passing: float, tolerance: float) -> float:
+    """The passing end of a bracket narrowed to tolerance."""
+    while passing - failing > tolerance:
+        middle = (passing + failing) / 2
+        if passes(middle):
+            passing = middle
+        else:
+            failing = middle
+    return passing
+
+
 def validity_edge(inv1: Inverter, inv2: Inverter, vt: float, low: float, high: float,
                   tolerance: float = 1e-5) -> float | None:
     """The lowest supply in [low, high] from which the model holds, or None where it never does."""
-    if outside(inv1, inv2, high, vt):
-        return None
-    if not outside(inv1, inv2, low, vt):
-        return low
-    while high - low > tolerance:
-        middle = (low + high) / 2
-        if outside(inv1, inv2, middle, vt):
-            low = middle
-        else:
-            high = middle
-    return high
+    return lowest_supply(lambda vdd: not outside(inv1, inv2, vdd, vt), low, high, tolerance)
 
 
 def eyes_open(inv1: Inverter, inv2: Inverter, vdd: float, vt: float, x: float,
@@ -249,37 +262,17 @@ def nominal_supply(inv1: Inverter, inv2: Inverter, vt: float, low: float, high: 
         m = margins(inv1, inv2, vdd, vt)
         return m is not None and m.l2 < 0 < m.h and m.l < 0 < m.h2
 
-    if not holds(high):
-        return None
-    if holds(low):
-        return low
-    while high - low > tolerance:
-        middle = (low + high) / 2
-        if holds(middle):
-            high = middle
-        else:
-            low = middle
-    return high
+    return lowest_supply(holds, low, high, tolerance)
 
 
 def supply_at_yield(inv1: Inverter, inv2: Inverter, target: float, vt: float,
                     low: float, high: float, tolerance: float = 1e-5) -> float | None:
     """The lowest supply in [low, high] where the model holds and its yield reaches target, or None.
 
-    Bisection, so the model must hold from some supply upwards and its yield rise with the supply.
+    The model must hold from some supply upwards and its yield rise with the supply.
     """
     def reaches(vdd):
         value = retention_yield(inv1, inv2, vdd, vt)
         return value is not None and value >= target
 
-    if not reaches(high):
-        return None
-    if reaches(low):
-        return low
-    while high - low > tolerance:
-        middle = (low + high) / 2
-        if reaches(middle):
-            high = middle
-        else:
-            low = middle
-    return high
+    return lowest_supply(reaches, low, high, tolerance)

@@ -342,7 +342,9 @@ def main(argv=None):
 
     # the latch without mismatch bounds every yield point from below
     try:
-        folder = Path(tempfile.mkdtemp(prefix=f"butterfly_{args.cell}_{args.corner}_", dir=_made(args.build_dir)))
+        runs = Path(args.build_dir) / "retain"
+        runs.mkdir(parents=True, exist_ok=True)
+        folder = Path(tempfile.mkdtemp(prefix=f"butterfly_{args.cell}_{args.corner}_", dir=runs))
         nominal = mc.nominal_retention(args.cell, ports, transistors, loop, args.corner,
                                        supplies[0], supplies[-1], folder)
     except (spice.SpiceError, mc.InputError) as error:
@@ -356,19 +358,20 @@ def main(argv=None):
     return check_bound(point, nominal)
 
 
-def _made(folder) -> Path:
-    path = Path(folder)
-    path.mkdir(parents=True, exist_ok=True)
-    return path
-
-
 def check_bound(point: float | None, nominal: float | None, resolution: float = None) -> int:
-    """1 where the model's point lies below the nominal latch's retention VDD, which no yield can do."""
+    """1 where the model's point lies below the nominal latch's retention VDD, which no yield can do.
+
+    nominal is None where the latch without mismatch is not bistable anywhere in the range.
+    """
     from detenta import mc
 
     resolution = mc.RESOLUTION if resolution is None else resolution
-    if point is None or nominal is None:
+    if point is None:
         return 0
+    if nominal is None:
+        print(f"detenta retain: the model's VDD at {100 * TARGET_YIELD:g} % ({point:.4f} V) lies in a range where "
+              f"the latch without mismatch is never bistable", file=sys.stderr)
+        return 1
     if point < nominal - resolution:
         print(f"detenta retain: the model's VDD at {100 * TARGET_YIELD:g} % ({point:.4f} V) lies below the "
               f"retention VDD of the latch without mismatch ({nominal:.4f} V)", file=sys.stderr)

@@ -62,7 +62,8 @@ def unity_points(vin, vout) -> Points | None:
                   bool(first == 0 or last == len(vin) - 1))
 
 
-def simulate(session, supply: float) -> tuple[Points, Points]:
+def curves(session, supply: float):
+    """Vin and the two outputs of a DC sweep at one supply."""
     supply = float(supply)
     session.command("destroy all", f"alter Vdd dc = {supply!r}",
                     f"dc vin 0 {supply!r} {supply / VTC_POINTS!r}")
@@ -71,7 +72,30 @@ def simulate(session, supply: float) -> tuple[Points, Points]:
     data = spice.read_wrdata(session.folder / "vtc.txt", 4)
     if len(data) != VTC_POINTS + 1:
         raise spice.SpiceError(f"the VTC sweep gave {len(data)} points, not {VTC_POINTS + 1}")
-    return unity_points(data[:, 0], data[:, 1]), unity_points(data[:, 2], data[:, 3])
+    return data[:, 0], data[:, 1], data[:, 3]
+
+
+def simulate(session, supply: float) -> tuple[Points, Points]:
+    vin, first, second = curves(session, supply)
+    return unity_points(vin, first), unity_points(vin, second)
+
+
+def chords(vin, vout, alpha: float) -> tuple[float | None, float | None]:
+    """Slopes from each unity-gain point to the alpha-gain point beyond it, on the V_IL and V_IH sides.
+
+    These are the x_alpha of Eq. (14) read off a simulated VTC, or None where the curve has no
+    such point.
+    """
+    gain = np.gradient(vout, vin)
+    steep = np.flatnonzero(gain <= -1.0)
+    if not len(steep):
+        return None, None
+    first, last = steep[0], steep[-1]
+    below = np.flatnonzero(gain[:first] >= -alpha)
+    above = last + 1 + np.flatnonzero(gain[last + 1:] >= -alpha)
+    low = (vout[first] - vout[below[-1]]) / (vin[first] - vin[below[-1]]) if len(below) else None
+    high = (vout[above[0]] - vout[last]) / (vin[above[0]] - vin[last]) if len(above) else None
+    return (None if low is None else float(low)), (None if high is None else float(high))
 
 
 def modelled(inv1, inv2, supply: float, vt: float) -> tuple[Points, Points]:
@@ -82,33 +106,32 @@ def modelled(inv1, inv2, supply: float, vt: float) -> tuple[Points, Points]:
     return points(inv1), points(inv2)
 
 
+def pair_alpha(first: Points, second: Points) -> float:
+    """Eq. (16) for each inverter, and the mean of the two, as the model takes it."""
+    return ((first.alpha0 + 1) / 2 + (second.alpha0 + 1) / 2) / 2
+
+
+def margins(first: Points, second: Points, n: float) -> dict | None:
+    """H, L', H' and L of Eq. (19) from the two inverters' points, or None where alpha reaches 1.
+
+    Each is the left side of one inequality of Eq. (18) at zero mismatch.
+    """
+    alpha = pair_alpha(first, second)
+    if not alpha < 1.0:
+        return None
+    x = model.x_alpha(n, alpha)
+    return {"h": x * second.v_ih + first.v_il - x * first.v_oh - second.v_ol,
+            "l2": first.v_ih + x * second.v_il - second.v_oh - x * first.v_ol,
+            "h2": x * first.v_ih + second.v_il - x * second.v_oh - first.v_ol,
+            "l": second.v_ih + x * first.v_il - first.v_oh - x * second.v_ol}
+
+
 def parallelogram(first: Points | None, second: Points | None, n: float) -> bool:
-    """Eq. (18) at zero mismatch from the two inverters' points, with the pair's n."""
+    """Eq. (18) at zero mismatch: both eyes open, L' < 0 < H and L < 0 < H'."""
     if first is None or second is None:
         return False
-    alpha = ((first.alpha0 + 1) / 2 + (second.alpha0 + 1) / 2) / 2
-    if not alpha < 1.0:
-        return False
-    x = model.x_alpha(n, alpha)
-    return (x * second.v_ih + first.v_il - x * first.v_oh - second.v_ol > 0
-            and second.v_ih + x * first.v_il - first.v_oh - x * second.v_ol < 0
-            and x * first.v_ih + second.v_il - x * second.v_oh - first.v_ol > 0
-            and first.v_ih + x * second.v_il - second.v_oh - x * first.v_ol < 0)
-
-
-def lowest(passes, low: float, high: float, resolution: float = RESOLUTION) -> float | None:
-    """The lowest supply in [low, high] that passes, by bisection, or None."""
-    if not passes(high):
-        return None
-    if passes(low):
-        return low
-    while high - low > resolution:
-        middle = (low + high) / 2
-        if passes(middle):
-            high = middle
-        else:
-            low = middle
-    return high
+    found = margins(first, second, n)
+    return found is not None and found["l2"] < 0 < found["h"] and found["l"] < 0 < found["h2"]
 
 
 def compare(loop, process: str, inv1, inv2, low: float, high: float, at: float, folder: Path) -> dict:
@@ -123,21 +146,32 @@ def compare(loop, process: str, inv1, inv2, low: float, high: float, at: float, 
                 cache[supply] = simulate(session, supply)
             return cache[supply]
 
-        simulated_eq18 = lowest(lambda v: parallelogram(*points(v), n), low, high)
-        simulated_edge = lowest(lambda v: all(p is not None and not p.at_edge for p in points(v)), low, high)
-        here = points(at)
+        def inside(supply):
+            return all(p is not None and not p.at_edge for p in points(supply))
+
+        simulated_eq18 = model.lowest_supply(lambda v: parallelogram(*points(v), n), low, high, RESOLUTION)
+        simulated_edge = model.lowest_supply(inside, low, high, RESOLUTION)
+        vin, first, second = curves(session, at)
+    here = unity_points(vin, first), unity_points(vin, second)
     if None in here:
         raise spice.SpiceError(f"a simulated VTC at {at:g} V never reaches a gain of -1")
-    model_eq18 = lowest(lambda v: parallelogram(*modelled(inv1, inv2, v, vt), n), low, high)
-    model_edge = model.validity_edge(inv1, inv2, vt, low, high)
+    alpha = pair_alpha(*here)
+    simulated_x = [chords(vin, first, alpha), chords(vin, second, alpha)]
+    model_eq18 = model.lowest_supply(lambda v: parallelogram(*modelled(inv1, inv2, v, vt), n),
+                                     low, high, RESOLUTION)
+    model_edge = model.validity_edge(inv1, inv2, vt, low, high, RESOLUTION)
     there = modelled(inv1, inv2, at, vt)
     names = ("v_il", "v_oh", "v_ih", "v_ol", "alpha0")
     return {
+        "low": low, "high": high,
         "eq18_simulated": simulated_eq18, "eq18_model": model_eq18,
         "edge_simulated": simulated_edge, "edge_model": model_edge,
         "at": at,
         "simulated": [{name: getattr(p, name) for name in names} | {"at_edge": p.at_edge} for p in here],
         "model": [{name: getattr(p, name) for name in names} for p in there],
+        "margins_simulated": margins(*here, n), "margins_model": margins(*there, n),
+        "x_model": model.x_alpha(n, model.pair_alpha(inv1, inv2, at, vt)),
+        "x_from_simulated_alpha": model.x_alpha(n, alpha), "x_simulated": simulated_x,
     }
 
 

@@ -207,7 +207,7 @@ def ordering(points: dict) -> str:
 
 
 def report(results: dict) -> str:
-    rows, nominal_rows, point_rows, pending = [], [], [], []
+    rows, nominal_rows, point_rows, margin_rows, chord_rows, pending = [], [], [], [], [], []
     for corner in CORNERS:
         for sizing in SIZINGS:
             run = results["runs"].get(name(sizing, corner))
@@ -228,16 +228,27 @@ def report(results: dict) -> str:
             spread = None if nominal is None or probit is None else probit - nominal
             below = "yes" if model_value is not None and nominal is not None and \
                 model_value < nominal - mc.RESOLUTION else "no"
+            def lowest(key):
+                value = compared.get(key)
+                return f"<= {fmt(value)}" if value is not None and value == compared.get("low") else fmt(value)
+
             nominal_rows.append(
-                f"| {sizing} | {corner} | {fmt(nominal)} | {fmt(compared.get('edge_simulated'))} | "
-                f"{fmt(run.get('model_edge'))} | {fmt(compared.get('eq18_simulated'))} | "
-                f"{fmt(compared.get('eq18_model'))} | {fmt(spread, signed=True)} | {below} |")
+                f"| {sizing} | {corner} | {fmt(nominal)} | {lowest('edge_simulated')} | {lowest('edge_model')} | "
+                f"{lowest('eq18_simulated')} | {lowest('eq18_model')} | {fmt(spread, signed=True)} | {below} |")
             if compared:
                 for index, (simulated, modelled) in enumerate(zip(compared["simulated"], compared["model"]), 1):
                     point_rows.append(
                         f"| {sizing} | {corner} | {index} | "
                         + " | ".join(f"{fmt(simulated[k])} / {fmt(modelled[k])}" for k in ("v_il", "v_ih", "v_ol"))
                         + f" | {simulated['alpha0']:.2e} / {modelled['alpha0']:.2e} |")
+                chords = " | ".join(" / ".join("n/a" if c is None else f"{c:.3f}" for c in pair)
+                                    for pair in compared["x_simulated"])
+                chord_rows.append(f"| {sizing} | {corner} | {compared['x_model']:.3f} | "
+                                  f"{compared['x_from_simulated_alpha']:.3f} | {chords} |")
+                found = [compared.get("margins_simulated"), compared.get("margins_model")]
+                margin_rows.append(f"| {sizing} | {corner} | " + " | ".join(
+                    " / ".join("n/a" if m is None else f"{m[k] * 1e3:+.1f}" for m in found)
+                    for k in ("h", "l2", "h2", "l")) + " |")
     lines = [
         "# Retention study: model against Monte-Carlo",
         "",
@@ -295,6 +306,21 @@ def report(results: dict) -> str:
         "| sizing | corner | inverter | V_IL | V_IH | V_OL | alpha0 |",
         "|---|---|---|---|---|---|---|",
         *point_rows,
+        "",
+        f"x_alpha at {STEPS_SUPPLY:g} V: Eq. (14) with the model's alpha and with the simulated VTCs' alpha, "
+        "and the slopes of the simulated VTCs from each unity-gain point to the alpha-gain point beyond it "
+        "(V_IL side / V_IH side).",
+        "",
+        "| sizing | corner | Eq. (14), model | Eq. (14), simulated alpha | inverter 1 | inverter 2 |",
+        "|---|---|---|---|---|---|",
+        *chord_rows,
+        "",
+        f"The constants of Eq. (19) at {STEPS_SUPPLY:g} V, from the simulated points / the model's (mV). "
+        "Both eyes are open without mismatch where L' < 0 < H and L < 0 < H'.",
+        "",
+        "| sizing | corner | H | L' | H' | L |",
+        "|---|---|---|---|---|---|",
+        *margin_rows,
     ]
     lines += ["", "## Per stored value", "",
               "| sizing | corner | dwell (ms) | Q | mean (V) | sigma (mV) | at 0.10 V | above 0.40 V | "

@@ -14,14 +14,16 @@ On a fresh machine of this kind, two commands do everything:
 
 The retention model of the latch-stability study runs from the same environment:
 
-    .venv/bin/detenta fit --dev nfet_01v8_lvt --vdd 0.15:0.6 --corner tt --w 0.42   # Eq. (1) fit, stored under build/fit/
-    .venv/bin/detenta retain dlp_1 --vdd 0.15:0.5:0.01 --corner tt                  # model yield and VDD at 99.9 %
-    .venv/bin/detenta mc dlp_1 --trials 2000 --vdd 0.10:0.40 --corner tt             # Monte-Carlo retention VDD per trial
-    make study                                                                       # model against Monte-Carlo, reports/retention_study.md
+    .venv/bin/detenta fit --dev nfet_01v8_lvt --vdd 0.10:0.25 --corner tt --w 0.42   # Eq. (1) fit, stored under build/fit/
+    .venv/bin/detenta retain dlp_1 --vdd 0.10:0.40:0.01 --corner tt                  # model yield and VDD at 99.9 %, beside the butterfly
+    .venv/bin/detenta mc dlp_1 --trials 2000 --vdd 0.10:0.40 --corner tt              # Monte-Carlo retention VDD per trial
+    make study                                                                        # model against Monte-Carlo, reports/retention_study.md
+    .venv/bin/detenta study --model-only                                              # the model's side again, beside the last Monte-Carlo
 
-The document Retention model describes the model, the Monte-Carlo and their results. The run of
-`make study` behind reports/retention_study.md took 65 minutes on 8 cores. `make test` runs a 300-trial Monte-Carlo (`make mc-check`) and
-holds it against the committed study.
+The document Retention model describes the model, the Monte-Carlo and their results. `detenta retain`
+exits with 1 when the model's point lies below the latch's own retention VDD without mismatch. The
+Monte-Carlo behind reports/retention_study.md took TIME_PLACEHOLDER. `make test` runs a 300-trial
+Monte-Carlo (`make mc-check`) and holds it against the study's run at dlp_1's sizing.
 
 `make test` is what CI runs (.ci/run). `make views` builds under build/ only and never touches
 lef/, so the sign-off's rebuilt check compares fresh views with the committed ones.
