@@ -463,6 +463,19 @@ review.
        do the same (``release:make_lib``).
      - ``test_the_default_gmin_adds_a_current_the_size_of_the_off_current``
        and ``test_the_off_current_carries_no_gmin`` in ``tests/test_fit.py``.
+   * - The model's latch is the reference's pair of inverters. In dlp_1 the
+       input clocked inverter is off while the latch holds, but its stack
+       leaks towards the complement of D and raises the latch's retention VDD
+       without mismatch by 17 to 28 mV over the loop alone (0 mV for A at
+       ss). At 0.20 V Eq. (19) also allows about twice the threshold shift
+       towards the rail that the simulated loop takes.
+     - high
+     - None in this release. The model misses the Monte-Carlo by 39 to
+       68 mV (``release:study:model_vs_mc:*``), and the Monte-Carlo, which
+       holds the input stack and the whole VTC, stays the figure of record.
+     - The steps of ``make study`` (Retention model, section Where the
+       accuracy goes), with ``tests/test_steps.py`` for the loop, the shifts
+       and the chords on VTCs with known answers.
    * - The pfet's subthreshold slope falls from VGS = 0, so its fit holds
        only for small gate voltages (Retention model, section Device fit).
        Above that range the model overstates the pMOS current and

@@ -412,42 +412,46 @@ Where the accuracy goes
 -----------------------
 
 The study follows the model step by step against simulations of the same
-latch without mismatch (the tables "Where the model loses its accuracy" in
-the report). The VTCs are those of the storage inverter and of the clocked
-inverter with its clock devices fully on, in one ngspice session.
+latch without mismatch, and the tables "Where the model loses its accuracy" of
+reports/retention_study.md give every figure (``detenta study --model-only``).
+The loop alone is the storage inverter and the clocked inverter with its
+clock devices fully on, closed on each other with nothing else on x, from
+their simulated VTCs in one ngspice session. The butterfly is that of the
+whole latch, with GATE low and D at the value that leaks against the state.
 
-1. Unity-gain points. At 0.20 V the model's V_IL and V_IH lie within 6.4 mV
-   of the simulated VTCs of both inverters in all eight runs. The clocked
-   inverter's V_OL is 3 to 12 mV low and its alpha0 0.60 to 0.80 of the
-   simulated gradient, because the stack needs more drain voltage than
-   Eq. (1) gives it. The fits are not where the tens of millivolts go.
-2. The parallelogram of Eq. (18). Fed with the simulated unity-gain points
-   and gradients, without mismatch, it opens 10 to 35 mV below the supply
-   where the butterfly of the whole latch becomes bistable. Fed with the
-   model's own points it opens 29 to 96 mV below the butterfly, at supplies
-   where those points have left their validity.
-3. What sets retention in the latch. A skewed inverter loses its low output
-   once its switching point meets the rail. The supply from which both
-   simulated VTCs keep their unity-gain points inside 0 to VDD lies within
-   17 mV of the butterfly for B, C and the first sizing, and 18 to 33 mV
-   above it for A. The validity guard holds the model at the same kind of
-   edge, which is where its point sits in five of the eight runs.
-4. The spread. The Monte-Carlo's 99.9 % point lies 42 to 82 mV above the
-   butterfly. Eq. (26) spreads the yield over a few millivolts above the
-   model's own supply without mismatch (3 mV for A at tt, 12 mV for C at tt,
-   29 mV for C at ss), because there the margins of Eq. (19) are still wide
-   against a shift spread of 8 to 15 mV. In the latch a shift moves the
-   switching point by as much, and V_IH - VDD falls by about half of any
-   rise in VDD, so the edge moves about twice as far as the shift. The
-   Monte-Carlo's failing tails have sigmas of 13 to 31 mV, about twice the
-   shift spread of each sizing.
+1. Device fits, unity-gain points and x_alpha. At 0.20 V the model's V_IL and
+   V_IH lie within 6.4 mV of the simulated VTCs of both inverters in all
+   eight runs. x_alpha of Eq. (14), -0.711, is within 1 % of the slopes from
+   the simulated unity-gain points to the alpha-gain points beyond them. The
+   clocked inverter's V_OL is 3 to 12 mV low and its alpha0 0.60 to 0.80 of
+   the simulated gradient, because the stack needs more drain voltage than
+   Eq. (1) gives it. H, L', H' and L from the model's points lie within 8 mV
+   of the same constants from the simulated points. These steps are not
+   where the tens of millivolts go.
+2. The input stack. The model's latch is the reference's pair of inverters.
+   In dlp_1 the input clocked inverter is off while the latch holds, but its
+   stack leaks towards the complement of D. The whole latch becomes bistable
+   17 to 28 mV above the loop alone in seven runs, and at the same supply for
+   A at ss. The model has no term for it.
+3. The parallelogram without mismatch. Fed with the simulated points and
+   gradients, Eq. (18) opens 1 to 13 mV below the loop alone.
+4. The parallelogram against a shift. At 0.20 V we shift one inverter's VTC
+   alone until the loop keeps one state. Where the shift moves V_IL and V_IH
+   down, the simulated loop and Eq. (19) agree within 13 mV. Where it moves
+   them up, towards the rail, the simulated loop gives out after 16 to 68 mV
+   and Eq. (19) only after 59 to 118 mV, about twice as far. The same holds
+   for the constants from the simulated points, so the construction itself,
+   not its inputs, overstates that side of the eye.
 
-The accuracy is lost in Eqs. (18) and (26), not in the fits or the unity-gain
-points. The eye construction of the reference does not describe the failure
-that sets retention on SKY130 at these sizings, where one inverter's switching
-point meets the rail. Its nominal point lies 10 to 35 mV low even with exact
-points, and its yield curve is far too steep. With these equations the model
-can't reach the 20 mV of the specification here.
+Step 4 is why the Monte-Carlo's 99.9 % point lies 42 to 82 mV above the
+butterfly while Eq. (26) spreads the model's yield over a few millivolts
+above its own supply without mismatch (3 mV for A at tt, 12 mV for C at tt,
+29 mV for C at ss). The validity guard, which holds the model at the supply
+where a V_IH reaches VDD, brings the model's point to within -2 to +39 mV
+of the butterfly, but it carries no spread. With the equations of the
+reference the model can't reach the 20 mV of the specification on these
+latches. Closing the gap would take the input stack's leakage in the latch
+and a bound on the shift towards the rail that follows the VTC near VDD.
 
 Checks
 ======
@@ -490,9 +494,11 @@ Checks
    * - The bound
      - the model's point 1.1 mV and 0.9 mV below the butterfly, and the first
        sizing at tt, which ``detenta retain`` fails
-   * - Unity-gain points of a simulated VTC
-     - a tanh VTC with known points, one with a point past the rail, and one
-       that never reaches a gain of -1
+   * - The steps on simulated VTCs
+     - tanh VTCs with known unity-gain points, alpha-gain slopes and
+       crossings, one with a point past the rail and one that never reaches
+       a gain of -1. The shifts from Eq. (19) against Eq. (18) evaluated
+       directly on the model's own inverters, just inside and just past each.
 
 Exchanging H with L (and H' with L') in Eq. (26) leaves the yield unchanged
 whenever du and dv have the same spread, which holds for any two inverters

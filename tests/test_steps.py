@@ -85,3 +85,67 @@ def test_no_chord_where_the_vtc_has_no_alpha_gain_point():
     low, high = steps.chords(*tanh_vtc(centre=0.19), 0.6)
     assert low is not None and high is None
     assert steps.chords(*tanh_vtc(slope=0.2), 0.6) == (None, None)
+
+
+@pytest.mark.parametrize("slope, crossings", [(0.01, 3), (0.2, 1)])
+def test_a_loop_of_two_vtcs_is_bistable_where_they_cross_three_times(slope, crossings):
+    vin, vout = tanh_vtc(slope=slope)
+    assert steps.loop_bistable(vin, vout, vout) == (crossings == 3)
+
+
+def test_a_loop_with_one_inverter_pulled_to_the_rail_is_not_bistable():
+    vin, vout = tanh_vtc()
+    # the second inverter's switching point past the rail leaves one crossing
+    _, skewed = tanh_vtc(centre=0.26)
+    assert steps.loop_bistable(vin, vout, vout)
+    assert not steps.loop_bistable(vin, vout, skewed)
+
+
+def test_the_shift_that_closes_a_loop_of_two_known_vtcs():
+    # Two equal tanh VTCs: moving one by d shifts its curve along Vin, and the loop keeps three
+    # crossings until the shifted curve passes the other's far unity-gain region.
+    vin, vout = tanh_vtc()
+    found = steps.closing_shifts(vin, vout, vout)
+    assert found["1+"] > 0 and found["1-"] < 0
+    assert found["1+"] == pytest.approx(-found["1-"], abs=2e-4)
+    assert found["2+"] == pytest.approx(found["1+"], abs=2e-4)
+    for name, shift in found.items():
+        moved = np.interp(vin + shift * 1.01, vin, vout)
+        kept = np.interp(vin + shift * 0.99, vin, vout)
+        first, second = (moved, vout) if name[0] == "1" else (vout, moved)
+        assert not steps.loop_bistable(vin, first, second)
+        first, second = (kept, vout) if name[0] == "1" else (vout, kept)
+        assert steps.loop_bistable(vin, first, second)
+
+
+def test_model_shifts_follow_eq_20():
+    found = {"x": -0.7, "h": 0.10, "l2": -0.05, "h2": 0.12, "l": -0.08}
+    shifts = steps.model_shifts(found)
+    # inverter 1 alone: du = d1 and dv = x d1
+    assert shifts["1+"] == pytest.approx(min(0.10, -0.08 / -0.7))
+    assert shifts["1-"] == pytest.approx(max(-0.05, 0.12 / -0.7))
+    # inverter 2 alone: du = x d2 and dv = d2
+    assert shifts["2+"] == pytest.approx(min(0.12, -0.05 / -0.7))
+    assert shifts["2-"] == pytest.approx(max(-0.08, 0.10 / -0.7))
+    assert steps.model_shifts(None) is None
+
+
+def test_model_shifts_meet_eq_18_on_the_models_own_inverters():
+    from detenta import model, retain
+
+    from conftest import CASES
+
+    plain, clocked = retain.read_params(CASES / "retain" / "first_tt.json")
+    vt, supply = model.thermal_voltage(), 0.2
+    found = steps.margins(*steps.modelled(plain, clocked, supply, vt), model.pair_n(plain, clocked))
+    shifts = steps.model_shifts(found)
+
+    def opens(name, shift):
+        # a pMOS threshold shift alone that moves the inverter by shift
+        inverter = plain if name[0] == "1" else clocked
+        dvth = 2 * shift * inverter.pmos.n / inverter.n
+        draw = (dvth, 0, 0, 0) if name[0] == "1" else (0, 0, dvth, 0)
+        return model.eyes_open(plain, clocked, supply, vt, found["x"], draw)
+
+    for name, shift in shifts.items():
+        assert opens(name, 0.999 * shift) and not opens(name, 1.001 * shift), name

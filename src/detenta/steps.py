@@ -80,6 +80,46 @@ def simulate(session, supply: float) -> tuple[Points, Points]:
     return unity_points(vin, first), unity_points(vin, second)
 
 
+def loop_bistable(vin, first, second) -> bool:
+    """The two VTCs closed into a loop cross three times: both eyes open, with nothing else on x.
+
+    Going once round the loop from x, through inverter 1 and then inverter 2, must come back to
+    x at three points.
+    """
+    back = np.interp(first, vin, second) - vin
+    signs = np.sign(back[back != 0])
+    return int(np.sum(signs[1:] != signs[:-1])) >= 3
+
+
+def closing_shifts(vin, first, second, resolution: float = 1e-4) -> dict:
+    """The threshold shift of one inverter alone, each way, that leaves the loop with one state.
+
+    A shift d moves an inverter's VTC as Eq. (20) does, V_IL and V_IH down by d for d > 0. Keys
+    name the inverter and the sign (1+, 1-, 2+, 2-). None where no shift up to the supply does it.
+    """
+    supply = float(vin[-1])
+
+    def moved(vout, shift):
+        return np.interp(vin + shift, vin, vout)
+
+    tests = {"1": lambda d: loop_bistable(vin, moved(first, d), second),
+             "2": lambda d: loop_bistable(vin, first, moved(second, d))}
+    found = {}
+    for name, still_open in tests.items():
+        for sign, label in ((1.0, "+"), (-1.0, "-")):
+            closed = model.lowest_supply(lambda d: not still_open(sign * d), 0.0, supply, resolution)
+            found[name + label] = None if closed is None else sign * closed
+    return found
+
+
+def model_shifts(found: dict | None) -> dict | None:
+    """The same shifts where Eq. (19) gives out, from H, L', H' and L, with du = d1 + x d2 and dv = x d1 + d2."""
+    if found is None:
+        return None
+    x, h, l2, h2, l = found["x"], found["h"], found["l2"], found["h2"], found["l"]
+    return {"1+": min(h, l / x), "1-": max(l2, h2 / x), "2+": min(h2, l2 / x), "2-": max(l, h / x)}
+
+
 def chords(vin, vout, alpha: float) -> tuple[float | None, float | None]:
     """Slopes from each unity-gain point to the alpha-gain point beyond it, on the V_IL and V_IH sides.
 
@@ -120,7 +160,7 @@ def margins(first: Points, second: Points, n: float) -> dict | None:
     if not alpha < 1.0:
         return None
     x = model.x_alpha(n, alpha)
-    return {"h": x * second.v_ih + first.v_il - x * first.v_oh - second.v_ol,
+    return {"x": x, "h": x * second.v_ih + first.v_il - x * first.v_oh - second.v_ol,
             "l2": first.v_ih + x * second.v_il - second.v_oh - x * first.v_ol,
             "h2": x * first.v_ih + second.v_il - x * second.v_oh - first.v_ol,
             "l": second.v_ih + x * first.v_il - first.v_oh - x * second.v_ol}
@@ -149,8 +189,12 @@ def compare(loop, process: str, inv1, inv2, low: float, high: float, at: float, 
         def inside(supply):
             return all(p is not None and not p.at_edge for p in points(supply))
 
+        def alone(supply):
+            return loop_bistable(*curves(session, supply))
+
         simulated_eq18 = model.lowest_supply(lambda v: parallelogram(*points(v), n), low, high, RESOLUTION)
         simulated_edge = model.lowest_supply(inside, low, high, RESOLUTION)
+        loop_alone = model.lowest_supply(alone, low, high, RESOLUTION)
         vin, first, second = curves(session, at)
     here = unity_points(vin, first), unity_points(vin, second)
     if None in here:
@@ -164,12 +208,14 @@ def compare(loop, process: str, inv1, inv2, low: float, high: float, at: float, 
     names = ("v_il", "v_oh", "v_ih", "v_ol", "alpha0")
     return {
         "low": low, "high": high,
-        "eq18_simulated": simulated_eq18, "eq18_model": model_eq18,
+        "loop_alone": loop_alone, "eq18_simulated": simulated_eq18, "eq18_model": model_eq18,
         "edge_simulated": simulated_edge, "edge_model": model_edge,
         "at": at,
         "simulated": [{name: getattr(p, name) for name in names} | {"at_edge": p.at_edge} for p in here],
         "model": [{name: getattr(p, name) for name in names} for p in there],
         "margins_simulated": margins(*here, n), "margins_model": margins(*there, n),
+        "shifts_simulated": closing_shifts(vin, first, second),
+        "shifts_model": model_shifts(margins(*there, n)),
         "x_model": model.x_alpha(n, model.pair_alpha(inv1, inv2, at, vt)),
         "x_from_simulated_alpha": model.x_alpha(n, alpha), "x_simulated": simulated_x,
     }

@@ -207,7 +207,7 @@ def ordering(points: dict) -> str:
 
 
 def report(results: dict) -> str:
-    rows, nominal_rows, point_rows, margin_rows, chord_rows, pending = [], [], [], [], [], []
+    rows, nominal_rows, point_rows, margin_rows, chord_rows, shift_rows, pending = [], [], [], [], [], [], []
     for corner in CORNERS:
         for sizing in SIZINGS:
             run = results["runs"].get(name(sizing, corner))
@@ -233,8 +233,9 @@ def report(results: dict) -> str:
                 return f"<= {fmt(value)}" if value is not None and value == compared.get("low") else fmt(value)
 
             nominal_rows.append(
-                f"| {sizing} | {corner} | {fmt(nominal)} | {lowest('edge_simulated')} | {lowest('edge_model')} | "
-                f"{lowest('eq18_simulated')} | {lowest('eq18_model')} | {fmt(spread, signed=True)} | {below} |")
+                f"| {sizing} | {corner} | {fmt(nominal)} | {lowest('loop_alone')} | {lowest('eq18_simulated')} | "
+                f"{lowest('eq18_model')} | {lowest('edge_simulated')} | {lowest('edge_model')} | "
+                f"{fmt(spread, signed=True)} | {below} |")
             if compared:
                 for index, (simulated, modelled) in enumerate(zip(compared["simulated"], compared["model"]), 1):
                     point_rows.append(
@@ -245,6 +246,10 @@ def report(results: dict) -> str:
                                     for pair in compared["x_simulated"])
                 chord_rows.append(f"| {sizing} | {corner} | {compared['x_model']:.3f} | "
                                   f"{compared['x_from_simulated_alpha']:.3f} | {chords} |")
+                shifts = [compared.get("shifts_simulated"), compared.get("shifts_model")]
+                shift_rows.append(f"| {sizing} | {corner} | " + " | ".join(
+                    " / ".join("n/a" if m is None or m.get(k) is None else f"{m[k] * 1e3:+.1f}" for m in shifts)
+                    for k in ("1+", "1-", "2+", "2-")) + " |")
                 found = [compared.get("margins_simulated"), compared.get("margins_model")]
                 margin_rows.append(f"| {sizing} | {corner} | " + " | ".join(
                     " / ".join("n/a" if m is None else f"{m[k] * 1e3:+.1f}" for m in found)
@@ -290,14 +295,17 @@ def report(results: dict) -> str:
         "## Where the model loses its accuracy",
         "",
         "Each column is the lowest VDD, to 1 mV, at which a step holds without mismatch. The butterfly is "
-        "that of the whole latch in ngspice, worse of both stored values. The simulated VTCs are those of "
-        "the storage inverter and of the clocked inverter with its clock devices fully on. The Eq. (18) "
-        "columns feed the parallelogram test with the unity-gain points and gradients at 0 of those VTCs, "
-        "or with the model's. The spread is the Monte-Carlo point less the butterfly's VDD.",
+        "that of the whole latch in ngspice, GATE low and D at the worse value, so the input stack leaks "
+        "against one state. The loop alone is the storage inverter and the clocked inverter with its clock "
+        "devices fully on, closed on each other with nothing else on x, from their simulated VTCs. The "
+        "Eq. (18) columns feed the parallelogram test with the unity-gain points and gradients at 0 of those "
+        "VTCs, or with the model's. The next two give the supply from which both inverters' unity-gain "
+        "points lie inside 0 to VDD. The spread is the Monte-Carlo point less the butterfly's VDD.",
         "",
-        "| sizing | corner | butterfly (V) | simulated points inside 0 to VDD (V) | model's points inside (V) | "
-        "Eq. (18), simulated points (V) | Eq. (18), model's points (V) | spread (mV) | model below butterfly |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "| sizing | corner | butterfly (V) | loop alone (V) | Eq. (18), simulated points (V) | "
+        "Eq. (18), model's points (V) | simulated points inside (V) | model's points inside (V) | spread (mV) | "
+        "model below butterfly |",
+        "|---|---|---|---|---|---|---|---|---|---|",
         *nominal_rows,
         "",
         f"Unity-gain points at {STEPS_SUPPLY:g} V, simulated / model (V), and minus the gradient at Vin = 0. "
@@ -321,6 +329,14 @@ def report(results: dict) -> str:
         "| sizing | corner | H | L' | H' | L |",
         "|---|---|---|---|---|---|",
         *margin_rows,
+        "",
+        f"The threshold shift of one inverter alone that leaves the loop with one state at {STEPS_SUPPLY:g} V, "
+        "from the simulated VTCs / from Eq. (19) (mV). A positive shift moves that inverter's V_IL and V_IH "
+        "down, as in Eq. (20).",
+        "",
+        "| sizing | corner | inverter 1, + | inverter 1, - | inverter 2, + | inverter 2, - |",
+        "|---|---|---|---|---|---|",
+        *shift_rows,
     ]
     lines += ["", "## Per stored value", "",
               "| sizing | corner | dwell (ms) | Q | mean (V) | sigma (mV) | at 0.10 V | above 0.40 V | "
