@@ -386,7 +386,8 @@ model against the whole latch. The figures in the last column come from
        it. Model figures in the documents stand beside their Monte-Carlo.
      - ``tests/test_retain.py``: the bound just inside and just past, and the
        first sizing at tt, where the model's 0.1683 V lies below the
-       butterfly's 0.1703 V and the command fails. The study report lists
+       butterfly's 0.1703 V (the Monte-Carlo gives 0.2360 V) and the command
+       fails. The study report lists
        the butterfly for every run, and the model lies below it for C at tt
        and the first sizing at tt.
 
@@ -463,6 +464,19 @@ review.
        do the same (``release:make_lib``).
      - ``test_the_default_gmin_adds_a_current_the_size_of_the_off_current``
        and ``test_the_off_current_carries_no_gmin`` in ``tests/test_fit.py``.
+   * - The sign-off's DRC misses poly.7 (0.25 um of diffusion past a gate)
+       on nfet_01v8_lvt. Magic's sky130A rules apply it to the other nMOS
+       types but not to nfetlvt, and the KLayout deck that ``signoff run``
+       uses (sky130A_mr.drc) has no poly.7. A diffusion step of dlp_1's
+       0.63 um feedback nMOS placed too near the gate of the next device
+       would pass both, as the two decks are written.
+     - medium
+     - ``template.diffusion_step`` places every step at least 0.25 um past
+       the wider device's gate and refuses gates too close for one. The gap
+       stays a pending row with a 'tool:' reason
+       (``release:tool:drc_poly_7_nfet_lvt``).
+     - ``tests/test_template.py``: steps on either side, and gates too close
+       for a step.
    * - The model's latch is the reference's pair of inverters. In dlp_1 the
        input clocked inverter is off while the latch holds, but its stack
        leaks towards the complement of D and raises the latch's retention VDD

@@ -166,11 +166,11 @@ upwards, and the supply at the retention yield (99.9 %) is found by bisection
 to 10 uV among the supplies where it holds. The point can therefore be the
 edge itself, and the command says so.
 
-The latch without mismatch bounds every yield point from below, because a
-latch that can't hold its data without mismatch loses it in at least half of
-the draws. After the model, ``detenta retain`` bisects the butterfly of the
-same latch in ngspice (the method of section DC test) to 1 mV, for both
-stored values, and prints its retention VDD. The command exits with 1 when
+The latch without mismatch bounds a yield point from below, because at a
+supply where the nominal latch can't hold its data most draws can't either.
+After the model, ``detenta retain`` bisects the butterfly of the same latch
+in ngspice (the method of section DC test) to 1 mV, with D at either value,
+and prints its retention VDD. The command exits with 1 when
 the model's 99.9 % point lies more than 1 mV below it.
 
 .. code-block:: text
@@ -402,7 +402,7 @@ The model's figures also come from ``detenta retain dlp_1 --corner tt`` and
 ``--corner ss``. The figure below was made with
 ``detenta retain dlp_1 --vdd 0.10:0.40:0.005 --corner tt --plot doc/retention_dlp_1_tt.png``
 and shows the model alone. It starts at 0.1716 V, where the model begins to
-hold and Eq. (26) already gives 99.905 %, and rises on a straight line on the
+hold and Eq. (26) already gives 99.84 %, and rises on a straight line on the
 normal-probability axis. The Monte-Carlo of the same latch, in
 reports/retention_study_tt.png (A), reaches 99.9 % at 0.2183 V.
 

@@ -435,3 +435,40 @@ def test_read_back_is_not_monotonic_below_the_retention_vdd(bench):
     kept = {supply: bench.retains(1, supply, 0.1) for supply in (0.13, 0.152, 0.17)}
     print(f"trial 1 of seed 1, Q = 1, dwell 0.1 s: {kept}")
     assert kept == {0.13: True, 0.152: False, 0.17: True}
+
+
+# the study's report
+
+def _report_run(model_point, nominal, probit=0.22, edge=None):
+    points = {"v_il": 0.13, "v_oh": 0.18, "v_ih": 0.18, "v_ol": 0.02, "alpha0": 1e-3}
+    shifts = {"1+": 0.1, "1-": -0.04, "2+": 0.1, "2-": -0.03}
+    return {
+        "sizing": "1.5,1,1,1.5", "model_point": model_point, "model_before": 0.17, "model_edge": edge,
+        "model_at_edge": edge is not None and abs(model_point - edge) < 1e-4, "point": probit,
+        "empirical_point": probit, "nominal": nominal, "dwell": 0.008, "dc_disagreements": [], "dc_compared": 10,
+        "trials_failed": [], "check": None, "model_curve": [(0.16, None), (0.18, 0.999), (0.2, 1.0)],
+        "model_seconds": 1.0, "seconds": 10.0, "worse": [0.15, 0.16, 0.17, 0.18, 0.19, 0.2],
+        "q0": {}, "q1": {},
+        "steps": {"low": 0.08, "high": 0.4, "loop_alone": 0.13, "eq18_simulated": 0.12, "eq18_model": 0.08,
+                  "edge_simulated": 0.165, "edge_model": 0.17, "at": 0.2, "simulated": [points, points],
+                  "model": [points, points], "margins_simulated": None, "margins_model": None,
+                  "x_model": -0.711, "x_from_simulated_alpha": -0.712, "x_simulated": [(-0.71, None), (-0.72, -0.71)],
+                  "shifts_simulated": shifts, "shifts_model": None},
+    }
+
+
+@pytest.mark.parametrize("order", [(0.1689, 0.1700), (0.1700, 0.1689), (0.1691, 0.1700), (0.1700, 0.1691)])
+def test_the_report_marks_a_model_point_below_the_butterfly_in_either_order(tmp_path, order):
+    first, second = order
+    results = {"command": "detenta study", "trials": 6, "seed": 1, "workers": 1, "span": [0.1, 0.4],
+               "model_command": "detenta study --model-only",
+               "runs": {"A/tt": _report_run(first, second, edge=first), "B/tt": _report_run(second, first)}}
+    text = study.report(results)
+    rows = {line.split("|")[1].strip(): line for line in text.splitlines()
+            if line.startswith("| A | tt | 0.") or line.startswith("| B | tt | 0.")}
+    below = {key: row.rstrip(" |").split("|")[-1].strip() for key, row in rows.items() if row.count("|") == 11}
+    assert below == {"A": "yes" if first < second - 0.001 else "no", "B": "yes" if second < first - 0.001 else "no"}
+    assert "| A | tt | 0.1700 | " + f"{first:.4f} (validity edge)" in text
+    assert "| tt | A < B | " in text or "| tt | B < A | " in text
+    study.plot(results, "tt", tmp_path / "tt.png")
+    assert (tmp_path / "tt.png").stat().st_size > 0

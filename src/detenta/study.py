@@ -127,7 +127,10 @@ def reference(results: dict) -> dict:
             found = run.get(f"q{value}", {})
             entry[f"q{value}"] = {k: found[k] for k in ("mean", "sigma", "fourth_moment") if k in found}
         entries[key] = entry
-    return {"generator": results["command"], "cell": results["cell"], "runs": entries}
+    generator = results["command"]
+    if "model_command" in results:
+        generator += f", model figures from {results['model_command']}"
+    return {"generator": generator, "cell": results["cell"], "runs": entries}
 
 
 def hold(summary: dict, study: dict, key: str, sigmas: float = HOLD_SIGMAS) -> list[str]:
@@ -425,7 +428,7 @@ def plot(results: dict, corner: str, path: Path):
             fitted = [mcstats.yield_at(fits, u) for u in grid]
             # the fits describe the failing tails only, so the line starts at 50 %
             axis.plot(grid, [retain.probit(y) if 0.5 <= y < 1 else np.nan for y in fitted], "-", label="probit fits")
-        curve = [(v, y) for v, y in run["model_curve"] if 0 < y < 1]
+        curve = [(v, y) for v, y in run["model_curve"] if y is not None and 0 < y < 1]
         axis.plot([v for v, _ in curve], [retain.probit(y) for _, y in curve], "--", label="model")
         axis.axhline(retain.probit(retain.TARGET_YIELD), color="grey", linewidth=0.8)
         axis.set_title(f"{sizing} ({SIZINGS[sizing]}), {corner}", fontsize=9)

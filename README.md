@@ -22,7 +22,7 @@ The retention model of the latch-stability study runs from the same environment:
 
 The document Retention model describes the model, the Monte-Carlo and their results. `detenta retain`
 exits with 1 when the model's point lies below the latch's own retention VDD without mismatch. The
-Monte-Carlo behind reports/retention_study.md took TIME_PLACEHOLDER. `make test` runs a 300-trial
+Monte-Carlo behind reports/retention_study.md took 112 minutes on 6 workers, on a machine shared with other runs. `make test` runs a 300-trial
 Monte-Carlo (`make mc-check`) and holds it against the study's run at dlp_1's sizing.
 
 `make test` is what CI runs (.ci/run). `make views` builds under build/ only and never touches
