@@ -481,8 +481,8 @@ review.
        input clocked inverter is off while the latch holds, but its stack
        leaks towards the complement of D and raises the latch's retention VDD
        without mismatch by 17 to 28 mV over the loop alone (0 mV for A at
-       ss). At 0.20 V Eq. (19) also allows about twice the threshold shift
-       towards the rail that the simulated loop takes.
+       ss). At 0.20 V Eq. (19) also allows 1.4 to 4.8 times the threshold
+       shift towards the rail that the simulated loop takes.
      - high
      - None in this release. The model misses the Monte-Carlo by 39 to
        68 mV (``release:study:model_vs_mc:*``), and the Monte-Carlo, which

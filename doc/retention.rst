@@ -439,12 +439,12 @@ whole latch, with GATE low and D at the value that leaks against the state.
    alone until the loop keeps one state. Where the shift moves V_IL and V_IH
    down, the simulated loop and Eq. (19) agree within 13 mV. Where it moves
    them up, towards the rail, the simulated loop gives out after 16 to 68 mV
-   and Eq. (19) only after 59 to 118 mV, about twice as far. The same holds
-   for the constants from the simulated points, so the construction itself,
-   not its inputs, overstates that side of the eye.
+   and Eq. (19) only after 59 to 118 mV, 1.4 to 4.8 times as far. Since the
+   constants from the simulated points lie within 8 mV of the model's, the
+   construction itself, not its inputs, overstates that side of the eye.
 
-Step 4 is why the Monte-Carlo's 99.9 % point lies 42 to 82 mV above the
-butterfly while Eq. (26) spreads the model's yield over a few millivolts
+Step 4 fits the spread of the Monte-Carlo. Its 99.9 % point lies 42 to 82 mV
+above the butterfly, while Eq. (26) spreads the model's yield over a few millivolts
 above its own supply without mismatch (3 mV for A at tt, 12 mV for C at tt,
 29 mV for C at ss). The validity guard, which holds the model at the supply
 where a V_IH reaches VDD, brings the model's point to within -2 to +39 mV

@@ -203,21 +203,21 @@ dlp_1
 
 dlp_1 is the latch of the reference "Analytical Stability Modeling for CMOS
 Latches in Low Voltage Operation" (Fig. 2 and section 4): an inverter with a
-clocked-inverter feedback and a clocked input, followed by an output
-inverter, with a local inverter for the complement of GATE. It is transparent
-while GATE is high. Its storage loop uses sizing A of the retention study
-(P1, N1, P2, N2 = 1.5, 1, 1, 1.5 times 0.42 um), the smallest sizing that
-keeps 99.9 % of latches down to 0.25 V at tt and ss (Retention model, section
-dlp_1's sizing). The storage inverter has a
-0.63 um pMOS and a 0.42 um nMOS, the feedback clocked inverter has 0.42 um pMOS
-and 0.63 um nMOS, and every other device is 0.42 um (nMOS) or 1.05 um (pMOS)
-wide. Where two devices of different width share a contact, the diffusion
-steps between their gates at least 0.25 um past the wider device's gate
-(poly.7) and 0.075 um from the narrower one's (poly.4), and the contact's
-licons sit in the narrower diffusion. The output and storage gates are
-0.475 um apart to make room for that step. The feedback nMOS reach
-y = 0.87 um, 0.11 um above the nMOS row, which still leaves 0.235 um to the
-first gate contact row (licon.14) and 0.23 um of lvtn (lvtn.4b).
+clocked-inverter feedback and a clocked input, followed by an output inverter,
+with a local inverter for the complement of GATE. It is transparent while GATE
+is high. Its storage loop uses sizing A of the retention study (1.5, 1, 1 and
+1.5 times 0.42 um for P1, N1, P2 and N2), the smallest sizing that keeps 99.9
+% of latches down to 0.25 V at tt and ss (Retention model, section dlp_1's
+sizing). The storage inverter has a 0.63 um pMOS and a 0.42 um nMOS, the
+feedback clocked inverter has 0.42 um pMOS and 0.63 um nMOS, and every other
+device is 0.42 um (nMOS) or 1.05 um (pMOS) wide. Where two devices of
+different width share a contact, the diffusion steps between their gates at
+least 0.25 um past the wider device's gate (poly.7) and 0.075 um from the
+narrower one's (poly.4), and the contact's licons sit in the narrower
+diffusion. The output and storage gates are 0.475 um apart to make room for
+that step. The feedback nMOS reach y = 0.87 um, 0.11 um above the nMOS row,
+which still leaves 0.235 um to the first gate contact row (licon.14) and 0.23
+um of lvtn (lvtn.4b).
 
 The pin table below is generated from the layout by ``detenta build``. The
 router access column lists every crossing where the template's pin access
