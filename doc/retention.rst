@@ -490,7 +490,8 @@ Checks
        V_IL meeting V_IH
    * - Movement from tt to ss
      - the butterfly of the first sizing without mismatch, within 10 mV (the
-       model moves 27.8 mV and the latch 19.9 mV)
+       model moves 27.8 mV and the latch 19.9 mV in
+       ``pytest -s tests/test_vtc.py -k moves``)
    * - The bound
      - the model's point 1.1 mV and 0.9 mV below the butterfly, and the first
        sizing at tt, which ``detenta retain`` fails

@@ -204,6 +204,26 @@ def test_a_stored_fit_is_reused_only_for_the_same_inputs(tt_fits, tt_build, no_s
         fit.load_or_fit(bench.device, "tt", 1.0, bench.l, True, "0.10:0.25", tt_build)
 
 
+@pytest.mark.parametrize("edit", ["other bench", "no bench"])
+def test_a_fit_stored_by_another_bench_is_made_again(tt_fits, tt_build, no_spice, tmp_path, edit):
+    import json
+    import shutil
+
+    bench = BENCHES["nfet stack"]
+    json_path, npz_path = fit.paths(bench, "tt", tt_build)
+    build = tmp_path / "build"
+    (build / "fit").mkdir(parents=True)
+    shutil.copy(npz_path, build / "fit" / npz_path.name)
+    stored = json.loads(json_path.read_text())
+    if edit == "other bench":
+        stored["bench"] = "drain from 0.15 V, clock gate tied to the drain"
+    else:
+        del stored["bench"]
+    (build / "fit" / json_path.name).write_text(json.dumps(stored))
+    with pytest.raises(spice.SpiceError, match="must not run"):
+        fit.load_or_fit(bench.device, "tt", bench.w, bench.l, True, "0.10:0.25", build)
+
+
 def test_the_command_prints_the_fit_and_the_currents(tt_fits, tt_build, no_spice, capsys):
     result, data = tt_fits["nfet"]
     code = fit.main(["--dev", "nfet_01v8_lvt", "--vdd", "0.10:0.25", "--w", "0.42",

@@ -26,6 +26,9 @@ SUPPLY_LIMIT = 1.8
 SLOPE_FRACTION = 0.8
 ON_VOLTAGE = 0.5
 SPICE_TIMEOUT = 600
+# A stored fit is reused only when made by this bench. The one before swept the drain from 0.15 V
+# with a stack's clock gate tied to the drain, and its fits must not stand in for these.
+BENCH = "curves per supply, drain from 10 mV, clock gate at the supply"
 
 
 class FitError(Exception):
@@ -101,6 +104,7 @@ class FitResult:
     points: int
     section: str
     supply: tuple[float, float, float]
+    bench: str
 
     def to_json(self) -> str:
         return json.dumps(asdict(self), indent=2) + "\n"
@@ -316,7 +320,7 @@ def fit_sweep(data: Sweep, supply) -> FitResult:
         n=float(1 / (gate * THERMAL_VOLTAGE)), k=float(math.exp(log_k)), eta=float(drain / gate),
         rms_log=float(np.sqrt(np.mean(residual ** 2))),
         vgs_range=(float(vgs.min()), float(vgs.max())), vds_range=(float(vds.min()), float(vds.max())),
-        points=int(mask.sum()), section=data.section, supply=tuple(supply),
+        points=int(mask.sum()), section=data.section, supply=tuple(supply), bench=BENCH,
     )
 
 
@@ -352,8 +356,8 @@ def stored_result(bench: Bench, process: str, supply, build_dir: Path) -> FitRes
         result = FitResult.from_json(json_path.read_text())
     except (ValueError, TypeError, KeyError):
         return None
-    inputs = (result.device, result.process, result.w, result.l, result.stack, result.supply)
-    if inputs != (bench.device, process, bench.w, bench.l, bench.stack, tuple(supply)):
+    inputs = (result.device, result.process, result.w, result.l, result.stack, result.supply, result.bench)
+    if inputs != (bench.device, process, bench.w, bench.l, bench.stack, tuple(supply), BENCH):
         return None
     return result
 

@@ -45,25 +45,19 @@ def stem(sizing: str, corner: str) -> str:
 
 # model
 
-def model_point(sizing: str, corner: str, build_dir: Path):
-    """The model's VDD at 99.9 % and its yield curve over the span, with the time it took."""
+def model_side(sizing: str, corner: str, build_dir: Path) -> dict:
+    """The model's figures with the time they took, the latch without mismatch, and the model's steps
+    against simulated VTCs."""
+    fits = Path(tempfile.mkdtemp(prefix="fit-", dir=Path(build_dir, "study")))
     start = time.perf_counter()
-    _, _, loop = retain.latch(Path("cells"), CELL, SIZINGS[sizing])
-    plain, clocked = retain.inverters(loop, corner, build_dir)
+    ports, transistors, loop = retain.latch(Path("cells"), CELL, SIZINGS[sizing])
+    plain, clocked = retain.inverters(loop, corner, fits)
     vt = model.thermal_voltage()
     supplies = [round(SPAN[0] + 0.005 * i, 6) for i in range(round((SPAN[1] - SPAN[0]) / 0.005) + 1)]
     curve = retain.sweep(plain, clocked, supplies, vt)
     point = model.supply_at_yield(plain, clocked, retain.TARGET_YIELD, vt, SPAN[0], SPAN[1])
-    return point, curve, time.perf_counter() - start
+    seconds = time.perf_counter() - start
 
-
-def model_side(sizing: str, corner: str, build_dir: Path) -> dict:
-    """The model's figures, the latch without mismatch, and the model's steps against simulated VTCs."""
-    fits = Path(tempfile.mkdtemp(prefix="fit-", dir=Path(build_dir, "study")))
-    point, curve, seconds = model_point(sizing, corner, fits)
-    ports, transistors, loop = retain.latch(Path("cells"), CELL, SIZINGS[sizing])
-    plain, clocked = retain.inverters(loop, corner, fits)
-    vt = model.thermal_voltage()
     edge = model.validity_edge(plain, clocked, vt, SPAN[0], SPAN[1])
     folder = Path(build_dir) / "study" / f"{stem(sizing, corner)}_nominal"
     nominal = mc.nominal_retention(CELL, ports, transistors, loop, corner, SPAN[0], SPAN[1], folder / "butterfly")
