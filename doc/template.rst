@@ -120,8 +120,10 @@ Wells, implants and lvtn
        the pMOS row less 0.18 um (nwell enclosure of pdiff); past the top it
        meets the mirrored row's nwell
    * - nsdm and psdm
-     - nsdm below y = 1.70 um, psdm above it, full width
-     - each encloses its diffusion by far more than 0.125 um
+     - nsdm below y = 1.70 um, psdm above it, full width, both running
+       0.19 um past the rail
+     - each encloses its diffusion by far more than 0.125 um, and past the
+       rail it overlaps the mirrored row's, as in the kit's cells
    * - lvtn stripe
      - y = 0 to 1.10 um, full width
      - encloses every nMOS gate by 0.18 um (lvtn.4b) and merges with the
@@ -133,11 +135,11 @@ Wells, implants and lvtn
 tap_1 and the tap interval
 ==========================
 
-tap_1 is one site wide. It has a ptap on the nMOS row tied to VGND and an ntap
-on the pMOS row tied to VPWR. Each tap gets its own implant box, psdm from the
-bottom edge to y = 0.925 um and nsdm from y = 3.155 um to the top edge, and
-the logic cells' stripes continue between the boxes. tap_1 draws no lvtn,
-because it has no nMOS. The block's platform (``make block``, not built yet)
+tap_1 is one site wide. It has a ptap near VGND and an ntap near VPWR, each
+0.56 um tall. Each tap gets its own implant box, psdm from y = 0.19 to 1.00 um
+and nsdm from y = 3.08 to 3.89 um, and the logic cells' stripes continue
+between the boxes and over a 0.19 um band on either side of each rail.
+tap_1 draws no lvtn, because it has no nMOS. The block's platform (``make block``, not built yet)
 is to place a tap_1 every 27.6 um (60 sites) in each row, so no point lies more than 13.8 um plus half a tap
 from a tap, inside the 15 um of LU.2 and LU.3.
 
@@ -168,12 +170,24 @@ Cells
      - sky130_fd_sc_hd__dlxtp_1
      - 15.01 um²
      - 0.2183 / 0.2386 V
+   * - pgen_1
+     - 27
+     - 12.42 by 4.08 um
+     - 50.67 um²
+     -
+     -
+     -
 
 Our areas are the figures tap_1.area_um2 and dlp_1.area_um2 that the whole
 ``signoff run signoff/detenta.toml`` reported on 2026-12-20 for dlp_1 drawn
 with sizing A, and the kit's come from the SIZE lines of its sky130_fd_sc_hd
 LEF. dlp_1 takes 1.25 times the area of the kit's latch, in ten sites where
 the kit's uses twelve of a site two thirds as tall.
+
+pgen_1's area is the figure pgen_1.area_um2 that ``signoff run
+signoff/detenta.toml --only drc,abutment,lvs,pex,lef,original,logic``
+reported for the layout described below. The kit has no pulse generator to
+set beside it.
 
 dlp_1's retention VDD is the Monte-Carlo's at its sizing A, from
 ``detenta study --workers 6`` (2000 trials, seed 1). The model gives
@@ -183,7 +197,7 @@ dlp_1's retention VDD is the Monte-Carlo's at its sizing A, from
 Rules found with DRC
 ====================
 
-Three template rules came out of DRC runs (Magic's full rules and the kit's
+Four template rules came out of DRC runs (Magic's full rules and the kit's
 KLayout deck) on the first cells.
 
 * The nwell also runs 0.19 um past the cell sides. With the nwell cut at the
@@ -197,6 +211,14 @@ KLayout deck) on the first cells.
   above removed them.
 * The lvtn stripe is drawn in every cell that has an nMOS row, which leaves a
   0.46 um gap at each tap_1. That is more than the 0.38 um lvtn spacing.
+* The implants run 0.19 um past both rails. With pgen_1 in the library, the
+  abutment check's array placed two tap_1 corner to corner across a rail, and
+  the nsdm boxes of the two taps met at a point, as did the psdm of their
+  neighbours (nsdm.1, nsdm.2, psdm.1 and psdm.2). tap_1 now keeps its boxes
+  0.19 um clear of each rail, as the kit's tap cells do, which puts 0.38 um
+  between such boxes. A band that narrow inside one cell would break the
+  0.38 um implant width in a lone row, so every cell's implants overhang the
+  rails by the same 0.19 um.
 
 dlp_1
 =====
@@ -249,3 +271,62 @@ about it. Magic writes the VNB port as the p-substrate under the nMOS
 diffusion, grown by 0.13 um, so it follows the devices and is not symmetric
 about the cell. We leave it so, because VNB is a body
 connection that tap_1 makes through the substrate and no router wires it.
+
+pgen_1
+======
+
+pgen_1 gives one high pulse on PCLK for each rising edge of CLK, for the GATE
+pins of up to eight dlp_1. CLK runs through four pairs of delay stages, each a
+copy of dlp_1's input clocked inverter with both clock devices on, so that the
+delay tracks the latch's write path over corners. An inverter turns the
+delayed clock into late_n, and pulse_n, the NAND of CLK and late_n, is low from
+the rising edge of CLK until late_n falls. The output inverter drives PCLK
+from pulse_n. Every stage has two 1.05 um pMOS and two 0.42 um nMOS in series,
+the NAND has 0.63 um nMOS in series with the CLK device next to pulse_n, and
+the output inverter is drawn as four fingers of 1.05 and 0.42 um, which LVS
+merges into the schematic's 4.2 and 1.68 um devices.
+
+ngspice on the extracted cell with 2 fF on PCLK gives a pulse of 1.35 us at
+tt_0p50 and 5.7 us at ss_0p50, where the schematic alone gives 0.75 and 2.96
+us. The schematic leaves out the diffusion and the wiring of the stage outputs,
+about 1.4 fF of wiring on each. The Verilog model's 3.3 us lies between the
+two corners of the drawn cell, so the logic check reads PCLK while the pulse
+is high at both corners and again after it has ended at both
+(signoff/detenta.toml).
+
+.. include:: pins/pgen_1.rst
+
+Each stage pair is one diffusion strip in each row, with the first stage's
+output contact at one end, the supply contact that both stages share in the
+middle and the second stage's output at the other end. The first output runs
+along the first pad row to a pad between the second stage's gates. The second
+output reaches the next pair's first gates through a poly pad in the break
+between the strips, and the poly passes under the next pair's first output
+strap. The pad must keep the poly spacing from the gate before it and the li
+spacing from the next contact, so the break is 0.545 um, 25 nm more than the
+diffusion spacing needs, and the pairs repeat every 2.125 um. CLK enters the
+first pair on a pad between its first two gates, under an li bar on the
+second track. The chain is drawn in a loop over PAIRS in
+cells/pgen_1/layout.py. With PAIRS = 3 and the last stage pair removed from
+the schematic, the cell is 22 sites wide and passes lvs.
+
+late_n's inverter, the output fingers and the NAND share one strip in each
+row, and d7 reaches the inverter through the same kind of pad. The supply
+contacts alternate with PCLK's, and the nMOS diffusion steps up from the
+0.42 um of the last finger to the NAND's 0.63 um at their shared VGND contact,
+with the gates 0.475 um apart as in dlp_1. The first PCLK column is strapped
+through the band, and the second is joined to it by li under both rows of
+contacts, so that pulse_n passes the second column on the fourth pad row on
+its way from the NAND to the fingers' pad. PCLK's pin lies on the link under
+the pMOS contacts, whose ends are placed so that the link is centred on a
+track. The NAND's last contact is 0.34 um from the CLK gate, because pulse_n's
+strap passes beside the CLK pad.
+
+Two nets are on met1. CLK runs along the second pad row from its bar to the
+NAND at the far end, and late_n along the third from its strap to the NAND,
+over PCLK's strap. Both stay clear of the pins' access crossings.
+
+Two stages can share only a supply contact, so each pair and the rest of the
+cell are strips of their own. Five strips need 11.975 um with every contact
+0.215 um from its gate, stacked gates 0.36 um apart, 0.52 um breaks and the
+NAND's step. That is 15 nm more than 26 sites, so pgen_1 is 27 sites wide.

@@ -14,7 +14,7 @@ MACRO tap_1
     SHAPE ABUTMENT ;
     PORT
       LAYER pwell ;
-        RECT 0.005 0.110 0.455 0.930 ;
+        RECT 0.005 0.185 0.455 1.005 ;
       LAYER met1 ;
         RECT 0.000 -0.240 0.460 0.240 ;
     END
@@ -33,8 +33,8 @@ MACRO tap_1
   OBS
       LAYER li1 ;
         RECT 0.000 3.995 0.460 4.165 ;
-        RECT 0.145 3.395 0.315 3.995 ;
-        RECT 0.145 0.085 0.315 0.685 ;
+        RECT 0.145 3.320 0.315 3.995 ;
+        RECT 0.145 0.085 0.315 0.760 ;
         RECT 0.000 -0.085 0.460 0.085 ;
   END
 END tap_1

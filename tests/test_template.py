@@ -20,11 +20,11 @@ def test_pmos_row_is_about_two_and_a_half_times_the_nmos_row():
     assert 2.3 <= ratio <= 2.7
 
 
-def test_dlp_1_gates_have_the_schematic_widths(built_gds):
-    path, _ = built_gds["dlp_1"]
+def _drawn_gates(path, name):
+    """(n or p, width) of every gate drawn in a cell, sorted."""
     layout = kdb.Layout()
     layout.read(str(path))
-    cell = layout.cell("dlp_1")
+    cell = layout.cell(name)
 
     def region(layer):
         return kdb.Region(cell.begin_shapes_rec(layout.find_layer(*layer))).merged()
@@ -32,11 +32,29 @@ def test_dlp_1_gates_have_the_schematic_widths(built_gds):
     gates = region(LAYER.diff) & region(LAYER.poly)
     assert all(gate.is_box() for gate in gates.each())
     pmos = gates.inside(region(LAYER.nwell))
-    drawn = sorted([("n", round(g.bbox().height() * layout.dbu, 3)) for g in (gates - pmos).each()]
-                   + [("p", round(g.bbox().height() * layout.dbu, 3)) for g in pmos.each()])
-    _, transistors = retain.read_schematic(CELLS / "dlp_1" / "dlp_1.spice", "dlp_1")
-    wanted = sorted(("p" if "pfet" in device.device else "n", device.w) for device in transistors)
-    assert drawn == wanted
+    return sorted([("n", round(g.bbox().height() * layout.dbu, 3)) for g in (gates - pmos).each()]
+                  + [("p", round(g.bbox().height() * layout.dbu, 3)) for g in pmos.each()])
+
+
+def _schematic_gates(name, fingers=None):
+    """(n or p, width) of every schematic device, with the named ones split into equal fingers."""
+    fingers = fingers or {}
+    _, transistors = retain.read_schematic(CELLS / name / f"{name}.spice", name)
+    gates = []
+    for device in transistors:
+        count = fingers.get(device.name, 1)
+        gates += [("p" if "pfet" in device.device else "n", round(device.w / count, 3))] * count
+    return sorted(gates)
+
+
+def test_dlp_1_gates_have_the_schematic_widths(built_gds):
+    path, _ = built_gds["dlp_1"]
+    assert _drawn_gates(path, "dlp_1") == _schematic_gates("dlp_1")
+
+
+def test_pgen_1_gates_have_the_schematic_widths_with_the_output_in_four_fingers(built_gds):
+    path, _ = built_gds["pgen_1"]
+    assert _drawn_gates(path, "pgen_1") == _schematic_gates("pgen_1", {"XMop": 4, "XMon": 4})
 
 
 @pytest.mark.parametrize("wide,narrow,step", [

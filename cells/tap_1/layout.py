@@ -3,10 +3,11 @@
 from detenta.layers import LAYER
 from detenta.template import (
     HEIGHT,
+    IMPLANT_TAP_ENCLOSURE,
     LI_LICON_ENCLOSURE_END,
     LICON,
-    NMOS_ROW,
-    PMOS_ROW,
+    TAP_HEIGHT,
+    TAP_IMPLANT,
     TAP_LICON_ENCLOSURE,
     CellLayout,
     track_x,
@@ -14,15 +15,14 @@ from detenta.template import (
 
 # tap diffusion is kept 0.135 um inside the cell sides so that two taps may abut
 TAP_HALF_WIDTH = 0.095
-TAP_HEIGHT = 0.56
 
 
 def layout():
     cell = CellLayout("tap_1", sites=1, kind="tap")
     x = track_x(0)
 
-    ptap = (NMOS_ROW[0], NMOS_ROW[0] + TAP_HEIGHT)
-    ntap = (PMOS_ROW[1] - TAP_HEIGHT, PMOS_ROW[1])
+    ptap = (TAP_IMPLANT[0] - IMPLANT_TAP_ENCLOSURE - TAP_HEIGHT, TAP_IMPLANT[0] - IMPLANT_TAP_ENCLOSURE)
+    ntap = (TAP_IMPLANT[1] + IMPLANT_TAP_ENCLOSURE, TAP_IMPLANT[1] + IMPLANT_TAP_ENCLOSURE + TAP_HEIGHT)
     for y0, y1 in (ptap, ntap):
         cell.rect(LAYER.tap, x - TAP_HALF_WIDTH, y0, x + TAP_HALF_WIDTH, y1)
 

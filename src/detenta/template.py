@@ -33,8 +33,14 @@ NWELL_SIDE = 0.19
 LVTN_STRIPE = (0.0, 1.10)
 NPC_STRIPE = (1.00, 2.40)
 
-# tap cells: the ptap's psdm ends and the ntap's nsdm starts at these heights
-TAP_IMPLANT = (NMOS_ROW[0] + 0.56 + 0.125, PMOS_ROW[1] - 0.56 - 0.125)
+# Implants run IMPLANT_OVERHANG past both rails, as in the kit's cells. A tap keeps the logic
+# cells' implant on a band that wide either side of each rail, and its ptap's psdm ends and its
+# ntap's nsdm starts at TAP_IMPLANT.
+IMPLANT_OVERHANG = 0.19
+TAP_HEIGHT = 0.56
+IMPLANT_TAP_ENCLOSURE = 0.125
+TAP_IMPLANT = (IMPLANT_OVERHANG + 2 * IMPLANT_TAP_ENCLOSURE + TAP_HEIGHT,
+               HEIGHT - IMPLANT_OVERHANG - 2 * IMPLANT_TAP_ENCLOSURE - TAP_HEIGHT)
 
 # gate contact rows between the device rows (licon centres, on the track grid)
 PAD_ROWS = (1.19, 1.53, 1.87, 2.21)
@@ -156,15 +162,19 @@ class CellLayout:
         # wells and implants
         self.rect(LAYER.nwell, -NWELL_SIDE, WELL_EDGE, w + NWELL_SIDE, NWELL_TOP)
         if self.kind == "tap":
-            # each tap gets the opposite implant in a box of its own, and the stripes
-            # run on between, so that no two implant corners meet at a point
-            self.rect(LAYER.psdm, 0, 0, w, TAP_IMPLANT[0])
+            # Each tap gets the opposite implant in a box of its own, and the stripes run on
+            # between and across both rails, so that no two implant corners meet at a point,
+            # not even where two taps meet corner to corner in neighbouring rows.
+            band = IMPLANT_OVERHANG
+            self.rect(LAYER.nsdm, 0, -band, w, band)
+            self.rect(LAYER.psdm, 0, band, w, TAP_IMPLANT[0])
             self.rect(LAYER.nsdm, 0, TAP_IMPLANT[0], w, WELL_EDGE)
             self.rect(LAYER.psdm, 0, WELL_EDGE, w, TAP_IMPLANT[1])
-            self.rect(LAYER.nsdm, 0, TAP_IMPLANT[1], w, h)
+            self.rect(LAYER.nsdm, 0, TAP_IMPLANT[1], w, h - band)
+            self.rect(LAYER.psdm, 0, h - band, w, h + band)
         else:
-            self.rect(LAYER.nsdm, 0, 0, w, WELL_EDGE)
-            self.rect(LAYER.psdm, 0, WELL_EDGE, w, h)
+            self.rect(LAYER.nsdm, 0, -IMPLANT_OVERHANG, w, WELL_EDGE)
+            self.rect(LAYER.psdm, 0, WELL_EDGE, w, h + IMPLANT_OVERHANG)
             self.rect(LAYER.lvtn, 0, LVTN_STRIPE[0], w, LVTN_STRIPE[1])
             self.rect(LAYER.npc, 0, NPC_STRIPE[0], w, NPC_STRIPE[1])
 

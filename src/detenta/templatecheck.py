@@ -26,14 +26,17 @@ def _expected(kind, w):
         ("nwell", (-t.NWELL_SIDE, t.WELL_EDGE, w + t.NWELL_SIDE, t.NWELL_TOP)),
     ]
     if kind == "tap":
+        band = t.IMPLANT_OVERHANG
         rows += [
-            ("psdm", [(0, 0, w, t.TAP_IMPLANT[0]), (0, t.WELL_EDGE, w, t.TAP_IMPLANT[1])]),
-            ("nsdm", [(0, t.TAP_IMPLANT[0], w, t.WELL_EDGE), (0, t.TAP_IMPLANT[1], w, h)]),
+            ("psdm", [(0, band, w, t.TAP_IMPLANT[0]), (0, t.WELL_EDGE, w, t.TAP_IMPLANT[1]),
+                      (0, h - band, w, h + band)]),
+            ("nsdm", [(0, -band, w, band), (0, t.TAP_IMPLANT[0], w, t.WELL_EDGE),
+                      (0, t.TAP_IMPLANT[1], w, h - band)]),
         ]
     else:
         rows += [
-            ("nsdm", (0, 0, w, t.WELL_EDGE)),
-            ("psdm", (0, t.WELL_EDGE, w, h)),
+            ("nsdm", (0, -t.IMPLANT_OVERHANG, w, t.WELL_EDGE)),
+            ("psdm", (0, t.WELL_EDGE, w, h + t.IMPLANT_OVERHANG)),
             ("lvtn", (0, t.LVTN_STRIPE[0], w, t.LVTN_STRIPE[1])),
         ]
     return rows
