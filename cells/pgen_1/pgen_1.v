@@ -8,15 +8,14 @@ module pgen_1 (
     inout VPB,
     inout VNB,
 `endif
-    output reg PCLK
+    output PCLK
 );
-    // the pulse's width at ss_0p50, the slowest characterised corner
+    // the extracted cell's pulse at ss_0p50, in ns
     parameter WIDTH = 3300;
 
-    initial PCLK = 1'b0;
+    // CLK through a transport delay, as the chain passes every edge
+    reg late = 1'b0;
+    always @(CLK) late <= #WIDTH CLK;
 
-    always @(posedge CLK) begin
-        PCLK <= 1'b1;
-        PCLK <= #WIDTH 1'b0;
-    end
+    assign PCLK = CLK & ~late;
 endmodule

@@ -1,0 +1,98 @@
+min_supply: the lowest supply at which each register captures and holds both values on a 30.52 us clock
+
+* dlp_1 is clocked through pgen_1, which drives eight of them
+xpgen clk VGND VGND VPWR VPWR gate pgen_1
+x0 d gate VGND VGND VPWR VPWR q0 dlp_1
+x1 d gate VGND VGND VPWR VPWR q1 dlp_1
+x2 d gate VGND VGND VPWR VPWR q2 dlp_1
+x3 d gate VGND VGND VPWR VPWR q3 dlp_1
+x4 d gate VGND VGND VPWR VPWR q4 dlp_1
+x5 d gate VGND VGND VPWR VPWR q5 dlp_1
+x6 d gate VGND VGND VPWR VPWR q6 dlp_1
+x7 d gate VGND VGND VPWR VPWR q7 dlp_1
+
+vdd VPWR 0 {vdd}
+vss VGND 0 0
+vclk clk 0 pwl(0 0 1 0)
+vd d 0 pwl(0 0 1 0)
+
+.control
+set num_threads=1
+
+* the state lives in the const plot, which every transient can read and write
+setplot const
+let supply = 0.5
+let high = 0
+let low = 0
+let passes = 0
+let passing = 0
+let failing = 0
+let bisecting = 0
+let tries = 0
+let largest = 0
+
+* A trial at one supply: rising edges at 2, 32.52 and 63.04 us capture 0, 1 and 0, and D moves to the
+* next value on each falling edge. Q is read just before the next rising edge, a full period later.
+* The sources follow the supply, so no input drives a latch above its own rail.
+* The supply walks down from 0.50 V in 50 mV steps to the first failure, then three bisections follow.
+* Gate delays grow about e-fold for every 60 mV less supply, and the largest time step follows them.
+while tries < 12
+  let largest = 40n*exp((0.5 - supply)/0.06)
+  alter vdd dc = $&supply
+  alter @vclk[pwl] = [ 0 0 2u 0 2.1u $&supply 17.26u $&supply 17.36u 0 32.52u 0 32.62u $&supply 47.78u $&supply 47.88u 0 63.04u 0 63.14u $&supply 78.3u $&supply 78.4u 0 ]
+  alter @vd[pwl] = [ 0 0 17.26u 0 17.36u $&supply 47.78u $&supply 47.88u 0 ]
+  tran $&largest 93.5u
+  let high = 0.9*supply
+  let low = 0.1*supply
+  let passes = 1
+  foreach k 0 1 2 3 4 5 6 7
+    meas tran q find v(q$k) at=32.0u
+    if q > low
+      let passes = 0
+    end
+    meas tran q find v(q$k) at=62.5u
+    if q < high
+      let passes = 0
+    end
+    meas tran q find v(q$k) at=93.0u
+    if q > low
+      let passes = 0
+    end
+  end
+  if passes = 1
+    let passing = supply
+  else
+    let failing = supply
+  end
+  let tries = tries + 1
+
+  if bisecting > 0
+    let bisecting = bisecting + 1
+    let supply = (passing + failing)/2
+    if bisecting > 3
+      let tries = 12
+    end
+  else
+    if passes = 1
+      let supply = supply - 0.05
+      if supply < 0.199
+        let tries = 12
+      end
+    else
+      let bisecting = 1
+      let supply = (passing + failing)/2
+      if passing = 0
+        let tries = 12
+      end
+    end
+  end
+end
+
+* a register that fails at 0.50 V is reported at 0.55 V, above the nominal supply
+let vmin = passing
+if passing = 0
+  let vmin = 0.55
+end
+echo dlp_1_vmin_v = $&vmin
+.endc
+.end

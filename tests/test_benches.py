@@ -1,0 +1,139 @@
+import importlib.util
+import re
+import subprocess
+
+import pytest
+
+from detenta import kit
+
+from conftest import CASES, ROOT
+
+STANDINS = CASES / "benches" / "standins.spice"
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)", re.MULTILINE)
+
+# defaults: pgen_1's pulse twice as wide as the shortest writing pulse, and latches that write at any supply
+DEFAULTS = {"pgen_rc": "2u", "latch_rc": "1u", "latch_floor": "0", "zero_factor": "1", "transparent": "0",
+            "slow_rc": "1u", "slow_floor": "0"}
+
+
+def models():
+    """The kit's models as the sign-off's bench header includes them, typical and without mismatch."""
+    combined = kit.combined_lib().parent
+    files = ["continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.spice",
+             "continuous/parameters_cap_nom.spice", "continuous/models_global.spice",
+             "continuous/models_fet.spice", "continuous/models_bjt.spice", "continuous/models_diodes.spice",
+             "continuous/models_resistors.spice", "continuous/models_capacitors.spice", "corners/tt.spice",
+             "corners/tt/specialized_cells.spice", "rescap/res_typical__cap_typical.spice",
+             "rescap/res_typical__cap_typical__lin.spice"]
+    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    return lines + [f'.include "{combined / name}"' for name in files]
+
+
+def run_bench(name, tmp_path, slow_latch=None, **params):
+    """The bench deck with the stand-in cells, one latch instance swapped for the slow stand-in if asked."""
+    values = dict(DEFAULTS, **params)
+    deck = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
+    if slow_latch is not None:
+        pattern = re.compile(rf"^(x{slow_latch} .*) dlp_1$")
+        matched = [i for i, line in enumerate(deck) if pattern.match(line)]
+        assert len(matched) == 1
+        deck[matched[0]] = pattern.sub(r"\1 dlp_1_slow", deck[matched[0]])
+    header = models() + [".temp 25", ".param vdd=0.5"] + [f".param {key}={value}" for key, value in values.items()]
+    text = "\n".join([deck[0]] + header + [f'.include "{STANDINS}"'] + deck[1:]) + "\n"
+    (tmp_path / "run.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True, timeout=300)
+    (tmp_path / "run.log").write_text(result.stdout)
+    assert result.returncode == 0, result.stdout[-2000:]
+    figures = {}
+    for key, value in FIGURE.findall(result.stdout):
+        try:
+            figures[key] = float(value)
+        except ValueError:
+            pass
+    return figures
+
+
+# pulse_write
+
+def test_the_margin_is_the_ratio_of_the_two_pulses(tmp_path):
+    figures = run_bench("pulse_write", tmp_path)
+    assert figures["writes"] == 1
+    assert figures["margin"] == pytest.approx(2.0, rel=0.02)
+
+
+@pytest.mark.parametrize("ratio", [1.15, 1.25, 2.4, 2.6])
+def test_the_margin_on_either_side_of_each_limit(tmp_path, ratio):
+    figures = run_bench("pulse_write", tmp_path, pgen_rc=f"{ratio}u")
+    margin = figures["margin"]
+    assert margin == pytest.approx(ratio, rel=0.02)
+    inside = 1.2 <= margin <= 2.5
+    assert inside == (1.2 <= ratio <= 2.5)
+
+
+def test_a_pulse_that_does_not_write_gives_no_margin(tmp_path):
+    figures = run_bench("pulse_write", tmp_path, pgen_rc="0.8u")
+    assert figures["writes"] == 0
+    assert figures["margin"] == 0
+
+
+@pytest.mark.parametrize("latch_rc, factor", [("1u", 2), ("2u", 0.5)])
+def test_a_pulse_must_write_both_values(tmp_path, latch_rc, factor):
+    """pgen_1's pulse writes a 1 and not a 0, or the other way round."""
+    figures = run_bench("pulse_write", tmp_path, pgen_rc="1.4u", latch_rc=latch_rc, zero_factor=factor)
+    assert figures["writes"] == 0
+    assert figures["margin"] == 0
+
+
+@pytest.mark.parametrize("slow_latch", [0, 7])
+def test_the_slowest_latch_sets_the_shortest_pulse(tmp_path, slow_latch):
+    figures = run_bench("pulse_write", tmp_path, slow_latch=slow_latch, slow_rc="1.5u")
+    assert figures["writes"] == 1
+    assert figures["margin"] == pytest.approx(2.0 / 1.5, rel=0.02)
+
+
+# min_supply
+
+@pytest.mark.parametrize("floor", [0.395, 0.405, 0.295, 0.305])
+def test_the_lowest_supply_on_either_side_of_each_limit(tmp_path, floor):
+    """The figure lies within the search's 6.25 mV above the supply where the latches stop writing."""
+    figures = run_bench("min_supply", tmp_path, latch_floor=floor)
+    assert floor < figures["dlp_1_vmin_v"] <= floor + 0.00625 + 1e-9
+
+
+def test_a_register_that_works_at_every_supply_tried_stops_at_the_lowest(tmp_path):
+    figures = run_bench("min_supply", tmp_path)
+    assert figures["dlp_1_vmin_v"] == pytest.approx(0.2)
+
+
+def test_a_register_that_fails_at_the_nominal_supply_is_reported_above_it(tmp_path):
+    figures = run_bench("min_supply", tmp_path, latch_floor=0.6)
+    assert figures["dlp_1_vmin_v"] == pytest.approx(0.55)
+
+
+@pytest.mark.parametrize("slow_latch", [0, 7])
+def test_the_weakest_latch_sets_the_lowest_supply(tmp_path, slow_latch):
+    figures = run_bench("min_supply", tmp_path, slow_latch=slow_latch, slow_floor=0.355)
+    assert 0.355 < figures["dlp_1_vmin_v"] <= 0.3625 + 1e-9
+
+
+# race_through, with its toggle count
+
+def count_toggles():
+    spec = importlib.util.spec_from_file_location("count_toggles", ROOT / "benches" / "count_toggles.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("transparent", [0, 1])
+def test_race_through_counts_one_toggle_only_without_a_race(tmp_path, transparent):
+    run_bench("race_through", tmp_path, transparent=transparent, pgen_rc="1u", latch_rc="0.2u")
+    latches = ["qa0"] + [f"qb{k}" for k in range(8)]
+    counts = count_toggles().measure(tmp_path / "race_through.txt", latches)
+    flat = [count for latch in latches for count in counts[latch]]
+    assert len(counts["qa0"]) == 5
+    if transparent:
+        assert count_toggles().worst(flat) != 1
+    else:
+        assert flat == [1] * len(flat)
