@@ -185,9 +185,9 @@ LEF. dlp_1 takes 1.25 times the area of the kit's latch, in ten sites where
 the kit's uses twelve of a site two thirds as tall.
 
 pgen_1's area is the figure pgen_1.area_um2 that ``signoff run
-signoff/detenta.toml --only drc,abutment,lvs,pex,lef,original,logic``
-reported for the layout described below. The kit has no pulse generator to
-set beside it.
+signoff/detenta.toml --only drc,abutment,lvs,pex,lef,original`` reported for
+the layout with five stage pairs described below. The kit has no pulse
+generator to set beside it.
 
 dlp_1's retention VDD is the Monte-Carlo's at its sizing A, from
 ``detenta study --workers 6`` (2000 trials, seed 1). The model gives
@@ -276,57 +276,134 @@ pgen_1
 ======
 
 pgen_1 gives one high pulse on PCLK for each rising edge of CLK, for the GATE
-pins of up to eight dlp_1. CLK runs through four pairs of delay stages, each a
-copy of dlp_1's input clocked inverter with both clock devices on, so that the
-delay tracks the latch's write path over corners. An inverter turns the
+pins of up to eight dlp_1. CLK runs through five pairs of inverting delay
+stages. The first stage of a pair pulls its output down through two 0.42 um
+nMOS in series and up through one 1.05 um pMOS, and the second stage pulls up
+through two 1.05 um pMOS in series and down through one 0.42 um nMOS. The
+rising edge of CLK therefore passes through copies of dlp_1's input stacks
+only, so that the delay tracks the latch's write path over corners, and the
+chain resets through the single devices after CLK falls. An inverter turns the
 delayed clock into late_n, and pulse_n, the NAND of CLK and late_n, is low from
-the rising edge of CLK until late_n falls. The output inverter drives PCLK
-from pulse_n. Every stage has two 1.05 um pMOS and two 0.42 um nMOS in series,
-the NAND has 0.63 um nMOS in series with the CLK device next to pulse_n, and
-the output inverter is drawn as four fingers of 1.05 and 0.42 um, which LVS
-merges into the schematic's 4.2 and 1.68 um devices.
+the rising edge of CLK until late_n falls. The output inverter drives PCLK from
+pulse_n. The NAND has 0.63 um nMOS in series with the CLK device next to
+pulse_n, and the output inverter is drawn as four fingers of 1.05 and 0.42 um,
+which LVS merges into the schematic's 4.2 and 1.68 um devices.
 
-ngspice on the extracted cell with 2 fF on PCLK gives a pulse of 1.35 us at
-tt_0p50 and 5.7 us at ss_0p50, where the schematic alone gives 0.75 and 2.96
-us. The schematic leaves out the diffusion and the wiring of the stage outputs,
-about 1.4 fF of wiring on each. The Verilog model's 3.3 us lies between the
-two corners of the drawn cell, so the logic check reads PCLK while the pulse
-is high at both corners and again after it has ended at both
-(signoff/detenta.toml).
+ngspice on the pex check's netlist, with 2 fF on PCLK and a 20 ns CLK edge,
+gives a pulse of 1.43 us at tt_0p50 and 6.1 us at ss_0p50, measured at half the
+supply, where the schematic alone gives 0.72 and 2.97 us. The schematic leaves
+out the diffusion and the wiring of the stage outputs, 1.2 to 1.4 fF of wiring
+on each. The Verilog model's 3.3 us lies between the two corners of the drawn
+cell, so the logic check reads PCLK while the pulse is high at both corners and
+again after it has ended at both (signoff/detenta.toml).
 
 .. include:: pins/pgen_1.rst
 
-Each stage pair is one diffusion strip in each row, with the first stage's
-output contact at one end, the supply contact that both stages share in the
-middle and the second stage's output at the other end. The first output runs
-along the first pad row to a pad between the second stage's gates. The second
-output reaches the next pair's first gates through a poly pad in the break
-between the strips, and the poly passes under the next pair's first output
-strap. The pad must keep the poly spacing from the gate before it and the li
-spacing from the next contact, so the break is 0.545 um, 25 nm more than the
-diffusion spacing needs, and the pairs repeat every 2.125 um. CLK enters the
-first pair on a pad between its first two gates, under an li bar on the
-second track. The chain is drawn in a loop over PAIRS in
-cells/pgen_1/layout.py. With PAIRS = 3 and the last stage pair removed from
-the schematic, the cell is 22 sites wide and passes lvs.
+Each stage pair is one diffusion strip in each row. Each row has one supply
+contact in the strip, and the columns are placed as follows, measured from the
+first stage's output contact.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - nMOS row
+     - pMOS row
+   * - 0
+     - first stage's output
+     - first stage's output
+   * - 0.215 um
+     - first stage, gate at the output
+     - first stage
+   * - 0.43 um
+     -
+     - VPWR
+   * - 0.575 um
+     - first stage, gate at VGND
+     -
+   * - 0.645 um
+     -
+     - second stage, gate at VPWR
+   * - 0.79 um
+     - VGND
+     -
+   * - 1.005 um
+     - second stage
+     - second stage, gate at the output
+   * - 1.22 um
+     - second stage's output
+     - second stage's output
+
+The gates at 0.575 and 0.645 um cross one row each and lie 70 nm apart, so the
+first stage's gates are joined on the second pad row and the second stage's on the
+fourth, 0.35 um apart. The first output runs along the track at y = 0.85 um,
+below the pad rows, to a pad between the second stage's gates on the fourth pad
+row. The second output reaches the next pair's first gates through a poly pad
+on the second pad row in the break between the strips, and the poly passes
+under the next pair's first output strap. The break is 0.52 um, the diffusion
+spacing, and the pad keeps the li spacing from the next strap, which leaves it
+25 nm short of the poly spacing from the gate before the break. That gate
+therefore steps back by 25 nm between the rows. Its two parts overlap by a gate
+length, because a bare step failed poly.1a in both DRC decks. The pairs repeat
+every 1.74 um. CLK enters the first pair on a pad between its first two gates on
+the second pad row, under an li bar on the second track that holds the pin and
+the mcon of CLK's met1.
 
 late_n's inverter, the output fingers and the NAND share one strip in each
-row, and d7 reaches the inverter through the same kind of pad. The supply
-contacts alternate with PCLK's, and the nMOS diffusion steps up from the
-0.42 um of the last finger to the NAND's 0.63 um at their shared VGND contact,
-with the gates 0.475 um apart as in dlp_1. The first PCLK column is strapped
-through the band, and the second is joined to it by li under both rows of
-contacts, so that pulse_n passes the second column on the fourth pad row on
-its way from the NAND to the fingers' pad. PCLK's pin lies on the link under
-the pMOS contacts, whose ends are placed so that the link is centred on a
-track. The NAND's last contact is 0.34 um from the CLK gate, because pulse_n's
-strap passes beside the CLK pad.
+row, and the last stage's output (d9) reaches the inverter through the same
+kind of pad. The supply contacts alternate with PCLK's, and the nMOS diffusion
+steps up from the 0.42 um of the last finger to the NAND's 0.63 um at their
+shared VGND contact, with the gates 0.475 um apart as in dlp_1. The first PCLK
+column is strapped through the band, and the second is joined to it by li under
+both rows of contacts, so that pulse_n passes the second column on the fourth
+pad row on its way from the NAND to the fingers' pad. PCLK's pin lies on the
+link under the pMOS contacts, whose ends are placed so that the link is centred
+on a track. The NAND's last contact is 0.34 um from the CLK gate, because
+pulse_n's strap passes beside the CLK pad.
 
 Two nets are on met1. CLK runs along the second pad row from its bar to the
 NAND at the far end, and late_n along the third from its strap to the NAND,
 over PCLK's strap. Both stay clear of the pins' access crossings.
 
 Two stages can share only a supply contact, so each pair and the rest of the
-cell are strips of their own. Five strips need 11.975 um with every contact
-0.215 um from its gate, stacked gates 0.36 um apart, 0.52 um breaks and the
-NAND's step. That is 15 nm more than 26 sites, so pgen_1 is 27 sites wide.
+cell are strips of their own. The six strips need 12.40 um from side to side,
+with every contact 0.215 um from its gate, stacked gates 0.36 um apart, 0.52 um
+breaks and the NAND's step. That is 20 nm less than 27 sites. With breaks of
+0.545 um, which the pad needs when the gate before it does not step back, the
+cell would be 28 sites wide.
+
+The chain is drawn in a loop over PAIRS in cells/pgen_1/layout.py. With fewer
+pairs, the last pairs are removed from the schematic and late_n's inverter is
+driven by the last remaining output. The rows below come from ``signoff run
+signoff/detenta.toml --only drc,abutment,lvs,pex,lef,original``, the row of
+five pairs on this cell and the others on copies of it with PAIRS and the
+schematic changed. Every run passed all six checks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - PAIRS
+     - Sites
+     - Size
+     - Area
+     - lvs
+   * - 5
+     - 27
+     - 12.42 by 4.08 um
+     - 50.67 um²
+     - 38 devices and 6 ports match
+   * - 4
+     - 24
+     - 11.04 by 4.08 um
+     - 45.04 um²
+     - 32 devices and 6 ports match
+   * - 3
+     - 20
+     - 9.20 by 4.08 um
+     - 37.54 um²
+     - 26 devices and 6 ports match
+   * - 2
+     - 16
+     - 7.36 by 4.08 um
+     - 30.03 um²
+     - 20 devices and 6 ports match

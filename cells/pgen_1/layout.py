@@ -30,7 +30,7 @@ from detenta.template import (
 )
 
 # delay stage pairs
-PAIRS = 4
+PAIRS = 5
 
 # device widths (nMOS, pMOS), as in pgen_1.spice, with the output stage in FINGERS fingers
 STAGE = (0.42, 1.05)
@@ -42,6 +42,7 @@ FINGERS = 4
 # rules the template leaves out
 LICON_GATE_SPACE = 0.055
 POLY_SPACE = 0.21
+DIFF_SPACE = 0.27
 EDGE_DIFF_CLEARANCE = 0.135
 
 HALF_LI = LICON / 2
@@ -55,28 +56,30 @@ LI_PITCH = LICON + LI_SPACE
 # column pitches along a strip
 CONTACT_TO_GATE = snap(LICON / 2 + LICON_GATE_SPACE + HALF_GATE)
 STACK_PITCH = snap(GATE_LENGTH + POLY_SPACE)
-STAGE_SPAN = snap(2 * CONTACT_TO_GATE + STACK_PITCH)
+PAIR_SPAN = snap(4 * CONTACT_TO_GATE + STACK_PITCH)
 FIRST_CONTACT = snap(EDGE_DIFF_CLEARANCE + DIFF_END)
 STEP_SPREAD = snap(GATE_LENGTH + DIFF_EXTENSION + POLY_DIFF_SPACE)
 
 # Each strip's output reaches the next strip's first gates through a poly pad in the break,
-# under the next output's strap. The pad keeps the poly spacing from the last gate before it,
-# and its li keeps the li spacing from the next contact, so the break is 25 nm wider than the
-# diffusion spacing needs.
-INPUT_PAD_OFFSET = snap(-CONTACT_TO_GATE + HALF_GATE + POLY_SPACE + PAD_HALF_WIDTH)
-BREAK = snap(INPUT_PAD_OFFSET + LI_PITCH)
-PAIR_PITCH = snap(2 * STAGE_SPAN + BREAK)
+# under the next output's strap. The break is the diffusion spacing and the pad's li keeps the
+# li spacing from the next contact. That leaves the pad 25 nm short of the poly spacing from the
+# last gate before it, so the last gate of every pair steps back by LAST_GATE_STEP between the rows.
+BREAK = snap(2 * DIFF_END + DIFF_SPACE)
+INPUT_PAD_OFFSET = snap(BREAK - LI_PITCH)
+LAST_GATE_STEP = snap(HALF_GATE + POLY_SPACE + PAD_HALF_WIDTH - INPUT_PAD_OFFSET - CONTACT_TO_GATE)
+PAIR_PITCH = snap(PAIR_SPAN + BREAK)
 
 # band rows
 ROW_1, ROW_2, ROW_3, ROW_4 = PAD_ROWS
 PMOS_CHANNEL = track_y(7)
+FEED_Y = track_y(2)
 CLK_ROUTE_Y = ROW_2
 LATE_ROUTE_Y = ROW_3
 
-# CLK bar on the second track, between d0's run on the first pad row and the pMOS contacts
+# CLK bar on the second track, from its pad on the second pad row up to the pMOS contacts
 CLK_TRACK = track_x(1)
 CLK_PIN_Y = ROW_4
-CLK_BAR = (snap(ROW_1 + HALF_LI + LI_SPACE), snap(PMOS_CHANNEL + HALF_LI))
+CLK_BAR = (ROW_2, snap(PMOS_CHANNEL + HALF_LI))
 
 # The last contact sits one li pitch from the NAND's CLK gate instead of the usual contact
 # spacing, because pulse_n's strap from it passes the CLK pad.
@@ -109,14 +112,16 @@ def li_below(contact):
 
 
 def pair_columns(origin):
-    """Output, two gates, shared supply, two gates, output."""
-    supply = snap(origin + STAGE_SPAN)
+    """Output, the first stage's gates, the pMOS and nMOS supplies, the second stage's gates, output."""
+    pmos_supply = snap(origin + 2 * CONTACT_TO_GATE)
+    nmos_supply = snap(pmos_supply + STACK_PITCH)
     return {
         "first_output": origin,
         "first_gates": (snap(origin + CONTACT_TO_GATE), snap(origin + CONTACT_TO_GATE + STACK_PITCH)),
-        "supply": supply,
-        "second_gates": (snap(supply + CONTACT_TO_GATE), snap(supply + CONTACT_TO_GATE + STACK_PITCH)),
-        "second_output": snap(supply + STAGE_SPAN),
+        "pmos_supply": pmos_supply,
+        "nmos_supply": nmos_supply,
+        "second_gates": (snap(pmos_supply + CONTACT_TO_GATE), snap(nmos_supply + CONTACT_TO_GATE)),
+        "second_output": snap(origin + PAIR_SPAN),
     }
 
 
@@ -178,32 +183,45 @@ def layout():
     # delay chain
     previous_output = None
     for pair in pairs:
-        first, supply, second = pair["first_output"], pair["supply"], pair["second_output"]
-        first_gates, second_gates = pair["first_gates"], pair["second_gates"]
+        first, second = pair["first_output"], pair["second_output"]
+        first_gate, nmos_stack_gate = pair["first_gates"]
+        pmos_stack_gate, last_gate = pair["second_gates"]
         for span in (n_stage, p_stage):
             cell.diffusion(first - DIFF_END, second + DIFF_END, *span)
-        for x in first_gates + second_gates:
-            cell.gate(x, n_bottom, p_top)
 
-        cell.diff_contact(supply, *n_stage, li_to=0.0)
-        cell.diff_contact(supply, *p_stage, li_to=HEIGHT)
+        # The gates that cross one row only are 70 nm apart, so each ends on a pad row of its
+        # own, the second and the fourth, to keep the poly spacing between them.
+        cell.gate(first_gate, n_bottom, p_top)
+        cell.gate(nmos_stack_gate, n_bottom, ROW_2)
+        cell.gate(pmos_stack_gate, ROW_4, p_top)
+
+        # The last gate steps back from the break above the nMOS endcap. Its parts overlap by a
+        # gate length, because a bare step narrows the poly below its width across the corner.
+        step_y = snap(n_stage[1] + POLY_ENDCAP)
+        cell.gate(last_gate, n_bottom, snap(step_y + GATE_LENGTH))
+        cell.gate(snap(last_gate - LAST_GATE_STEP), step_y, ROW_4)
+        cell.gate(last_gate, ROW_4, p_top)
+
+        cell.diff_contact(pair["nmos_supply"], *n_stage, li_to=0.0)
+        cell.diff_contact(pair["pmos_supply"], *p_stage, li_to=HEIGHT)
         strap(first, cell.diff_contact(first, *n_stage), cell.diff_contact(first, *p_stage))
         strap(second, cell.diff_contact(second, *n_stage), cell.diff_contact(second, *p_stage))
 
-        # first stage: CLK's bar on the first pair, the previous pair's output after it
+        # first stage: CLK's pad on the first pair, the previous pair's output after it
         if previous_output is None:
-            cell.poly_pad(CLK_TRACK, ROW_3)
-            gate_strip(*first_gates, ROW_3)
+            cell.poly_pad(CLK_TRACK, ROW_2)
+            gate_strip(first_gate, nmos_stack_gate, ROW_2)
             cell.li(CLK_TRACK - HALF_LI, CLK_BAR[0], CLK_TRACK + HALF_LI, CLK_BAR[1])
         else:
-            input_pad(previous_output, first_gates[1])
+            input_pad(previous_output, nmos_stack_gate)
 
-        # second stage: pad between its gates, fed from the first output along the first pad row
-        pad = snap((second_gates[0] + second_gates[1]) / 2)
-        cell.poly_pad(pad, ROW_2)
-        gate_strip(*second_gates, ROW_2)
-        cell.li(first - HALF_LI, ROW_1 - HALF_LI, pad + HALF_LI, ROW_1 + HALF_LI)
-        cell.li(pad - HALF_LI, ROW_1, pad + HALF_LI, ROW_2)
+        # second stage: pad between its gates on the fourth pad row, fed from the first output
+        # along a track below the pad rows, which passes under CLK's pad on the first pair
+        pad = snap((pmos_stack_gate + last_gate) / 2)
+        cell.poly_pad(pad, ROW_4)
+        gate_strip(pmos_stack_gate, last_gate, ROW_4)
+        cell.li(first - HALF_LI, FEED_Y - HALF_LI, pad + HALF_LI, FEED_Y + HALF_LI)
+        cell.li(pad - HALF_LI, FEED_Y, pad + HALF_LI, ROW_4)
         previous_output = second
 
     # tail diffusion: the nMOS strip steps up between the last finger and the NAND
@@ -230,7 +248,7 @@ def layout():
     # would end 0.135 um from VGND's li, inside the li spacing.
     pulse_n_n = cell.diff_contact(end, *one_licon(nmos(NAND[0])))
 
-    # d7 into late_n's inverter
+    # the last stage's output into late_n's inverter
     input_pad(last_output, inverter)
 
     # output fingers: gates joined along the fourth pad row, with pulse_n's pad between the PCLK columns
