@@ -21,7 +21,7 @@ set num_threads=1
 
 * the state lives in the const plot, which every transient can read and write
 setplot const
-let supply = 0.5
+let supply = 0.45
 let high = 0
 let low = 0
 let passes = 0
@@ -34,7 +34,8 @@ let largest = 0
 * A trial at one supply: rising edges at 2, 32.52 and 63.04 us capture 0, 1 and 0, and D moves to the
 * next value on each falling edge. Q is read just before the next rising edge, a full period later.
 * The sources follow the supply, so no input drives a latch above its own rail.
-* The supply walks down from 0.50 V in 50 mV steps to the first failure, then three bisections follow.
+* The supply walks down from 0.45 V in 50 mV steps to the first failure, then three bisections follow.
+* A register that fails at 0.45 V is tried at 0.50 V, and the bisection runs between the two.
 * Gate delays grow about e-fold for every 60 mV less supply, and the largest time step follows them.
 while tries < 12
   let largest = 40n*exp((0.5 - supply)/0.06)
@@ -73,15 +74,20 @@ while tries < 12
       let tries = 12
     end
   else
-    if passes = 1
-      let supply = supply - 0.05
-      if supply < 0.199
-        let tries = 12
+    if passing > 0
+      if failing > 0
+        let bisecting = 1
+        let supply = (passing + failing)/2
+      else
+        let supply = supply - 0.05
+        if supply < 0.199
+          let tries = 12
+        end
       end
     else
-      let bisecting = 1
-      let supply = (passing + failing)/2
-      if passing = 0
+      if supply < 0.49
+        let supply = 0.5
+      else
         let tries = 12
       end
     end

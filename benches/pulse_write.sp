@@ -75,7 +75,7 @@ let d2r = 0
 
 * one rising clock edge gives the time unit, the rough width of the pulse
 alter @vclk[pwl] = [ 0 0 1u 0 1.1u $&supply ]
-tran 100n 20u
+tran 100n 100u
 meas tran rough trig v(gate) val=$&half rise=1 targ v(gate) val=$&half fall=1
 let unit = rough
 
@@ -122,6 +122,8 @@ foreach k 0 1 2 3 4 5 6 7
 end
 
 * the copy drives the same latches: set 0, write 1 with the trial width, set 1, write 0 with it
+* Each latch is read 2.9 units after the trial pulse ends, as after pgen_1's own pulses, because a
+* latch written near its limit takes microseconds to regenerate at ss.
 alter vclk dc = 0
 alter @vclk[pwl] = [ 0 0 1 0 ]
 alter rpgen = 1e15
@@ -133,26 +135,24 @@ let e2 = 2.5*unit
 let e2r = e2 + ramp
 let e3 = 3.5*unit
 let e3r = e3 + ramp
-let e5 = 6.5*unit
+let e5 = 8*unit
 let e5r = e5 + ramp
-let e6 = 8.5*unit
+let e6 = 10*unit
 let e6r = e6 + ramp
-let e4 = 9.5*unit
+let e4 = 11*unit
 let e4r = e4 + ramp
 let d1 = 3*unit
 let d1r = d1 + ramp
-let d2 = 9*unit
+let d2 = 10.5*unit
 let d2r = d2 + ramp
 alter @vd[pwl] = [ 0 0 $&d1 0 $&d1r $&supply $&d2 $&supply $&d2r 0 ]
 let step = unit/25
-let stop = 12.5*unit
-let at_1 = 6.4*unit
-let at_0 = 12.4*unit
+let stop = 15.5*unit
 let lower = 0.3*pulse_width
 let upper = 1.25*pulse_width
 
 * the trial at the upper end first, then a bisection
-while tries < 9
+while tries < 8
   if tries = 0
     let trial = upper
   else
@@ -162,6 +162,8 @@ while tries < 9
   let t_end = at_2 + ramp
   let b_end = e4 + trial
   let b_endr = b_end + ramp
+  let at_1 = t_end + 2.9*unit
+  let at_0 = b_endr + 2.9*unit
   alter @vsource[pwl] = [ 0 0 $&e1 0 $&e1r $&supply $&e2 $&supply $&e2r 0 $&e3 0 $&e3r $&supply $&at_2 $&supply $&t_end 0 $&e5 0 $&e5r $&supply $&e6 $&supply $&e6r 0 $&e4 0 $&e4r $&supply $&b_end $&supply $&b_endr 0 ]
   tran $&step $&stop
   let written = 1
@@ -182,7 +184,7 @@ while tries < 9
   else
     let lower = trial
     if tries = 0
-      let tries = 9
+      let tries = 8
     end
   end
   let tries = tries + 1

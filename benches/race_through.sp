@@ -33,14 +33,14 @@ XMn Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 vdd VPWR 0 {vdd}
 vss VGND 0 0
 
-* five rising edges 20 us apart, CLK high for 10 us
-vclk clk 0 pulse(0 {vdd} 1u 100n 100n 9.9u 20u)
+* four rising edges 15 us apart, CLK high for 7.5 us
+vclk clk 0 pulse(0 {vdd} 1u 100n 100n 7.4u 15u)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 50n 100u
+tran 50n 60u
 wrdata race_through.txt v(VPWR) v(clk) v(qa0) v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7)
 .endc
 .end

@@ -7,10 +7,13 @@ ordinary operation, for limits, errors and mode changes, and for budgets. The
 findings are listed in "Design review of the first-release plan" as R1 to R15.
 The table below is our record of them, with the fix that the plan adopted and
 the test or run that covers each one. Built so far are the template and the
-tap_1 and dlp_1 layouts, whose DRC, LVS, extraction, LEF, abutment and
-originality are judged by ``signoff run signoff/detenta.toml``, the retention
-model with its Monte-Carlo and the sizing study, and the CI script (.ci/run). Where the cover is not built yet, the row names the pending
-key that holds it, and CI prints the pending list at the end of each run.
+tap_1, dlp_1 and pgen_1 layouts, whose DRC, LVS, extraction, LEF, abutment and
+originality are judged by ``signoff run signoff/detenta.toml``, the benches of
+the rows pulse_write, race_through and min_supply_dlp_1, the retention model
+with its Monte-Carlo and the sizing study, and the CI script (.ci/run). Where
+the cover is not built yet, or a row it names is not met, the row names the
+pending key that holds it, and CI prints the pending list at the end of each
+run.
 
 First review
 ============
@@ -29,10 +32,10 @@ First review
        alone, so the pulse of pgen_1 would not be simulated at ss.
      - high
      - Every sampled row names tt_0p50 and ss_0p50, as the locked limits do.
-     - The sign-off report lists both corners for each sampled row. The
-       limits are in place, but the benches are not built yet
-       (``release:cell:pgen_1``, ``release:cell:dftspc_1``,
-       ``release:cell:dfsp_1``).
+     - The sign-off report lists both corners for each sampled row:
+       pulse_write, race_through and min_supply_dlp_1 run 30 samples at
+       tt_0p50 and at ss_0p50. The rows of dftspc_1 and dfsp_1 wait for
+       their cells (``release:cell:dftspc_1``, ``release:cell:dfsp_1``).
    * - R2
      - The block sign-off needs a fast corner with minimum RC, and CI built
        Liberty for tt and ss only. The block run would fail on every change,
@@ -98,8 +101,9 @@ First review
        captures on the rising clock, kept apart from the cell models. The
        transistor-level race-through row and the hold check at ff back it.
      - race_through, and the bench, gate-level simulation and slack checks of
-       the block sign-off. Not built yet (``release:cell:pgen_1``,
-       ``release:make_block``).
+       the block sign-off. The race_through row runs and fails at both
+       corners with 3 to 8 toggles per edge (``detenta:spec:race_through``),
+       and the block is not built yet (``release:make_block``).
    * - R8
      - CI ran the targets that copy fresh views over lef/ and lib/, so the
        rebuilt check compared each view with itself and a stale LEF passed.
@@ -119,9 +123,13 @@ First review
      - medium
      - Delay stages loaded like the write path of the latch, so that the pulse
        tracks it, non-inverting stage pairs, and a row bounded on both sides.
-     - pulse_write at tt_0p50 and ss_0p50, which the shortened-chain fault
-       must fail at both. Not built yet (``release:cell:pgen_1``,
-       ``release:fault:short_chain``).
+     - pulse_write at tt_0p50 and ss_0p50, with the planted fault
+       short_chain (one pair less). pgen_1's pairs are non-inverting and each
+       edge of the pulse passes through copies of the latch's input stacks.
+       The row misses at both corners from mismatch spread
+       (``detenta:spec:pulse_write``), so the sign-off cannot count the fault
+       as caught (``detenta:faults:short_chain``). With one pair less the
+       row falls to 1.19 at tt and 0.97 at ss.
    * - R10
      - For two equal inverters, exchanging H with L (and H' with L') in
        Eq. (26) leaves the yield unchanged, so a test on a symmetric case
@@ -253,7 +261,10 @@ the part must keep and the pending key that holds it.
      - The min_supply_dlp_1 bench clocks pgen_1 with the slowest clock and
        lets its output drive eight dlp_1. All eight must capture and hold
        both values. The stretch row at 0.30 V shares the bench.
-     - Not built yet (``release:spec:min_supply_dlp_1_with_pgen``)
+     - Built. min_supply clocks one pgen_1 driving eight dlp_1 and judges
+       all eight. It meets 0.40 V at tt (0.350 to 0.375 V) and misses at ss
+       (0.4375 to 0.469 V), where the slowest latch needs more than the
+       clock's 15.26 us high phase (``detenta:spec:min_supply_dlp_1``).
    * - 3
      - pulse_write compares the pulse of pgen_1 with the shortest writing
        pulse, which the simple bench finds with an ideal source of full swing
@@ -270,7 +281,10 @@ the part must keep and the pending key that holds it.
        width, and both widths are measured at the same level. The pulse of
        pgen_1 itself must also write both values into all eight latches in
        all samples.
-     - Not built yet (``release:spec:pulse_write_pgen_load``)
+     - Built. The copy in the pulse_write deck is pgen_1's pulse gate and
+       output stage, and it drives the same eight latches as pgen_1, whose
+       own pulse must write both values into all eight. Both widths are
+       measured at half supply on the GATE net.
    * - 4
      - The retention VDD of a trial is the worse of its two values. In a
        balanced latch, mismatch that hurts one value helps the other, so the
@@ -309,7 +323,9 @@ the part must keep and the pending key that holds it.
      - race_through runs with one and with eight dlp_1 on one pgen_1, each
        latch with its own inverter from Q to D, and reports the worst toggle
        count of any latch on any edge.
-     - Not built yet (``release:spec:race_through_eight``)
+     - Built. race_through has one pgen_1 with one dlp_1 and another with
+       eight, and reports the count furthest from one. It misses at both
+       corners, with one latch as with eight (``detenta:spec:race_through``).
    * - 6
      - The plan writes switching energy in fJ next to capacitance in pF.
        Liberty has no energy unit and reads internal_power in

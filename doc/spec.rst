@@ -6,8 +6,8 @@ detenta is a 12-track standard-cell library for SKY130 whose cells run from a
 single 0.50 V supply (VPWR against VGND). The targets on this page are binding
 for the first release. The rows that the sign-off command judges are carried
 by the locked limits of the sign-off configuration, under the row names given
-in the tables below. No figure on this page has been measured by a run of this
-repository yet.
+in the tables below. The targets are given first, and the figures that the
+sign-off has measured so far follow in section Results.
 
 Supply and corners
 ==================
@@ -240,3 +240,42 @@ retained at a given VDD when it keeps both values.
        moment is used because values kept down to 0.10 V pile up there and
        make the sample far from normal.
      - ``make mc-check`` in ``make test``, against reports/retention_study.json
+
+Results
+=======
+
+Each sampled row's worst figure per corner, from ``signoff run
+signoff/detenta.toml`` on 2026-12-21 (30 samples per corner, extracted
+netlists, pgen_1 with three stage pairs). The document Pulsed register gives
+the range of every row and the reason for each miss, and each miss stands on
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - Row
+     - Limit
+     - Worst at tt_0p50
+     - Worst at ss_0p50
+   * - pulse_write
+     - 1.2 to 2.5
+     - 3.22 (sample 8), missed
+     - 4.10 (sample 14) and 1.16 (sample 23), missed
+   * - race_through
+     - exactly 1
+     - 7 (sample 19), missed
+     - 8 (sample 23), missed
+   * - min_supply_dlp_1
+     - at most 0.40 V
+     - 0.375 V (sample 21), met
+     - 0.469 V (sample 14), missed
+   * - min_supply_dlp_1_stretch
+     - at most 0.30 V
+     - 0.375 V (sample 21), missed
+     - 0.469 V (sample 14), missed
+   * - dynamic_hold, min_supply_dftspc_1, min_supply_dfsp_1 and their
+       stretch rows
+     -
+     - not built
+     - not built

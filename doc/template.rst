@@ -171,9 +171,9 @@ Cells
      - 15.01 um²
      - 0.2183 / 0.2386 V
    * - pgen_1
-     - 27
-     - 12.42 by 4.08 um
-     - 50.67 um²
+     - 20
+     - 9.20 by 4.08 um
+     - 37.54 um²
      -
      -
      -
@@ -184,10 +184,9 @@ with sizing A, and the kit's come from the SIZE lines of its sky130_fd_sc_hd
 LEF. dlp_1 takes 1.25 times the area of the kit's latch, in ten sites where
 the kit's uses twelve of a site two thirds as tall.
 
-pgen_1's area is the figure pgen_1.area_um2 that ``signoff run
-signoff/detenta.toml --only drc,abutment,lvs,pex,lef,original`` reported for
-the layout with five stage pairs described below. The kit has no pulse
-generator to set beside it.
+pgen_1's area is the figure pgen_1.area_um2 that the whole ``signoff run
+signoff/detenta.toml`` reported on 2026-12-21 for the layout with three stage
+pairs described below. The kit has no pulse generator to set beside it.
 
 dlp_1's retention VDD is the Monte-Carlo's at its sizing A, from
 ``detenta study --workers 6`` (2000 trials, seed 1). The model gives
@@ -276,7 +275,7 @@ pgen_1
 ======
 
 pgen_1 gives one high pulse on PCLK for each rising edge of CLK, for the GATE
-pins of up to eight dlp_1. CLK runs through five pairs of inverting delay
+pins of up to eight dlp_1. CLK runs through three pairs of inverting delay
 stages. The first stage of a pair pulls its output down through two 0.42 um
 nMOS in series and up through one 1.05 um pMOS, and the second stage pulls up
 through two 1.05 um pMOS in series and down through one 0.42 um nMOS. The
@@ -289,13 +288,8 @@ pulse_n. The NAND has 0.63 um nMOS in series with the CLK device next to
 pulse_n, and the output inverter is drawn as four fingers of 1.05 and 0.42 um,
 which LVS merges into the schematic's 4.2 and 1.68 um devices.
 
-ngspice on the pex check's netlist, with 2 fF on PCLK and a 20 ns CLK edge,
-gives a pulse of 1.43 us at tt_0p50 and 6.1 us at ss_0p50, measured at half the
-supply, where the schematic alone gives 0.72 and 2.97 us. The schematic leaves
-out the diffusion and the wiring of the stage outputs, 1.2 to 1.4 fF of wiring
-on each. The Verilog model's 3.3 us lies between the two corners of the drawn
-cell, so the logic check reads PCLK while the pulse is high at both corners and
-again after it has ended at both (signoff/detenta.toml).
+The pulse's width, its reasons and the benches that judge it are described in
+the document Pulsed register.
 
 .. include:: pins/pgen_1.rst
 
@@ -350,7 +344,7 @@ the second pad row, under an li bar on the second track that holds the pin and
 the mcon of CLK's met1.
 
 late_n's inverter, the output fingers and the NAND share one strip in each
-row, and the last stage's output (d9) reaches the inverter through the same
+row, and the last stage's output (d5) reaches the inverter through the same
 kind of pad. The supply contacts alternate with PCLK's, and the nMOS diffusion
 steps up from the 0.42 um of the last finger to the NAND's 0.63 um at their
 shared VGND contact, with the gates 0.475 um apart as in dlp_1. The first PCLK
@@ -366,18 +360,14 @@ NAND at the far end, and late_n along the third from its strap to the NAND,
 over PCLK's strap. Both stay clear of the pins' access crossings.
 
 Two stages can share only a supply contact, so each pair and the rest of the
-cell are strips of their own. The six strips need 12.40 um from side to side,
-with every contact 0.215 um from its gate, stacked gates 0.36 um apart, 0.52 um
-breaks and the NAND's step. That is 20 nm less than 27 sites. With breaks of
-0.545 um, which the pad needs when the gate before it does not step back, the
-cell would be 28 sites wide.
+cell are strips of their own, four in all, and the cell is 20 sites wide.
 
 The chain is drawn in a loop over PAIRS in cells/pgen_1/layout.py. With fewer
 pairs, the last pairs are removed from the schematic and late_n's inverter is
 driven by the last remaining output. The rows below come from ``signoff run
-signoff/detenta.toml --only drc,abutment,lvs,pex,lef,original``, the row of
-five pairs on this cell and the others on copies of it with PAIRS and the
-schematic changed. Every run passed all six checks.
+signoff/detenta.toml --only drc,abutment,lvs,pex,lef,original``, each on a copy
+of the cell with PAIRS and the schematic changed, before the pair count was
+chosen. Every run passed all six checks. pgen_1 is drawn with three pairs.
 
 .. list-table::
    :header-rows: 1

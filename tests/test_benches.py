@@ -12,7 +12,7 @@ STANDINS = CASES / "benches" / "standins.spice"
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)", re.MULTILINE)
 
 # defaults: pgen_1's pulse twice as wide as the shortest writing pulse, and latches that write at any supply
-DEFAULTS = {"pgen_rc": "2u", "latch_rc": "1u", "latch_floor": "0", "zero_factor": "1", "transparent": "0",
+DEFAULTS = {"pgen_rc": "2u", "latch_rc": "1u", "latch_floor": "0", "zero_factor": "1", "regen_speed": "20", "transparent": "0",
             "slow_rc": "1u", "slow_floor": "0"}
 
 
@@ -77,6 +77,12 @@ def test_a_pulse_that_does_not_write_gives_no_margin(tmp_path):
     assert figures["margin"] == 0
 
 
+def test_both_pulses_give_a_slow_latch_the_same_time_to_settle(tmp_path):
+    """A latch written near its limit regenerates slowly, and is read as long after either pulse."""
+    figures = run_bench("pulse_write", tmp_path, regen_speed="0.7")
+    assert figures["margin"] == pytest.approx(2.0, rel=0.03)
+
+
 @pytest.mark.parametrize("latch_rc, factor", [("1u", 2), ("2u", 0.5)])
 def test_a_pulse_must_write_both_values(tmp_path, latch_rc, factor):
     """pgen_1's pulse writes a 1 and not a 0, or the other way round."""
@@ -94,7 +100,7 @@ def test_the_slowest_latch_sets_the_shortest_pulse(tmp_path, slow_latch):
 
 # min_supply
 
-@pytest.mark.parametrize("floor", [0.395, 0.405, 0.295, 0.305])
+@pytest.mark.parametrize("floor", [0.395, 0.405, 0.295, 0.305, 0.47])
 def test_the_lowest_supply_on_either_side_of_each_limit(tmp_path, floor):
     """The figure lies within the search's 6.25 mV above the supply where the latches stop writing."""
     figures = run_bench("min_supply", tmp_path, latch_floor=floor)
@@ -132,7 +138,7 @@ def test_race_through_counts_one_toggle_only_without_a_race(tmp_path, transparen
     latches = ["qa0"] + [f"qb{k}" for k in range(8)]
     counts = count_toggles().measure(tmp_path / "race_through.txt", latches)
     flat = [count for latch in latches for count in counts[latch]]
-    assert len(counts["qa0"]) == 5
+    assert len(counts["qa0"]) == 4
     if transparent:
         assert count_toggles().worst(flat) != 1
     else:

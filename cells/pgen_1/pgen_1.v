@@ -11,7 +11,7 @@ module pgen_1 (
     output PCLK
 );
     // the extracted cell's pulse at ss_0p50, in ns
-    parameter WIDTH = 3300;
+    parameter WIDTH = 3960;
 
     // CLK through a transport delay, as the chain passes every edge
     reg late = 1'b0;

@@ -6,7 +6,7 @@
 * A 0 is written through latch_rc times zero_factor. Q follows the storage node through a second node that
 * moves only while GATE is low, unless transparent is 1, so that a latch fed back through an inverter
 * toggles once per pulse, or races while transparent.
-* With GATE low the node regenerates to the rail it is nearer.
+* With GATE low the node regenerates to the rail it is nearer, with a time constant of latch_rc/regen_speed.
 
 .subckt pgen_1 CLK VGND VNB VPB VPWR PCLK
 cdelay late VGND 1p
@@ -16,7 +16,7 @@ bout PCLK VGND V = (V(CLK,VGND) > 0.5*V(VPWR,VGND)) && (V(late,VGND) < 0.5*V(VPW
 
 .subckt dlp_1 D GATE VGND VNB VPB VPWR Q
 cstore s VGND 1p
-bwrite VGND s I = ((V(GATE,VGND) > 0.5*V(VPWR,VGND)) && (V(VPWR,VGND) > {latch_floor})) ? (V(D,VGND) - V(s,VGND))*1p/({latch_rc}*(V(D,VGND) > V(s,VGND) ? 1 : {zero_factor})) : ((V(s,VGND) > 0.5*V(VPWR,VGND)) ? V(VPWR,VGND) - V(s,VGND) : -V(s,VGND))*1p/({latch_rc}/20)
+bwrite VGND s I = ((V(GATE,VGND) > 0.5*V(VPWR,VGND)) && (V(VPWR,VGND) > {latch_floor})) ? (V(D,VGND) - V(s,VGND))*1p/({latch_rc}*(V(D,VGND) > V(s,VGND) ? 1 : {zero_factor})) : ((V(s,VGND) > 0.5*V(VPWR,VGND)) ? V(VPWR,VGND) - V(s,VGND) : -V(s,VGND))*1p/({latch_rc}/{regen_speed})
 cfollow h VGND 1p
 bfollow VGND h I = ((V(GATE,VGND) < 0.5*V(VPWR,VGND)) || ({transparent} > 0)) ? (V(s,VGND) - V(h,VGND))*1p/({latch_rc}/20) : 0
 eout Q VGND h VGND 1

@@ -1,0 +1,280 @@
+================
+Pulsed register
+================
+
+Bits 0 to 5 of the accumulator are stored in dlp_1 latches that are opened by
+a short pulse. One pgen_1 makes a high pulse on PCLK for each rising edge of
+CLK and drives the GATE pins of up to eight dlp_1, so the pair behaves as a
+rising-edge register whose hold time is the pulse width. The pulse must be
+wide enough to write every latch, and no wider, because a wider pulse only
+adds hold time.
+
+pgen_1
+======
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - clock; each rising edge starts one pulse
+   * - PCLK
+     - output
+     - the pulse, high from shortly after CLK rises until the delay chain
+       has passed the edge, and never longer than CLK is high
+   * - VPWR, VGND, VPB, VNB
+     - inout
+     - supply and bodies, as in every detenta cell
+
+CLK passes through a chain of non-inverting stage pairs, then an inverter
+(late_n), and a NAND2 of CLK and late_n gives pulse_n, which a four-finger
+inverter drives onto PCLK. The pulse therefore lasts from CLK rising until
+late_n falls, and ends early if CLK falls first.
+
+The latch is written through its input clocked inverter, an nMOS stack of
+two 0.42 um devices for one value and a pMOS stack of two 1.05 um devices
+for the other. The n/p current ratio moves from 1.9 at ss to 3.7 at ff, so a
+chain of plain inverters that covers the write time at one corner gives a
+runt at another. Each edge of the pulse's own path through the chain
+therefore passes through a copy of one of these stacks. In a pair, the first
+stage pulls down through two 0.42 um nMOS in series and the second pulls up
+through two 1.05 um pMOS in series, and the first stage's output is loaded by
+the same 2.52 um of gate as the latch's storage node. The opposite edges,
+which only return the chain to rest after CLK falls, go through single
+devices. The chain resets about twice as fast as it delays, so at low supply
+it is back at rest before the next rising edge of a 30.52 us clock.
+
+Removing a pair never flips the pulse's polarity. A chain one pair shorter
+than pgen_1's fails to write every latch in some samples at both corners
+(planted fault short_chain below).
+
+The output stage is sized for eight GATE loads and their wiring: a pMOS of
+4.2 um and an nMOS of 1.68 um, drawn as four fingers.
+
+The Verilog model (cells/pgen_1/pgen_1.v) raises PCLK on each rising CLK and
+drops it WIDTH ns later or when CLK falls, whichever comes first. WIDTH is
+the pulse of the extracted cell at ss_0p50 (table below).
+
+Should the latches lose their GATE inverter?
+============================================
+
+dlp_1 makes gate_n from GATE with an inverter of its own. pgen_1 could send
+both phases instead, which takes two devices out of every latch and puts a
+second output stage and a second clock net in their place. We keep the local
+inverter unless the complementary pulse saves both area and energy over
+eight latches. The study (reports/gate_complement.md, decks in
+studies/gate_complement) compared the two on schematics without mismatch,
+with 0.2 fF/um of wiring on every clock net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Eight latches and their generator
+     - Local inverter
+     - Complementary pulse
+   * - Area, sites (estimated for the complementary cells)
+     - 107
+     - 104 or 105
+   * - Clock energy per cycle, tt (D low)
+     - 18.56 fJ
+     - 17.77 fJ
+   * - Clock energy per cycle, ss (D low)
+     - 17.75 fJ
+     - 17.06 fJ
+   * - Generator's pulse, tt and ss
+     - 736 and 3048 ns
+     - 813 and 3443 ns
+
+The energy saving is about 4 % with eight latches and 2 % with six, and
+would be lost if the second clock net were a few micrometres longer than the
+first. The area saving rests on a 9-site latch whose GATE_N pin is not drawn
+and on a generator counted to within a site, and with six latches it is 0 or
+1 site. The study does not show an area saving, so the local inverter stays.
+The complementary pulse would also be 10 to 13 % wider, which adds hold
+time, and every bank would need a second clock net. The figures are for the
+five-pair chain that pgen_1 had when the study ran, which both sides share.
+
+Benches
+=======
+
+Each row of the specification that concerns this register has a SPICE deck
+in benches/, named as the bench that the row's figure names. The sign-off
+runs every deck on the extracted netlists, at tt_0p50 and ss_0p50, for 30
+mismatch samples. Every deck searches inside one ngspice process with
+``alter`` on its sources, so a sample keeps its mismatch through the search
+and the models are loaded once.
+
+pulse_write
+-----------
+
+pgen_1 drives eight dlp_1. A copy of pgen_1's pulse gate and output stage
+(the subcircuit pulse_copy in the deck, device for device, with the gate's
+delayed input tied high) drives the same eight latches, and two resistors
+switch GATE between the two drivers, so both pulses are judged on latches
+with the same mismatch. Both pulses are measured at half supply on the GATE
+net.
+
+1. One rising CLK edge gives the pulse's rough width, the time unit of the
+   rest of the run.
+2. Three rising CLK edges, four units apart, capture 0, 1 and 0. Every latch
+   must hold each value one unit before the next edge. The second pulse is
+   pgen_1's width.
+3. The copy's source writes 0, then a pulse of trial width writes 1, a wide
+   pulse writes 1 again, and a pulse of trial width writes 0. The trial
+   starts at 1.25 times pgen_1's width, and seven bisections between 0.3 and
+   1.25 times it follow. The copy's width at the shortest trial that writes
+   both values into all eight latches is the shortest writing pulse.
+
+Every latch is read 2.9 units after the end of the pulse that wrote it, for
+pgen_1's pulses and the copy's alike, because a latch written near its limit
+takes microseconds to regenerate at ss.
+
+The figure margin is pgen_1's width over the shortest writing pulse. It is 0
+when pgen_1's own pulse fails to write both values into all eight latches,
+or when the copy does not write even at 1.25 times that width. The search
+resolution is 0.74 % of pgen_1's width, so the printed margin lies at most
+2 % below the true one at the upper limit of 2.5. The copy is a schematic
+without wiring, and the GATE net lacks PCLK's 1.2 fF of wiring while the
+copy drives it. The first transient holds CLK high for 99 us, so the deck
+also runs at 0.40 V and ss, where the pulse lasts 32.5 us.
+
+race_through
+------------
+
+One pgen_1 drives one dlp_1, another drives eight, and every latch has its
+own minimum inverter from Q to D (feedback_inverter in the deck). CLK rises
+four times, 15 us apart, and stays high for 7.5 us. The deck writes the waveforms, and
+benches/count_toggles.py counts, for every latch and every clock period, the
+full swings of Q between 30 % and 70 % of the supply. A swing that stops
+between the two never counts. The figure toggles_per_edge is the count
+furthest from one, the larger where two are as far.
+
+min_supply
+----------
+
+pgen_1 drives eight dlp_1 from a clock of 30.52 us period, and D moves on
+each falling CLK edge. Three rising edges capture 0, 1 and 0, and every
+latch must hold each value for a whole period. The supply, CLK and D start
+at 0.45 V and walk down in steps of 50 mV to the first supply where a latch
+fails, then three bisections follow. A register that fails at 0.45 V is
+tried at 0.50 V, and the bisection runs between the two. The figure dlp_1_vmin_v is the lowest
+passing supply found, to 6.25 mV. A register that fails at 0.50 V is
+reported at 0.55 V, and one that passes at 0.20 V stops there. The largest
+time step follows the supply (40 ns at 0.50 V, e-fold for every 60 mV less),
+because every delay grows about that fast.
+
+Tests
+-----
+
+tests/test_benches.py runs the decks of pulse_write, race_through and
+min_supply on behavioural stand-ins for pgen_1 and dlp_1
+(tests/cases/benches/standins.spice), whose pulse, shortest writing pulse
+and lowest working supply are set by parameters. The tests take a ratio just
+inside and just past each limit of pulse_write, a pulse that writes only one
+value, a supply just above and just below 0.40 V and 0.30 V, and a slow
+latch in the first and in the last place. tests/test_count_toggles.py holds
+the toggle count against made-up waveforms with known counts, and against
+missing and garbled files, which must fail.
+
+Results
+=======
+
+The sign-off judges the three rows on the 30 mismatch samples of each
+corner. The figures below are from ``signoff run signoff/detenta.toml`` on
+2026-12-21, with pgen_1 drawn with three stage pairs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt_0p50
+     - ss_0p50
+   * - pulse_write
+     - 1.2 to 2.5
+     - 1.47 to 3.22, 11 samples above
+     - 1.16 to 4.10, 1 below and 11 above
+   * - race_through
+     - exactly 1
+     - 3 to 7 toggles
+     - 3 to 8 toggles
+   * - min_supply_dlp_1
+     - at most 0.40 V
+     - 0.350 to 0.375 V, every sample passes
+     - 0.4375 to 0.469 V
+   * - min_supply_dlp_1_stretch
+     - at most 0.30 V
+     - 0.350 to 0.375 V
+     - 0.4375 to 0.469 V
+
+pgen_1's own pulse writes 0, 1 and 0 into all eight latches in every sample
+at both corners. All three rows miss, and the misses stand on the pending
+list with these figures.
+
+Pulse write
+-----------
+
+Without mismatch (``signoff sim signoff/detenta.toml pulse_write --samples
+0``) the pulse is 0.92 us at tt and 3.96 us at ss, the shortest writing pulse
+0.31 and 1.18 us, and the margin 2.98 and 3.35. The 30 samples
+(``signoff sim signoff/detenta.toml pulse_write --corner CORNER``, which
+prints the range of every figure) spread much further:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_0p50
+     - ss_0p50
+   * - pgen_1's pulse
+     - 0.78 to 1.22 us (1.56 times)
+     - 3.06 to 6.32 us (2.07 times)
+   * - shortest writing pulse, worst of eight latches
+     - 0.34 to 0.59 us (1.72 times)
+     - 1.39 to 3.53 us (2.53 times)
+
+The row asks every sample to lie between 1.2 and 2.5, a window 2.08 times
+wide. At ss the shortest writing pulse alone spreads 2.53 times, so even a
+pulse of fixed width would leave samples outside, and pgen_1's own devices
+spread the pulse as much again. At 0.5 V both devices work near threshold,
+where a threshold shift of one sigma (21.7 mV for a 0.42 um nfet_01v8_lvt)
+changes a current by about 1.8 times. The worst of eight latches is set by
+its input stack, two 0.42 um nMOS in series for one value and the GATE
+inverter's 0.42 um nMOS and the pMOS stack for the other.
+
+The pair count was chosen on the side of writing. With one pair less (the
+planted fault short_chain, run with ``signoff sim`` on a copy with the patch
+applied) the row reads 1.19 to 2.51 at tt and 0.97 to 3.63 at ss, 2 and 8
+samples outside against 11 and 12 with three pairs. But the samples outside
+are then those in which the pulse barely writes, where three pairs leaves
+the pulse longer than it needs to be, which costs hold time and no function.
+Two pairs is also the fault that the row must catch, and the sign-off cannot
+count it as caught while the row fails without it.
+
+Race-through
+------------
+
+While GATE is high a dlp_1 passes D to Q, and the inverter returns the new Q
+to D, so the latch oscillates for as long as the pulse lasts. Three to eight
+toggles within pulses of 0.78 to 6.32 us mean that each pass round the loop
+takes between an eighth and a third of the pulse, while every pulse that
+writes all eight latches must be longer than the slowest latch's shortest
+writing pulse. No pulse width meets both rows. A latch fed from its own output
+through a single inverter needs a delay in its data path longer than the
+pulse, or a latch that is not transparent while it is written, and either
+is a change to the plan that needs its own review.
+
+Minimum supply
+--------------
+
+At tt the register captures and holds both values down to 0.350 to 0.375 V
+with the 30.52 us clock. At ss it stops between 0.4375 and 0.469 V. At
+0.40 V and ss, without mismatch, pgen_1's pulse would last 32.5 us and the
+latches need 9.0 us (``signoff sim signoff/detenta.toml pulse_write --corner
+ss_0p50 --at vdd=0.4 --samples 0``). CLK is high for only 15.26 us, and the
+pulse ends when CLK falls. At 0.50 V the slowest of the 30 samples needs 3.0
+times the latches' nominal pulse (3.53 against 1.18 us), and the same factor
+at 0.40 V would ask for about 27 us, beyond the clock's high phase.

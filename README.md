@@ -2,8 +2,10 @@
 
 detenta is a 12-track standard-cell library for SKY130 that runs from a 0.5 V supply. It holds
 the registers and the few gates around them on the critical paths of an always-on sensor-hub
-accumulator. Every transistor is a pfet_01v8 or an nfet_01v8_lvt. The documents Template and
-Specification under doc/ describe the cell template and the targets of the first release.
+accumulator. Every transistor is a pfet_01v8 or an nfet_01v8_lvt. The cells so far are dlp_1 (a
+pulsed latch), pgen_1 (its pulse generator) and tap_1. The documents Template and Specification
+under doc/ describe the cell template and the targets of the first release, and Pulsed register
+describes pgen_1 with dlp_1 and the benches that judge them.
 
 ## Set-up and use
 
@@ -36,7 +38,7 @@ lef/, so the sign-off's rebuilt check compares fresh views with the committed on
 | gdsfactory 9.45.0, klayout, numpy, scipy, pytest | layout sources, GDS checks and tests (installed by `make setup`) |
 | Magic with the sky130A technology ($PDK_ROOT) | .mag and LEF views |
 | the sky130_fd_sc_hd nom tech LEF ($PDK_ROOT) | the vias and spacings of the template check's pin access rule |
-| ngspice with $PDK_ROOT's sky130A combined models | device fits, the model's checks and the Monte-Carlo |
+| ngspice with $PDK_ROOT's sky130A combined models | device fits, the model's checks, the Monte-Carlo and the benches' tests |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, abutment, originality, logic and the specification rows |
 
 gdsfactory is pinned at 9.45.0, the newest release that the package index serves for Python 3.11.
@@ -51,8 +53,9 @@ also lists every cell, row and fault of the specification that isn't built yet.
 |---|---|
 | src/detenta/ | layer map, cross-sections, template, build, template check, ngspice runner, device fit, bivariate normal CDF, the retention model, the Monte-Carlo and the sizing study |
 | cells/NAME/ | layout.py (gdsfactory), NAME.spice (schematic), NAME.v (Verilog model) |
+| benches/ | SPICE decks of the specification's rows, run by the sign-off on the extracted netlists, and the toggle count of race_through |
 | lef/ | committed LEF views and site.lef |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | reports/ | the sizing study's report, its normal-probability plots and the figures that CI holds its short Monte-Carlo against, all written by `make study` |
-| doc/ | specification, template, retention model and design review, with the pin tables that `make cells` generates in doc/pins/ |
-| tests/ | pytest tests, with our own inputs in tests/cases and the planted faults in tests/faults |
+| doc/ | specification, template, pulsed register, retention model and design review, with the pin tables that `make cells` generates in doc/pins/ |
+| tests/ | pytest tests, with our own inputs in tests/cases (the benches' stand-in cells among them) and the planted faults in tests/faults |
