@@ -124,7 +124,6 @@ end
 * the copy drives the same latches: set 0, write 1 with the trial width, set 1, write 0 with it
 * Each latch is read 2.9 units after the trial pulse ends, as after pgen_1's own pulses, because a
 * latch written near its limit takes microseconds to regenerate at ss.
-alter vclk dc = 0
 alter @vclk[pwl] = [ 0 0 1 0 ]
 alter rpgen = 1e15
 alter rcopy = 1e-3

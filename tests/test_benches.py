@@ -143,3 +143,31 @@ def test_race_through_counts_one_toggle_only_without_a_race(tmp_path, transparen
         assert count_toggles().worst(flat) != 1
     else:
         assert flat == [1] * len(flat)
+
+
+# pulse_write's copy of pgen_1's pulse gate and output stage
+
+def devices(text, subckt):
+    """name: (drain, gate, source, model, w, l) for each device of one subcircuit."""
+    lines = text.splitlines()
+    start = next(i for i, line in enumerate(lines) if line.split()[:2] == [".subckt", subckt])
+    found = {}
+    for line in lines[start + 1:]:
+        words = line.split()
+        if words[:1] == [".ends"]:
+            break
+        if words and words[0].upper().startswith("XM"):
+            sizes = dict(word.split("=") for word in words[6:])
+            found[words[0]] = (words[1], words[2], words[3], words[5], float(sizes["w"]), float(sizes["l"]))
+    return found
+
+
+def test_the_copy_is_pgen_1s_pulse_gate_and_output_stage():
+    cell = devices((ROOT / "cells" / "pgen_1" / "pgen_1.spice").read_text(), "pgen_1")
+    copy = devices((ROOT / "benches" / "pulse_write.sp").read_text(), "pulse_copy")
+    # the copy's source takes CLK's place, and the delayed input is held high
+    rename = {"CLK": "A", "late_n": "VPWR", "PCLK": "Y"}
+    expected = {name: tuple(rename.get(node, node) for node in device[:3]) + device[3:]
+                for name, device in cell.items() if name in copy}
+    assert set(copy) == {"XMgp1", "XMgp2", "XMgn1", "XMgn2", "XMop", "XMon"}
+    assert copy == expected

@@ -8,7 +8,6 @@ from detenta.template import (
     LI_SPACE,
     LICON,
     LICON_DIFF_ENCLOSURE,
-    LICON_DIFF_ENCLOSURE_END,
     LICON_POLY_ENCLOSURE_END,
     MCON,
     MET1_MCON_ENCLOSURE,
@@ -19,6 +18,9 @@ from detenta.template import (
     POLY_ENDCAP,
     CellLayout,
     diffusion_step,
+    nmos,
+    one_licon,
+    pmos,
     snap,
     track_x,
     track_y,
@@ -102,27 +104,10 @@ HALF_MET1 = WIDTH["met1"] / 2
 LANDING_HALF_WIDTH = MCON / 2 + MET1_MCON_ENCLOSURE_END
 
 
-def nmos(width):
-    """nMOS diffusion sits on the bottom of its row."""
-    return (NMOS_ROW[0], snap(NMOS_ROW[0] + width))
-
-
-def pmos(width):
-    """pMOS diffusion hangs from the top of its row."""
-    return (snap(PMOS_ROW[1] - width), PMOS_ROW[1])
-
-
 def contact_span(x, row):
     """Diffusion extent at a contact column: the narrower of its devices, so the licons sit inside both."""
     width = min(device[row] for device in CONTACT_DEVICES[x])
     return nmos(width) if row == 0 else pmos(width)
-
-
-def one_licon(span):
-    """The middle of a diffusion span, long enough for a single licon."""
-    middle = (span[0] + span[1]) / 2
-    half = LICON / 2 + LICON_DIFF_ENCLOSURE_END
-    return (middle - half, middle + half)
 
 
 def draw_strip(cell, strip, row):

@@ -11,7 +11,6 @@ from detenta.template import (
     LI_SPACE,
     LICON,
     LICON_DIFF_ENCLOSURE,
-    LICON_DIFF_ENCLOSURE_END,
     LICON_POLY_ENCLOSURE,
     LICON_POLY_ENCLOSURE_END,
     NMOS_ROW,
@@ -24,6 +23,9 @@ from detenta.template import (
     TRACK_PITCH_X,
     CellLayout,
     diffusion_step,
+    nmos,
+    one_licon,
+    pmos,
     snap,
     track_x,
     track_y,
@@ -84,23 +86,6 @@ CLK_BAR = (ROW_2, snap(PMOS_CHANNEL + HALF_LI))
 # The last contact sits one li pitch from the NAND's CLK gate instead of the usual contact
 # spacing, because pulse_n's strap from it passes the CLK pad.
 CLK_GATE_TO_END = LI_PITCH
-
-
-def nmos(width):
-    """nMOS diffusion sits on the bottom of its row."""
-    return (NMOS_ROW[0], snap(NMOS_ROW[0] + width))
-
-
-def pmos(width):
-    """pMOS diffusion hangs from the top of its row."""
-    return (snap(PMOS_ROW[1] - width), PMOS_ROW[1])
-
-
-def one_licon(span):
-    """The middle of a diffusion span, long enough for a single licon."""
-    middle = (span[0] + span[1]) / 2
-    half = LICON / 2 + LICON_DIFF_ENCLOSURE_END
-    return (snap(middle - half), snap(middle + half))
 
 
 def li_above(contact):

@@ -95,6 +95,23 @@ def diffusion_step(wide_gate: float, narrow_gate: float) -> float:
     return snap((low + high) / 2)
 
 
+def nmos(width: float) -> tuple[float, float]:
+    """nMOS diffusion sits on the bottom of its row."""
+    return (NMOS_ROW[0], snap(NMOS_ROW[0] + width))
+
+
+def pmos(width: float) -> tuple[float, float]:
+    """pMOS diffusion hangs from the top of its row."""
+    return (snap(PMOS_ROW[1] - width), PMOS_ROW[1])
+
+
+def one_licon(span) -> tuple[float, float]:
+    """The middle of a diffusion span, long enough for a single licon."""
+    middle = (span[0] + span[1]) / 2
+    half = LICON / 2 + LICON_DIFF_ENCLOSURE_END
+    return (snap(middle - half), snap(middle + half))
+
+
 def on_pin_grid(x: float, y: float) -> bool:
     ix = (x - TRACK_OFFSET_X) / TRACK_PITCH_X
     iy = (y - TRACK_OFFSET_Y) / TRACK_PITCH_Y
