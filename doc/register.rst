@@ -44,19 +44,21 @@ stage pulls down through two 0.42 um nMOS in series and the second pulls up
 through two 1.05 um pMOS in series, and the first stage's output is loaded by
 the same 2.52 um of gate as the latch's storage node. The opposite edges,
 which only return the chain to rest after CLK falls, go through single
-devices. The chain resets about twice as fast as it delays, so at low supply
-it is back at rest before the next rising edge of a 30.52 us clock.
+devices, so the chain returns to rest faster than it delays. With the
+30.52 us clock it is back at rest before the next rising edge down to
+0.35 V at tt (min_supply, section Results).
 
 Removing a pair never flips the pulse's polarity. A chain one pair shorter
-than pgen_1's fails to write every latch in some samples at both corners
-(planted fault short_chain below).
+than pgen_1's leaves margins below 1.2 at both corners (planted fault
+short_chain, section Results).
 
 The output stage is sized for eight GATE loads and their wiring: a pMOS of
 4.2 um and an nMOS of 1.68 um, drawn as four fingers.
 
 The Verilog model (cells/pgen_1/pgen_1.v) raises PCLK on each rising CLK and
 drops it WIDTH ns later or when CLK falls, whichever comes first. WIDTH is
-the pulse of the extracted cell at ss_0p50 (table below).
+the pulse of the extracted cell at ss_0p50 without mismatch, 3.96 us
+(section Results).
 
 Should the latches lose their GATE inverter?
 ============================================
@@ -120,7 +122,7 @@ net.
 1. One rising CLK edge gives the pulse's rough width, the time unit of the
    rest of the run.
 2. Three rising CLK edges, four units apart, capture 0, 1 and 0. Every latch
-   must hold each value one unit before the next edge. The second pulse is
+   is read a tenth of a unit before the next edge. The second pulse is
    pgen_1's width.
 3. The copy's source writes 0, then a pulse of trial width writes 1, a wide
    pulse writes 1 again, and a pulse of trial width writes 0. The trial

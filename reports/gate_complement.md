@@ -26,6 +26,10 @@ The energy is taken from each bank's own supply over one 40 us cycle (CLK high f
 
 (b) saves 0.79 fJ (4.1 to 4.3 %) at tt and 0.70 fJ (3.9 %) at ss with eight latches, and 0.34 fJ (2.0 %) and 0.27 fJ (1.7 %) with six. The saving with six equals 1.1 to 1.4 fF on PCLK_N at 0.5 V, so it is lost if PCLK_N's route is 5 to 7 um longer than PCLK's. The shorter row of 9-site dlpc_1 would shorten both of (b)'s nets by about 10 %, which is left out. The energy_tight decks repeat both runs with reltol=1e-4, abstol=1e-14 and vntol=1e-7, and no figure moves by more than 0.002 fJ.
 
+## Hand check of the energy
+
+Each latch adds (18.56 - 16.32) / 2 = 1.12 fJ per cycle to (a) at tt, D low. Its share of the wiring is 4.6 um at 0.2 fF/um, 0.92 fF or 0.23 fJ at 0.5 V, which leaves 0.89 fJ, or 3.56 fF switched once per cycle (C V^2 with V = 0.5 V). The gates that GATE and gate_n switch in one dlp_1 are 2.31 um on GATE (the inverter's 1.05 and 0.42 um, XMin2 and XMfp2) and 1.68 um on gate_n (XMip2 and XMfn2), 3.99 um at L = 0.15 um. With the oxide of the 1.8 V devices (about 8.4 fF/um^2, so 1.26 fF per um of width) as the upper end and two thirds of it for gates that switch near threshold as the lower end, that is 3.2 to 5.0 fF, before the inverter's drains. The simulated 3.56 fF lies inside, so the energy figures carry no factor of 2 or lost node.
+
 ## Side effects (simulated, no mismatch)
 
 | Eight latches, ns | (a) tt | (b) tt | (a) ss | (b) ss |
