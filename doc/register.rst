@@ -243,9 +243,12 @@ wide. At ss the shortest writing pulse alone spreads 2.53 times, so even a
 pulse of fixed width would leave samples outside, and pgen_1's own devices
 spread the pulse as much again. At 0.5 V both devices work near threshold,
 where a threshold shift of one sigma (21.7 mV for a 0.42 um nfet_01v8_lvt)
-changes a current by about 1.8 times. The worst of eight latches is set by
-its input stack, two 0.42 um nMOS in series for one value and the GATE
-inverter's 0.42 um nMOS and the pMOS stack for the other.
+changes the current below threshold by exp(21.7 / 40.6) = 1.7 times, with n =
+1.58 from the device fit at tt (Retention model, section Device fit) and kT/q
+= 25.7 mV. Each value is written through a few small devices in series, the
+two 0.42 um nMOS of the input stack for one value and the GATE inverter's 0.42
+um nMOS with the pMOS stack for the other, so every latch draws its own write
+time and the slowest of eight sets the shortest writing pulse.
 
 The pair count was chosen on the side of writing. With one pair less (the
 planted fault short_chain, run with ``signoff sim`` on a copy with the patch
