@@ -36,7 +36,8 @@ late_n falls, and ends early if CLK falls first.
 
 The latch is written through its input clocked inverter, an nMOS stack of
 two 0.42 um devices for one value and a pMOS stack of two 1.05 um devices
-for the other. The n/p current ratio moves from 1.9 at ss to 3.7 at ff, so a
+for the other. The n/p current ratio moves from 1.9 at ss to 3.7 at ff
+(Specification, section Devices), so a
 chain of plain inverters that covers the write time at one corner gives a
 runt at another. Each edge of the pulse's own path through the chain
 therefore passes through a copy of one of these stacks. In a pair, the first
@@ -139,7 +140,8 @@ when pgen_1's own pulse fails to write both values into all eight latches,
 or when the copy does not write even at 1.25 times that width. The search
 resolution is 0.74 % of pgen_1's width, so the printed margin lies at most
 2 % below the true one at the upper limit of 2.5. The copy is a schematic
-without wiring, and the GATE net lacks PCLK's 1.2 fF of wiring while the
+without wiring, and the GATE net lacks PCLK's 1.14 fF of wiring (the netlist
+of ``signoff extract``) while the
 copy drives it. The first transient holds CLK high for 99 us, so the deck
 also runs at 0.40 V and ss, where the pulse lasts 32.5 us.
 
