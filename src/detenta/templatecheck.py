@@ -18,7 +18,7 @@ class CheckError(Exception):
     pass
 
 
-# implants and wells by cell kind: (layer, box in cell coordinates, w = cell width)
+# wells, implants, lvtn and npc by cell kind: (layer, boxes in cell coordinates, w = cell width)
 def _expected(kind, w):
     h = t.HEIGHT
     rows = [
@@ -32,12 +32,14 @@ def _expected(kind, w):
                       (0, h - band, w, h + band)]),
             ("nsdm", [(0, -band, w, band), (0, t.TAP_IMPLANT[0], w, t.WELL_EDGE),
                       (0, t.TAP_IMPLANT[1], w, h - band)]),
+            ("lvtn", []),
         ]
     else:
         rows += [
             ("nsdm", (0, -t.IMPLANT_OVERHANG, w, t.WELL_EDGE)),
             ("psdm", (0, t.WELL_EDGE, w, h + t.IMPLANT_OVERHANG)),
             ("lvtn", (0, t.LVTN_STRIPE[0], w, t.LVTN_STRIPE[1])),
+            ("npc", (0, t.NPC_STRIPE[0], w, t.NPC_STRIPE[1])),
         ]
     return rows
 
@@ -243,7 +245,16 @@ def check(gds: Path, name: str, kind: str = "logic", pins=(), tech=None):
             want += _box(layout, *box_values)
         if (drawn ^ want.merged()).area() != 0:
             where = ", ".join(f"({x0:.3f}, {y0:.3f}) to ({x1:.3f}, {y1:.3f})" for x0, y0, x1, y1 in boxes)
-            faults.append(f"{name}: {layer_name} differs from the template's {where}")
+            faults.append(f"{name}: {layer_name} differs from the template's {where or 'none'}")
+
+    # every nMOS is an nfet_01v8_lvt, so its whole gate needs lvtn
+    gates = _region(layout, cell, LAYER.poly) & _region(layout, cell, LAYER.diff)
+    lvtn = _region(layout, cell, LAYER.lvtn)
+    for gate in gates.not_inside(_region(layout, cell, LAYER.nwell)).each():
+        if not (kdb.Region(gate) - lvtn).is_empty():
+            gbox = gate.bbox()
+            faults.append(f"{name}: nfet_01v8_lvt gate at ({gbox.left * dbu:.3f}, {gbox.bottom * dbu:.3f}) to "
+                          f"({gbox.right * dbu:.3f}, {gbox.top * dbu:.3f}) is not inside lvtn")
 
     # rails cover the edges on met1 and li1
     rails = {}
