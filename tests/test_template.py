@@ -71,6 +71,80 @@ def test_gates_too_close_for_a_diffusion_step_fail():
         t.diffusion_step(0.50, 0.96)
 
 
+# gates 0.475 um apart leave exactly 0.25 um (poly.7) and 0.075 um (poly.4) about the step
+@pytest.mark.parametrize("wide,narrow,step", [(0.50, 0.975, 0.825), (0.975, 0.50, 0.65)])
+def test_a_diffusion_step_between_gates_exactly_far_enough_apart_meets_both_limits(wide, narrow, step):
+    assert t.diffusion_step(wide, narrow) == pytest.approx(step)
+
+
+@pytest.mark.parametrize("wide,narrow", [(0.50, 0.97), (0.97, 0.50)])
+def test_gates_one_grid_step_too_close_for_a_diffusion_step_fail(wide, narrow):
+    with pytest.raises(ValueError, match="too close for a diffusion step"):
+        t.diffusion_step(wide, narrow)
+
+
+# cell widths from the document Template, in um
+CELL_WIDTHS = {"tap_1": 0.46, "dlp_1": 4.60, "pgen_1": 9.20}
+
+
+def _document_boxes(name):
+    w = CELL_WIDTHS[name]
+    boxes = {
+        "standardc": [(0, 0, w, 4.08)],
+        "boundary": [(0, 0, w, 4.08)],
+        "nwell": [(-0.19, 1.70, w + 0.19, 4.27)],
+    }
+    if name == "tap_1":
+        boxes["psdm"] = [(0, 0.19, w, 1.00), (0, 1.70, w, 3.08), (0, 3.89, w, 4.27)]
+        boxes["nsdm"] = [(0, -0.19, w, 0.19), (0, 1.00, w, 1.70), (0, 3.08, w, 3.89)]
+        boxes["lvtn"] = []
+    else:
+        boxes["nsdm"] = [(0, -0.19, w, 1.70)]
+        boxes["psdm"] = [(0, 1.70, w, 4.27)]
+        boxes["lvtn"] = [(0, 0, w, 1.10)]
+        boxes["npc"] = [(0, 1.00, w, 2.40)]
+    return boxes
+
+
+def _layer_region(layout, cell, layer):
+    index = layout.find_layer(*layer)
+    return kdb.Region() if index is None else kdb.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def _um_region(layout, boxes):
+    region = kdb.Region()
+    for box in boxes:
+        region += kdb.Region(kdb.Box(*(round(value / layout.dbu) for value in box)))
+    return region.merged()
+
+
+@pytest.mark.parametrize("name", sorted(CELL_WIDTHS))
+def test_outline_wells_implants_lvtn_and_npc_are_the_documents(built_gds, name):
+    layout = kdb.Layout()
+    layout.read(str(built_gds[name][0]))
+    cell = layout.cell(name)
+    for layer_name, boxes in _document_boxes(name).items():
+        drawn = _layer_region(layout, cell, getattr(LAYER, layer_name))
+        assert (drawn ^ _um_region(layout, boxes)).is_empty(), (name, layer_name, str(drawn))
+
+
+@pytest.mark.parametrize("name", sorted(CELL_WIDTHS))
+def test_rails_are_the_documents(built_gds, name):
+    layout = kdb.Layout()
+    layout.read(str(built_gds[name][0]))
+    cell = layout.cell(name)
+    w = CELL_WIDTHS[name]
+    met1 = _layer_region(layout, cell, LAYER.met1)
+    li = _layer_region(layout, cell, LAYER.li1)
+    mcon = _layer_region(layout, cell, LAYER.mcon)
+    for y in (0.0, 4.08):
+        assert (_um_region(layout, [(0, y - 0.24, w, y + 0.24)]) - met1).is_empty(), (name, y)
+        assert (_um_region(layout, [(0, y - 0.085, w, y + 0.085)]) - li).is_empty(), (name, y)
+        for k in range(round(w / 0.46)):
+            x = 0.23 + 0.46 * k
+            assert not mcon.interacting(_um_region(layout, [(x - 0.001, y - 0.001, x + 0.001, y + 0.001)])).is_empty()
+
+
 def test_pin_grid_is_the_track_grid():
     assert t.on_pin_grid(0.23, 0.17)
     assert t.on_pin_grid(t.track_x(7), t.track_y(3))
