@@ -664,8 +664,16 @@ def main(argv=None) -> int:
         kit.section(args.corner)
         ports, transistors, loop = retain.latch(Path(args.cells_dir), args.cell, args.sizing)
         text = deck(args.cell, ports, transistors, loop, args.corner)
-        if args.against is not None and not isinstance(span, tuple):
-            raise InputError("--against needs a supply range")
+        if args.against is not None:
+            if not isinstance(span, tuple):
+                raise InputError("--against needs a supply range")
+            from detenta import study
+
+            reference = study.read_study(Path(args.against))
+            key = study.key_for(reference, args.sizing or retain.sizing_of(loop), args.corner)
+            differs = study.mismatch(study.usable(reference, key), span, args.resolution)
+            if differs:
+                raise InputError(differs)
     except (InputError, retain.RetainError, kit.KitError) as error:
         print(f"detenta mc: {error}", file=sys.stderr)
         return 2
@@ -696,16 +704,9 @@ def main(argv=None) -> int:
     if args.summary:
         Path(args.summary).write_text(json.dumps(summary, indent=1) + "\n")
     faults = []
-    if args.against:
-        from detenta import study
-
-        try:
-            reference = study.read_study(Path(args.against))
-            key = study.key_for(reference, args.sizing or retain.sizing_of(loop), args.corner)
-            print(f"held against the study's {key}")
-            faults = study.hold(summary, reference, key)
-        except study.StudyError as error:
-            faults = [str(error)]
+    if args.against is not None:
+        print(f"held against the study's {key}")
+        faults = study.hold(summary, reference, key)
         for fault in faults:
             print(f"detenta mc: {fault}", file=sys.stderr)
     return 1 if summary["trials_failed"] or summary.get("error") or faults else 0

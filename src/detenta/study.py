@@ -22,16 +22,10 @@ SEED = 1
 BENCHMARK_TRIALS = 16
 # where the model's unity-gain points are set beside the simulated VTCs
 STEPS_SUPPLY = 0.20
-
-# The model's VDD at 99.9 % before the fit and the validity guard were repaired (Design review,
-# R16 and R17), from the first run of this study (detenta study --workers 8, 2000 trials, seed 1).
-BEFORE_REPAIR = {
-    "A/tt": 0.1723, "B/tt": 0.1689, "C/tt": 0.1288, "first/tt": 0.1627,
-    "A/ss": 0.1911, "B/ss": 0.1716, "C/ss": 0.1199, "first/ss": 0.1636,
-}
+MOMENTS = ("mean", "sigma", "fourth_moment")
 
 
-class StudyError(Exception):
+class StudyError(mc.InputError):
     pass
 
 
@@ -64,7 +58,7 @@ def model_side(sizing: str, corner: str, build_dir: Path) -> dict:
     compared = steps.compare(loop, corner, plain, clocked, SPAN[0] - 0.02, SPAN[1], STEPS_SUPPLY, folder / "vtc")
     return {"model_point": point, "model_curve": curve, "model_seconds": seconds, "model_edge": edge,
             "model_at_edge": point is not None and edge is not None and point - edge < 1e-4,
-            "model_before": BEFORE_REPAIR.get(name(sizing, corner)), "nominal": nominal, "steps": compared}
+            "nominal": nominal, "steps": compared}
 
 
 # Monte-Carlo
@@ -127,29 +121,62 @@ def reference(results: dict) -> dict:
     return {"generator": generator, "cell": results["cell"], "runs": entries}
 
 
+def usable(study: dict, key: str) -> dict:
+    """The study's run at key with the figures a hold needs, as numbers."""
+    try:
+        found = study["runs"][key]
+        entry = {"trials": int(found["trials"]), "span": [float(v) for v in found["span"]],
+                 "resolution": float(found["resolution"])}
+    except (KeyError, TypeError, ValueError) as error:
+        raise StudyError(f"the study has no usable entry {key}: {error!r}") from None
+    if not (entry["trials"] > 0 and len(entry["span"]) == 2 and all(map(math.isfinite, entry["span"]))
+            and math.isfinite(entry["resolution"]) and entry["resolution"] > 0):
+        raise StudyError(f"the study's {key} has {found['trials']} trials, span {found['span']} and resolution "
+                         f"{found['resolution']}")
+    for value in (0, 1):
+        given = found.get(f"q{value}")
+        if not isinstance(given, dict) or not all(k in given for k in MOMENTS):
+            raise StudyError(f"{key}, Q={value}: the study has no mean, sigma and fourth moment")
+        entry[f"q{value}"] = {}
+        for what in MOMENTS:
+            try:
+                figure = float(given[what])
+            except (TypeError, ValueError):
+                figure = math.nan
+            # sigma divides the sigma bound, and neither moment of a spread sample is zero
+            if not math.isfinite(figure) or (what != "mean" and figure <= 0):
+                raise StudyError(f"{key}, Q={value}: the study's {what.replace('_', ' ')} {given[what]!r} is not "
+                                 + ("a number" if what == "mean" else "a positive number"))
+            entry[f"q{value}"][what] = figure
+    return entry
+
+
+def mismatch(entry: dict, span, resolution) -> str | None:
+    """Why a run over span at resolution can't be held against the study's entry, or None."""
+    if list(span) != entry["span"] or resolution != entry["resolution"]:
+        return (f"the run's span {list(span)} and resolution {resolution} are not the study's {entry['span']} "
+                f"and {entry['resolution']}")
+    return None
+
+
 def hold(summary: dict, study: dict, key: str, sigmas: float = HOLD_SIGMAS) -> list[str]:
     """Faults of a short run's mean and sigma per stored value against the study's."""
     try:
-        entry = study["runs"][key]
-        trials_study = int(entry["trials"])
-        span, resolution = [float(v) for v in entry["span"]], float(entry["resolution"])
-    except (KeyError, TypeError, ValueError) as error:
-        return [f"the study has no usable entry {key}: {error!r}"]
+        entry = usable(study, key)
+    except StudyError as error:
+        return [str(error)]
     faults = []
-    if list(summary.get("span", [])) != span or summary.get("resolution") != resolution:
-        faults.append(f"the run's span {summary.get('span')} and resolution {summary.get('resolution')} "
-                      f"are not the study's {span} and {resolution}")
+    differs = mismatch(entry, summary.get("span", []), summary.get("resolution"))
+    if differs:
+        faults.append(differs)
     trials = summary.get("trials_run", 0) - len(summary.get("trials_failed", []))
     for value in (0, 1):
-        theirs, ours = entry.get(f"q{value}", {}), summary.get(f"q{value}", {})
-        if not all(k in theirs for k in ("mean", "sigma", "fourth_moment")):
-            faults.append(f"Q={value}: the study has no mean, sigma and fourth moment")
-            continue
+        theirs, ours = entry[f"q{value}"], summary.get(f"q{value}", {})
         if not all(k in ours for k in ("mean", "sigma")):
             faults.append(f"Q={value}: the run has no mean and sigma (trials above the range)")
             continue
-        sigma, moment = float(theirs["sigma"]), float(theirs["fourth_moment"])
-        scale = math.sqrt(1 / trials + 1 / trials_study)
+        sigma, moment = theirs["sigma"], theirs["fourth_moment"]
+        scale = math.sqrt(1 / trials + 1 / entry["trials"])
         mean_bound = sigmas * sigma * scale
         # the spread of a sample sigma from the fourth moment, which a censored sample needs
         sigma_bound = sigmas * math.sqrt(max(moment - sigma ** 4, 0.0)) / (2 * sigma) * scale
@@ -209,14 +236,14 @@ def report(results: dict) -> str:
         for sizing in SIZINGS:
             run = results["runs"].get(name(sizing, corner))
             if run is None:
-                rows.append(f"| {sizing} | {corner} | not run | | | | | |")
+                rows.append(f"| {sizing} | {corner} | not run | | | | |")
                 continue
             model_value, probit = run["model_point"], run.get("point")
             difference = None if model_value is None or probit is None else model_value - probit
             within = "n/a" if difference is None else ("yes" if abs(difference) <= TOLERANCE else "no")
             label = " (extrapolated)" if run.get("point_extrapolated") else ""
             edge = " (validity edge)" if run.get("model_at_edge") else ""
-            rows.append(f"| {sizing} | {corner} | {fmt(run.get('model_before'))} | {fmt(model_value)}{edge} | "
+            rows.append(f"| {sizing} | {corner} | {fmt(model_value)}{edge} | "
                         f"{fmt(probit)}{label} | {fmt(run['empirical_point'])} | {fmt(difference, signed=True)} | "
                         f"{within} |")
             if within != "yes":
@@ -268,24 +295,22 @@ def report(results: dict) -> str:
         "",
         "## VDD at 99.9 %",
         "",
-        "The model before the repair is the first run of this study. After the repair the devices are fitted "
-        "in the latch's bias over the retention range, and the model says nothing where a unity-gain point "
-        "leaves 0 to VDD, so its point can sit at that edge.",
+        "The model's devices are fitted in the latch's bias over the retention range, and the model says nothing "
+        "where a unity-gain point leaves 0 to VDD, so its point can sit at that edge.",
         "",
-        "| sizing | corner | model before (V) | model after (V) | Monte-Carlo, probit (V) | "
-        "Monte-Carlo, empirical (V) | after - probit (mV) | within 20 mV |",
-        "|---|---|---|---|---|---|---|---|",
+        "| sizing | corner | model (V) | Monte-Carlo, probit (V) | Monte-Carlo, empirical (V) | "
+        "model - probit (mV) | within 20 mV |",
+        "|---|---|---|---|---|---|---|",
         *rows,
         "",
         "## Stability ordering (lowest VDD at 99.9 % first)",
         "",
-        "| corner | model before | model after | Monte-Carlo (probit) |",
-        "|---|---|---|---|",
+        "| corner | model | Monte-Carlo (probit) |",
+        "|---|---|---|",
     ]
     for corner in CORNERS:
         runs = {s: results["runs"].get(name(s, corner), {}) for s in SIZINGS}
-        lines.append(f"| {corner} | {ordering({s: r.get('model_before') for s, r in runs.items()})} | "
-                     f"{ordering({s: r.get('model_point') for s, r in runs.items()})} | "
+        lines.append(f"| {corner} | {ordering({s: r.get('model_point') for s, r in runs.items()})} | "
                      f"{ordering({s: r.get('point') for s, r in runs.items()})} |")
     lines += [
         "",
