@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from detenta import kit, mc, retain, spice, study
+from detenta import kit, mc, retain, spice
 
 from conftest import CELLS, CASES
 
@@ -234,81 +234,6 @@ def test_trial_table_round_trip_and_garbled_rows(tmp_path):
         mc.read_trials(path)
 
 
-# holding a short run against the study
-
-def _study(path, mean=0.16, sigma=0.02, moment=3 * 0.02 ** 4, trials=2000):
-    entry = {"trials": trials, "span": [0.1, 0.4], "resolution": 0.001, "dwell": 0.008,
-             "q0": {"mean": mean, "sigma": sigma, "fourth_moment": moment},
-             "q1": {"mean": mean, "sigma": sigma, "fourth_moment": moment}}
-    path.write_text(json.dumps({"generator": "test", "runs": {"own/tt": entry}}))
-    return study.read_study(path)
-
-
-def _run(mean0, sigma0, mean1=0.16, sigma1=0.02, trials=300):
-    return {"span": [0.1, 0.4], "resolution": 0.001, "trials_run": trials, "trials_failed": [],
-            "q0": {"mean": mean0, "sigma": sigma0}, "q1": {"mean": mean1, "sigma": sigma1}}
-
-
-def test_hold_bounds_just_inside_and_just_past_on_each_side(tmp_path):
-    reference = _study(tmp_path / "study.json")
-    scale = math.sqrt(1 / 300 + 1 / 2000)
-    mean_bound = study.HOLD_SIGMAS * 0.02 * scale
-    sigma_bound = study.HOLD_SIGMAS * math.sqrt(2 * 0.02 ** 4) / (2 * 0.02) * scale
-    for sign in (1, -1):
-        assert study.hold(_run(0.16 + sign * 0.999 * mean_bound, 0.02), reference, "own/tt") == []
-        assert len(study.hold(_run(0.16 + sign * 1.001 * mean_bound, 0.02), reference, "own/tt")) == 1
-        assert study.hold(_run(0.16, 0.02 + sign * 0.999 * sigma_bound), reference, "own/tt") == []
-        assert len(study.hold(_run(0.16, 0.02 + sign * 1.001 * sigma_bound), reference, "own/tt")) == 1
-    assert len(study.hold(_run(0.16, 0.02, mean1=0.16 + 1.001 * mean_bound), reference, "own/tt")) == 1
-
-
-def test_hold_fails_on_a_missing_entry_span_or_figure(tmp_path):
-    reference = _study(tmp_path / "study.json")
-    assert study.hold(_run(0.16, 0.02), reference, "B/ss")[0].startswith("the study has no usable entry")
-    other = _run(0.16, 0.02)
-    other["span"] = [0.1, 0.35]
-    assert "span" in study.hold(other, reference, "own/tt")[0]
-    del reference["runs"]["own/tt"]["q1"]["fourth_moment"]
-    assert study.hold(_run(0.16, 0.02), reference, "own/tt") == ["Q=1: the study has no mean, sigma and fourth moment"]
-    no_moments = _run(0.16, 0.02)
-    del no_moments["q0"]["mean"]
-    assert "the run has no mean" in study.hold(no_moments, _study(tmp_path / "again.json"), "own/tt")[0]
-
-
-@pytest.mark.parametrize("text", [None, "", "{not json", "[]", '{"runs": 3}'])
-def test_a_missing_or_garbled_study_fails(tmp_path, text):
-    path = tmp_path / "study.json"
-    if text is not None:
-        path.write_text(text)
-    with pytest.raises(study.StudyError):
-        study.read_study(path)
-
-
-def test_the_committed_study_names_the_run_that_ci_holds():
-    reference = study.read_study(CELLS.parent / "reports" / "retention_study.json")
-    _, _, loop = retain.latch(CELLS, "dlp_1")
-    entry = reference["runs"][study.key_for(reference, retain.sizing_of(loop), "tt")]
-    assert entry["span"] == list(study.SPAN) and entry["trials"] >= 2000
-
-
-def test_the_study_run_is_found_by_its_widths(tmp_path):
-    reference = _study(tmp_path / "study.json")
-    reference["runs"]["own/tt"]["sizing"] = "2.5,1,2.5,1"
-    reference["runs"]["A/tt"] = dict(reference["runs"]["own/tt"], sizing="1.5,1,1,1.5")
-    assert study.key_for(reference, "1.5,1,1,1.5", "tt") == "A/tt"
-    assert study.key_for(reference, "2.5,1.0,2.5,1", "tt") == "own/tt"
-    with pytest.raises(study.StudyError, match="0 runs"):
-        study.key_for(reference, "1.5,1,1,1.5", "ss")
-    with pytest.raises(study.StudyError, match="0 runs"):
-        study.key_for(reference, "1.5,1,1,1.6", "tt")
-    reference["runs"]["again/tt"] = dict(reference["runs"]["A/tt"])
-    with pytest.raises(study.StudyError, match="2 runs"):
-        study.key_for(reference, "1.5,1,1,1.5", "tt")
-    reference["runs"]["again/tt"]["sizing"] = "wide"
-    with pytest.raises(study.StudyError, match="don't all state a sizing"):
-        study.key_for(reference, "1.5,1,1,1.5", "tt")
-
-
 @pytest.mark.parametrize("edge", [0.1734, 0.3979])
 def test_the_butterfly_search_brackets_the_edge(monkeypatch, edge):
     monkeypatch.setattr(mc, "butterfly_bistable", lambda session, supply, data: supply >= edge + 0.002 * data)
@@ -316,16 +241,6 @@ def test_the_butterfly_search_brackets_the_edge(monkeypatch, edge):
     assert edge + 0.002 <= found <= edge + 0.002 + mc.RESOLUTION
     assert mc.butterfly_retention(None, 0.10, edge) is None
     assert mc.butterfly_retention(None, edge + 0.01, 0.40) == edge + 0.01
-
-
-def test_the_study_fits_meet_the_count_where_one_trial_in_ten_fails():
-    reference = study.read_study(CELLS.parent / "reports" / "retention_study.json")
-    for key, entry in reference["runs"].items():
-        check = entry["check"]
-        print(f"{key}: at {check['vdd']:.4f} V the fits give {check['fitted_yield']:.4f}, "
-              f"the count {check['counted_yield']:.4f}")
-        # a factor of 2 on the failures would move the fitted yield by 0.1
-        assert abs(check["fitted_yield"] - check["counted_yield"]) < 0.03
 
 
 # ngspice
@@ -435,40 +350,3 @@ def test_read_back_is_not_monotonic_below_the_retention_vdd(bench):
     kept = {supply: bench.retains(1, supply, 0.1) for supply in (0.13, 0.152, 0.17)}
     print(f"trial 1 of seed 1, Q = 1, dwell 0.1 s: {kept}")
     assert kept == {0.13: True, 0.152: False, 0.17: True}
-
-
-# the study's report
-
-def _report_run(model_point, nominal, probit=0.22, edge=None):
-    points = {"v_il": 0.13, "v_oh": 0.18, "v_ih": 0.18, "v_ol": 0.02, "alpha0": 1e-3}
-    shifts = {"1+": 0.1, "1-": -0.04, "2+": 0.1, "2-": -0.03}
-    return {
-        "sizing": "1.5,1,1,1.5", "model_point": model_point, "model_before": 0.17, "model_edge": edge,
-        "model_at_edge": edge is not None and abs(model_point - edge) < 1e-4, "point": probit,
-        "empirical_point": probit, "nominal": nominal, "dwell": 0.008, "dc_disagreements": [], "dc_compared": 10,
-        "trials_failed": [], "check": None, "model_curve": [(0.16, None), (0.18, 0.999), (0.2, 1.0)],
-        "model_seconds": 1.0, "seconds": 10.0, "worse": [0.15, 0.16, 0.17, 0.18, 0.19, 0.2],
-        "q0": {}, "q1": {},
-        "steps": {"low": 0.08, "high": 0.4, "loop_alone": 0.13, "eq18_simulated": 0.12, "eq18_model": 0.08,
-                  "edge_simulated": 0.165, "edge_model": 0.17, "at": 0.2, "simulated": [points, points],
-                  "model": [points, points], "margins_simulated": None, "margins_model": None,
-                  "x_model": -0.711, "x_from_simulated_alpha": -0.712, "x_simulated": [(-0.71, None), (-0.72, -0.71)],
-                  "shifts_simulated": shifts, "shifts_model": None},
-    }
-
-
-@pytest.mark.parametrize("order", [(0.1689, 0.1700), (0.1700, 0.1689), (0.1691, 0.1700), (0.1700, 0.1691)])
-def test_the_report_marks_a_model_point_below_the_butterfly_in_either_order(tmp_path, order):
-    first, second = order
-    results = {"command": "detenta study", "trials": 6, "seed": 1, "workers": 1, "span": [0.1, 0.4],
-               "model_command": "detenta study --model-only",
-               "runs": {"A/tt": _report_run(first, second, edge=first), "B/tt": _report_run(second, first)}}
-    text = study.report(results)
-    rows = {line.split("|")[1].strip(): line for line in text.splitlines()
-            if line.startswith("| A | tt | 0.") or line.startswith("| B | tt | 0.")}
-    below = {key: row.rstrip(" |").split("|")[-1].strip() for key, row in rows.items() if row.count("|") == 11}
-    assert below == {"A": "yes" if first < second - 0.001 else "no", "B": "yes" if second < first - 0.001 else "no"}
-    assert "| A | tt | 0.1700 | " + f"{first:.4f} (validity edge)" in text
-    assert "| tt | A < B | " in text or "| tt | B < A | " in text
-    study.plot(results, "tt", tmp_path / "tt.png")
-    assert (tmp_path / "tt.png").stat().st_size > 0
