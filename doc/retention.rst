@@ -292,10 +292,12 @@ Results
 sizings at tt and ss. reports/retention_study.md gives every figure, the
 orderings, the per-value fits, the DC comparison, the steps below and the run
 times, and its two plots show the yield against VDD on a normal-probability
-axis. The table repeats the VDD at 99.9 % from that report. The Monte-Carlo
-is from ``detenta study --workers 6`` and the model from
+axis. The table repeats the VDD at 99.9 % from that report, where the
+Monte-Carlo is from ``detenta study --workers 6`` and the model from
 ``detenta study --model-only``. "Before" is the model before the repair of
-R16 and R17, from the first run of the study.
+R16 and R17, from the first run of the study (``detenta study --workers 8``,
+2000 trials, seed 1). This table keeps those figures, because the study no
+longer computes them.
 
 .. list-table::
    :header-rows: 1
