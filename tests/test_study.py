@@ -31,9 +31,9 @@ def _run(mean0=Q0["mean"], sigma0=Q0["sigma"], mean1=Q1["mean"], sigma1=Q1["sigm
             "q0": {"mean": mean0, "sigma": sigma0}, "q1": {"mean": mean1, "sigma": sigma1}}
 
 
-def _bounds(moments, n=300, big_n=2000):
+def _bounds(moments, trials=300, study_trials=2000):
     # four standard errors, as the specification's short Monte-Carlo row gives them
-    scale = math.sqrt(1 / n + 1 / big_n)
+    scale = math.sqrt(1 / trials + 1 / study_trials)
     sigma, moment = moments["sigma"], moments["fourth_moment"]
     return 4 * sigma * scale, 4 * math.sqrt(moment - sigma ** 4) / (2 * sigma) * scale
 
