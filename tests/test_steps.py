@@ -30,6 +30,18 @@ def test_a_unity_gain_point_past_the_rail_is_flagged():
     assert points.at_edge and points.v_ih == SUPPLY
 
 
+# The unity-gain points lie 18.18 mV either side of the centre, so V_IL reaches
+# 0 V for a centre of 18.18 mV and V_IH reaches the supply for one of 181.82 mV.
+@pytest.mark.parametrize("centre, flagged", [(0.0180, True), (0.0185, False), (0.1815, False), (0.1820, True)])
+def test_a_unity_gain_point_at_either_end_of_the_sweep_is_flagged(centre, flagged):
+    points = steps.unity_points(*tanh_vtc(centre=centre))
+    assert points.at_edge is flagged
+    if centre < SUPPLY / 2:
+        assert (points.v_il == 0.0) is flagged
+    else:
+        assert (points.v_ih == SUPPLY) is flagged
+
+
 def test_a_vtc_that_never_reaches_unity_gain_has_no_points():
     assert steps.unity_points(*tanh_vtc(slope=0.2)) is None
     assert steps.parallelogram(None, steps.unity_points(*tanh_vtc()), 1.5) is False
@@ -42,15 +54,6 @@ def test_lowest_supply_bisects_and_keeps_its_ends():
     assert 0.1734 <= found <= 0.1734 + steps.RESOLUTION
     assert model.lowest_supply(lambda v: True, 0.1, 0.4) == 0.1
     assert model.lowest_supply(lambda v: False, 0.1, 0.4) is None
-
-
-@pytest.mark.parametrize("swap", [False, True])
-def test_the_worst_point_error_is_the_largest_in_either_order(swap):
-    simulated = [{"v_il": 0.13, "v_ih": 0.18}, {"v_il": 0.14, "v_ih": 0.19}]
-    modelled = [{"v_il": 0.131, "v_ih": 0.176}, {"v_il": 0.134, "v_ih": 0.191}]
-    if swap:
-        simulated, modelled = simulated[::-1], modelled[::-1]
-    assert steps.worst_point_error({"simulated": simulated, "model": modelled}) == pytest.approx(0.006)
 
 
 def test_margins_from_the_models_points_are_those_of_eqs_21_and_22():

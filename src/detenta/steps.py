@@ -220,8 +220,3 @@ def compare(loop, process: str, inv1, inv2, low: float, high: float, at: float, 
         "x_from_simulated_alpha": model.x_alpha(n, alpha), "x_simulated": simulated_x,
     }
 
-
-def worst_point_error(result: dict) -> float:
-    """The largest difference in V_IL or V_IH between model and simulation, in V."""
-    return max(abs(m[name] - s[name]) for m, s in zip(result["model"], result["simulated"])
-               for name in ("v_il", "v_ih"))
