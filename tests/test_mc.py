@@ -1,7 +1,9 @@
 import json
 import math
 
+import numpy as np
 import pytest
+from scipy.stats import norm
 
 from detenta import kit, mc, retain, spice, study
 
@@ -90,6 +92,37 @@ def test_bad_input_stops_before_anything_is_written(args, message, capsys, tmp_p
     assert list(tmp_path.iterdir()) == []
 
 
+def _main_argv(tmp_path, *extra):
+    return ["dlp_1", "--trials", "10", "--cells-dir", str(CELLS), "--build-dir", str(tmp_path / "build"), *extra]
+
+
+@pytest.mark.parametrize("resolution", ["0.99e-5", "0.0101", "0", "-0.001", "nan", "inf"])
+def test_a_resolution_past_its_limits_is_refused(resolution, capsys, tmp_path, monkeypatch):
+    def started(*args):
+        pytest.fail(f"a run started with --resolution {resolution}")
+
+    monkeypatch.setattr(mc, "run", started)
+    argv = _main_argv(tmp_path, "--vdd", "0.1:0.4", "--resolution", resolution,
+                      "--out", str(tmp_path / "out.tsv"), "--summary", str(tmp_path / "summary.json"))
+    assert mc.main(argv) == 2
+    error = capsys.readouterr().err
+    assert "--resolution" in error and len(error.strip().splitlines()) == 1
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("resolution", [1.01e-5, 0.0099])
+def test_a_resolution_just_inside_its_limits_is_taken(resolution, tmp_path, monkeypatch):
+    asked = []
+
+    def run(text, folder, trials, seed, span, workers, dwell, step, label):
+        asked.append(step)
+        return [], {"trials_failed": [], "dc_disagreements": []}
+
+    monkeypatch.setattr(mc, "run", run)
+    assert mc.main(_main_argv(tmp_path, "--vdd", "0.2", "--resolution", repr(resolution))) == 0
+    assert asked == [resolution]
+
+
 def test_an_unknown_cell_is_refused(capsys, tmp_path):
     assert mc.main(["nosuch_1", "--trials", "5", "--vdd", "0.2", "--cells-dir", str(CELLS),
                     "--build-dir", str(tmp_path)]) == 2
@@ -155,38 +188,133 @@ def test_search_ends_of_the_range():
     assert 0.40 - mc.COARSE_STEP < just_inside.lowest(just_inside.passes, 0.10, 0.40) <= 0.40
 
 
+# Edges 10.1, 9.9 and 5 mV below the top, searched from 0.30 V. Within 10 mV of
+# the top the walk up fails at every step until it reaches the top.
+@pytest.mark.parametrize("edge", [0.3899, 0.3901, 0.3950])
+def test_a_walk_up_that_reaches_the_top_bisects_the_last_step(edge):
+    fake = Fake(lambda v: v >= edge, resolution=0.001)
+    found = fake.lowest(fake.passes, 0.10, 0.40, start=0.30)
+    assert edge <= found <= edge + 0.001
+
+
 # dwell
 
 class FakePool:
-    """Probe trials whose worse value settles once the dwell reaches a given time."""
+    """Probe trials whose two retention VDDs come from a function of the trial and the dwell."""
 
-    def __init__(self, settles):
-        self.settles = settles
+    def __init__(self, values):
+        self.values = values
 
     def map(self, trials, dwell, span, with_dc=True):
         for trial in trials:
-            moving = dwell < self.settles and trial.index == 3
-            trial.vdd = [0.1, 0.17 + (0.001 * math.log2(dwell / mc.FIRST_DWELL) if moving else 0.03)]
+            trial.vdd = list(self.values(trial.index, dwell))
         return trials
 
 
-def test_dwell_is_the_first_doubling_that_changes_no_probe():
-    dwell, steps = mc.settle_dwell(FakePool(0.016), 1, SPAN)
+def _doublings(dwell):
+    return math.log2(dwell / 1e-3)
+
+
+def _worse_settles(settles, value):
+    """Trial 3's worse value climbs 1 mV a doubling until the dwell reaches settles."""
+    def values(index, dwell):
+        pair = [0.1, 0.1]
+        pair[value] = 0.17 + 0.001 * _doublings(dwell) if index == 3 and dwell < settles else 0.2
+        return pair
+
+    return FakePool(values)
+
+
+@pytest.mark.parametrize("value", [0, 1])
+def test_dwell_is_the_first_doubling_that_changes_no_probe(value):
+    dwell, steps = mc.settle_dwell(_worse_settles(0.016, value), 1, SPAN)
     assert dwell == pytest.approx(0.032)
     assert [len(changed) for _, changed in steps] == [1, 1, 1, 1, 0]
 
 
+@pytest.mark.parametrize("value", [0, 1])
+def test_a_better_value_that_moves_changes_no_probe(value):
+    # below the trial's retention VDD the better value reads back by chance
+    def values(index, dwell):
+        pair = [0.2, 0.2]
+        pair[value] = 0.1 + 0.001 * (index + _doublings(dwell))
+        return pair
+
+    dwell, steps = mc.settle_dwell(FakePool(values), 1, SPAN)
+    assert dwell == pytest.approx(0.002)
+    assert [changed for _, changed in steps] == [[]]
+
+
 def test_dwell_that_settles_at_the_last_doubling_passes_and_one_later_fails():
     last = mc.FIRST_DWELL * 2 ** (mc.DOUBLINGS - 1)
-    assert mc.settle_dwell(FakePool(last), 1, SPAN)[0] == pytest.approx(2 * last)
+    assert mc.settle_dwell(_worse_settles(last, 1), 1, SPAN)[0] == pytest.approx(2 * last)
     with pytest.raises(spice.SpiceError, match="did not settle"):
-        mc.settle_dwell(FakePool(2 * last), 1, SPAN)
+        mc.settle_dwell(_worse_settles(2 * last, 1), 1, SPAN)
 
 
 # summaries
 
 def _trials(pairs, bistable=None):
     return [mc.Trial(i, i + 1, list(pair), bistable[i] if bistable else max(pair)) for i, pair in enumerate(pairs)]
+
+
+def _on_the_line(mean, sigma, count):
+    """Values, largest first, whose normal scores lie exactly on a line of that mean and sigma."""
+    return list(mean + sigma * norm.isf((np.arange(1, count + 1) - 0.5) / count))
+
+
+# At 99.9 % the two fits together lose 1e-3 of the trials. These two lose
+# 5e-4 each at 150 mV + 10 mV * 3.2905 = 182.905 mV.
+HALF = norm.isf(5e-4)
+POINT = 0.150 + 0.010 * HALF
+FIRST = (0.150, 0.010)
+SECOND = (0.160, (POINT - 0.160) / HALF)
+
+
+@pytest.mark.parametrize("swapped", [False, True])
+@pytest.mark.parametrize("count", [100, 2000])
+def test_the_point_adds_both_values_fits_and_meets_the_count_at_90_percent(count, swapped):
+    pairs = list(zip(_on_the_line(*FIRST, count), _on_the_line(*SECOND, count)))
+    if swapped:
+        pairs = [pair[::-1] for pair in pairs]
+    summary = mc.summarize(_trials(pairs), (0.10, 0.40), 0.001)
+
+    # fits
+    fits = [SECOND, FIRST] if swapped else [FIRST, SECOND]
+    for value, (mean, sigma) in enumerate(fits):
+        assert summary[f"q{value}"]["tail_mean"] == pytest.approx(mean, abs=1e-9)
+        assert summary[f"q{value}"]["tail_sigma"] == pytest.approx(sigma, abs=1e-9)
+    assert summary["point"] == pytest.approx(POINT, abs=1e-6)
+
+    # The highest trial of 100 lies at 177.9 mV, below the point, and of 2000 at 184.8 mV.
+    assert summary["point_extrapolated"] is (count == 100)
+
+    # nine trials in ten keep both values up to the check
+    worse = sorted(max(pair) for pair in pairs)
+    check = summary["check"]
+    assert worse[int(0.9 * count) - 1] < check["vdd"] < worse[int(0.9 * count)]
+    assert check["counted_yield"] == 0.9
+    lost = sum(norm.sf((check["vdd"] - mean) / sigma) for mean, sigma in fits)
+    assert check["fitted_yield"] == pytest.approx(1 - lost, abs=1e-9)
+
+
+# The fitted value alone puts the point at 150 mV + 10 mV * 3.0902 = 180.902 mV.
+@pytest.mark.parametrize("swapped", [False, True])
+@pytest.mark.parametrize("highest, left_out", [(0.1808, True), (0.1810, False)])
+def test_a_value_without_a_fit_is_left_out_only_if_no_trial_loses_it_above_the_point(highest, left_out, swapped):
+    # five trials lose it above the bottom of the range, too few for a fit
+    unfitted = [0.10] * 95 + [0.12, 0.13, 0.14, 0.15, highest]
+    pairs = list(zip(_on_the_line(*FIRST, 100), unfitted))
+    if swapped:
+        pairs = [pair[::-1] for pair in pairs]
+    summary = mc.summarize(_trials(pairs), (0.10, 0.40), 0.001)
+    fitted, alone = (1, 0) if swapped else (0, 1)
+    assert "tail_mean" in summary[f"q{fitted}"] and "tail_mean" not in summary[f"q{alone}"]
+    assert summary[f"q{alone}"]["left_out"] is left_out
+    if left_out:
+        assert summary["point"] == pytest.approx(0.150 + 0.010 * norm.isf(1e-3), abs=1e-6)
+    else:
+        assert summary["point"] is None and "check" not in summary
 
 
 def test_dc_disagreement_just_past_one_step_is_listed_in_both_orders():
@@ -221,17 +349,42 @@ def test_a_yield_without_failing_trial_is_an_extrapolation():
 
 
 def test_trial_table_round_trip_and_garbled_rows(tmp_path):
-    trials = _trials([(0.1, 0.15), (0.12, math.inf)])
+    trials = [mc.Trial(3, 41, [0.131, 0.172], 0.168), mc.Trial(4, 42, [0.124, math.inf], 0.357),
+              mc.Trial(5, 43, [0.187, 0.119], math.inf), mc.Trial(6, 44, error="ngspice stopped\tat step 2")]
     path = tmp_path / "trials.tsv"
     mc.write_trials(path, trials, (0.10, 0.40), "detenta mc test")
     again = mc.read_trials(path)
-    assert [t.vdd for t in again] == [[0.1, 0.15], [0.12, math.inf]]
+    assert [(t.index, t.seed, t.vdd, t.bistable_vdd, t.error) for t in again[:3]] == [
+        (3, 41, [0.131, 0.172], 0.168, ""), (4, 42, [0.124, math.inf], 0.357, ""), (5, 43, [0.187, 0.119], math.inf, "")]
+    failed = again[3]
+    assert (failed.index, failed.seed, failed.error) == (6, 44, "ngspice stopped at step 2")
+    assert all(math.isnan(v) for v in (*failed.vdd, failed.bistable_vdd))
     path.write_text("# header\n0\t1\t0.1\tnot a number\t0.1\t0.1\t-\n")
     with pytest.raises(mc.InputError, match="not a trial row"):
         mc.read_trials(path)
     path.write_text("# header only\n")
     with pytest.raises(mc.InputError, match="no trials"):
         mc.read_trials(path)
+
+
+def test_the_figures_are_made_again_from_the_trial_table(tmp_path):
+    pairs = list(zip(_on_the_line(*FIRST, 40), _on_the_line(*SECOND, 40)[::-1]))
+    trials = [mc.Trial(i, 100 + i, list(pair), max(pair) + 0.0004) for i, pair in enumerate(pairs)]
+    trials[7].bistable_vdd = max(pairs[7]) - 0.005
+    trials[11] = mc.Trial(11, 111, error="ngspice stopped")
+    folder = tmp_path / "study"
+    folder.mkdir()
+    mc.write_trials(folder / f"{study.stem('A', 'tt')}.tsv", trials, (0.10, 0.40), "detenta study")
+    results = {"span": [0.10, 0.40], "runs": {"A/tt": {"resolution": 0.001}}}
+    study.refresh(results, tmp_path)
+    run = results["runs"]["A/tt"]
+    assert run["trials_failed"] == [(11, "ngspice stopped")]
+    assert run["dc_compared"] == 39
+    [(index, transient, held)] = run["dc_disagreements"]
+    assert index == 7
+    assert transient == pytest.approx(max(pairs[7]), abs=1e-5)
+    assert held == pytest.approx(max(pairs[7]) - 0.005, abs=1e-5)
+    assert run["worse"] == pytest.approx([max(pair) for i, pair in enumerate(pairs) if i != 11], abs=1e-5)
 
 
 # holding a short run against the study
