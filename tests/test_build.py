@@ -85,3 +85,76 @@ def test_an_unknown_pin_use_fails():
     cell = template.CellLayout("use_1", sites=2)
     with pytest.raises(ValueError, match="unknown use 'enable'"):
         cell.signal_pin("EN", template.track_x(0), template.track_y(5), use="enable")
+
+
+# views of a cell with an input and an output
+
+@pytest.fixture(scope="module")
+def buf_views(tmp_path_factory):
+    """buf_1's installed LEF and pin table, from one Magic run."""
+    folder = tmp_path_factory.mktemp("buf_1")
+    build.build(CASES / "pinned_cell", folder / "build", ["buf_1"], install_dir=folder / "lef",
+                tables_dir=folder / "tables")
+    return (folder / "lef" / "buf_1.lef").read_text(), (folder / "tables" / "buf_1.rst").read_text()
+
+
+def lef_macro(text):
+    """The macro's CLASS and each pin's DIRECTION and USE."""
+    macro, pins, pin = {}, {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["PIN"]:
+            pin = words[1]
+            pins[pin] = {}
+        elif words == ["END", pin]:
+            pin = None
+        elif words[-1:] == [";"] and words[0] in ("CLASS", "DIRECTION", "USE"):
+            (macro if pin is None else pins[pin])[words[0]] = " ".join(words[1:-1])
+    return macro, pins
+
+
+def table_rows(text):
+    """Each row of a pin table by pin name, as the list of its other columns."""
+    rows = {}
+    for line in text.splitlines():
+        if line.startswith("   * - "):
+            row = rows.setdefault(line[len("   * - "):], [])
+        elif line.startswith("     -"):
+            row.append(line[len("     -"):].strip())
+    return rows
+
+
+def test_supply_pins_are_power_and_ground_in_the_lef_and_the_pin_table(buf_views):
+    lef, table = buf_views
+    _, pins = lef_macro(lef)
+    rows = table_rows(table)
+    for name, use in (("VPWR", "power"), ("VPB", "power"), ("VGND", "ground"), ("VNB", "ground")):
+        assert pins[name] == {"DIRECTION": "INOUT", "USE": use.upper()}, name
+        assert rows[name][:2] == ["inout", use], name
+
+
+def test_inputs_and_outputs_keep_their_direction_in_the_lef_and_the_pin_table(buf_views):
+    lef, table = buf_views
+    _, pins = lef_macro(lef)
+    rows = table_rows(table)
+    assert pins["A"] == {"DIRECTION": "INPUT", "USE": "SIGNAL"}
+    assert pins["Y"] == {"DIRECTION": "OUTPUT", "USE": "SIGNAL"}
+    assert rows["A"][:3] == ["input", "signal", "li1"]
+    assert rows["Y"][:3] == ["output", "signal", "li1"]
+
+
+def test_the_pin_table_lists_every_access_crossing(buf_views):
+    # Y's bar spans the track rows y = 0.17 + 0.34 j for j = 3, 4 and 5 on x = 0.23
+    rows = table_rows(buf_views[1])
+    assert rows["Y"][3:] == ["(0.23, 1.53)", "(0.23, 1.19), (0.23, 1.53), (0.23, 1.87)"]
+    assert rows["A"][3:] == ["(1.15, 1.87)", "(1.15, 1.87)"]
+    assert list(rows) == ["Pin", "A", "Y", "VGND", "VNB", "VPB", "VPWR"]
+
+
+def test_a_logic_cell_is_a_core_macro_on_the_site(buf_views):
+    lef = buf_views[0]
+    macro, _ = lef_macro(lef)
+    assert macro == {"CLASS": "CORE"}
+    assert "SIZE 1.380 BY 4.080 ;" in lef
+    assert "SITE detenta_12t ;" in lef
+
