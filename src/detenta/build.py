@@ -49,6 +49,8 @@ def schematic_ports(cells_dir: Path, name: str):
     for line in path.read_text().splitlines():
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            if len(words) == 2:
+                raise BuildError(f"{path}: .subckt {name} names no ports")
             return words[2:]
     raise BuildError(f"{path}: no .subckt {name}")
 

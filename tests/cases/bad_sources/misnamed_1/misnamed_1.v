@@ -1,0 +1,3 @@
+// misnamed_1: template with one input pin
+module misnamed_1 (input A);
+endmodule

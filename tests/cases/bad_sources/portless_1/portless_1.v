@@ -1,0 +1,3 @@
+// portless_1: template only
+module portless_1 ();
+endmodule
