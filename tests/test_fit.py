@@ -52,6 +52,52 @@ def no_spice(monkeypatch):
     monkeypatch.setattr(spice, "run", refuse)
 
 
+# Eq. (1) with these values stands in for ngspice's currents
+FAKE_SUPPLY = (0.10, 0.15, 0.05)
+FAKE_BENCH = fit.Bench("nfet_01v8_lvt", 0.42, 0.15)
+FAKE_N, FAKE_K, FAKE_ETA = 1.3, 4e-15, 0.06
+FAKE_OFF, FAKE_ON = 2e-12, 3e-7
+
+
+def fake_files():
+    """What the deck's wrdata lines write for FAKE_BENCH at FAKE_SUPPLY: VGS, VDS, supply and current."""
+    files = {}
+    vgs = fit.gate_voltages()
+    for index, rail in enumerate((0.10, 0.15)):
+        drains = np.round(0.01 * np.arange(1, round(rail / 0.01) + 1), 9)
+        gate, drain = np.tile(vgs, len(drains)), np.repeat(drains, len(vgs))
+        current = (FAKE_K * 0.42 / 0.15 * np.exp((gate + FAKE_ETA * drain) / (FAKE_N * THERMAL_VOLTAGE))
+                   * (1 - np.exp(-drain / THERMAL_VOLTAGE)))
+        files[f"sweep{index}.txt"] = np.column_stack([gate, drain, np.full(len(gate), rail), current])
+    files["on_off.txt"] = np.array([[0.0, 0.5, FAKE_OFF], [0.5, 0.5, FAKE_ON]])
+    return files
+
+
+class FakeSpice:
+    """Writes fake_files(), after edit, where ngspice would have."""
+
+    def __init__(self):
+        self.runs = 0
+        self.edit = None
+
+    def __call__(self, deck, folder, timeout=None):
+        assert deck.count("wrdata sweep") == 2 and "i(Vm0)" in deck and "i(Vm1)" not in deck
+        self.runs += 1
+        files = fake_files()
+        if self.edit:
+            self.edit(files)
+        for name, rows in files.items():
+            np.savetxt(folder / name, rows, fmt="%.8e")
+        return ""
+
+
+@pytest.fixture
+def fake_spice(monkeypatch):
+    fake = FakeSpice()
+    monkeypatch.setattr(spice, "run", fake)
+    return fake
+
+
 def synthetic_sweep(log_current, vds=(0.3, 0.6)):
     vgs = fit.gate_voltages()
     vds = np.array(vds)
@@ -237,6 +283,92 @@ def test_the_command_prints_the_fit_and_the_currents(tt_fits, tt_build, no_spice
     assert f"on   {data.on_current:.4e} A" in out
     assert f"off  {data.off_current:.4e} A" in out
     assert "nfet_01v8_lvt_tt_w0.42_l0.15.json" in out
+
+
+# ngspice output
+
+def fake_fit(build_dir):
+    return fit.load_or_fit_many([FAKE_BENCH], "tt", FAKE_SUPPLY, build_dir)[0]
+
+
+def test_the_sweep_files_give_the_fit_of_their_currents(tmp_path, fake_spice):
+    result = fake_fit(tmp_path)
+    data = fit.load_sweep(FAKE_BENCH.device, "tt", 0.42, 0.15, False, tmp_path)
+    assert fake_spice.runs == 1
+    assert result.n == pytest.approx(FAKE_N, rel=1e-5)
+    assert result.k == pytest.approx(FAKE_K, rel=1e-5)
+    assert result.eta == pytest.approx(FAKE_ETA, rel=1e-5)
+    # gates from 0 V up to the supply: 21 on each of the ten curves at 0.10 V, 31 on the fifteen at 0.15 V
+    assert result.points == 21 * 10 + 31 * 15
+    assert data.current.shape == (25, 121)
+    assert data.on_current == FAKE_ON and data.off_current == FAKE_OFF
+
+
+def drop_last_row(files):
+    files["sweep1.txt"] = files["sweep1.txt"][:-1]
+
+
+def repeat_last_row(files):
+    files["sweep1.txt"] = np.vstack([files["sweep1.txt"], files["sweep1.txt"][-1:]])
+
+
+def swap_rows(first, second):
+    def edit(files):
+        files["sweep0.txt"][[first, second]] = files["sweep0.txt"][[second, first]]
+    return edit
+
+
+def supply_of_the_other_curve(files):
+    files["sweep1.txt"][:, 2] = 0.10
+
+
+def keep_on_off_rows(*rows):
+    def edit(files):
+        files["on_off.txt"] = files["on_off.txt"][list(rows)]
+    return edit
+
+
+def set_value(name, row, column, value):
+    def edit(files):
+        files[name][row, column] = value
+    return edit
+
+
+@pytest.mark.parametrize("edit, error, message", [
+    (drop_last_row, spice.SpiceError, r"sweep1\.txt: 1814 rows where the sweep has 1815"),
+    (repeat_last_row, spice.SpiceError, r"sweep1\.txt: 1816 rows where the sweep has 1815"),
+    # two gate voltages of one curve, then one gate voltage of two curves
+    (swap_rows(3, 4), spice.SpiceError, r"sweep0\.txt: the voltages are not the grid of the deck"),
+    (swap_rows(3, 3 + 121), spice.SpiceError, r"sweep0\.txt: the voltages are not the grid of the deck"),
+    (supply_of_the_other_curve, spice.SpiceError, r"sweep1\.txt: the voltages are not the grid of the deck"),
+    (keep_on_off_rows(0), spice.SpiceError, r"on_off\.txt: not the on and off points of the deck"),
+    (keep_on_off_rows(1), spice.SpiceError, r"on_off\.txt: not the on and off points of the deck"),
+    (keep_on_off_rows(1, 0), spice.SpiceError, r"on_off\.txt: not the on and off points of the deck"),
+    (keep_on_off_rows(0, 1, 1), spice.SpiceError, r"on_off\.txt: not the on and off points of the deck"),
+    (set_value("sweep0.txt", 5, 3, 0.0), fit.FitError, "the drain current of the sweep is not positive"),
+    (set_value("sweep1.txt", -1, 3, -1e-9), fit.FitError, "the drain current of the sweep is not positive"),
+    (set_value("on_off.txt", 0, 2, 0.0), fit.FitError, "the on and off currents must be positive"),
+    (set_value("on_off.txt", 1, 2, -1e-7), fit.FitError, "the on and off currents must be positive"),
+], ids=["short", "long", "gate order", "drain order", "supply", "no on row", "no off row", "on before off",
+        "three rows", "zero current", "negative current", "zero off current", "negative on current"])
+def test_a_wrong_sweep_file_stops_the_fit_and_stores_nothing(tmp_path, fake_spice, edit, error, message):
+    fake_spice.edit = edit
+    with pytest.raises(error, match=message):
+        fake_fit(tmp_path)
+    json_path, npz_path = fit.paths(FAKE_BENCH, "tt", tmp_path)
+    assert not json_path.exists() and not npz_path.exists()
+
+
+@pytest.mark.parametrize("lost", ["npz", "json"])
+def test_a_stored_fit_missing_a_file_is_made_again(tmp_path, fake_spice, lost):
+    first = fake_fit(tmp_path)
+    assert fake_fit(tmp_path) == first and fake_spice.runs == 1
+
+    json_path, npz_path = fit.paths(FAKE_BENCH, "tt", tmp_path)
+    (npz_path if lost == "npz" else json_path).unlink()
+    assert fake_fit(tmp_path) == first
+    assert fake_spice.runs == 2
+    assert json_path.is_file() and npz_path.is_file()
 
 
 # fit on made-up data

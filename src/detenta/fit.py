@@ -262,9 +262,13 @@ def sweep(benches: list[Bench], process: str, supply, folder: Path) -> list[Swee
         current = grid[:, :, index]
         if not np.all(current > 0):
             raise FitError(f"{bench.device}: the drain current of the sweep is not positive everywhere")
+        off_current, on_current = on_off[:, 2 + index]
+        if not (on_current > 0 and off_current > 0):
+            raise FitError(f"{bench.device}: the on and off currents must be positive, "
+                           f"not {on_current:.3e} and {off_current:.3e} A")
         sweeps.append(Sweep(bench.device, process, kit.section(process), bench.w, bench.l, bench.stack,
-                            vgs, np.concatenate(drains), current, on_current=float(on_off[1, 2 + index]),
-                            off_current=float(on_off[0, 2 + index]), deck=text, supply=np.concatenate(supplies)))
+                            vgs, np.concatenate(drains), current, on_current=float(on_current),
+                            off_current=float(off_current), deck=text, supply=np.concatenate(supplies)))
     return sweeps
 
 
