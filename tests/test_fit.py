@@ -530,7 +530,9 @@ def test_sections_name_the_skewed_corners_by_their_devices():
     (["--vdd", "0:0.6"], "above 0 V"),
     (["--vdd", "-0.1:0.6"], "above 0 V"),
     (["--vdd", "0.15:1.9"], "at most 1.8 V"),
+    (["--vdd", "0.15:1.8001"], "at most 1.8 V"),
     (["--vdd", "0.15:0.6:0.0001"], "at least 1 mV"),
+    (["--vdd", "0.15:0.6:0.00099"], "at least 1 mV"),
     (["--vdd", "0.15:0.18"], "one drain voltage"),
     (["--vdd", "0.15"], "LO:HI or LO:HI:STEP"),
     (["--vdd", "low:high"], "LO:HI or LO:HI:STEP"),
@@ -552,6 +554,16 @@ def test_bad_input_stops_with_exit_code_2(tmp_path, no_spice, capsys, arguments,
     assert err.startswith("detenta fit: ")
     assert re.search(message, err), err
     assert not (tmp_path / "build").exists()
+
+
+@pytest.mark.parametrize("vdd, supply", [("0.15:1.8", (0.15, 1.8, 0.05)), ("0.15:0.6:0.001", (0.15, 0.6, 0.001))],
+                         ids=["up to 1.8 V", "1 mV step"])
+def test_a_range_up_to_1v8_in_steps_down_to_1_mv_is_taken(tmp_path, no_spice, capsys, vdd, supply):
+    # 1.8 V is the kit's model limit for these devices
+    assert fit.parse_supply(vdd) == supply
+    code = fit.main(["--dev", "nfet_01v8_lvt", "--vdd", vdd, "--build-dir", str(tmp_path)])
+    assert code == 1
+    assert "must not run ngspice" in capsys.readouterr().err
 
 
 def test_a_failed_simulation_exits_1(tmp_path, monkeypatch, capsys):
