@@ -165,7 +165,8 @@ def test_a_logic_cell_is_a_core_macro_on_the_site(buf_views):
     ("unlisted_port_1", r"^unlisted_port_1: Verilog ports \['Y'\] are not in the schematic$"),
     ("misnamed_1", r"misnamed_1\.spice: no \.subckt misnamed_1$"),
     ("portless_1", r"portless_1\.spice: \.subckt portless_1 names no ports$"),
-], ids=["unlisted_port_1", "misnamed_1", "portless_1"])
+    ("wrong_module_1", r"^wrong_module_1: wrong_module_1\.v defines modules \['unlisted_port_1'\], not wrong_module_1 alone$"),
+], ids=["unlisted_port_1", "misnamed_1", "portless_1", "wrong_module_1"])
 def test_a_schematic_that_disagrees_with_the_cell_is_refused_before_drawing(tmp_path, name, message):
     with pytest.raises(build.BuildError, match=message):
         build.build(CASES / "bad_sources", tmp_path / "build", [name], install_dir=tmp_path / "lef",

@@ -64,6 +64,9 @@ def verilog_directions(cells_dir: Path, name: str):
     if not path.is_file():
         raise BuildError(f"{name}: Verilog model {path} is missing")
     text = re.sub(r"//.*", "", path.read_text())
+    modules = re.findall(r"\bmodule\s+(\w+)", text)
+    if modules != [name]:
+        raise BuildError(f"{name}: {path.name} defines modules {modules}, not {name} alone")
     inputs = re.findall(r"\binput\s+(?:wire\s+)?(\w+)", text)
     outputs = re.findall(r"\boutput\s+(?:reg\s+|wire\s+)?(\w+)", text)
     return inputs, outputs
