@@ -132,6 +132,10 @@ Wells, implants and lvtn
      - areaid.standardc (81/4) and the 235/4 outline over the whole cell
      - the kit's standard-cell area marker
 
+The check also holds every nMOS gate inside lvtn, because every nMOS of the
+library is an nfet_01v8_lvt. The 0.18 um margin of lvtn.4b around each gate is
+left to the sign-off's DRC.
+
 tap_1 and the tap interval
 ==========================
 
