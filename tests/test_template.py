@@ -6,6 +6,7 @@ from detenta import template as t
 from detenta.layers import LAYER
 
 from conftest import CASES, CELLS
+from testcells import drawn_cell, edited
 
 
 def test_every_cell_keeps_the_template(built_gds):
@@ -169,14 +170,6 @@ def test_width_must_be_whole_sites():
         t.CellLayout("none_1", sites=0)
 
 
-def _edited(source, name, target, edit):
-    layout = kdb.Layout()
-    layout.read(str(source))
-    edit(layout, layout.cell(name))
-    layout.write(str(target))
-    return target
-
-
 def _move_layer(layer, dx=0.0, dy=0.0, only=None):
     def edit(layout, cell):
         index = layout.find_layer(*layer)
@@ -198,7 +191,7 @@ def _move_layer(layer, dx=0.0, dy=0.0, only=None):
 ])
 def test_a_layer_moved_by_one_grid_step_fails(built_gds, tmp_path, layer, dx, dy, fault):
     source, kind = built_gds["dlp_1"]
-    target = _edited(source, "dlp_1", tmp_path / "dlp_1.gds", _move_layer(layer, dx, dy))
+    target = edited(source, "dlp_1", _move_layer(layer, dx, dy), tmp_path / "dlp_1.gds")
     faults = templatecheck.check(target, "dlp_1", kind, build.signal_ports(CELLS, "dlp_1"))
     assert any(fault in text for text in faults), faults
 
@@ -214,7 +207,7 @@ def test_a_rail_cut_short_fails(built_gds, tmp_path):
             if box.bottom < top < box.top:
                 shape.box = kdb.Box(box.left + 1, box.bottom, box.right, box.top)
 
-    target = _edited(source, "tap_1", tmp_path / "tap_1.gds", cut)
+    target = edited(source, "tap_1", cut, tmp_path / "tap_1.gds")
     faults = templatecheck.check(target, "tap_1", kind)
     assert any("VPWR rail on met1" in text for text in faults), faults
 
@@ -228,7 +221,7 @@ def test_a_boundary_off_the_site_width_fails(built_gds, tmp_path):
             box = shape.box
             shape.box = kdb.Box(box.left, box.bottom, box.right + round(t.GRID / layout.dbu), box.top)
 
-    target = _edited(source, "tap_1", tmp_path / "tap_1.gds", widen)
+    target = edited(source, "tap_1", widen, tmp_path / "tap_1.gds")
     faults = templatecheck.check(target, "tap_1", kind)
     assert any("whole number" in text for text in faults), faults
 
@@ -242,7 +235,7 @@ def test_a_pin_without_a_label_fails(built_gds, tmp_path):
             if shape.is_text() and shape.text_string == "D":
                 shape.delete()
 
-    target = _edited(source, "dlp_1", tmp_path / "dlp_1.gds", unlabel)
+    target = edited(source, "dlp_1", unlabel, tmp_path / "dlp_1.gds")
     faults = templatecheck.check(target, "dlp_1", kind, build.signal_ports(CELLS, "dlp_1"))
     assert any("has no label" in text for text in faults), faults
     assert any("pin D is missing" in text for text in faults), faults
@@ -280,17 +273,7 @@ SPACING = 0.14
 
 
 def _access_cell(tmp_path, name, pads=(("A", CROSSING),), li=(), met1=(), sites=4):
-    cell = t.CellLayout(name, sites=sites)
-    for pin, (x, y) in pads:
-        cell.li(x - t.LICON / 2, y - t.LICON / 2, x + t.LICON / 2, y + t.LICON / 2)
-        cell.signal_pin(pin, x, y)
-    for box in li:
-        cell.li(*box)
-    for box in met1:
-        cell.met1(*box)
-    path = tmp_path / f"{name}.gds"
-    cell.write_gds(path)
-    return path
+    return drawn_cell(tmp_path, name, pads=pads, li=li, met1=met1, sites=sites)
 
 
 def _pad_edges():
