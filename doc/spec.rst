@@ -284,38 +284,35 @@ CI run time
 ===========
 
 .ci/run makes the venv and runs ``make test``. The stages below were timed
-on 2026-12-21 as ``make STAGE`` in a clean clone with an empty HOME, once on
-all 8 cores of the machine and once under ``taskset -c 0,1``. The budget is
-30 minutes on 8 cores and 60 on 2, and a change that would take the sum on
-2 cores past 45 minutes must be made cheaper before it lands.
+on 2026-12-21 as ``make STAGE`` under ``taskset -c 0,1`` in a clean clone
+with an empty HOME. The budget is 60 minutes on 2 cores, and a change that
+would take the sum past 45 minutes must be made cheaper before it lands.
+On all 8 cores, .ci/run on a clean clone of the same commit took 1091 s
+from start to end.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20
+   :widths: 50 20
 
    * - Stage
-     - 8 cores
      - 2 cores
    * - setup (venv and package)
-     - 66 s
-     - 62 s
+     - 53 s
    * - pytest
-     - 144 s
-     - 143 s
+     - 112 s
    * - check (views and the template check)
-     - 8 s
      - 7 s
    * - mc-check (300-trial Monte-Carlo)
-     - 45 s
-     - 130 s
+     - 152 to 196 s (two runs)
    * - signoff (whole run, planted faults included)
-     - 548 s
-     - 1138 s
+     - 1230 s
    * - Sum
-     - 13.5 min
-     - 24.7 min
+     - 26.6 min (with the longer mc-check)
 
-Within the sign-off, the spec rows took 573 s on 2 cores (pulse_write,
+Within the sign-off, the spec rows took 591 s on 2 cores (pulse_write,
 race_through and min_supply, 30 samples at each of two corners), and the
-planted faults most of the rest, because short_chain runs pulse_write again
-on a copy.
+planted faults 631 s. Nearly all of that is short_chain, which runs
+pulse_write again on a patched copy. Its command line in the sign-off's log
+shows one worker (``-j 1``) on 8 cores as well as on 2, so the faults took
+668 s of the 1091 s on 8 cores.
+
