@@ -287,8 +287,8 @@ CI run time
 on 2026-12-21 as ``make STAGE`` under ``taskset -c 0,1`` in a clean clone
 with an empty HOME. The budget is 60 minutes on 2 cores, and a change that
 would take the sum past 45 minutes must be made cheaper before it lands.
-On all 8 cores, .ci/run on a clean clone of the same commit took 1091 s
-from start to end.
+On all 8 cores, .ci/run on a clean clone took 963 s and 1091 s from start
+to end in two runs on the same day.
 
 .. list-table::
    :header-rows: 1
@@ -314,5 +314,5 @@ race_through and min_supply, 30 samples at each of two corners), and the
 planted faults 631 s. Nearly all of that is short_chain, which runs
 pulse_write again on a patched copy. Its command line in the sign-off's log
 shows one worker (``-j 1``) on 8 cores as well as on 2, so the faults took
-668 s of the 1091 s on 8 cores.
+668 s of the 1091 s run on 8 cores.
 
