@@ -40,6 +40,8 @@ COMMANDS = {
     "fit": lambda argv: __import__("detenta.fit", fromlist=["main"]).main(argv),
     "mc": lambda argv: __import__("detenta.mc", fromlist=["main"]).main(argv),
     "retain": lambda argv: __import__("detenta.retain", fromlist=["main"]).main(argv),
+    "liberty": lambda argv: __import__("detenta.liberty", fromlist=["main"]).main(argv),
+    "specify": lambda argv: __import__("detenta.liberty", fromlist=["specify_main"]).specify_main(argv),
 }
 
 
