@@ -5,9 +5,12 @@ VENV ?= .venv
 PY := $(VENV)/bin/python
 DETENTA := $(VENV)/bin/detenta
 SIGNOFF ?= signoff
+CORNER ?= tt_0p50
+CORNERS := tt_0p50 ss_0p50
+LIB_CELLS := dlp_1 pgen_1 tap_1
 PYTEST_ARGS ?=
 
-.PHONY: all setup views cells check pytest study mc-check signoff pending test clean
+.PHONY: all setup views cells check extract liberty libs lib pytest study mc-check signoff pending test clean
 
 all: cells
 
@@ -32,6 +35,27 @@ cells: setup
 check: views
 	$(DETENTA) check
 
+# the netlists that the sign-off simulates, which the characteriser reads
+extract: views
+	$(SIGNOFF) extract signoff/detenta.toml $(LIB_CELLS)
+
+# Writes build/lib/$(CORNER)/detenta.lib only. CI runs this target for each corner, so the
+# sign-off compares a fresh Liberty with lib/.
+liberty: extract
+	$(DETENTA) lib --corner $(CORNER)
+	$(DETENTA) liberty --corner $(CORNER)
+
+libs: extract
+	for corner in $(CORNERS); do \
+		$(DETENTA) lib --corner $$corner && $(DETENTA) liberty --corner $$corner || exit 1; \
+	done
+
+# build, copy into lib/, then write the specify blocks from lib/ss_0p50
+lib: liberty
+	mkdir -p lib/$(CORNER)
+	cp build/lib/$(CORNER)/detenta.lib lib/$(CORNER)/detenta.lib
+	if [ -f lib/ss_0p50/detenta.lib ]; then $(DETENTA) specify; fi
+
 pytest: setup
 	$(PY) -m pytest $(PYTEST_ARGS)
 
@@ -51,7 +75,7 @@ pending:
 	@echo "signoff/pending:"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 
-test: pytest check mc-check signoff pending
+test: pytest check mc-check libs signoff pending
 
 clean:
 	rm -rf build

@@ -486,6 +486,8 @@ def write_atomic(path: Path, text: str):
     try:
         with os.fdopen(handle, "w") as stream:
             stream.write(text)
+        # mkstemp makes the file private, and a committed view must be readable like any other
+        os.chmod(temporary, 0o644)
         os.replace(temporary, path)
     except BaseException:
         Path(temporary).unlink(missing_ok=True)
@@ -586,13 +588,13 @@ def _ns(value):
 
 
 def specify_block(library, cell, source: Path) -> str:
-    """The specify block of one sequential cell, between its markers, indented for a module body."""
+    """The specify block of one timed cell, between its markers, indented for a module body."""
     name = names_of(cell)[0]
     storage = cell.get_groups("latch") + cell.get_groups("ff")
-    if len(storage) != 1:
+    if len(storage) > 1 or not (storage or is_pulse_generator(cell)):
         raise LibertyError(f"{source}: {name} has {len(storage)} latch or ff groups, not one")
-    state = names_of(storage[0])
-    data = text_of(storage[0].get("data_in") or storage[0].get("next_state") or "")
+    state = names_of(storage[0]) if storage else []
+    data = text_of(storage[0].get("data_in") or storage[0].get("next_state") or "") if storage else ""
     pins = {names_of(pin)[0]: pin for pin in cell.get_groups("pin")}
     statements = []
 
@@ -603,7 +605,7 @@ def specify_block(library, cell, source: Path) -> str:
         if text_of(pin.get("direction", "")) != "output":
             continue
         function = text_of(pin.get("function", "")).replace(" ", "")
-        polarity = {state[0]: "+", f"!{state[0]}": "-"}.get(function, "")
+        polarity = {state[0]: "+", f"!{state[0]}": "-"}.get(function, "") if state else ""
         if len(state) > 1 and function == state[1]:
             polarity = "-"
         for timing in pin.get_groups("timing"):
@@ -615,7 +617,10 @@ def specify_block(library, cell, source: Path) -> str:
             rise, fall = Entry(library, rise[0], where), Entry(library, fall[0], where)
             if rise.key != fall.key:
                 raise LibertyError(f"{where}: cell_rise and cell_fall use different axes")
-            if kind in ("rising_edge", "falling_edge"):
+            if kind in ("rising_edge", "falling_edge") and not data:
+                # a pulse generator's output follows no data input, so its path is a plain one
+                path = f"({related} => {pin_name})"
+            elif kind in ("rising_edge", "falling_edge"):
                 edge = "posedge" if kind == "rising_edge" else "negedge"
                 path = f"({edge} {related} => ({pin_name} {polarity}: {data}))"
             elif kind == "combinational":
@@ -684,8 +689,14 @@ def with_specify(verilog: str, block: str, where) -> str:
     return verilog[:ends[0].start()] + "\n" + block + verilog[ends[0].start():]
 
 
+def is_pulse_generator(cell):
+    return any(pin.get("pulse_clock") is not None for pin in cell.get_groups("pin"))
+
+
+# A pulse generator is timed like a register, and the sign-off asks for its delays in Verilog too.
 def sequential_cells(library):
-    return [cell for cell in library.get_groups("cell") if cell.get_groups("latch") or cell.get_groups("ff")]
+    return [cell for cell in library.get_groups("cell")
+            if cell.get_groups("latch") or cell.get_groups("ff") or is_pulse_generator(cell)]
 
 
 def specify(lib: Path, cells_dir: Path, check: bool):
