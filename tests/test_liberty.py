@@ -401,7 +401,7 @@ def test_specify_check_finds_a_stale_block_and_writing_repairs_it(tmp_path, caps
     assert liberty.specify_main(["--lib", str(lib), "--cells-dir", str(cells), "--check"]) == 0
 
 
-def test_specify_goes_in_once_before_endmodule_and_leaves_pgen_1_alone(tmp_path):
+def test_specify_goes_in_once_before_endmodule_and_leaves_an_untimed_cell_alone(tmp_path):
     cells = tmp_path / "cells"
     shutil.copytree(CELLS, cells)
     for name in ("dlp_1", "pgen_1"):
@@ -437,7 +437,6 @@ def test_specify_fails_in_one_line_without_a_library(tmp_path, capsys):
     assert len(error.splitlines()) == 1 and "bad.lib is not Liberty" in error
 
 
-@pytest.mark.xfail(strict=True, reason="lib/ss_0p50/detenta.lib is not committed yet")
 def test_committed_verilog_specify_is_the_transform_of_the_committed_library(monkeypatch):
     monkeypatch.chdir(ROOT)
     results = liberty.specify(liberty.SPECIFY_LIB, CELLS.relative_to(ROOT), check=True)

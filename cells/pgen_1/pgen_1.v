@@ -10,7 +10,9 @@ module pgen_1 (
 `endif
     output PCLK
 );
-    // the extracted cell's pulse at ss_0p50, in ns
+    // The extracted cell's pulse at ss_0p50, in ns. A simulation that applies the specify
+    // delays (iverilog -gspecify) delays the pulse's end by the specify fall delay as well,
+    // which Liberty measures from CLK rising, so the timed pulse ends WIDTH late.
     parameter WIDTH = 3960;
 
     // CLK through a transport delay, as the chain passes every edge
@@ -18,4 +20,14 @@ module pgen_1 (
     always @(CLK) late <= #WIDTH CLK;
 
     assign PCLK = CLK & ~late;
+
+    // specify: written by detenta specify from lib/ss_0p50/detenta.lib, not to be edited
+    // each delay, setup and hold is the middle entry of its Liberty table
+    specify
+        // at input_net_transition 200 ns, total_output_net_capacitance 0.0048 pF
+        (CLK => PCLK) = (781.300, 4755.000);
+        $width(posedge CLK, 4216.800);
+        $width(negedge CLK, 1743.700);
+    endspecify
+    // end of specify
 endmodule

@@ -62,16 +62,22 @@ def read_library(path: Path) -> Library:
     lef = next((pattern for pattern in lefs if "{cell}" in pattern), None)
     if lef is None:
         raise InputError(f"{path}: [library] lef has no per-cell pattern with {{cell}}")
-    corners = {}
+    # entries of one name add up across the files, as in the sign-off (a corner's lib, say)
+    merged = {}
     for table in tables:
         for entry in table.get("corner", []):
-            try:
-                corner = Corner(str(entry["name"]), str(entry["process"]), float(entry["vdd"]), float(entry["temp"]))
-            except (KeyError, TypeError, ValueError):
-                raise InputError(f"{path}: a [[corner]] needs name, process, vdd and temp: {entry}") from None
-            if not (math.isfinite(corner.vdd) and corner.vdd > 0 and math.isfinite(corner.temp)):
-                raise InputError(f"{path}: corner {corner.name} has vdd {corner.vdd:g} V and temp {corner.temp:g} C")
-            corners[corner.name] = corner
+            if not isinstance(entry, dict) or "name" not in entry:
+                raise InputError(f"{path}: a [[corner]] has no name: {entry}")
+            merged.setdefault(str(entry["name"]), {}).update(entry)
+    corners = {}
+    for entry in merged.values():
+        try:
+            corner = Corner(str(entry["name"]), str(entry["process"]), float(entry["vdd"]), float(entry["temp"]))
+        except (KeyError, TypeError, ValueError):
+            raise InputError(f"{path}: a [[corner]] needs name, process, vdd and temp: {entry}") from None
+        if not (math.isfinite(corner.vdd) and corner.vdd > 0 and math.isfinite(corner.temp)):
+            raise InputError(f"{path}: corner {corner.name} has vdd {corner.vdd:g} V and temp {corner.temp:g} C")
+        corners[corner.name] = corner
     if not corners:
         raise InputError(f"{path} and its includes name no [[corner]]")
     return Library(tuple(cells), corners, lef)
