@@ -268,6 +268,12 @@ def test_energy_leaves_out_the_standing_current():
     assert measure.charge(waves, "D", 0, edge) == pytest.approx(1e-15, rel=0.02, abs=0)
 
 
+@pytest.mark.parametrize("rising, expected", [(True, 3.0e-15 - 10e-15 * 0.25), (False, 3.0e-15)])
+def test_only_a_rising_output_gives_up_the_loads_cv2(rising, expected):
+    # 10 fF at 0.5 V holds 2.5 fJ, which a falling edge never draws from the supply
+    assert measure.internal_energy(3.0e-15, 10e-15, 0.5, rising) == pytest.approx(expected, rel=1e-12)
+
+
 def test_the_table_axes_run_in_equal_ratios_over_the_planned_ranges():
     slews = (20e-9, 43.1e-9, 92.8e-9, 200e-9, 431e-9, 928e-9, 2e-6)
     assert plan.geometric(20e-9, 2e-6, 7) == pytest.approx(slews, rel=1e-9, abs=0)

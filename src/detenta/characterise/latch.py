@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from detenta.characterise import result, search
 from detenta.characterise.bench import BenchError, Pins
-from detenta.characterise.measure import charge, energy, leakage_run, output_edge, settled_run
+from detenta.characterise.measure import charge, energy, internal_energy, leakage_run, output_edge, settled_run
 from detenta.characterise.plan import FIRST_SETTLE, LOAD_LEAST, QUICK_SLEW, Timeline, at_slew
 
 DATA, ENABLE, OUTPUT = "D", "GATE", "Q"
@@ -113,9 +113,7 @@ def delays(bench, plan, index: int) -> dict:
         samples = {"delay": [], "transition": [], "energy": []}
         for copy in loaded:
             delay, transition = output_edge(waves, OUTPUT, copy, edge, rising)
-            joules = energy(waves, copy, edge.start, edge.end)
-            if rising:
-                joules -= plan.loads[copy] * waves.vdd ** 2
+            joules = internal_energy(energy(waves, copy, edge.start, edge.end), plan.loads[copy], waves.vdd, rising)
             samples["delay"].append(delay)
             samples["transition"].append(transition)
             samples["energy"].append(joules)

@@ -70,6 +70,12 @@ def energy(waves: Waves, copy: int, start: float, end: float, rest_at: float | N
     return waves.vdd * (waves.integral(drawn, start, end) - rest * (end - start))
 
 
+def internal_energy(drawn: float, load: float, vdd: float, rising: bool) -> float:
+    """The supply's energy over an output edge less what charges the load, which only a rising edge
+    draws from the supply; a falling edge empties the load into ground."""
+    return drawn - load * vdd ** 2 if rising else drawn
+
+
 def charge(waves: Waves, pin: str, copy: int, edge: Edge) -> float:
     """Charge in C that an input's source delivers over the edge's window, less its current at the end."""
     current = waves.into(pin, copy)

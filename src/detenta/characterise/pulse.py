@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from detenta.characterise import result, search
 from detenta.characterise.bench import BenchError, Pins
-from detenta.characterise.measure import DELAY_LEVEL, charge, energy, leakage_run, output_edge, settled_run
+from detenta.characterise.measure import DELAY_LEVEL, charge, energy, internal_energy, leakage_run, output_edge, settled_run
 from detenta.characterise.plan import FIRST_SETTLE, LOAD_LEAST, QUICK_SLEW, Timeline, at_slew
 
 CLOCK, OUTPUT = "CLK", "PCLK"
@@ -70,8 +70,8 @@ def delays(bench, plan, index: int) -> dict:
         first = energy(waves, copy, rise.start, split, rest_at=rise.end)
         second = energy(waves, copy, split, rise.end)
         for direction, delay, transition, joules in (
-                ("rise", rise_delay, rise_transition, first - plan.loads[copy] * waves.vdd ** 2),
-                ("fall", fall_delay, fall_transition, second)):
+                ("rise", rise_delay, rise_transition, internal_energy(first, plan.loads[copy], waves.vdd, True)),
+                ("fall", fall_delay, fall_transition, internal_energy(second, plan.loads[copy], waves.vdd, False))):
             samples[direction]["delay"].append(delay)
             samples[direction]["transition"].append(transition)
             samples[direction]["energy"].append(joules)
