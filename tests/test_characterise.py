@@ -271,7 +271,7 @@ def test_energy_leaves_out_the_standing_current():
 @pytest.mark.parametrize("rising, expected", [(True, 3.0e-15 - 10e-15 * 0.25), (False, 3.0e-15)])
 def test_only_a_rising_output_gives_up_the_loads_cv2(rising, expected):
     # 10 fF at 0.5 V holds 2.5 fJ, which a falling edge never draws from the supply
-    assert measure.internal_energy(3.0e-15, 10e-15, 0.5, rising) == pytest.approx(expected, rel=1e-12)
+    assert measure.internal_energy(3.0e-15, 10e-15, 0.5, rising) == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 def test_the_table_axes_run_in_equal_ratios_over_the_planned_ranges():
