@@ -93,7 +93,7 @@ def test_wrdata_rows_are_read_and_blank_lines_skipped():
     values = spice.read_wrdata(FIT_CASES / "good.txt", 3)
     assert values.shape == (3, 3)
     np.testing.assert_allclose(values[:, 0], [0, 0.005, 0.01])
-    assert values[2, 2] == pytest.approx(1.9027e-13)
+    assert values[2, 2] == pytest.approx(1.9027e-13, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("name, columns, message", [
