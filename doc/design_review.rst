@@ -45,8 +45,9 @@ First review
      - CI also characterises ff_0p50, and the block configuration declares ss
        as slow, tt as typical and ff as fast.
      - Corner and slack checks of ``signoff run signoff/accumulator.toml``,
-       with hold at ff_0p50. Not built yet (``release:make_lib``,
-       ``release:make_block``).
+       with hold at ff_0p50. ``make lib`` characterises tt_0p50 and ss_0p50,
+       and ff_0p50 joins with the block, which is not built yet
+       (``release:make_block``).
    * - R3
      - A plain 9-transistor TSPC loses a floating node in 4 to 15 us at ff and
        at the fast-pMOS skew, which is shorter than the 15.26 us half period of
@@ -69,10 +70,11 @@ First review
      - One ngspice process per table or bisection, stepped with ``alter``.
        Benches that share a circuit are merged, constraint tables are 3 by 3,
        and the budget is 30 minutes on 8 cores and 60 on 2.
-     - CI runs through .ci/run, and its times on 8 cores and on 2 cores
-       (taskset -c 0,1) are kept in the CI notes, not in this table. The
-       characteriser and the merged benches are not built yet
-       (``release:make_lib``), and their times are recorded when they land.
+     - CI runs through .ci/run, and its stage times on 2 cores
+       (taskset -c 0,1) are kept in the Specification, section CI run time.
+       The characteriser runs one session per cell, corner and table job,
+       and both corners take about 4.4 minutes on 2 cores
+       (Characterisation).
    * - R5
      - With an area mapping the adder has 37 levels and about 10 us of carry
        path at ss, which misses the 10 us period by 1 to 2 us. The latch clock
@@ -111,10 +113,10 @@ First review
      - Build-only targets write under build/ alone and CI runs only those.
        The targets that copy views into lef/ and lib/ run after the build,
        outside CI.
-     - Covered. CI runs the build-only target ``make views``, which writes
-       under build/ only, and the rebuilt check of the sign-off compares
-       lef/\*.lef with build/lef/\*.lef. The Liberty half comes with
-       ``make lib`` (``release:make_lib``).
+     - Covered. CI runs the build-only targets ``make views`` and
+       ``make libs``, which write under build/ only, and the rebuilt check of
+       the sign-off compares lef/\*.lef with build/lef/\*.lef and
+       lib/\*/detenta.lib with build/lib/\*/detenta.lib.
    * - R9
      - A chain that just writes at ss (5 stages) gives a runt at tt and ff,
        which need 7 and 9. If a stage is one inverter, removing it flips the
@@ -340,7 +342,56 @@ the part must keep and the pending key that holds it.
        power that OpenSTA reports from the finished Liberty file, internal
        and switching together at a known toggle rate and load, is compared
        with the simulated supply charge times VDD.
-     - Not built yet (``release:make_lib:energy_unit``)
+     - Built. ``test_opensta_internal_power_of_pgen_1_is_the_table_energy_per_period``
+       in ``tests/test_liberty.py`` reads a library into OpenSTA and holds
+       ``report_power``'s internal power within 20 % of the table energy
+       times the toggle rate, worked by hand in the test.
+
+Review of the characteriser
+===========================
+
+These rows come from the review of the characteriser, the extended retention
+model and the kit comparison. R20, R21 and R23 belong to the extended model
+and R25 to the kit comparison, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - CI on 2 cores: about 700 sign-off runs at 6 to 11 s of model load,
+       340 constraint bisections of about 12 transients each, the tables and
+       the short Monte-Carlo come to about 58 minutes before pytest, the
+       layout tools and the block.
+     - high
+     - One pipe-mode ngspice session per cell and corner, eight copies of
+       the cell per constraint transient, and every stage timed under
+       taskset on 2 cores against a 45-minute line.
+     - The Specification, section CI run time, which gives ``make libs`` and
+       every other stage on 2 cores.
+   * - R24
+     - Energy less the load's C V^2 on every arc writes a falling arc low and
+       negative, and the pin's rise plus fall energy then misses the
+       sign-off's factor of 1.35.
+     - medium
+     - Subtract C V^2 only on a rising output.
+     - ``test_only_a_rising_output_gives_up_the_loads_cv2`` in
+       ``tests/test_characterise.py``, and the sign-off's arcs check of
+       dlp_1's energy at both corners.
+   * - R26
+     - Verilog specify blocks written from a fresh Liberty and compared byte
+       for byte fail on a rebuild whose Liberty moves within the rebuilt
+       check's 1 %.
+     - low
+     - Write them from the committed Liberty by an exact transform, and test
+       that transform.
+     - ``test_committed_verilog_specify_is_the_transform_of_the_committed_library``
+       and the fixture tests of the transform in ``tests/test_liberty.py``.
 
 Retention model against the whole latch
 =======================================
@@ -477,7 +528,9 @@ review.
        fit, gives the figures and the test that prints them.
      - medium
      - The fit and Monte-Carlo decks set gmin to 1e-15 S. Leakage decks must
-       do the same (``release:make_lib``).
+       do the same. The characteriser's decks set gmin to 1e-15 S, and the
+       sign-off's arcs check finds our leakage equal to its own run at
+       1e-15 S.
      - ``test_the_default_gmin_adds_a_current_the_size_of_the_off_current``
        and ``test_the_off_current_carries_no_gmin`` in ``tests/test_fit.py``.
    * - The sign-off's DRC misses poly.7 (0.25 um of diffusion past a gate)

@@ -1,0 +1,157 @@
+================
+Characterisation
+================
+
+Our Liberty comes from our own characteriser, which runs ngspice on the
+netlists that ``signoff extract`` writes, with the kit's combined models. We
+characterise exactly the netlist that the sign-off's arcs check simulates
+again, so the two can only differ by method, never by extraction.
+
+``make lib CORNER=tt_0p50`` runs three steps and copies the result into
+lib/tt_0p50/detenta.lib, which is committed:
+
+1. ``signoff extract signoff/detenta.toml dlp_1 pgen_1 tap_1`` writes
+   build/extracted/CELL.spice.
+2. ``detenta lib --corner tt_0p50`` characterises every cell of the
+   configuration and writes one JSON file per cell under
+   build/lib/tt_0p50/cells/.
+3. ``detenta liberty --corner tt_0p50`` writes build/lib/tt_0p50/detenta.lib
+   from those files, then ``detenta specify`` writes the Verilog specify blocks
+   from lib/ss_0p50/detenta.lib.
+
+CI runs ``make libs``, which builds both corners under build/ only, and the
+sign-off's rebuilt check holds build/lib/CORNER/detenta.lib within 1 % of the
+committed file.
+
+Method
+======
+
+Each cell and corner gets one ngspice session in pipe mode, with one thread,
+and steps through its tables with ``alter`` on the sources and the load.
+Loading the combined models costs about 6 s, so a session serves a whole
+table. A process pool shares the cores among the cells' tables, and each
+table prints a progress line on stderr.
+
+The input driver is a straight ramp. Delay is taken at 50 % of the supply.
+Transition is taken from 20 % to 80 % and written divided by 0.6, so a table
+entry is the full ramp time that the next stage sees. The library says so
+with 20 % and 80 % slew thresholds and a slew derate of 0.6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Table
+     - How it is taken
+   * - Delay and transition
+     - 7 by 7 over input transition (20 ns to 2 us) and load (0.5 fF to
+       47 fF, about 8 times the library's largest input capacitance, which is
+       pgen_1's CLK), in equal ratios, on the slowest side state that the
+       arc's ``when`` allows
+   * - Setup and hold
+     - 3 by 3 over D's and GATE's transitions (20, 200 and 2000 ns), by
+       bisection with eight copies of the cell per transient, each copy with
+       its own data offset, to 1 % of the value
+   * - Minimum pulse width
+     - bisection of the shortest GATE pulse that writes either value
+       (dlp_1), and of the CLK high and low times that keep 95 % of the
+       output pulse (pgen_1)
+   * - Pin capacitance
+     - charge over swing on a ramped input, rise and fall
+   * - Leakage
+     - supply current after the cell has settled, for every input and stored
+       state
+   * - Energy
+     - charge from VPWR over the edge times the supply, less the standing
+       current over the same window, and less the load's C V^2 on a rising
+       output only, because a falling output empties the load into ground
+
+A setup passes when Q crosses half the supply within three nominal delays
+of D's edge and ends within a tenth of its rail. A hold
+passes while Q stays short of half the supply.
+
+Liberty is in ns, pF, V, nW and mA. Liberty has no unit of energy, so
+internal_power is read in the unit of capacitance times the unit of voltage
+squared, which makes our energy tables pJ. The OpenSTA test in
+tests/test_liberty.py reads a library into OpenSTA and holds
+``report_power``'s internal power to the table energy times the toggle rate,
+so a table written in fJ would be off by 1000 and fail.
+
+pgen_1's arcs run from CLK rising to PCLK rising (the start of the pulse) and
+to PCLK falling (its end), and PCLK carries ``pulse_clock :
+rise_triggered_high_pulse``.
+
+Results
+=======
+
+The figures below are from ``make libs`` on 2026-12-21. Delays, transitions
+and energies are at the middle entry of each table (200 ns input transition,
+4.8 fF load at ss_0p50 and 4.85 fF at tt_0p50), and setup and hold at
+200 ns on both pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure
+     - tt_0p50
+     - ss_0p50
+   * - dlp_1 GATE to Q, rise / fall
+     - 273 / 355 ns
+     - 1198 / 1077 ns
+   * - dlp_1 D to Q, rise / fall
+     - 300 / 311 ns
+     - 1312 / 807 ns
+   * - dlp_1 setup, D rise / fall
+     - 288 / 170 ns
+     - 1018 / 376 ns
+   * - dlp_1 hold, D rise / fall
+     - -274 / -160 ns
+     - -963 / -344 ns
+   * - dlp_1 minimum GATE high
+     - 265 ns
+     - 929 ns
+   * - dlp_1 capacitance, D / GATE
+     - 1.78 / 3.58 fF
+     - 1.70 / 3.46 fF
+   * - dlp_1 leakage, mean of six states
+     - 7.4 pW
+     - 1.0 pW
+   * - dlp_1 energy, GATE to Q rise / fall
+     - 1.5 / 1.5 fJ
+     - 1.5 / 1.5 fJ
+   * - pgen_1 CLK to PCLK, pulse start / end
+     - 235 / 1172 ns
+     - 781 / 4755 ns
+   * - pgen_1 minimum CLK high / low
+     - 989 / 454 ns
+     - 4217 / 1744 ns
+   * - pgen_1 capacitance, CLK
+     - 5.91 fF
+     - 5.81 fF
+   * - pgen_1 leakage, mean of two states
+     - 26.8 pW
+     - 3.6 pW
+   * - pgen_1 energy, pulse start / end
+     - 3.8 / 3.5 fJ
+     - 3.7 / 3.6 fJ
+
+Checks
+======
+
+The sign-off's liberty check reads both libraries with OpenSTA and Yosys and
+compares them with the other views, and every item passes. Its arcs check
+simulates dlp_1's delays, transitions, setup, hold, capacitance, leakage and
+energy again at both corners, and every item passes.
+
+The sign-off cannot judge pgen_1's logic or arcs once a Liberty exists. Its
+step between vectors then comes from the Liberty's slowest edges (4.65 us at
+tt_0p50 and 19.6 us at ss_0p50), so it reads PCLK only after each pulse has
+ended and finds no input sequence that shows an arc. Both items stand on the
+pending list with a reason that starts with "tool:".
+
+The Verilog specify blocks are written from lib/ss_0p50/detenta.lib, each
+number being the middle entry of its table, and a test repeats the transform
+and holds the committed Verilog equal to it. pgen_1's Verilog model ends its
+pulse a fixed WIDTH after CLK, so a simulation that applies the specify
+delays ends the pulse late. This stands on the pending list too.

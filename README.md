@@ -4,15 +4,17 @@ detenta is a 12-track standard-cell library for SKY130 that runs from a 0.5 V su
 the registers and the few gates around them on the critical paths of an always-on sensor-hub
 accumulator. Every transistor is a pfet_01v8 or an nfet_01v8_lvt. The cells so far are dlp_1 (a
 pulsed latch), pgen_1 (its pulse generator) and tap_1. The documents Template and Specification
-under doc/ describe the cell template and the targets of the first release, and Pulsed register
-describes pgen_1 with dlp_1 and the benches that judge them.
+under doc/ describe the cell template and the targets of the first release, Pulsed register
+describes pgen_1 with dlp_1 and the benches that judge them, and Characterisation describes how
+the Liberty in lib/ is made.
 
 ## Set-up and use
 
 On a fresh machine of this kind, two commands do everything:
 
     make        # Python 3.11 venv with the package, then every cell's GDS, .mag and LEF, with LEF copied into lef/
-    make test   # pytest, the build-only views, the template check and the whole sign-off run
+    make test   # pytest, the build-only views and Liberty, the template check and the whole sign-off run
+    make lib CORNER=ss_0p50   # characterise one corner, copy its Liberty into lib/ and write the specify blocks
 
 The retention model of the latch-stability study runs from the same environment:
 
@@ -27,19 +29,21 @@ exits with 1 when the model's point lies below the latch's own retention VDD wit
 Monte-Carlo behind reports/retention_study.md took 112 minutes on 6 workers, on a machine shared with other runs. `make test` runs a 300-trial
 Monte-Carlo (`make mc-check`) and holds it against the study's run at dlp_1's sizing.
 
-`make test` is what CI runs (.ci/run). `make views` builds under build/ only and never touches
-lef/, so the sign-off's rebuilt check compares fresh views with the committed ones.
+`make test` is what CI runs (.ci/run). `make views` and `make libs` build under build/ only and
+never touch lef/ or lib/, so the sign-off's rebuilt check compares fresh views with the committed
+ones.
 
 ## Tools the project needs
 
 | tool | used for |
 |---|---|
 | Python 3.11 | the `detenta` package and its command |
-| gdsfactory 9.45.0, klayout, numpy, scipy, pytest | layout sources, GDS checks and tests (installed by `make setup`) |
+| gdsfactory 9.45.0, klayout, numpy, scipy, liberty-parser, pytest | layout sources, GDS checks, reading our Liberty back, and tests (installed by `make setup`) |
 | Magic with the sky130A technology ($PDK_ROOT) | .mag and LEF views |
 | the sky130_fd_sc_hd nom tech LEF ($PDK_ROOT) | the vias and spacings of the template check's pin access rule |
-| ngspice with $PDK_ROOT's sky130A combined models | device fits, the model's checks, the Monte-Carlo and the benches' tests |
-| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, abutment, originality, logic and the specification rows |
+| ngspice with $PDK_ROOT's sky130A combined models | device fits, the model's checks, the Monte-Carlo, the characteriser and the benches' tests |
+| OpenSTA (`sta`), Yosys and Icarus Verilog | the Liberty tests, and the specify blocks' compile test |
+| `signoff` | the project's sign-off: DRC, LVS, extraction (also for the characteriser), LEF, abutment, originality, logic, Liberty and arcs, and the specification rows |
 
 gdsfactory is pinned at 9.45.0, the newest release that the package index serves for Python 3.11.
 
@@ -51,11 +55,13 @@ also lists every cell, row and fault of the specification that isn't built yet.
 
 | path | contents |
 |---|---|
-| src/detenta/ | layer map, cross-sections, template, build, template check, ngspice runner, device fit, bivariate normal CDF, the retention model, the Monte-Carlo and the sizing study |
+| src/detenta/ | layer map, cross-sections, template, build, template check, ngspice runner, device fit, bivariate normal CDF, the retention model, the Monte-Carlo, the sizing study, the Liberty writer and the specify transform |
+| src/detenta/characterise/ | the characteriser: benches of eight copies, the searches, the measurements per cell kind |
 | cells/NAME/ | layout.py (gdsfactory), NAME.spice (schematic), NAME.v (Verilog model) |
 | benches/ | SPICE decks of the specification's rows, run by the sign-off on the extracted netlists, and the toggle count of race_through |
 | lef/ | committed LEF views and site.lef |
+| lib/CORNER/ | committed Liberty of each corner, written by `make lib` |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | reports/ | the sizing study's report, its normal-probability plots and the figures that CI holds its short Monte-Carlo against, all written by `make study` |
-| doc/ | specification, template, pulsed register, retention model and design review, with the pin tables that `make cells` generates in doc/pins/ |
+| doc/ | specification, template, pulsed register, characterisation, retention model and design review, with the pin tables that `make cells` generates in doc/pins/ |
 | tests/ | pytest tests, with our own inputs in tests/cases (the benches' stand-in cells among them) and the planted faults in tests/faults |
