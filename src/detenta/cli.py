@@ -39,6 +39,7 @@ COMMANDS = {
     "study": lambda argv: __import__("detenta.study", fromlist=["main"]).main(argv),
     "fit": lambda argv: __import__("detenta.fit", fromlist=["main"]).main(argv),
     "lib": lambda argv: __import__("detenta.characterise", fromlist=["main"]).main(argv),
+    "crosscheck": lambda argv: __import__("detenta.characterise.crosscheck", fromlist=["main"]).main(argv),
     "mc": lambda argv: __import__("detenta.mc", fromlist=["main"]).main(argv),
     "retain": lambda argv: __import__("detenta.retain", fromlist=["main"]).main(argv),
     "liberty": lambda argv: __import__("detenta.liberty", fromlist=["main"]).main(argv),

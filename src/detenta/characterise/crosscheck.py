@@ -1,0 +1,352 @@
+"""detenta crosscheck: pgen_1's and dlp_1's tables against plain ngspice transients of the extracted netlists."""
+
+import concurrent.futures
+import json
+import math
+import re
+import shutil
+import sys
+import tempfile
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from detenta import kit, spice
+from detenta.characterise import bench, latch, library, pulse
+from detenta.characterise.command import CONFIG, Parser, one_line
+from detenta.characterise.measure import DELAY_LEVEL, SLEW_DERATE, SLEW_LEVELS
+from detenta.mc import workers_here
+
+# the Liberty row of the specification (Registers and block): within 5 % of ngspice, or 2 ps
+RELATIVE = 0.05
+ABSOLUTE = 2e-12
+# Q's level at the end of a setup run, as a share of VDD, and the cut that must lose the value
+STORED = 0.9
+KEPT = 0.1
+SHORTER = 0.1
+# quiet time before the first edge and after each edge
+LEAD = 5e-6
+SETTLE = 20e-6
+STEPS_PER_SLEW = 20
+
+FIGURES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)", re.MULTILINE)
+
+
+@dataclass(frozen=True)
+class Run:
+    """One ngspice deck and the names of the figures that it prints."""
+    name: str
+    deck: str
+    wanted: tuple[str, ...]
+
+
+@dataclass(frozen=True)
+class Arc:
+    cell: str
+    source: str
+    output: str
+    slew: float
+    load: float
+    table: dict
+
+
+@dataclass(frozen=True)
+class Setup:
+    slew_data: float
+    slew_enable: float
+    value: float
+
+
+# comparison rule and setup verdict
+
+def within(table: float, measured: float) -> bool:
+    """The table's value lies within 5 % of ngspice's, or within 2 ps of it."""
+    if not (math.isfinite(table) and math.isfinite(measured)):
+        return False
+    return abs(table - measured) <= max(RELATIVE * abs(measured), ABSOLUTE)
+
+
+def verdict(share: float) -> str:
+    if share > STORED:
+        return "stores 1"
+    if share < KEPT:
+        return "keeps 0"
+    return "between"
+
+
+def shortened(value: float) -> float:
+    return value - SHORTER * abs(value)
+
+
+# inputs
+
+def read_cell(folder: Path, cell: str, corner: library.Corner) -> dict:
+    path = folder / f"{cell}.json"
+    hint = f"(detenta lib --corner {corner.name} writes it)"
+    if not path.is_file():
+        raise library.InputError(f"{path} is missing {hint}")
+    text = path.read_text(errors="replace")
+    if not text.strip():
+        raise library.InputError(f"{path} is empty {hint}")
+    try:
+        found = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise library.InputError(f"{path} is not JSON: {error}") from None
+    if not isinstance(found, dict) or found.get("cell") != cell:
+        raise library.InputError(f"{path} does not hold the characterisation of {cell}")
+    if found.get("corner") != corner.name:
+        raise library.InputError(f"{path} was written for corner {found.get('corner')!r}, not {corner.name}")
+    return found
+
+
+def middle(path: str, table, rows: list, columns: list) -> float:
+    """The middle entry of a table whose rows and columns follow the two axes."""
+    if (not isinstance(table, list) or len(table) != len(rows)
+            or not all(isinstance(row, list) and len(row) == len(columns) for row in table)):
+        raise library.InputError(f"{path} is not a {len(rows)} x {len(columns)} table")
+    value = table[len(rows) // 2][len(columns) // 2]
+    if not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise library.InputError(f"{path} has {value!r} in its middle")
+    return float(value)
+
+
+def axis(found: dict, cell: str, template: str, key: str) -> list:
+    values = found.get("templates", {}).get(template, {}).get(key)
+    if not isinstance(values, list) or not values or not all(isinstance(value, (int, float)) for value in values):
+        raise library.InputError(f"{cell}: templates.{template}.{key} is not a list of numbers")
+    return values
+
+
+def arc_point(found: dict, cell: str, source: str, output: str) -> Arc:
+    """The arc from source to output at the middle of its tables, in s and F."""
+    slews = axis(found, cell, "delay", "index_1_ns")
+    loads = axis(found, cell, "delay", "index_2_pf")
+    arcs = [arc for arc in found.get("arcs", []) if isinstance(arc, dict)
+            and (arc.get("related_pin"), arc.get("pin")) == (source, output)]
+    if len(arcs) != 1:
+        raise library.InputError(f"{cell} has {len(arcs)} arcs from {source} to {output}, not one")
+    table = {name: middle(f"{cell} {source} to {output} {name}", arcs[0].get(name), slews, loads) * 1e-9
+             for name in FIGURES}
+    return Arc(cell, source, output, slews[len(slews) // 2] * 1e-9, loads[len(loads) // 2] * 1e-12, table)
+
+
+def setup_point(found: dict, cell: str) -> Setup:
+    """Setup of D rising against GATE falling at the middle of its table, in s."""
+    data = axis(found, cell, "constraint", "index_1_ns")
+    enable = axis(found, cell, "constraint", "index_2_ns")
+    setups = [entry for entry in found.get("constraints", []) if isinstance(entry, dict)
+              and (entry.get("pin"), entry.get("related_pin"), entry.get("timing_type"))
+              == (latch.DATA, latch.ENABLE, "setup_falling")]
+    if len(setups) != 1:
+        raise library.InputError(f"{cell} has {len(setups)} setup_falling tables of D against GATE, not one")
+    value = middle(f"{cell} setup_falling rise_constraint", setups[0].get("rise_constraint"), data, enable)
+    return Setup(data[len(data) // 2] * 1e-9, enable[len(enable) // 2] * 1e-9, value * 1e-9)
+
+
+def read_netlist(found: dict, cell: str) -> library.Netlist:
+    path = found.get("netlist")
+    if not isinstance(path, str) or not path:
+        raise library.InputError(f"{cell}: the characterisation names no netlist")
+    return library.read_netlist(Path(path), cell)
+
+
+# decks
+
+def nodes(netlist: library.Netlist, pins: bench.Pins) -> list[str]:
+    strangers = [port for port in netlist.ports
+                 if port not in bench.SUPPLIES and port not in pins.inputs + pins.outputs]
+    if strangers:
+        raise library.InputError(f"{netlist.path}: {netlist.cell} has ports that are neither supplies nor pins: "
+                                 f"{', '.join(strangers)}")
+    return [("pwr" if bench.SUPPLIES[port] == "pwr" else "0") if port in bench.SUPPLIES else port.lower()
+            for port in netlist.ports]
+
+
+def deck(title: str, corner: library.Corner, netlist: library.Netlist, stimulus: bench.Stimulus, load: float,
+         stop: float, step: float, measures: list[str]) -> str:
+    lines = [f"* {title}", f'.lib "{kit.combined_lib()}" {kit.section(corner.process)}', f".temp {corner.temp:g}",
+             f".option {bench.OPTIONS}", netlist.text.rstrip(), f"vpwr pwr 0 {corner.vdd:g}"]
+    for pin in stimulus.pins.inputs:
+        points = stimulus.points(pin, 0)
+        if len(points) == 1:
+            lines.append(f"v{pin.lower()} {pin.lower()} 0 dc {points[0][1]:.9g}")
+        else:
+            pairs = " ".join(f"{moment:.12g} {volts:.9g}" for moment, volts in points)
+            lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({pairs})")
+    for pin in stimulus.pins.outputs:
+        lines.append(f"c{pin.lower()} {pin.lower()} 0 {load:.9g}")
+    lines += [f"x1 {' '.join(nodes(netlist, stimulus.pins))} {netlist.cell}",
+              ".control", f"tran {step:.6g} {stop:.12g} 0 {step:.6g}", *measures, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def crossing(pin: str, share: float, rising: bool, vdd: float) -> str:
+    return f"v({pin.lower()}) val={share * vdd:.6g} {'rise' if rising else 'fall'}=1"
+
+
+def arc_measures(source: str, output: str, vdd: float, fall_after_rise: bool) -> list[str]:
+    """ngspice measures of the four figures, each at the first crossing of its levels.
+
+    fall_after_rise times the output's fall from the source's rise, as for a pulse.
+    """
+    low, high = SLEW_LEVELS
+    return [f"meas tran cell_rise trig {crossing(source, DELAY_LEVEL, True, vdd)} "
+            f"targ {crossing(output, DELAY_LEVEL, True, vdd)}",
+            f"meas tran cell_fall trig {crossing(source, DELAY_LEVEL, fall_after_rise, vdd)} "
+            f"targ {crossing(output, DELAY_LEVEL, False, vdd)}",
+            f"meas tran rise_transition trig {crossing(output, low, True, vdd)} "
+            f"targ {crossing(output, high, True, vdd)}",
+            f"meas tran fall_transition trig {crossing(output, high, False, vdd)} "
+            f"targ {crossing(output, low, False, vdd)}"]
+
+
+def pulse_run(corner, netlist, arc: Arc) -> Run:
+    """CLK rises once and stays high, and the pulse on PCLK rises and falls after it."""
+    stimulus = bench.Stimulus(pulse.PINS, corner.vdd, copies=1)
+    stimulus.edge(pulse.CLOCK, LEAD + arc.slew / 2, 1, arc.slew)
+    text = deck(f"detenta crosscheck: pgen_1 CLK to PCLK at {corner.name}", corner, netlist, stimulus, arc.load,
+                LEAD + arc.slew + SETTLE, arc.slew / STEPS_PER_SLEW,
+                arc_measures(pulse.CLOCK, pulse.OUTPUT, corner.vdd, True))
+    return Run(f"{arc.cell} {arc.source} to {arc.output}", text, FIGURES)
+
+
+def latch_run(corner, netlist, arc: Arc) -> Run:
+    """D rises and falls with GATE high."""
+    stimulus = bench.Stimulus(latch.PINS, corner.vdd, copies=1)
+    stimulus.set(latch.ENABLE, 1)
+    rise = LEAD + arc.slew / 2
+    fall = rise + arc.slew + SETTLE
+    stimulus.edge(latch.DATA, rise, 1, arc.slew)
+    stimulus.edge(latch.DATA, fall, 0, arc.slew)
+    text = deck(f"detenta crosscheck: dlp_1 D to Q at {corner.name}", corner, netlist, stimulus, arc.load,
+                fall + arc.slew / 2 + SETTLE, arc.slew / STEPS_PER_SLEW,
+                arc_measures(latch.DATA, latch.OUTPUT, corner.vdd, False))
+    return Run(f"{arc.cell} {arc.source} to {arc.output}", text, FIGURES)
+
+
+def setup_run(corner, netlist, setup: Setup, lead: float, load: float, label: str) -> Run:
+    """GATE falls with Q at 0, and D rises lead before GATE's 50 % point; Q's level at the end."""
+    stimulus = bench.Stimulus(latch.PINS, corner.vdd, copies=1)
+    stimulus.set(latch.ENABLE, 1)
+    closing = LEAD + abs(lead) + setup.slew_data + setup.slew_enable
+    stimulus.edge(latch.ENABLE, closing, 0, setup.slew_enable)
+    stimulus.edge(latch.DATA, closing - lead, 1, setup.slew_data)
+    end = closing + abs(lead) + setup.slew_data + SETTLE
+    step = min(setup.slew_data, setup.slew_enable) / STEPS_PER_SLEW
+    # the transient runs a step past the reading, which ngspice can't take at the very last point
+    text = deck(f"detenta crosscheck: dlp_1 setup of D {label} at {corner.name}", corner, netlist, stimulus, load,
+                end + step, step, [f"meas tran q_end find v({latch.OUTPUT.lower()}) at={end:.12g}"])
+    return Run(f"dlp_1 setup {label}", text, ("q_end",))
+
+
+# simulation
+
+def simulate(run: Run, folder: Path) -> dict:
+    """The figures that ngspice prints for a run, by lower-case name."""
+    output = spice.run(run.deck, folder)
+    found = {}
+    for name, value in VALUE.findall(output):
+        try:
+            found[name.lower()] = float(value)
+        except ValueError:
+            continue
+    return found
+
+
+def results(run: Run, folder: Path) -> tuple[dict, str | None]:
+    """(figures, None), or ({}, the reason) when ngspice fails or leaves a figure out."""
+    try:
+        found = simulate(run, folder)
+    except (spice.SpiceError, OSError) as error:
+        return {}, one_line(error)
+    missing = [name for name in run.wanted if name not in found or not math.isfinite(found[name])]
+    if missing:
+        return {}, f"ngspice gave no {', '.join(missing)} (log in {folder})"
+    return found, None
+
+
+# the command
+
+def report_arc(arc: Arc, found: dict, reason: str | None) -> int:
+    """One line for each figure of the arc; returns the count that fail."""
+    where = f"{arc.cell} {arc.source} to {arc.output} at {arc.slew * 1e9:g} ns, {arc.load * 1e15:.3g} fF"
+    failures = 0
+    for name in FIGURES:
+        table = arc.table[name]
+        if reason:
+            failures += 1
+            print(f"{where}, {name}: table {table * 1e9:.2f} ns, ngspice failed, FAIL")
+            continue
+        measured = found[name] / (SLEW_DERATE if name.endswith("transition") else 1)
+        passed = within(table, measured)
+        failures += not passed
+        print(f"{where}, {name}: table {table * 1e9:.2f} ns, ngspice {measured * 1e9:.2f} ns, "
+              f"difference {(table - measured) * 1e9:+.2f} ns ({100 * (table / measured - 1):+.2f} %), "
+              f"{'pass' if passed else 'FAIL'}")
+    return failures
+
+
+def report_setup(setup: Setup, lead: float, wanted: str, found: dict, reason: str | None, vdd: float) -> int:
+    where = (f"dlp_1 setup of D rising against GATE falling at D {setup.slew_data * 1e9:g} ns, "
+             f"GATE {setup.slew_enable * 1e9:g} ns (table {setup.value * 1e9:.2f} ns), "
+             f"D {lead * 1e9:.2f} ns before GATE")
+    if reason:
+        print(f"{where}: ngspice failed, FAIL")
+        return 1
+    share = found["q_end"] / vdd
+    passed = verdict(share) == wanted
+    print(f"{where}: Q ends at {share:.3f} of VDD, {verdict(share)}, wanted {wanted}, "
+          f"{'pass' if passed else 'FAIL'}")
+    return int(not passed)
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    parser = Parser(prog="detenta crosscheck", description=__doc__)
+    parser.add_argument("--corner", required=True, help="a corner of the sign-off configuration")
+    parser.add_argument("--lib-dir", default="build/lib", help="where detenta lib writes CORNER/cells/CELL.json")
+    parser.add_argument("--workers", type=int, default=workers_here())
+    parser.add_argument("--config", default=CONFIG)
+    try:
+        args = parser.parse_args(argv)
+        if args.workers <= 0:
+            raise library.InputError(f"--workers must be at least 1, not {args.workers}")
+        corner = library.corner(library.read_library(Path(args.config)), args.corner)
+        cells = Path(args.lib_dir) / corner.name / "cells"
+        generator = read_cell(cells, "pgen_1", corner)
+        storage = read_cell(cells, "dlp_1", corner)
+        pulse_arc = arc_point(generator, "pgen_1", pulse.CLOCK, pulse.OUTPUT)
+        data_arc = arc_point(storage, "dlp_1", latch.DATA, latch.OUTPUT)
+        setup = setup_point(storage, "dlp_1")
+        light = axis(storage, "dlp_1", "delay", "index_2_pf")[0] * 1e-12
+        generator_netlist, storage_netlist = read_netlist(generator, "pgen_1"), read_netlist(storage, "dlp_1")
+        leads = [(setup.value, "stores 1", "at the table's setup"),
+                 (shortened(setup.value), "keeps 0", "10 % short of it")]
+        runs = [pulse_run(corner, generator_netlist, pulse_arc), latch_run(corner, storage_netlist, data_arc),
+                *(setup_run(corner, storage_netlist, setup, lead, light, label) for lead, _, label in leads)]
+    except (library.InputError, kit.KitError, bench.BenchError) as error:
+        print(f"detenta crosscheck: {error}", file=sys.stderr)
+        return 2
+
+    work = Path(args.lib_dir) / corner.name / "work"
+    work.mkdir(parents=True, exist_ok=True)
+    folder = Path(tempfile.mkdtemp(prefix="crosscheck-", dir=work))
+    start = time.perf_counter()
+    with concurrent.futures.ThreadPoolExecutor(min(args.workers, len(runs))) as pool:
+        outcomes = list(pool.map(lambda pair: results(pair[1], folder / f"run{pair[0]}"), enumerate(runs)))
+    for run, (_, reason) in zip(runs, outcomes):
+        if reason:
+            print(f"detenta crosscheck: {run.name}: {reason}", file=sys.stderr)
+
+    failures = report_arc(pulse_arc, *outcomes[0]) + report_arc(data_arc, *outcomes[1])
+    for (lead, wanted, _), outcome in zip(leads, outcomes[2:]):
+        failures += report_setup(setup, lead, wanted, *outcome, corner.vdd)
+    checks = 2 * len(FIGURES) + len(leads)
+    seconds = time.perf_counter() - start
+    if failures:
+        print(f"{corner.name}: {failures} of {checks} checks fail, in {seconds:.0f} s (decks and logs in {folder})")
+        return 1
+    shutil.rmtree(folder, ignore_errors=True)
+    print(f"{corner.name}: 0 of {checks} checks fail, in {seconds:.0f} s")
+    return 0
