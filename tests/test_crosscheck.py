@@ -1,0 +1,319 @@
+import json
+import math
+import re
+
+import pytest
+
+from detenta import cli, spice
+from detenta.characterise import crosscheck
+
+from test_characterise import write_project
+
+VDD = 0.5
+SLEWS = [20.0, 43.1, 92.8, 200.0, 431.0, 928.0, 2000.0]
+LOADS = [0.0005, 0.00107, 0.00227, 0.00485, 0.0103, 0.022, 0.047]
+CONSTRAINT_SLEWS = [20.0, 200.0, 2000.0]
+# the middle entries, [3][3] of the delay tables and [1][1] of the setup table, in ns
+PULSE = {"cell_rise": 234.85, "cell_fall": 1172.0, "rise_transition": 78.598, "fall_transition": 63.376}
+DATA = {"cell_rise": 300.09, "cell_fall": 310.63, "rise_transition": 135.95, "fall_transition": 126.11}
+ENABLE = {"cell_rise": 272.99, "cell_fall": 355.25, "rise_transition": 136.33, "fall_transition": 126.07}
+SETUP = 288.31
+
+
+def table(middle):
+    """A 7 x 7 table whose neighbours of the middle differ from it by a fifth or more."""
+    return [[round(middle * 1.5 ** (i - 3) * 1.2 ** (j - 3), 4) for j in range(7)] for i in range(7)]
+
+
+def arc(pin, related, figures):
+    return {"pin": pin, "related_pin": related, "timing_type": "combinational", "timing_sense": "positive_unate",
+            "when": None, **{name: table(value) for name, value in figures.items()}}
+
+
+def characterisation(cell, corner="tt_0p50"):
+    found = {"cell": cell, "corner": corner, "process": "tt", "vdd": VDD, "temp": 25,
+             "netlist": f"build/extracted/{cell}.spice", "generator": f"detenta lib --corner {corner}",
+             "templates": {"delay": {"index_1_ns": SLEWS, "index_2_pf": LOADS},
+                           "constraint": {"index_1_ns": CONSTRAINT_SLEWS, "index_2_ns": CONSTRAINT_SLEWS}}}
+    if cell == "pgen_1":
+        return found | {"kind": "pulse", "arcs": [arc("PCLK", "CLK", PULSE)], "constraints": []}
+    setup = [[150.0, 210.0, 850.0], [230.0, SETUP, 900.0], [920.0, 960.0, 1500.0]]
+    return found | {"kind": "latch", "arcs": [arc("Q", "GATE", ENABLE), arc("Q", "D", DATA)], "constraints": [
+        {"pin": "D", "related_pin": "GATE", "timing_type": "setup_falling",
+         "rise_constraint": setup, "fall_constraint": [[500.0] * 3] * 3},
+        {"pin": "D", "related_pin": "GATE", "timing_type": "hold_falling",
+         "rise_constraint": [[-80.0] * 3] * 3, "fall_constraint": [[-70.0] * 3] * 3}]}
+
+
+def ngspice_figures(figures, scale=1.0):
+    """What ngspice measures for a table's figures, in s, with the transitions as 20 to 80 % times."""
+    return {name: value * 1e-9 * scale * (0.6 if name.endswith("transition") else 1)
+            for name, value in figures.items()}
+
+
+class FakeNgspice:
+    """Figures by run in place of ngspice, and every run it was given."""
+
+    def __init__(self):
+        self.runs = []
+        self.figures = {"pgen_1 CLK to PCLK": ngspice_figures(PULSE), "dlp_1 D to Q": ngspice_figures(DATA),
+                        "dlp_1 setup at the table's setup": {"q_end": 0.999 * VDD},
+                        "dlp_1 setup 10 % short of it": {"q_end": 0.001 * VDD}}
+        self.failing = {}
+
+    def __call__(self, run, folder):
+        self.runs.append(run)
+        if run.name in self.failing:
+            raise self.failing[run.name]
+        return dict(self.figures[run.name])
+
+    def deck(self, name):
+        return next(run.deck for run in self.runs if run.name == name)
+
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    write_project(tmp_path)
+    monkeypatch.chdir(tmp_path)
+    cells = tmp_path / "build" / "lib" / "tt_0p50" / "cells"
+    cells.mkdir(parents=True)
+    for cell in ("pgen_1", "dlp_1"):
+        (cells / f"{cell}.json").write_text(json.dumps(characterisation(cell)))
+    return tmp_path
+
+
+@pytest.fixture
+def ngspice(monkeypatch):
+    fake = FakeNgspice()
+    monkeypatch.setattr(crosscheck, "simulate", fake)
+    return fake
+
+
+def crosscheck_main(*words):
+    return crosscheck.main(["--corner", "tt_0p50", *words])
+
+
+# comparison rule and setup verdict
+
+@pytest.mark.parametrize("table, measured, passes", [
+    (104.99e-9, 100e-9, True),
+    (105.01e-9, 100e-9, False),
+    (95.01e-9, 100e-9, True),
+    (94.99e-9, 100e-9, False),
+    (100e-9, 95.3e-9, True),
+    (100e-9, 95.2e-9, False),
+    (11.99e-12, 10e-12, True),
+    (12.01e-12, 10e-12, False),
+    (8.01e-12, 10e-12, True),
+    (7.99e-12, 10e-12, False),
+    (1.99e-12, 0.0, True),
+    (-2.01e-12, 0.0, False),
+    (math.nan, 100e-9, False),
+    (100e-9, math.inf, False),
+])
+def test_a_table_value_passes_within_five_percent_of_ngspice_or_two_ps(table, measured, passes):
+    assert crosscheck.within(table, measured) is passes
+
+
+@pytest.mark.parametrize("share, outcome", [(0.901, "stores 1"), (0.899, "between"), (0.5, "between"),
+                                            (0.101, "between"), (0.099, "keeps 0")])
+def test_q_above_ninety_percent_stores_and_below_ten_percent_keeps(share, outcome):
+    assert crosscheck.verdict(share) == outcome
+
+
+def test_the_short_setup_is_ten_percent_less_on_either_side_of_zero():
+    assert crosscheck.shortened(288.31e-9) == pytest.approx(259.479e-9, rel=1e-12)
+    assert crosscheck.shortened(-100e-9) == pytest.approx(-110e-9, rel=1e-12)
+
+
+# the decks
+
+MEASURE = re.compile(r"^meas tran (\w+) trig v\((\w+)\) val=(\S+) (rise|fall)=1 "
+                     r"targ v\((\w+)\) val=(\S+) (rise|fall)=1$", re.MULTILINE)
+
+
+def measures(deck):
+    return {name: ((trigger, float(low), first), (target, float(high), second))
+            for name, trigger, low, first, target, high, second in MEASURE.findall(deck)}
+
+
+def edges(deck, pin):
+    """The 50 % times and the full slews of a PWL source, from its points."""
+    points = re.search(rf"^v{pin} {pin} 0 pwl\((.*)\)$", deck, re.MULTILINE).group(1).split()
+    pairs = [(float(moment), float(volts)) for moment, volts in zip(points[::2], points[1::2])]
+    return [((start + end) / 2, end - start) for (start, low), (end, high) in zip(pairs, pairs[1:]) if low != high]
+
+
+def test_the_pulse_deck_times_both_pclk_edges_from_clk_rising(project, ngspice):
+    assert crosscheck_main() == 0
+    deck = ngspice.deck("pgen_1 CLK to PCLK")
+    assert measures(deck) == {
+        "cell_rise": (("clk", 0.25, "rise"), ("pclk", 0.25, "rise")),
+        "cell_fall": (("clk", 0.25, "rise"), ("pclk", 0.25, "fall")),
+        "rise_transition": (("pclk", 0.1, "rise"), ("pclk", 0.4, "rise")),
+        "fall_transition": (("pclk", 0.4, "fall"), ("pclk", 0.1, "fall")),
+    }
+    [(_, slew)] = edges(deck, "clk")
+    assert slew == pytest.approx(200e-9)
+    assert re.search(r"^cpclk pclk 0 4\.85e-15$", deck, re.MULTILINE)
+    assert re.search(r"^x1 clk 0 0 pwr pwr pclk pgen_1$", deck, re.MULTILINE)
+
+
+def test_the_latch_deck_moves_d_both_ways_with_gate_high(project, ngspice):
+    assert crosscheck_main() == 0
+    deck = ngspice.deck("dlp_1 D to Q")
+    assert measures(deck) == {
+        "cell_rise": (("d", 0.25, "rise"), ("q", 0.25, "rise")),
+        "cell_fall": (("d", 0.25, "fall"), ("q", 0.25, "fall")),
+        "rise_transition": (("q", 0.1, "rise"), ("q", 0.4, "rise")),
+        "fall_transition": (("q", 0.4, "fall"), ("q", 0.1, "fall")),
+    }
+    assert [slew for _, slew in edges(deck, "d")] == pytest.approx([200e-9, 200e-9])
+    assert re.search(r"^vgate gate 0 dc 0\.5$", deck, re.MULTILINE)
+    assert re.search(r"^cq q 0 4\.85e-15$", deck, re.MULTILINE)
+
+
+@pytest.mark.parametrize("name, lead", [("dlp_1 setup at the table's setup", 288.31e-9),
+                                        ("dlp_1 setup 10 % short of it", 259.479e-9)])
+def test_the_setup_decks_move_d_before_gate_falls_on_the_light_load(project, ngspice, name, lead):
+    assert crosscheck_main() == 0
+    deck = ngspice.deck(name)
+    [(data, data_slew)] = edges(deck, "d")
+    [(closing, enable_slew)] = edges(deck, "gate")
+    assert closing - data == pytest.approx(lead, rel=1e-9)
+    assert (data_slew, enable_slew) == pytest.approx((200e-9, 200e-9))
+    assert re.search(r"^cq q 0 5e-16$", deck, re.MULTILINE)
+    end = float(re.search(r"^meas tran q_end find v\(q\) at=(\S+)$", deck, re.MULTILINE).group(1))
+    assert end > closing + 10e-6
+
+
+# the command
+
+def test_figures_at_the_tables_pass_with_one_line_each(project, ngspice, capsys):
+    assert crosscheck_main() == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 11
+    assert lines[1].startswith("pgen_1 CLK to PCLK at 200 ns, 4.85 fF, cell_fall: table 1172.00 ns, "
+                               "ngspice 1172.00 ns, difference +0.00 ns")
+    assert lines[7].startswith("dlp_1 D to Q at 200 ns, 4.85 fF, fall_transition: table 126.11 ns, "
+                               "ngspice 126.11 ns")
+    assert "D 259.48 ns before GATE: Q ends at 0.001 of VDD, keeps 0" in lines[9]
+    assert all(line.endswith("pass") for line in lines[:10])
+    assert lines[10].startswith("tt_0p50: 0 of 10 checks fail")
+    assert not list((project / "build" / "lib" / "tt_0p50" / "work").iterdir())
+
+
+@pytest.mark.parametrize("run, name, scale, passes", [
+    ("pgen_1 CLK to PCLK", "cell_fall", 1 / 1.049, True),
+    ("pgen_1 CLK to PCLK", "cell_fall", 1 / 1.051, False),
+    ("pgen_1 CLK to PCLK", "cell_rise", 1 / 0.951, True),
+    ("pgen_1 CLK to PCLK", "cell_rise", 1 / 0.949, False),
+    ("dlp_1 D to Q", "rise_transition", 1 / 1.051, False),
+    ("dlp_1 D to Q", "fall_transition", 1 / 0.949, False),
+])
+def test_a_figure_past_the_bar_fails_the_command(project, ngspice, capsys, run, name, scale, passes):
+    ngspice.figures[run][name] *= scale
+    assert crosscheck_main() == (0 if passes else 1)
+    out = capsys.readouterr().out
+    assert out.splitlines()[-1].startswith(f"tt_0p50: {0 if passes else 1} of 10 checks fail")
+    assert f"{name}: table" in out
+
+
+@pytest.mark.parametrize("at_table, short, failures", [
+    (0.901, 0.099, 0),
+    (0.899, 0.099, 1),
+    (0.901, 0.101, 1),
+    (0.5, 0.5, 2),
+    (0.001, 0.999, 2),
+])
+def test_setup_needs_q_stored_at_the_table_and_kept_ten_percent_short(project, ngspice, capsys, at_table, short,
+                                                                       failures):
+    ngspice.figures["dlp_1 setup at the table's setup"]["q_end"] = at_table * VDD
+    ngspice.figures["dlp_1 setup 10 % short of it"]["q_end"] = short * VDD
+    assert crosscheck_main() == (1 if failures else 0)
+    assert capsys.readouterr().out.splitlines()[-1].startswith(f"tt_0p50: {failures} of 10 checks fail")
+
+
+@pytest.mark.parametrize("failing, figures", [
+    (spice.SpiceError("ngspice reported errors on deck.sp (exit 0):\n  Error: measure  cell_fall  out of interval"),
+     None),
+    (None, {"cell_rise": 234.85e-9, "rise_transition": 47.16e-9, "fall_transition": 38.03e-9}),
+    (None, {"cell_rise": 234.85e-9, "cell_fall": math.nan, "rise_transition": 47.16e-9, "fall_transition": 38.03e-9}),
+])
+def test_a_failed_simulation_fails_its_figures(project, ngspice, capsys, failing, figures):
+    if failing:
+        ngspice.failing["pgen_1 CLK to PCLK"] = failing
+    else:
+        ngspice.figures["pgen_1 CLK to PCLK"] = figures
+    assert crosscheck_main() == 1
+    captured = capsys.readouterr()
+    assert captured.out.splitlines()[-1].startswith("tt_0p50: 4 of 10 checks fail")
+    assert captured.out.count("ngspice failed, FAIL") == 4
+    error = captured.err.splitlines()
+    assert len(error) == 1 and error[0].startswith("detenta crosscheck: pgen_1 CLK to PCLK: ")
+
+
+def test_a_failed_setup_run_is_no_pass(project, ngspice, capsys):
+    ngspice.failing["dlp_1 setup 10 % short of it"] = spice.SpiceError("ngspice is not on PATH")
+    assert crosscheck_main() == 1
+    assert capsys.readouterr().out.splitlines()[-1].startswith("tt_0p50: 1 of 10 checks fail")
+
+
+def write_input(project, relative, text):
+    path = project / relative
+    if text is None:
+        path.unlink()
+    else:
+        path.write_text(text)
+
+
+PGEN = "build/lib/tt_0p50/cells/pgen_1.json"
+DLP = "build/lib/tt_0p50/cells/dlp_1.json"
+MISSHAPEN = characterisation("dlp_1")
+MISSHAPEN["arcs"][1]["cell_fall"] = MISSHAPEN["arcs"][1]["cell_fall"][:6]
+
+
+@pytest.mark.parametrize("relative, text, message", [
+    (PGEN, None, "pgen_1.json is missing (detenta lib --corner tt_0p50 writes it)"),
+    (DLP, "", "dlp_1.json is empty"),
+    (PGEN, '{"cell": "pgen_1", "arcs": [', "pgen_1.json is not JSON"),
+    (PGEN, json.dumps(characterisation("pgen_1", "ss_0p50")), "was written for corner 'ss_0p50', not tt_0p50"),
+    (DLP, json.dumps(characterisation("pgen_1")), "does not hold the characterisation of dlp_1"),
+    (DLP, json.dumps(MISSHAPEN), "dlp_1 D to Q cell_fall is not a 7 x 7 table"),
+    (DLP, json.dumps(characterisation("dlp_1") | {"constraints": []}), "0 setup_falling tables"),
+    ("build/extracted/pgen_1.spice", None, "build/extracted/pgen_1.spice is missing"),
+    ("build/extracted/dlp_1.spice", "", "build/extracted/dlp_1.spice is empty"),
+    ("build/extracted/dlp_1.spice", "\x00\x01 garbage\n", "stands outside any subcircuit"),
+])
+def test_bad_input_stops_with_exit_2_before_any_simulation(project, ngspice, capsys, relative, text, message):
+    write_input(project, relative, text)
+    assert crosscheck_main() == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.count("\n") == 1 and captured.err.startswith("detenta crosscheck: ")
+    assert message in captured.err
+    assert ngspice.runs == []
+
+
+@pytest.mark.parametrize("words, message", [
+    (["--corner", "nokit_0p50"], "unknown corner 'nokit_0p50'"),
+    ([], "--corner"),
+    (["--corner", "tt_0p50", "--workers", "0"], "--workers must be at least 1"),
+])
+def test_bad_arguments_stop_with_exit_2(project, ngspice, capsys, words, message):
+    assert crosscheck.main(words) == 2
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and message in error
+    assert ngspice.runs == []
+
+
+def test_another_lib_dir_is_read(project, ngspice, capsys):
+    (project / "build" / "lib").rename(project / "elsewhere")
+    assert crosscheck_main() == 2
+    assert "build/lib/tt_0p50/cells/pgen_1.json is missing" in capsys.readouterr().err
+    assert crosscheck_main("--lib-dir", "elsewhere") == 0
+
+
+def test_the_command_is_known_to_detenta(project, ngspice, capsys):
+    assert cli.main(["crosscheck", "--corner", "nokit_0p50"]) == 2
+    assert "unknown corner 'nokit_0p50'" in capsys.readouterr().err
