@@ -10,7 +10,7 @@ CORNERS := tt_0p50 ss_0p50
 LIB_CELLS := dlp_1 pgen_1 tap_1
 PYTEST_ARGS ?=
 
-.PHONY: all setup views cells check extract liberty libs lib pytest study mc-check signoff pending test clean
+.PHONY: all setup views cells check extract liberty libs lib crosscheck pytest study mc-check signoff pending test clean
 
 all: cells
 
@@ -50,6 +50,12 @@ libs: extract
 		$(DETENTA) lib --corner $$corner && $(DETENTA) liberty --corner $$corner || exit 1; \
 	done
 
+# one point of each of pgen_1's and dlp_1's tables against plain transients, both corners before failing
+crosscheck: libs
+	status=0; for corner in $(CORNERS); do \
+		$(DETENTA) crosscheck --corner $$corner || status=1; \
+	done; exit $$status
+
 # build, copy into lib/, then write the specify blocks from lib/ss_0p50
 lib: liberty
 	mkdir -p lib/$(CORNER)
@@ -75,7 +81,7 @@ pending:
 	@echo "signoff/pending:"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 
-test: pytest check mc-check libs signoff pending
+test: pytest check mc-check crosscheck signoff pending
 
 clean:
 	rm -rf build

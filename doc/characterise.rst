@@ -150,6 +150,38 @@ tt_0p50 and 19.6 us at ss_0p50), so it reads PCLK only after each pulse has
 ended and finds no input sequence that shows an arc. Both items stand on the
 pending list with a reason that starts with "tool:".
 
+``detenta crosscheck`` stands in for pgen_1's arcs, and ``make test`` runs it
+at both corners after ``make libs``. It simulates pgen_1's CLK to PCLK and
+dlp_1's D to Q at the middle entry of their tables in plain ngspice runs of
+the extracted netlists, and holds each delay and transition within the
+sign-off's bar of 5 % of the ngspice value or 2 ps. It also runs dlp_1 with
+D rising at the table's setup before GATE falls, where the latch must store
+the new value, and 10 % later, where it must not. In the run of 2026-12-21
+every figure agreed within 0.9 %:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure, table against ngspice
+     - tt_0p50
+     - ss_0p50
+   * - pgen_1 pulse start
+     - 234.85 / 234.86 ns
+     - 781.30 / 781.66 ns
+   * - pgen_1 pulse end
+     - 1172.00 / 1171.89 ns
+     - 4755.00 / 4755.28 ns
+   * - dlp_1 D to Q, rise
+     - 300.09 / 300.16 ns
+     - 1311.80 / 1312.61 ns
+   * - dlp_1 D to Q, fall
+     - 310.63 / 310.59 ns
+     - 807.24 / 806.84 ns
+   * - dlp_1 setup at the table, and 10 % short
+     - stores 1, keeps 0
+     - stores 1, keeps 0
+
 The Verilog specify blocks are written from lib/ss_0p50/detenta.lib, each
 number being the middle entry of its table, and a test repeats the transform
 and holds the committed Verilog equal to it. pgen_1's Verilog model ends its
