@@ -57,7 +57,8 @@ with 20 % and 80 % slew thresholds and a slew derate of 0.6.
        (dlp_1), and of the CLK high and low times that keep 95 % of the
        output pulse (pgen_1)
    * - Pin capacitance
-     - charge over swing on a ramped input, rise and fall
+     - charge over swing on a ramped input, rise and fall, with the larger
+       of the two as the pin's capacitance
    * - Leakage
      - supply current after the cell has settled, for every input and stored
        state
@@ -66,8 +67,12 @@ with 20 % and 80 % slew thresholds and a slew derate of 0.6.
        current over the same window, and less the load's C V^2 on a rising
        output only, because a falling output empties the load into ground
 
-A setup passes when Q crosses half the supply within three nominal delays
-of D's edge and ends within a tenth of its rail. A hold
+A setup passes when Q crosses half the supply within three nominal D to Q
+delays of D's edge and ends within a tenth of its rail. We take D to Q rather
+than GATE to Q as the nominal delay because D is the pin that moves Q in a
+setup run, and a slow D edge would otherwise count as a failure. Minimum
+pulse widths are taken at the middle transition of the constraint axis
+(200 ns). A hold
 passes while Q stays short of half the supply.
 
 Liberty is in ns, pF, V, nW and mA. Liberty has no unit of energy, so
