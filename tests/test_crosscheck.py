@@ -18,11 +18,14 @@ PULSE = {"cell_rise": 234.85, "cell_fall": 1172.0, "rise_transition": 78.598, "f
 DATA = {"cell_rise": 300.09, "cell_fall": 310.63, "rise_transition": 135.95, "fall_transition": 126.11}
 ENABLE = {"cell_rise": 272.99, "cell_fall": 355.25, "rise_transition": 136.33, "fall_transition": 126.07}
 SETUP = 288.31
+# GATE's min_pulse_width_high in ns, and the middle rise_power and fall_power of CLK to PCLK in pJ
+WIDTH = 265.06
+RISE_POWER, FALL_POWER = 0.0037973, 0.0035147
 
 
-def table(middle):
+def table(middle, digits=4):
     """A 7 x 7 table whose neighbours of the middle differ from it by a fifth or more."""
-    return [[round(middle * 1.5 ** (i - 3) * 1.2 ** (j - 3), 4) for j in range(7)] for i in range(7)]
+    return [[round(middle * 1.5 ** (i - 3) * 1.2 ** (j - 3), digits) for j in range(7)] for i in range(7)]
 
 
 def arc(pin, related, figures):
@@ -36,9 +39,11 @@ def characterisation(cell, corner="tt_0p50"):
              "templates": {"delay": {"index_1_ns": SLEWS, "index_2_pf": LOADS},
                            "constraint": {"index_1_ns": CONSTRAINT_SLEWS, "index_2_ns": CONSTRAINT_SLEWS}}}
     if cell == "pgen_1":
-        return found | {"kind": "pulse", "arcs": [arc("PCLK", "CLK", PULSE)], "constraints": []}
+        energies = {"rise_power": table(RISE_POWER, 10), "fall_power": table(FALL_POWER, 10)}
+        return found | {"kind": "pulse", "arcs": [arc("PCLK", "CLK", PULSE) | energies], "constraints": []}
     setup = [[150.0, 210.0, 850.0], [230.0, SETUP, 900.0], [920.0, 960.0, 1500.0]]
-    return found | {"kind": "latch", "arcs": [arc("Q", "GATE", ENABLE), arc("Q", "D", DATA)], "constraints": [
+    return found | {"kind": "latch", "inputs": {"GATE": {"clock": True, "min_pulse_width_high_ns": WIDTH}},
+                    "arcs": [arc("Q", "GATE", ENABLE), arc("Q", "D", DATA)], "constraints": [
         {"pin": "D", "related_pin": "GATE", "timing_type": "setup_falling",
          "rise_constraint": setup, "fall_constraint": [[500.0] * 3] * 3},
         {"pin": "D", "related_pin": "GATE", "timing_type": "hold_falling",
@@ -51,6 +56,20 @@ def ngspice_figures(figures, scale=1.0):
             for name, value in figures.items()}
 
 
+ENERGY_RUN = "pgen_1 pulse energy"
+INTEGRAL = re.compile(r"^meas tran supply_charge integ i\(vpwr\) from=(\S+) to=(\S+)$", re.MULTILINE)
+# a standing supply current of 0.1 nA, far above the cell's own, so that a window left out of the sum shows
+STANDING = 1e-10
+
+
+def supply_figures(deck, joules):
+    """The supply's charge and current at the end, as ngspice prints them, for a pulse of joules."""
+    start, end = map(float, INTEGRAL.search(deck).groups())
+    load = float(re.search(r"^cpclk pclk 0 (\S+)$", deck, re.MULTILINE).group(1))
+    charge = (joules + load * VDD ** 2) / VDD + STANDING * (end - start)
+    return {"supply_charge": -charge, "supply_rest": -STANDING}
+
+
 class FakeNgspice:
     """Figures by run in place of ngspice, and every run it was given."""
 
@@ -58,13 +77,21 @@ class FakeNgspice:
         self.runs = []
         self.figures = {"pgen_1 CLK to PCLK": ngspice_figures(PULSE), "dlp_1 D to Q": ngspice_figures(DATA),
                         "dlp_1 setup at the table's setup": {"q_end": 0.999 * VDD},
-                        "dlp_1 setup 10 % short of it": {"q_end": 0.001 * VDD}}
+                        "dlp_1 setup 10 % short of it": {"q_end": 0.001 * VDD},
+                        "dlp_1 GATE pulse writing 1 at the table's width": {"q_end": 0.999 * VDD},
+                        "dlp_1 GATE pulse writing 0 at the table's width": {"q_end": 0.001 * VDD},
+                        "dlp_1 GATE pulse writing 1 10 % short of it": {"q_end": 0.001 * VDD},
+                        "dlp_1 GATE pulse writing 0 10 % short of it": {"q_end": 0.001 * VDD}}
+        # the pulse's energy in J, from which the supply's figures are made
+        self.energy = (RISE_POWER + FALL_POWER) * 1e-12
         self.failing = {}
 
     def __call__(self, run, folder):
         self.runs.append(run)
         if run.name in self.failing:
             raise self.failing[run.name]
+        if run.name == ENERGY_RUN and run.name not in self.figures:
+            return supply_figures(run.deck, self.energy)
         return dict(self.figures[run.name])
 
     def deck(self, name):
@@ -119,6 +146,32 @@ def test_a_table_value_passes_within_five_percent_of_ngspice_or_two_ps(table, me
                                             (0.101, "between"), (0.099, "keeps 0")])
 def test_q_above_ninety_percent_stores_and_below_ten_percent_keeps(share, outcome):
     assert crosscheck.verdict(share) == outcome
+
+
+@pytest.mark.parametrize("share, new, outcome", [(0.901, 1, "written"), (0.899, 1, "between"), (0.101, 1, "between"),
+                                                 (0.099, 1, "kept"), (0.099, 0, "written"), (0.101, 0, "between"),
+                                                 (0.899, 0, "between"), (0.901, 0, "kept")])
+def test_a_pulse_writes_past_ninety_percent_toward_the_new_value_and_keeps_within_ten_of_the_old(share, new,
+                                                                                                   outcome):
+    assert crosscheck.written(share, new) == outcome
+
+
+@pytest.mark.parametrize("table, measured, passes", [
+    (10.99e-15, 10e-15, True),
+    (11.01e-15, 10e-15, False),
+    (9.01e-15, 10e-15, True),
+    (8.99e-15, 10e-15, False),
+    (10e-15, 9.1e-15, True),
+    (10e-15, 9.0e-15, False),
+    (20e-15, 10e-15, False),
+    (5e-15, 10e-15, False),
+    (10e-12, 10e-15, False),
+    (0.0, 0.0, True),
+    (1e-18, 0.0, False),
+    (math.nan, 10e-15, False),
+])
+def test_an_energy_passes_within_ten_percent_of_ngspice(table, measured, passes):
+    assert crosscheck.energy_within(table, measured) is passes
 
 
 def test_the_short_setup_is_ten_percent_less_on_either_side_of_zero():
@@ -187,19 +240,65 @@ def test_the_setup_decks_move_d_before_gate_falls_on_the_light_load(project, ngs
     assert end > closing + 10e-6
 
 
+@pytest.mark.parametrize("new, label, width", [(1, "at the table's width", 265.06e-9),
+                                               (0, "at the table's width", 265.06e-9),
+                                               (1, "10 % short of it", 238.554e-9),
+                                               (0, "10 % short of it", 238.554e-9)])
+def test_the_width_decks_move_d_with_gate_low_then_pulse_gate_on_the_light_load(project, ngspice, new, label, width):
+    assert crosscheck_main() == 0
+    deck = ngspice.deck(f"dlp_1 GATE pulse writing {new} {label}")
+    [(moved, data_slew)] = edges(deck, "d")
+    closed, opened, ended = edges(deck, "gate")
+    assert re.search(rf"^vd d 0 pwl\(0 {0.5 * (1 - new):g} ", deck, re.MULTILINE)
+    assert re.search(r"^vgate gate 0 pwl\(0 0\.5 ", deck, re.MULTILINE)
+    assert closed[0] + closed[1] / 2 <= moved - data_slew / 2
+    assert moved + data_slew / 2 <= opened[0] - opened[1] / 2
+    assert ended[0] - opened[0] == pytest.approx(width, rel=1e-9)
+    assert [slew for _, slew in (closed, opened, ended)] == pytest.approx([200e-9] * 3)
+    assert data_slew == pytest.approx(20e-9)
+    assert re.search(r"^cq q 0 5e-16$", deck, re.MULTILINE)
+    end = float(re.search(r"^meas tran q_end find v\(q\) at=(\S+)$", deck, re.MULTILINE).group(1))
+    assert end > ended[0] + 10e-6
+
+
+def test_the_energy_deck_integrates_the_supply_from_before_clk_to_after_the_pulse(project, ngspice):
+    assert crosscheck_main() == 0
+    deck = ngspice.deck(ENERGY_RUN)
+    [(rise, slew)] = edges(deck, "clk")
+    start, end = map(float, INTEGRAL.search(deck).groups())
+    assert slew == pytest.approx(200e-9)
+    assert start <= rise - slew / 2
+    # past the pulse's fall at 1172 ns and the characteriser's 20 us of settling after the edge
+    assert end >= rise + slew / 2 + 20e-6 - 1e-12
+    assert re.search(rf"^meas tran supply_rest find i\(vpwr\) at={re.escape(INTEGRAL.search(deck).group(2))}$",
+                     deck, re.MULTILINE)
+    assert re.search(r"^cpclk pclk 0 4\.85e-15$", deck, re.MULTILINE)
+
+
+def test_the_drawn_energy_leaves_out_the_standing_current_and_the_load_once():
+    energy = crosscheck.Energy(7.312e-15, 200e-9, 4.85e-15, 4.8e-6, 25.2e-6)
+    found = {"supply_charge": -(16.0e-15 + 1e-10 * 20.4e-6), "supply_rest": -1e-10}
+    assert crosscheck.drawn_energy(energy, found, 0.5) == pytest.approx(8.0e-15 - 1.2125e-15, rel=1e-9)
+
+
 # the command
 
 def test_figures_at_the_tables_pass_with_one_line_each(project, ngspice, capsys):
     assert crosscheck_main() == 0
     lines = capsys.readouterr().out.splitlines()
-    assert len(lines) == 11
+    assert len(lines) == 15
     assert lines[1].startswith("pgen_1 CLK to PCLK at 200 ns, 4.85 fF, cell_fall: table 1172.00 ns, "
                                "ngspice 1172.00 ns, difference +0.00 ns")
     assert lines[7].startswith("dlp_1 D to Q at 200 ns, 4.85 fF, fall_transition: table 126.11 ns, "
                                "ngspice 126.11 ns")
     assert "D 259.48 ns before GATE: Q ends at 0.001 of VDD, keeps 0" in lines[9]
-    assert all(line.endswith("pass") for line in lines[:10])
-    assert lines[10].startswith("tt_0p50: 0 of 10 checks fail")
+    assert lines[10].startswith("dlp_1 GATE pulse at 200 ns, 0.5 fF (table 265.06 ns), writing 1 at the table's "
+                                "width: Q ends at 0.999 of VDD, written")
+    assert "238.55 ns: writing 1 Q ends at 0.001 of VDD, kept, writing 0 Q ends at 0.001 of VDD, written" in lines[12]
+    assert lines[13].startswith("pgen_1 pulse energy at 200 ns, 4.85 fF, rise_power + fall_power: "
+                                "table 0.007312 pJ, ngspice 0.007312 pJ, difference +0.00 %")
+    assert all(line.endswith("pass") for line in lines[:14])
+    assert lines[14].startswith("tt_0p50: 0 of 14 checks fail")
     assert not list((project / "build" / "lib" / "tt_0p50" / "work").iterdir())
 
 
@@ -215,7 +314,7 @@ def test_a_figure_past_the_bar_fails_the_command(project, ngspice, capsys, run, 
     ngspice.figures[run][name] *= scale
     assert crosscheck_main() == (0 if passes else 1)
     out = capsys.readouterr().out
-    assert out.splitlines()[-1].startswith(f"tt_0p50: {0 if passes else 1} of 10 checks fail")
+    assert out.splitlines()[-1].startswith(f"tt_0p50: {0 if passes else 1} of 14 checks fail")
     assert f"{name}: table" in out
 
 
@@ -231,7 +330,7 @@ def test_setup_needs_q_stored_at_the_table_and_kept_ten_percent_short(project, n
     ngspice.figures["dlp_1 setup at the table's setup"]["q_end"] = at_table * VDD
     ngspice.figures["dlp_1 setup 10 % short of it"]["q_end"] = short * VDD
     assert crosscheck_main() == (1 if failures else 0)
-    assert capsys.readouterr().out.splitlines()[-1].startswith(f"tt_0p50: {failures} of 10 checks fail")
+    assert capsys.readouterr().out.splitlines()[-1].startswith(f"tt_0p50: {failures} of 14 checks fail")
 
 
 @pytest.mark.parametrize("failing, figures", [
@@ -247,16 +346,69 @@ def test_a_failed_simulation_fails_its_figures(project, ngspice, capsys, failing
         ngspice.figures["pgen_1 CLK to PCLK"] = figures
     assert crosscheck_main() == 1
     captured = capsys.readouterr()
-    assert captured.out.splitlines()[-1].startswith("tt_0p50: 4 of 10 checks fail")
+    assert captured.out.splitlines()[-1].startswith("tt_0p50: 4 of 14 checks fail")
     assert captured.out.count("ngspice failed, FAIL") == 4
     error = captured.err.splitlines()
     assert len(error) == 1 and error[0].startswith("detenta crosscheck: pgen_1 CLK to PCLK: ")
 
 
+@pytest.mark.parametrize("table_width, short, failures", [
+    ((0.999, 0.001), (0.001, 0.001), 0),
+    ((0.999, 0.001), (0.999, 0.999), 0),
+    ((0.999, 0.001), (0.001, 0.999), 0),
+    ((0.999, 0.001), (0.999, 0.5), 1),
+    ((0.999, 0.001), (0.999, 0.001), 1),
+    ((0.999, 0.001), (0.5, 0.001), 1),
+    ((0.899, 0.001), (0.001, 0.001), 1),
+    ((0.999, 0.101), (0.999, 0.001), 2),
+    ((0.001, 0.999), (0.001, 0.999), 2),
+])
+def test_gate_pulse_must_write_both_values_at_the_table_and_miss_one_ten_percent_short(project, ngspice, capsys,
+                                                                                       table_width, short, failures):
+    for new, at_table, shorter in zip((1, 0), table_width, short):
+        ngspice.figures[f"dlp_1 GATE pulse writing {new} at the table's width"]["q_end"] = at_table * VDD
+        ngspice.figures[f"dlp_1 GATE pulse writing {new} 10 % short of it"]["q_end"] = shorter * VDD
+    assert crosscheck_main() == (1 if failures else 0)
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-1].startswith(f"tt_0p50: {failures} of 14 checks fail")
+    assert sum(line.endswith("FAIL") for line in lines[10:13]) == failures
+
+
+@pytest.mark.parametrize("scale, passes", [(1 / 1.099, True), (1 / 1.101, False), (1 / 0.901, True),
+                                           (1 / 0.899, False), (2.0, False), (0.5, False), (1e-3, False)])
+def test_a_pulse_energy_past_ten_percent_fails_the_command(project, ngspice, capsys, scale, passes):
+    ngspice.energy *= scale
+    assert crosscheck_main() == (0 if passes else 1)
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[13].startswith("pgen_1 pulse energy") and lines[13].endswith("pass" if passes else "FAIL")
+    assert lines[-1].startswith(f"tt_0p50: {0 if passes else 1} of 14 checks fail")
+
+
+@pytest.mark.parametrize("run, figures, failures", [
+    ("dlp_1 GATE pulse writing 0 at the table's width", {}, 1),
+    ("dlp_1 GATE pulse writing 1 10 % short of it", {"q_end": math.nan}, 1),
+    (ENERGY_RUN, {"supply_charge": -8.5e-15 / VDD}, 1),
+    (ENERGY_RUN, {"supply_rest": -STANDING}, 1),
+])
+def test_a_width_or_energy_figure_that_ngspice_leaves_out_fails(project, ngspice, capsys, run, figures, failures):
+    ngspice.figures[run] = figures
+    assert crosscheck_main() == 1
+    captured = capsys.readouterr()
+    assert captured.out.splitlines()[-1].startswith(f"tt_0p50: {failures} of 14 checks fail")
+    assert captured.out.count("ngspice failed, FAIL") == failures
+    assert captured.err.startswith(f"detenta crosscheck: {run}: ngspice gave no ")
+
+
+def test_a_failed_energy_run_is_no_pass(project, ngspice, capsys):
+    ngspice.failing[ENERGY_RUN] = spice.SpiceError("ngspice is not on PATH")
+    assert crosscheck_main() == 1
+    assert capsys.readouterr().out.splitlines()[-1].startswith("tt_0p50: 1 of 14 checks fail")
+
+
 def test_a_failed_setup_run_is_no_pass(project, ngspice, capsys):
     ngspice.failing["dlp_1 setup 10 % short of it"] = spice.SpiceError("ngspice is not on PATH")
     assert crosscheck_main() == 1
-    assert capsys.readouterr().out.splitlines()[-1].startswith("tt_0p50: 1 of 10 checks fail")
+    assert capsys.readouterr().out.splitlines()[-1].startswith("tt_0p50: 1 of 14 checks fail")
 
 
 def write_input(project, relative, text):
@@ -271,6 +423,9 @@ PGEN = "build/lib/tt_0p50/cells/pgen_1.json"
 DLP = "build/lib/tt_0p50/cells/dlp_1.json"
 MISSHAPEN = characterisation("dlp_1")
 MISSHAPEN["arcs"][1]["cell_fall"] = MISSHAPEN["arcs"][1]["cell_fall"][:6]
+NO_WIDTH = characterisation("dlp_1") | {"inputs": {"GATE": {"clock": True}}}
+NO_ENERGY = characterisation("pgen_1")
+del NO_ENERGY["arcs"][0]["fall_power"]
 
 
 @pytest.mark.parametrize("relative, text, message", [
@@ -281,6 +436,8 @@ MISSHAPEN["arcs"][1]["cell_fall"] = MISSHAPEN["arcs"][1]["cell_fall"][:6]
     (DLP, json.dumps(characterisation("pgen_1")), "does not hold the characterisation of dlp_1"),
     (DLP, json.dumps(MISSHAPEN), "dlp_1 D to Q cell_fall is not a 7 x 7 table"),
     (DLP, json.dumps(characterisation("dlp_1") | {"constraints": []}), "0 setup_falling tables"),
+    (DLP, json.dumps(NO_WIDTH), "inputs.GATE.min_pulse_width_high_ns is None, not a width"),
+    (PGEN, json.dumps(NO_ENERGY), "pgen_1 CLK to PCLK fall_power is not a 7 x 7 table"),
     ("build/extracted/pgen_1.spice", None, "build/extracted/pgen_1.spice is missing"),
     ("build/extracted/dlp_1.spice", "", "build/extracted/dlp_1.spice is empty"),
     ("build/extracted/dlp_1.spice", "\x00\x01 garbage\n", "stands outside any subcircuit"),

@@ -15,6 +15,7 @@ from detenta import kit, spice
 from detenta.characterise import bench, latch, library, pulse
 from detenta.characterise.command import CONFIG, Parser, one_line
 from detenta.characterise.measure import DELAY_LEVEL, SLEW_DERATE, SLEW_LEVELS
+from detenta.characterise.plan import QUICK_SLEW, at_slew
 from detenta.mc import workers_here
 
 # the Liberty row of the specification (Registers and block): within 5 % of ngspice, or 2 ps
@@ -24,6 +25,8 @@ ABSOLUTE = 2e-12
 STORED = 0.9
 KEPT = 0.1
 SHORTER = 0.1
+# a pulse's energy against the supply's in one transient
+ENERGY_BAR = 0.10
 # quiet time before the first edge and after each edge
 LEAD = 5e-6
 SETTLE = 20e-6
@@ -58,6 +61,25 @@ class Setup:
     value: float
 
 
+@dataclass(frozen=True)
+class Width:
+    """GATE's shortest high pulse, its slew, the light load, and GATE to Q's delay there keyed by Q rising."""
+    value: float
+    slew: float
+    load: float
+    nominal: dict
+
+
+@dataclass(frozen=True)
+class Energy:
+    """rise_power plus fall_power of the pulse, in J, and the supply's window in the transient."""
+    table: float
+    slew: float
+    load: float
+    start: float
+    end: float
+
+
 # comparison rule and setup verdict
 
 def within(table: float, measured: float) -> bool:
@@ -77,6 +99,22 @@ def verdict(share: float) -> str:
 
 def shortened(value: float) -> float:
     return value - SHORTER * abs(value)
+
+
+def written(share: float, new: int) -> str:
+    """Whether Q, as a share of VDD, ended at the value a pulse writes, at the old one, or between."""
+    toward = share if new else 1 - share
+    if toward > STORED:
+        return "written"
+    if toward < KEPT:
+        return "kept"
+    return "between"
+
+
+def energy_within(table: float, measured: float) -> bool:
+    if not (math.isfinite(table) and math.isfinite(measured)):
+        return False
+    return abs(table - measured) <= ENERGY_BAR * abs(measured)
 
 
 # inputs
@@ -118,15 +156,20 @@ def axis(found: dict, cell: str, template: str, key: str) -> list:
     return values
 
 
-def arc_point(found: dict, cell: str, source: str, output: str) -> Arc:
-    """The arc from source to output at the middle of its tables, in s and F."""
-    slews = axis(found, cell, "delay", "index_1_ns")
-    loads = axis(found, cell, "delay", "index_2_pf")
+def find_arc(found: dict, cell: str, source: str, output: str) -> dict:
     arcs = [arc for arc in found.get("arcs", []) if isinstance(arc, dict)
             and (arc.get("related_pin"), arc.get("pin")) == (source, output)]
     if len(arcs) != 1:
         raise library.InputError(f"{cell} has {len(arcs)} arcs from {source} to {output}, not one")
-    table = {name: middle(f"{cell} {source} to {output} {name}", arcs[0].get(name), slews, loads) * 1e-9
+    return arcs[0]
+
+
+def arc_point(found: dict, cell: str, source: str, output: str) -> Arc:
+    """The arc from source to output at the middle of its tables, in s and F."""
+    slews = axis(found, cell, "delay", "index_1_ns")
+    loads = axis(found, cell, "delay", "index_2_pf")
+    arc = find_arc(found, cell, source, output)
+    table = {name: middle(f"{cell} {source} to {output} {name}", arc.get(name), slews, loads) * 1e-9
              for name in FIGURES}
     return Arc(cell, source, output, slews[len(slews) // 2] * 1e-9, loads[len(loads) // 2] * 1e-12, table)
 
@@ -142,6 +185,38 @@ def setup_point(found: dict, cell: str) -> Setup:
         raise library.InputError(f"{cell} has {len(setups)} setup_falling tables of D against GATE, not one")
     value = middle(f"{cell} setup_falling rise_constraint", setups[0].get("rise_constraint"), data, enable)
     return Setup(data[len(data) // 2] * 1e-9, enable[len(enable) // 2] * 1e-9, value * 1e-9)
+
+
+def width_point(found: dict, cell: str) -> Width:
+    """GATE's min_pulse_width_high, taken at the middle constraint slew on the light load."""
+    value = found.get("inputs", {}).get(latch.ENABLE, {}).get("min_pulse_width_high_ns")
+    if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise library.InputError(f"{cell}: inputs.{latch.ENABLE}.min_pulse_width_high_ns is {value!r}, "
+                                 f"not a width")
+    constraint = axis(found, cell, "constraint", "index_2_ns")
+    slews = axis(found, cell, "delay", "index_1_ns")
+    loads = axis(found, cell, "delay", "index_2_pf")
+    arc = find_arc(found, cell, latch.ENABLE, latch.OUTPUT)
+    slew = constraint[len(constraint) // 2] * 1e-9
+    nominal = {}
+    for rising, name in ((True, "cell_rise"), (False, "cell_fall")):
+        middle(f"{cell} {latch.ENABLE} to {latch.OUTPUT} {name}", arc.get(name), slews, loads)
+        light = [row[0] for row in arc[name]]
+        if not all(isinstance(delay, (int, float)) and math.isfinite(delay) for delay in light):
+            raise library.InputError(f"{cell} {latch.ENABLE} to {latch.OUTPUT} {name} has no delay on the light load")
+        nominal[rising] = at_slew([value * 1e-9 for value in slews], light, slew) * 1e-9
+    return Width(value * 1e-9, slew, loads[0] * 1e-12, nominal)
+
+
+def energy_point(found: dict, cell: str, arc: Arc) -> Energy:
+    """rise_power plus fall_power of the pulse at the middle of the tables."""
+    slews = axis(found, cell, "delay", "index_1_ns")
+    loads = axis(found, cell, "delay", "index_2_pf")
+    entry = find_arc(found, cell, arc.source, arc.output)
+    total = sum(middle(f"{cell} {arc.source} to {arc.output} {name}", entry.get(name), slews, loads)
+                for name in ("rise_power", "fall_power"))
+    # from one slew before CLK starts to rise, to the settling time after it ends
+    return Energy(total * 1e-12, arc.slew, arc.load, LEAD - arc.slew, LEAD + arc.slew + SETTLE)
 
 
 def read_netlist(found: dict, cell: str) -> library.Netlist:
@@ -240,6 +315,48 @@ def setup_run(corner, netlist, setup: Setup, lead: float, load: float, label: st
     return Run(f"dlp_1 setup {label}", text, ("q_end",))
 
 
+def width_run(corner, netlist, width: Width, pulse_width: float, new: int, label: str) -> Run:
+    """D moves to new with GATE low, and GATE goes high for pulse_width; Q's level at the end.
+
+    The edges follow the characteriser's own pulse width phase.
+    """
+    stimulus = bench.Stimulus(latch.PINS, corner.vdd, copies=1)
+    stimulus.set(latch.ENABLE, 1)
+    stimulus.set(latch.DATA, 1 - new)
+    closed = LEAD + width.slew / 2
+    stimulus.edge(latch.ENABLE, closed, 0, width.slew)
+    moved = closed + width.slew / 2 + QUICK_SLEW / 2
+    stimulus.edge(latch.DATA, moved, new, QUICK_SLEW)
+    opened = moved + QUICK_SLEW / 2 + width.slew / 2 + width.nominal[bool(new)]
+    stimulus.edge(latch.ENABLE, opened, 1, width.slew)
+    stimulus.edge(latch.ENABLE, opened + pulse_width, 0, width.slew)
+    end = opened + pulse_width + width.slew / 2 + SETTLE
+    step = width.slew / STEPS_PER_SLEW
+    text = deck(f"detenta crosscheck: dlp_1 GATE pulse writing {new} {label} at {corner.name}", corner, netlist,
+                stimulus, width.load, end + step, step,
+                [f"meas tran q_end find v({latch.OUTPUT.lower()}) at={end:.12g}"])
+    return Run(f"dlp_1 GATE pulse writing {new} {label}", text, ("q_end",))
+
+
+def energy_run(corner, netlist, energy: Energy) -> Run:
+    """CLK rises once; the supply's charge over the window and its current at the end."""
+    stimulus = bench.Stimulus(pulse.PINS, corner.vdd, copies=1)
+    stimulus.edge(pulse.CLOCK, LEAD + energy.slew / 2, 1, energy.slew)
+    step = energy.slew / STEPS_PER_SLEW
+    text = deck(f"detenta crosscheck: pgen_1 pulse energy at {corner.name}", corner, netlist, stimulus, energy.load,
+                energy.end + step, step,
+                [f"meas tran supply_charge integ i(vpwr) from={energy.start:.12g} to={energy.end:.12g}",
+                 f"meas tran supply_rest find i(vpwr) at={energy.end:.12g}"])
+    return Run("pgen_1 pulse energy", text, ("supply_charge", "supply_rest"))
+
+
+def drawn_energy(energy: Energy, found: dict, vdd: float) -> float:
+    """The supply's energy over the window less its standing current, and less the load's charge once."""
+    # the source's current flows into its positive node, so the supply's own current is negative
+    charge = -found["supply_charge"] + found["supply_rest"] * (energy.end - energy.start)
+    return vdd * charge - energy.load * vdd ** 2
+
+
 # simulation
 
 def simulate(run: Run, folder: Path) -> dict:
@@ -301,6 +418,45 @@ def report_setup(setup: Setup, lead: float, wanted: str, found: dict, reason: st
     return int(not passed)
 
 
+def report_width(width: Width, table_runs: list, short_runs: list, vdd: float) -> int:
+    """GATE's pulse of the table's width writes both values, and one 10 % shorter misses at least one."""
+    where = (f"dlp_1 GATE pulse at {width.slew * 1e9:g} ns, {width.load * 1e15:.3g} fF "
+             f"(table {width.value * 1e9:.2f} ns)")
+    failures = 0
+    for new, (found, reason) in zip((1, 0), table_runs):
+        if reason:
+            failures += 1
+            print(f"{where}, writing {new} at the table's width: ngspice failed, FAIL")
+            continue
+        share = found["q_end"] / vdd
+        passed = written(share, new) == "written"
+        failures += not passed
+        print(f"{where}, writing {new} at the table's width: Q ends at {share:.3f} of VDD, {written(share, new)}, "
+              f"wanted written, {'pass' if passed else 'FAIL'}")
+    shorter = shortened(width.value)
+    if any(reason for _, reason in short_runs):
+        print(f"{where}, {shorter * 1e9:.2f} ns: ngspice failed, FAIL")
+        return failures + 1
+    outcomes = [(new, found["q_end"] / vdd) for new, (found, _) in zip((1, 0), short_runs)]
+    passed = any(written(share, new) == "kept" for new, share in outcomes)
+    shown = ", ".join(f"writing {new} Q ends at {share:.3f} of VDD, {written(share, new)}" for new, share in outcomes)
+    print(f"{where}, {shorter * 1e9:.2f} ns: {shown}, wanted kept in either, {'pass' if passed else 'FAIL'}")
+    return failures + int(not passed)
+
+
+def report_energy(energy: Energy, found: dict, reason: str | None, vdd: float) -> int:
+    where = (f"pgen_1 pulse energy at {energy.slew * 1e9:g} ns, {energy.load * 1e15:.3g} fF, "
+             f"rise_power + fall_power: table {energy.table * 1e12:.6f} pJ")
+    if reason:
+        print(f"{where}, ngspice failed, FAIL")
+        return 1
+    measured = drawn_energy(energy, found, vdd)
+    passed = energy_within(energy.table, measured)
+    print(f"{where}, ngspice {measured * 1e12:.6f} pJ, difference {100 * (energy.table / measured - 1):+.2f} %, "
+          f"{'pass' if passed else 'FAIL'}")
+    return int(not passed)
+
+
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     parser = Parser(prog="detenta crosscheck", description=__doc__)
@@ -319,12 +475,19 @@ def main(argv=None) -> int:
         pulse_arc = arc_point(generator, "pgen_1", pulse.CLOCK, pulse.OUTPUT)
         data_arc = arc_point(storage, "dlp_1", latch.DATA, latch.OUTPUT)
         setup = setup_point(storage, "dlp_1")
+        width = width_point(storage, "dlp_1")
+        energy = energy_point(generator, "pgen_1", pulse_arc)
         light = axis(storage, "dlp_1", "delay", "index_2_pf")[0] * 1e-12
         generator_netlist, storage_netlist = read_netlist(generator, "pgen_1"), read_netlist(storage, "dlp_1")
         leads = [(setup.value, "stores 1", "at the table's setup"),
                  (shortened(setup.value), "keeps 0", "10 % short of it")]
         runs = [pulse_run(corner, generator_netlist, pulse_arc), latch_run(corner, storage_netlist, data_arc),
-                *(setup_run(corner, storage_netlist, setup, lead, light, label) for lead, _, label in leads)]
+                *(setup_run(corner, storage_netlist, setup, lead, light, label) for lead, _, label in leads),
+                *(width_run(corner, storage_netlist, width, pulse_width, new, label)
+                  for pulse_width, label in ((width.value, "at the table's width"),
+                                             (shortened(width.value), "10 % short of it"))
+                  for new in (1, 0)),
+                energy_run(corner, generator_netlist, energy)]
     except (library.InputError, kit.KitError, bench.BenchError) as error:
         print(f"detenta crosscheck: {error}", file=sys.stderr)
         return 2
@@ -340,9 +503,11 @@ def main(argv=None) -> int:
             print(f"detenta crosscheck: {run.name}: {reason}", file=sys.stderr)
 
     failures = report_arc(pulse_arc, *outcomes[0]) + report_arc(data_arc, *outcomes[1])
-    for (lead, wanted, _), outcome in zip(leads, outcomes[2:]):
+    for (lead, wanted, _), outcome in zip(leads, outcomes[2:4]):
         failures += report_setup(setup, lead, wanted, *outcome, corner.vdd)
-    checks = 2 * len(FIGURES) + len(leads)
+    failures += report_width(width, outcomes[4:6], outcomes[6:8], corner.vdd)
+    failures += report_energy(energy, *outcomes[8], corner.vdd)
+    checks = 2 * len(FIGURES) + len(leads) + 3 + 1
     seconds = time.perf_counter() - start
     if failures:
         print(f"{corner.name}: {failures} of {checks} checks fail, in {seconds:.0f} s (decks and logs in {folder})")
