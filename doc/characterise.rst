@@ -161,8 +161,12 @@ dlp_1's D to Q at the middle entry of their tables in plain ngspice runs of
 the extracted netlists, and holds each delay and transition within the
 sign-off's bar of 5 % of the ngspice value or 2 ps. It also runs dlp_1 with
 D rising at the table's setup before GATE falls, where the latch must store
-the new value, and 10 % later, where it must not. In the run of 2026-12-21
-every figure agreed within 0.9 %:
+the new value, and 10 % later, where it must not. The sign-off re-simulates
+no minimum pulse width, so the same command holds dlp_1's GATE width the same
+way (the table's width writes both values, and a pulse 10 % shorter fails to
+write one of them), and it holds pgen_1's energy per pulse within 10 % of the
+energy drawn from VPWR in a plain transient. In the run of 2026-12-21 every
+delay and transition agreed within 0.9 %:
 
 .. list-table::
    :header-rows: 1
@@ -186,6 +190,12 @@ every figure agreed within 0.9 %:
    * - dlp_1 setup at the table, and 10 % short
      - stores 1, keeps 0
      - stores 1, keeps 0
+   * - dlp_1 GATE width at the table, and 10 % short
+     - 265.06 ns writes both, 238.55 ns does not write 1
+     - 929.42 ns writes both, 836.48 ns does not write 1
+   * - pgen_1 energy per pulse
+     - 7.312 / 7.308 fJ
+     - 7.236 / 7.239 fJ
 
 The Verilog specify blocks are written from lib/ss_0p50/detenta.lib, each
 number being the middle entry of its table, and a test repeats the transform
