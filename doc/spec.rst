@@ -285,10 +285,10 @@ CI run time
 
 .ci/run makes the venv and runs ``make test``. The stages below were timed
 on 2026-12-21 as ``make STAGE`` under ``taskset -c 0,1`` in a clean clone
-with an empty HOME. The budget is 60 minutes on 2 cores, and a change that
-would take the sum past 45 minutes must be made cheaper before it lands.
-On all 8 cores, .ci/run on a clean clone took 963 s and 1091 s from start
-to end in two runs on the same day.
+with an empty HOME, while a second clean clone ran .ci/run on the other six
+cores. That run took 1350 s from start to end. The budget is 60 minutes on
+2 cores, and a change that would take the sum past 45 minutes must be made
+cheaper before it lands.
 
 .. list-table::
    :header-rows: 1
@@ -297,22 +297,26 @@ to end in two runs on the same day.
    * - Stage
      - 2 cores
    * - setup (venv and package)
-     - 53 s
+     - 94 s
    * - pytest
-     - 112 s
+     - 151 s
    * - check (views and the template check)
-     - 7 s
+     - 8 s
    * - mc-check (300-trial Monte-Carlo)
-     - 152 to 196 s (two runs)
+     - 128 s
+   * - crosscheck (extraction, ``make libs`` at both corners and
+       ``detenta crosscheck``)
+     - 334 s
    * - signoff (whole run, planted faults included)
-     - 1230 s
+     - 1175 s
    * - Sum
-     - 26.6 min (with the longer mc-check)
+     - 31.5 min
 
-Within the sign-off, the spec rows took 591 s on 2 cores (pulse_write,
-race_through and min_supply, 30 samples at each of two corners), and the
-planted faults 631 s. Nearly all of that is short_chain, which runs
-pulse_write again on a patched copy. Its command line in the sign-off's log
-shows one worker (``-j 1``) on 8 cores as well as on 2, so the faults took
-668 s of the 1091 s run on 8 cores.
+Within the crosscheck stage, the characteriser took 99 s at tt_0p50 and
+123 s at ss_0p50, and ``detenta crosscheck`` 42 s and 44 s. Within the
+sign-off, the spec rows took 668 s (pulse_write, race_through and
+min_supply, 30 samples at each of two corners) and the planted faults 500 s,
+nearly all of it short_chain, which runs pulse_write again on a patched copy
+with one worker. Liberty, logic and arcs took 74 s together. The sign-off runs
+some checks side by side, so these add up to more than the stage.
 
