@@ -72,9 +72,9 @@ First review
        and the budget is 30 minutes on 8 cores and 60 on 2.
      - CI runs through .ci/run, and its stage times on 2 cores
        (taskset -c 0,1) are kept in the Specification, section CI run time.
-       The characteriser runs one session per cell, corner and table job,
-       and both corners take about 4.4 minutes on 2 cores
-       (Characterisation).
+       The characteriser keeps one session per deck in each worker, and
+       ``make libs`` under taskset -c 0,1 in the timed run of 2026-12-21
+       characterised tt_0p50 in 99 s and ss_0p50 in 123 s.
    * - R5
      - With an area mapping the adder has 37 levels and about 10 us of carry
        path at ss, which misses the 10 us period by 1 to 2 us. The latch clock

@@ -308,33 +308,27 @@ class Writer:
         self.close()
 
 
+def _template(out, group, name, axes):
+    out.open(group, name)
+    for axis, (variable, _) in enumerate(axes, 1):
+        out.attribute(f"variable_{axis}", variable)
+    for axis, (_, values) in enumerate(axes, 1):
+        out.index(f"index_{axis}", values)
+    out.close()
+
+
 def _templates(out, cell):
     if cell.kind == "tap":
         return
-    out.open("lu_table_template", f"{cell.name}_delay")
-    out.attribute("variable_1", "input_net_transition")
-    out.attribute("variable_2", "total_output_net_capacitance")
-    out.index("index_1", cell.transitions)
-    out.index("index_2", cell.loads)
-    out.close()
+    loads = ("total_output_net_capacitance", cell.loads)
+    _template(out, "lu_table_template", f"{cell.name}_delay", [("input_net_transition", cell.transitions), loads])
     if cell.constraints:
-        out.open("lu_table_template", f"{cell.name}_constraint")
-        out.attribute("variable_1", "constrained_pin_transition")
-        out.attribute("variable_2", "related_pin_transition")
-        out.index("index_1", cell.constrained)
-        out.index("index_2", cell.related)
-        out.close()
-    out.open("power_lut_template", f"{cell.name}_energy")
-    out.attribute("variable_1", "input_transition_time")
-    out.attribute("variable_2", "total_output_net_capacitance")
-    out.index("index_1", cell.transitions)
-    out.index("index_2", cell.loads)
-    out.close()
+        _template(out, "lu_table_template", f"{cell.name}_constraint",
+                  [("constrained_pin_transition", cell.constrained), ("related_pin_transition", cell.related)])
+    _template(out, "power_lut_template", f"{cell.name}_energy", [("input_transition_time", cell.transitions), loads])
     if cell.input_power:
-        out.open("power_lut_template", f"{cell.name}_input_energy")
-        out.attribute("variable_1", "input_transition_time")
-        out.index("index_1", cell.transitions)
-        out.close()
+        _template(out, "power_lut_template", f"{cell.name}_input_energy",
+                  [("input_transition_time", cell.transitions)])
 
 
 def _cell(out, cell):

@@ -260,5 +260,5 @@ def main(argv=None) -> int:
     for path in result.write(results, out_dir):
         print(f"wrote {path}")
     print(f"{len(results)} cells at {corner.name} in {time.perf_counter() - start:.0f} s on {args.workers} workers")
-    shutil.rmtree(folder, ignore_errors=True)
+    shutil.rmtree(folder)
     return 0

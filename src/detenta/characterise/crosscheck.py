@@ -512,6 +512,6 @@ def main(argv=None) -> int:
     if failures:
         print(f"{corner.name}: {failures} of {checks} checks fail, in {seconds:.0f} s (decks and logs in {folder})")
         return 1
-    shutil.rmtree(folder, ignore_errors=True)
+    shutil.rmtree(folder)
     print(f"{corner.name}: 0 of {checks} checks fail, in {seconds:.0f} s")
     return 0
