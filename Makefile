@@ -41,13 +41,14 @@ extract: views
 
 # Writes build/lib/$(CORNER)/detenta.lib only. CI runs this target for each corner, so the
 # sign-off compares a fresh Liberty with lib/.
+characterise = $(DETENTA) lib --corner $(1) && $(DETENTA) liberty --corner $(1)
+
 liberty: extract
-	$(DETENTA) lib --corner $(CORNER)
-	$(DETENTA) liberty --corner $(CORNER)
+	$(call characterise,$(CORNER))
 
 libs: extract
 	for corner in $(CORNERS); do \
-		$(DETENTA) lib --corner $$corner && $(DETENTA) liberty --corner $$corner || exit 1; \
+		$(call characterise,$$corner) || exit 1; \
 	done
 
 # one point of each of pgen_1's and dlp_1's tables against plain transients, both corners before failing
