@@ -1,7 +1,7 @@
 min_supply: the lowest supply at which each register captures and holds both values on a 30.52 us clock
 
 * dlp_1 is clocked through pgen_1, which drives eight of them
-xpgen clk VGND VGND VPWR VPWR gate pgen_1
+xpgen clk_latch VGND VGND VPWR VPWR gate pgen_1
 x0 d gate VGND VGND VPWR VPWR q0 dlp_1
 x1 d gate VGND VGND VPWR VPWR q1 dlp_1
 x2 d gate VGND VGND VPWR VPWR q2 dlp_1
@@ -11,9 +11,13 @@ x5 d gate VGND VGND VPWR VPWR q5 dlp_1
 x6 d gate VGND VGND VPWR VPWR q6 dlp_1
 x7 d gate VGND VGND VPWR VPWR q7 dlp_1
 
+* the flip-flop has a clock of its own, so that each register's search leaves the other idle
+xff d clk_flop VGND VGND VPWR VPWR qf dftspc_1
+
 vdd VPWR 0 {vdd}
 vss VGND 0 0
-vclk clk 0 pwl(0 0 1 0)
+vclk_latch clk_latch 0 pwl(0 0 1 0)
+vclk_flop clk_flop 0 pwl(0 0 1 0)
 vd d 0 pwl(0 0 1 0)
 
 .control
@@ -21,7 +25,7 @@ set num_threads=1
 
 * the state lives in the const plot, which every transient can read and write
 setplot const
-let supply = 0.45
+let supply = 0
 let high = 0
 let low = 0
 let passes = 0
@@ -30,6 +34,15 @@ let failing = 0
 let bisecting = 0
 let tries = 0
 let largest = 0
+let vmin = 0
+
+* register 0 is dlp_1 through pgen_1 and register 1 is dftspc_1
+foreach register 0 1
+let supply = 0.45
+let passing = 0
+let failing = 0
+let bisecting = 0
+let tries = 0
 
 * A trial at one supply: rising edges at 2, 32.52 and 63.04 us capture 0, 1 and 0, and D moves to the
 * next value on each falling edge. Q is read just before the next rising edge, a full period later.
@@ -40,22 +53,33 @@ let largest = 0
 while tries < 12
   let largest = 40n*exp((0.5 - supply)/0.06)
   alter vdd dc = $&supply
-  alter @vclk[pwl] = [ 0 0 2u 0 2.1u $&supply 17.26u $&supply 17.36u 0 32.52u 0 32.62u $&supply 47.78u $&supply 47.88u 0 63.04u 0 63.14u $&supply 78.3u $&supply 78.4u 0 ]
+  if $register = 0
+    alter @vclk_latch[pwl] = [ 0 0 2u 0 2.1u $&supply 17.26u $&supply 17.36u 0 32.52u 0 32.62u $&supply 47.78u $&supply 47.88u 0 63.04u 0 63.14u $&supply 78.3u $&supply 78.4u 0 ]
+    alter @vclk_flop[pwl] = [ 0 0 1 0 ]
+  else
+    alter @vclk_latch[pwl] = [ 0 0 1 0 ]
+    alter @vclk_flop[pwl] = [ 0 0 2u 0 2.1u $&supply 17.26u $&supply 17.36u 0 32.52u 0 32.62u $&supply 47.78u $&supply 47.88u 0 63.04u 0 63.14u $&supply 78.3u $&supply 78.4u 0 ]
+  end
   alter @vd[pwl] = [ 0 0 17.26u 0 17.36u $&supply 47.78u $&supply 47.88u 0 ]
   tran $&largest 93.5u
   let high = 0.9*supply
   let low = 0.1*supply
   let passes = 1
-  foreach k 0 1 2 3 4 5 6 7
-    meas tran q find v(q$k) at=32.0u
+  if $register = 0
+    set outputs = ( q0 q1 q2 q3 q4 q5 q6 q7 )
+  else
+    set outputs = ( qf )
+  end
+  foreach output $outputs
+    meas tran q find v($output) at=32.0u
     if q > low
       let passes = 0
     end
-    meas tran q find v(q$k) at=62.5u
+    meas tran q find v($output) at=62.5u
     if q < high
       let passes = 0
     end
-    meas tran q find v(q$k) at=93.0u
+    meas tran q find v($output) at=93.0u
     if q > low
       let passes = 0
     end
@@ -99,6 +123,11 @@ let vmin = passing
 if passing = 0
   let vmin = 0.55
 end
-echo dlp_1_vmin_v = $&vmin
+if $register = 0
+  echo dlp_1_vmin_v = $&vmin
+else
+  echo dftspc_1_vmin_v = $&vmin
+end
+end
 .endc
 .end
