@@ -13,7 +13,8 @@ FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)", re.MULTILINE)
 
 # defaults: pgen_1's pulse twice as wide as the shortest writing pulse, and latches that write at any supply
 DEFAULTS = {"pgen_rc": "2u", "latch_rc": "1u", "latch_floor": "0", "zero_factor": "1", "regen_speed": "20", "transparent": "0",
-            "slow_rc": "1u", "slow_floor": "0"}
+            "slow_rc": "1u", "slow_floor": "0", "flop_rc": "0.1u", "flop_floor": "0", "flop_leak": "1e6",
+            "transparent_flop": "0"}
 
 
 def models():
@@ -121,6 +122,53 @@ def test_a_register_that_fails_at_the_nominal_supply_is_reported_above_it(tmp_pa
 def test_the_weakest_latch_sets_the_lowest_supply(tmp_path, slow_latch):
     figures = run_bench("min_supply", tmp_path, slow_latch=slow_latch, slow_floor=0.355)
     assert 0.355 < figures["dlp_1_vmin_v"] <= 0.3625 + 1e-9
+
+
+@pytest.mark.parametrize("floor", [0.395, 0.405, 0.295, 0.305])
+def test_the_flip_flops_lowest_supply_on_either_side_of_each_limit(tmp_path, floor):
+    figures = run_bench("min_supply", tmp_path, flop_floor=floor)
+    assert floor < figures["dftspc_1_vmin_v"] <= floor + 0.00625 + 1e-9
+
+
+@pytest.mark.parametrize("latch_floor, flop_floor", [(0.45, 0.32), (0.32, 0.45)])
+def test_each_register_has_a_search_of_its_own(tmp_path, latch_floor, flop_floor):
+    figures = run_bench("min_supply", tmp_path, latch_floor=latch_floor, flop_floor=flop_floor)
+    assert latch_floor < figures["dlp_1_vmin_v"] <= latch_floor + 0.00625 + 1e-9
+    assert flop_floor < figures["dftspc_1_vmin_v"] <= flop_floor + 0.00625 + 1e-9
+
+
+def test_the_flip_flop_holds_with_d_already_at_the_next_value(tmp_path):
+    """A flip-flop that takes D while CLK is high captures the moved D and fails at every supply."""
+    figures = run_bench("min_supply", tmp_path, transparent_flop=1)
+    assert figures["dftspc_1_vmin_v"] == pytest.approx(0.55)
+    assert figures["dlp_1_vmin_v"] == pytest.approx(0.2)
+
+
+# dynamic_hold, with its held time
+
+def held_time():
+    import sys
+    sys.path.insert(0, str(ROOT / "benches"))
+    spec = importlib.util.spec_from_file_location("held_time", ROOT / "benches" / "held_time.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_a_flip_flop_that_keeps_its_state_holds_through_both_phases(tmp_path):
+    run_bench("dynamic_hold", tmp_path)
+    results = held_time().measure(tmp_path / "dynamic_hold.txt")
+    assert [result["value"] for result in results] == [1, 0]
+    assert min(min(result["high"], result["low"]) for result in results) == pytest.approx(30.52e-6, abs=0.06e-6)
+
+
+def test_a_held_one_that_leaks_away_is_lost_in_the_low_phase(tmp_path):
+    """qn leaks to VPWR through 100 us, so Q is a tenth of the supply from its rail after 100 us * ln(10 / 9)."""
+    run_bench("dynamic_hold", tmp_path, flop_leak="100u")
+    results = held_time().measure(tmp_path / "dynamic_hold.txt")
+    one = [result for result in results if result["value"] == 1][0]
+    assert one["high"] == pytest.approx(30.52e-6, abs=0.06e-6)
+    assert one["low"] == pytest.approx(100e-6 * 0.1053605, rel=0.03)
 
 
 # race_through, with its toggle count

@@ -27,3 +27,14 @@ cstore s VGND 1p
 bwrite VGND s I = ((V(GATE,VGND) > 0.5*V(VPWR,VGND)) && (V(VPWR,VGND) > {slow_floor})) ? (V(D,VGND) - V(s,VGND))*1p/({slow_rc}) : ((V(s,VGND) > 0.5*V(VPWR,VGND)) ? V(VPWR,VGND) - V(s,VGND) : -V(s,VGND))*1p/({slow_rc}/20)
 eout Q VGND s VGND 1
 .ends dlp_1_slow
+
+* dftspc_1 as a master and a slave: the master follows D while CLK is low, unless transparent_flop is 1, and
+* the slave qn takes the master's inverse while CLK is high and the supply exceeds flop_floor. With CLK low,
+* qn leaks towards VPWR through flop_leak, so a held 1 is lost after about flop_leak*ln(2).
+.subckt dftspc_1 D CLK VGND VNB VPB VPWR Q
+cmaster m VGND 1p
+bmaster VGND m I = ((V(CLK,VGND) < 0.5*V(VPWR,VGND)) || ({transparent_flop} > 0)) ? (V(D,VGND) - V(m,VGND))*1p/({flop_rc}) : 0
+cslave qn VGND 1p
+bslave VGND qn I = ((V(CLK,VGND) > 0.5*V(VPWR,VGND)) && (V(VPWR,VGND) > {flop_floor})) ? (V(VPWR,VGND) - V(m,VGND) - V(qn,VGND))*1p/({flop_rc}) : (V(VPWR,VGND) - V(qn,VGND))*1p/({flop_leak})
+eout Q VGND VPWR qn 1
+.ends dftspc_1
