@@ -2,6 +2,7 @@
 
 Run from the project's root after `make extract`:
     .venv/bin/python studies/held_time/hand_check.py [--section fs] [--netlist build/extracted/dftspc_1.spice]
+    .venv/bin/python studies/held_time/hand_check.py --plain    # the bench on a plain TSPC in every section
 """
 
 import argparse
@@ -101,11 +102,35 @@ meas dc trip find v-sweep when v(q)={SUPPLY / 2} fall=1
     return {"current": value(output, "ix"), "capacitance": value(output, "cx"), "trip": value(output, "trip")}
 
 
+def plain() -> int:
+    """The dynamic_hold bench on the plain TSPC, without mismatch, in each of the kit's sections."""
+    netlist = Path(__file__).with_name("plain_tspc.spice")
+    for section in ("tt", "ss", "ff", "sf", "fs"):
+        with tempfile.TemporaryDirectory() as scratch:
+            folder = Path(scratch)
+            deck = (ROOT / "benches/dynamic_hold.sp").read_text().split("\n", 1)[1]
+            ngspice(header(section, netlist) + deck, folder)
+            done = subprocess.run([sys.executable, str(ROOT / "benches/held_time.py"),
+                                   str(folder / "dynamic_hold.txt")], capture_output=True, text=True)
+        if done.returncode != 0:
+            print(f"hand_check: {done.stderr.strip()}", file=sys.stderr)
+            return 1
+        print(f"section {section}: " + ", ".join(done.stdout.split("\n")[1:-2]))
+    return 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser()
     parser.add_argument("--section", default="fs", help="the kit's section: fs is slow nMOS and fast pMOS")
     parser.add_argument("--netlist", default=str(ROOT / "build/extracted/dftspc_1.spice"))
+    parser.add_argument("--plain", action="store_true", help="run the bench on the plain TSPC instead")
     args = parser.parse_args(argv)
+    if args.plain:
+        try:
+            return plain()
+        except CheckError as error:
+            print(f"hand_check: {error}", file=sys.stderr)
+            return 1
     try:
         source = Path(args.netlist)
         if not source.is_file():
