@@ -16,12 +16,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from detenta import kit, spice
-from detenta.characterise import bench, latch, library, plan, pulse, result, search
+from detenta.characterise import bench, flop, latch, library, plan, pulse, result, search
 from detenta.mc import workers_here
 
-KINDS = {"latch": latch, "pulse": pulse}
+KINDS = {"latch": latch, "pulse": pulse, "flop": flop}
 # the kind of each cell that the characteriser knows
-CELLS = {"dlp_1": "latch", "pgen_1": "pulse", "tap_1": "tap"}
+CELLS = {"dlp_1": "latch", "pgen_1": "pulse", "tap_1": "tap", "dftspc_1": "flop"}
 CONFIG = "signoff/detenta.toml"
 
 
@@ -190,8 +190,9 @@ def run(plans: dict, wanted, runner: Runner, folder: Path, progress) -> dict:
 
 def label(each, key, args) -> str:
     if key[0] == "constraints":
-        data, enable = (each.constraint_slews[index] for index in key[1:])
-        return f"setup and hold at D {slew_text(data)}, GATE {slew_text(enable)}"
+        (data, related), (i, j) = each.pins.inputs, key[1:]
+        return (f"setup and hold at {data} {slew_text(each.constraint_slews[i])}, "
+                f"{related} {slew_text(each.constraint_slews[j])}")
     return " ".join(["pulse width", *key[1:], f"at {slew_text(args[1])}"])
 
 
