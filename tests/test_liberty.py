@@ -1,3 +1,4 @@
+import itertools
 import json
 import re
 import shutil
@@ -35,7 +36,7 @@ def arc(pin, related, kind, sense, base):
 
 
 def fake_cells(corner="tt_0p50", vdd=0.5):
-    """A characterisation of dlp_1, pgen_1 and tap_1 in the characteriser's schema."""
+    """A characterisation of dlp_1, pgen_1, tap_1 and dftspc_1 in the characteriser's schema."""
     head = {"corner": corner, "process": corner[:2], "vdd": vdd, "temp": 25,
             "generator": f"detenta lib --corner {corner}"}
     templates = {"delay": {"index_1_ns": TRANSITIONS, "index_2_pf": LOADS},
@@ -77,7 +78,32 @@ def fake_cells(corner="tt_0p50", vdd=0.5):
         "input_power": [{"pin": "CLK", "rise_power_pj": line(0.0017), "fall_power_pj": line(0.0019)}],
     }
     tap = {"cell": "tap_1", **head, "netlist": "build/extracted/tap_1.spice", "area_um2": 1.8768, "kind": "tap"}
-    return {"dlp_1": dlp, "pgen_1": pgen, "tap_1": tap}
+    flop_states = list(itertools.product((0, 1), repeat=3))
+    dff = {
+        "cell": "dftspc_1", **head, "netlist": "build/extracted/dftspc_1.spice", "area_um2": 24.3984, "kind": "flop",
+        "inputs": {
+            "D": {"capacitance_pf": 0.00123, "rise_capacitance_pf": 0.00123, "fall_capacitance_pf": 0.0012,
+                  "clock": False},
+            "CLK": {"capacitance_pf": 0.00238, "rise_capacitance_pf": 0.00238, "fall_capacitance_pf": 0.00237,
+                    "clock": True, "min_pulse_width_high_ns": 647.51234, "min_pulse_width_low_ns": 262.31},
+        },
+        "outputs": {"Q": {"function": "IQ", "max_capacitance_pf": 0.03}},
+        "ff": {"clocked_on": "CLK", "next_state": "D"},
+        "leakage": [{"when": " & ".join(("" if level else "!") + pin for pin, level in zip(("D", "CLK", "Q"), state)),
+                     "power_nw": 0.006 + 0.0007 * at} for at, state in enumerate(flop_states)],
+        "cell_leakage_nw": 0.00845,
+        "templates": templates,
+        "arcs": [arc("Q", "CLK", "rising_edge", "non_unate", 1.9)],
+        "input_power": [{"pin": "CLK", "rise_power_pj": line(0.00021), "fall_power_pj": line(0.00079)},
+                        {"pin": "D", "rise_power_pj": line(0.00028), "fall_power_pj": line(0.00062)}],
+        "constraints": [
+            {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising",
+             "rise_constraint": grid(-36.0, 3, 3), "fall_constraint": grid(290.0, 3, 3)},
+            {"pin": "D", "related_pin": "CLK", "timing_type": "hold_rising",
+             "rise_constraint": grid(55.0, 3, 3), "fall_constraint": grid(-280.0, 3, 3)},
+        ],
+    }
+    return {"dlp_1": dlp, "pgen_1": pgen, "tap_1": tap, "dftspc_1": dff}
 
 
 def write_cells(folder, cells):
@@ -142,7 +168,7 @@ def test_every_number_round_trips(written):
     cells, out = written
     library = parse_liberty(out.read_text())
     read = groups(library, "cell")
-    assert sorted(read) == ["dlp_1", "pgen_1", "tap_1"]
+    assert sorted(read) == ["dftspc_1", "dlp_1", "pgen_1", "tap_1"]
     for name, data in cells.items():
         cell = read[name]
         assert cell["area"] == data["area_um2"]
@@ -168,6 +194,7 @@ def test_every_number_round_trips(written):
                 assert pin[key] == wanted[f"{key}_pf"]
             assert liberty.text_of(pin.get("clock", "false")) == ("true" if wanted["clock"] else "false")
             assert pin.get("min_pulse_width_high") == wanted.get("min_pulse_width_high_ns")
+            assert pin.get("min_pulse_width_low") == wanted.get("min_pulse_width_low_ns")
             powers = [power for power in data["input_power"] if power["pin"] == pin_name]
             assert len(pin.get_groups("internal_power")) == len(powers) == 1
             for key in ("rise_power", "fall_power"):
@@ -205,7 +232,27 @@ def test_every_number_round_trips(written):
     latch = read["dlp_1"].get_groups("latch")
     assert len(latch) == 1 and liberty.names_of(latch[0]) == ["IQ", "IQN"]
     assert (liberty.text_of(latch[0]["enable"]), liberty.text_of(latch[0]["data_in"])) == ("GATE", "D")
+    assert not read["dlp_1"].get_groups("ff") and not read["dftspc_1"].get_groups("latch")
     assert liberty.text_of(groups(read["pgen_1"], "pin")["PCLK"]["pulse_clock"]) == "rise_triggered_high_pulse"
+
+
+def test_the_flop_takes_d_on_clk_rising_in_an_ff_group(written):
+    _, out = written
+    text = out.read_text()
+    assert re.search(r'\n    ff \("IQ", "IQN"\) \{\n      next_state : "D" ;\n      clocked_on : "CLK" ;\n    \}\n', text)
+    cell = groups(parse_liberty(text), "cell")["dftspc_1"]
+    [ff] = cell.get_groups("ff")
+    assert liberty.names_of(ff) == ["IQ", "IQN"]
+    assert (liberty.text_of(ff["next_state"]), liberty.text_of(ff["clocked_on"])) == ("D", "CLK")
+    pins = groups(cell, "pin")
+    assert liberty.text_of(pins["Q"]["function"]) == "IQ"
+    assert liberty.text_of(pins["CLK"]["clock"]) == "true" and "clock" not in pins["D"]
+    assert (pins["CLK"]["min_pulse_width_high"], pins["CLK"]["min_pulse_width_low"]) == (647.51234, 262.31)
+    checks = {liberty.text_of(timing["timing_type"]): liberty.text_of(timing["related_pin"])
+              for timing in pins["D"].get_groups("timing")}
+    assert checks == {"setup_rising": "CLK", "hold_rising": "CLK"}
+    [arc] = pins["Q"].get_groups("timing")
+    assert (liberty.text_of(arc["related_pin"]), liberty.text_of(arc["timing_type"])) == ("CLK", "rising_edge")
 
 
 def test_ten_significant_digits_survive(tmp_path):
@@ -228,7 +275,7 @@ def test_opensta_reads_the_library_without_a_warning(written, tmp_path):
     said = run.stdout + run.stderr
     assert run.returncode == 0, said
     assert not re.findall(r"(?im)^\[?(warning|error).*", said)
-    assert "CELLS 3" in said
+    assert "CELLS 4" in said
 
 
 def test_yosys_reads_the_library(written):
@@ -263,6 +310,48 @@ def test_opensta_internal_power_of_pgen_1_is_the_table_energy_per_period(written
     expected_w = energy_pj * 1e-12 / 10e-6
     assert internal_w == pytest.approx(expected_w, rel=0.2)
     assert leakage_w == pytest.approx(pgen["cell_leakage_nw"] * 1e-9, rel=0.2)
+
+
+def test_opensta_times_the_flop_against_clk_rising_with_its_tables(written, tmp_path):
+    assert shutil.which("sta"), "OpenSTA (sta) is not on PATH"
+    cells, out = written
+    (tmp_path / "top.v").write_text("module top (clk, d, q);\n  input clk, d;\n  output q;\n"
+                                    "  dftspc_1 register (.D(d), .CLK(clk), .Q(q));\nendmodule\n")
+    script = tmp_path / "timing.tcl"
+    # D at 200 ns and CLK at 300 ns are the middle of the constraint axes
+    script.write_text(f"read_liberty {out}\nread_verilog {tmp_path / 'top.v'}\nlink_design top\n"
+                      "create_clock -name clk -period 10000 [get_ports clk]\n"
+                      "set_clock_transition 300 [get_clocks clk]\n"
+                      "set_input_delay 0 -clock clk [get_ports d]\n"
+                      "set_input_transition 200 [get_ports d]\n"
+                      "report_checks -path_delay min_max -to [get_pins register/D] -digits 3\n"
+                      "report_check_types -min_pulse_width -verbose -digits 3\n")
+    run = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=60)
+    said = run.stdout + run.stderr
+    assert run.returncode == 0, said
+    assert said.count("Endpoint: register (rising edge-triggered flip-flop clocked by clk)") == 2, said
+    setup, hold = cells["dftspc_1"]["constraints"]
+    read = {name: float(re.search(rf"^\s*(-?[\d.]+)\s+-?[\d.]+\s+library {name} time$", said, re.MULTILINE).group(1))
+            for name in ("setup", "hold")}
+    # the worse edge of D: falling for setup, rising for hold
+    assert -read["setup"] == pytest.approx(max(setup["rise_constraint"][1][1], setup["fall_constraint"][1][1]),
+                                           abs=1e-3)
+    assert read["hold"] == pytest.approx(max(hold["rise_constraint"][1][1], hold["fall_constraint"][1][1]), abs=1e-3)
+    width = float(re.search(r"^\s*([\d.]+)\s+required pulse width \(high\)$", said, re.MULTILINE).group(1))
+    assert width == pytest.approx(cells["dftspc_1"]["inputs"]["CLK"]["min_pulse_width_high_ns"], abs=1e-3)
+
+
+def test_yosys_maps_a_rising_edge_register_to_the_flop(written, tmp_path):
+    assert shutil.which("yosys"), "Yosys is not on PATH"
+    _, out = written
+    (tmp_path / "dff.v").write_text("module dff (input clk, input d, output reg q);\n"
+                                    "  always @(posedge clk) q <= d;\nendmodule\n")
+    run = subprocess.run(["yosys", "-p", f"read_verilog {tmp_path / 'dff.v'}; proc; techmap; opt; "
+                          f"dfflibmap -liberty {out}; stat"], capture_output=True, text=True, timeout=60)
+    said = run.stdout + run.stderr
+    assert run.returncode == 0, said
+    assert re.search(r"cell dftspc_1 \(noninv, pins=3, area=24\.40\) is a direct match for cell type \$_DFF_P_", said)
+    assert re.search(r"^\s+1 cells\n\s+1\s+dftspc_1$", said, re.MULTILINE), said
 
 
 def break_missing_key(cells):
@@ -305,17 +394,47 @@ def break_zero_slew(cells):
     cells["pgen_1"]["arcs"][0]["fall_transition"][0][0] = 0.0
 
 
+def break_missing_ff(cells):
+    del cells["dftspc_1"]["ff"]
+
+
+def break_ff_pin(cells):
+    cells["dftspc_1"]["ff"]["clocked_on"] = "CK"
+
+
+def break_ff_clock(cells):
+    cells["dftspc_1"]["inputs"]["CLK"]["clock"] = False
+
+
+def break_ff_data(cells):
+    cells["dftspc_1"]["ff"]["next_state"] = 1
+
+
+def break_flop_constraints(cells):
+    cells["dftspc_1"]["constraints"] = []
+
+
+def break_flop_width(cells):
+    cells["dftspc_1"]["inputs"]["CLK"]["min_pulse_width_low_ns"] = "262"
+
+
 @pytest.mark.parametrize("breaking, says", [
     (break_missing_key, r"dlp_1.json arcs\[1\] has no cell_fall"),
     (break_missing_template, r"pgen_1.json has no templates"),
     (break_short_row, r"rise_transition is not a 7x7 table"),
     (break_text_in_table, r"fall_constraint holds '12', which is not a finite number"),
-    (break_vdd, r"the cells disagree on vdd \(dlp_1 0.5, pgen_1 0.45, tap_1 0.5\)"),
+    (break_vdd, r"the cells disagree on vdd \(dftspc_1 0.5, dlp_1 0.5, pgen_1 0.45, tap_1 0.5\)"),
     (break_corner, r"tap_1.json is of corner ss_0p50, not tt_0p50"),
     (break_pin_name, r"pins DATA, GATE, Q differ from the schematic's D, GATE, Q"),
     (break_related_pin, r"related_pin CLK is not one of"),
     (break_kind, r"kind 'well' is none of"),
     (break_zero_slew, r"fall_transition holds a transition of zero or less"),
+    (break_missing_ff, r"dftspc_1.json has no ff$"),
+    (break_ff_pin, r"dftspc_1.json ff: clocked_on CK is not one of CLK, D$"),
+    (break_ff_clock, r"dftspc_1.json ff: clocked_on CLK is not a clock pin$"),
+    (break_ff_data, r"dftspc_1.json ff: next_state is not a name$"),
+    (break_flop_constraints, r"dftspc_1.json: constraints lists no setup or hold$"),
+    (break_flop_width, r"dftspc_1.json inputs CLK: min_pulse_width_low_ns is not a number$"),
 ])
 def test_a_faulty_characterisation_fails_in_one_line_and_writes_nothing(tmp_path, capsys, breaking, says):
     cells = fake_cells()
@@ -385,6 +504,47 @@ def test_specify_takes_the_middle_entry_of_each_table(tmp_path):
     ]
     assert "// at input_net_transition 200 ns, total_output_net_capacitance 0.004 pF" in text
     assert "// at constrained_pin_transition 200 ns, related_pin_transition 300 ns" in text
+
+
+def test_the_flop_fixture_is_what_the_writer_makes_of_the_fake_flop(tmp_path):
+    out = tmp_path / "dftspc_1.lib"
+    cells = {"dftspc_1": fake_cells("ss_0p50")["dftspc_1"]}
+    liberty.write_library("ss_0p50", write_cells(tmp_path / "cells", cells), out, CELLS)
+    assert out.read_text() == (FIXTURE / "dftspc_1.lib").read_text()
+
+
+def test_specify_of_the_flop_fixture_is_up_to_date(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    results = liberty.specify(FIXTURE.relative_to(ROOT) / "dftspc_1.lib", FIXTURE.relative_to(ROOT), check=True)
+    assert results == {FIXTURE.relative_to(ROOT) / "dftspc_1" / "dftspc_1.v": False}
+
+
+def test_specify_times_the_flop_from_clk_rising(tmp_path):
+    shutil.copytree(CELLS / "dftspc_1", tmp_path / "dftspc_1")
+    liberty.specify(FIXTURE / "dftspc_1.lib", tmp_path, check=False)
+    text = (tmp_path / "dftspc_1" / "dftspc_1.v").read_text()
+    cell = fake_cells("ss_0p50")["dftspc_1"]
+    [clock] = cell["arcs"]
+    setup, hold = cell["constraints"]
+    ns = "{:.3f}".format
+    assert specify_lines(text) == [
+        f"(posedge CLK => (Q +: D)) = ({ns(clock['cell_rise'][3][3])}, {ns(clock['cell_fall'][3][3])});",
+        f"$setuphold(posedge CLK, posedge D, {ns(setup['rise_constraint'][1][1])}, {ns(hold['rise_constraint'][1][1])});",
+        f"$setuphold(posedge CLK, negedge D, {ns(setup['fall_constraint'][1][1])}, {ns(hold['fall_constraint'][1][1])});",
+        "$width(posedge CLK, 647.512);",
+        "$width(negedge CLK, 262.310);",
+    ]
+    assert re.search(r"(?s)    always @\(posedge CLK\) Q <= D;\n\n    // specify: written by detenta specify from "
+                     r".*endspecify\n    // end of specify\nendmodule\n$", text)
+    assert specify_lines(text) == specify_lines((FIXTURE / "dftspc_1" / "dftspc_1.v").read_text())
+
+
+def test_icarus_compiles_the_flop_with_its_specify_block(tmp_path):
+    assert shutil.which("iverilog"), "Icarus Verilog is not on PATH"
+    for defines in ([], ["-DUSE_POWER_PINS"]):
+        run = subprocess.run(["iverilog", "-g2012", *defines, "-o", str(tmp_path / "dftspc_1.vvp"),
+                              str(FIXTURE / "dftspc_1" / "dftspc_1.v")], capture_output=True, text=True, timeout=60)
+        assert run.returncode == 0 and not run.stdout + run.stderr, run.stdout + run.stderr
 
 
 def test_specify_check_finds_a_stale_block_and_writing_repairs_it(tmp_path, capsys):

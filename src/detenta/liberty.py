@@ -12,7 +12,7 @@ import numpy as np
 
 from detenta import build, template
 
-KINDS = ("latch", "pulse", "tap", "combinational")
+KINDS = ("latch", "flop", "pulse", "tap", "combinational")
 GROUND_PORTS = ("VGND", "VNB")
 PG_TYPES = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
 BIAS_PINS = {"VPWR": "VPB", "VGND": "VNB"}
@@ -135,7 +135,7 @@ class Cell:
         self.inputs, self.outputs = {}, {}
         self.leakage, self.leakage_total = [], None
         self.arcs, self.input_power, self.constraints = [], [], []
-        self.latch = self.pulse = None
+        self.latch = self.ff = self.pulse = None
         if self.kind == "tap":
             if signals:
                 raise LibertyError(f"{where}: the tap cell has the signal ports {', '.join(signals)}")
@@ -150,6 +150,11 @@ class Cell:
         if self.kind == "latch":
             latch = top.record("latch")
             self.latch = {key: latch.text(key) for key in ("enable", "data_in")}
+        if self.kind == "flop":
+            ff = top.record("ff")
+            self.ff = {key: self._pin(ff, key, self.inputs) for key in ("next_state", "clocked_on")}
+            if not self.inputs[self.ff["clocked_on"]]["clock"]:
+                raise LibertyError(f"{ff.where}: clocked_on {self.ff['clocked_on']} is not a clock pin")
         if self.kind == "pulse":
             pulse = top.record("pulse_clock")
             self.pulse = {key: pulse.text(key) for key in ("pin", "type")}
@@ -208,8 +213,9 @@ class Cell:
                                      "fall_power": power.table("fall_power_pj", (len(self.transitions),))})
 
     def _read_constraints(self, top, templates):
-        checks = top.records("constraints") if self.kind == "latch" or "constraints" in top.data else []
-        if self.kind == "latch" and not checks:
+        registers = ("latch", "flop")
+        checks = top.records("constraints") if self.kind in registers or "constraints" in top.data else []
+        if self.kind in registers and not checks:
             raise LibertyError(f"{top.where}: constraints lists no setup or hold")
         if not checks:
             return
@@ -359,6 +365,11 @@ def _cell(out, cell):
         out.open("latch", "IQ", "IQN")
         out.quoted("enable", cell.latch["enable"])
         out.quoted("data_in", cell.latch["data_in"])
+        out.close()
+    if cell.ff:
+        out.open("ff", "IQ", "IQN")
+        out.quoted("next_state", cell.ff["next_state"])
+        out.quoted("clocked_on", cell.ff["clocked_on"])
         out.close()
 
     for name, pin in cell.inputs.items():
