@@ -21,6 +21,11 @@ SETUP = 288.31
 # GATE's min_pulse_width_high in ns, and the middle rise_power and fall_power of CLK to PCLK in pJ
 WIDTH = 265.06
 RISE_POWER, FALL_POWER = 0.0037973, 0.0035147
+# dftspc_1: CLK to Q, the setup of D rising, the hold of D falling and CLK's min_pulse_width_high, in ns
+CLOCK = {"cell_rise": 176.15, "cell_fall": 255.07, "rise_transition": 108.3, "fall_transition": 93.117}
+FLOP_SETUP, FLOP_HOLD, FLOP_WIDTH = -25.9, -192.93, 233.58
+# CLK to Q's delay on the light load at 200 ns, the first column of table()
+LIGHT = {True: 176.15e-9 / 1.2 ** 3, False: 255.07e-9 / 1.2 ** 3}
 
 
 def table(middle, digits=4):
@@ -41,6 +46,15 @@ def characterisation(cell, corner="tt_0p50"):
     if cell == "pgen_1":
         energies = {"rise_power": table(RISE_POWER, 10), "fall_power": table(FALL_POWER, 10)}
         return found | {"kind": "pulse", "arcs": [arc("PCLK", "CLK", PULSE) | energies], "constraints": []}
+    if cell == "dftspc_1":
+        return found | {"kind": "flop", "inputs": {"CLK": {"clock": True, "min_pulse_width_high_ns": FLOP_WIDTH}},
+                        "arcs": [arc("Q", "CLK", CLOCK) | {"timing_type": "rising_edge", "timing_sense": "non_unate"}],
+                        "constraints": [
+            {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising",
+             "rise_constraint": [[-5.0, -79.0, -531.0], [56.0, FLOP_SETUP, -485.0], [414.0, 334.0, -182.0]],
+             "fall_constraint": [[195.0] * 3] * 3},
+            {"pin": "D", "related_pin": "CLK", "timing_type": "hold_rising", "rise_constraint": [[29.0] * 3] * 3,
+             "fall_constraint": [[-82.0, -132.0, -333.0], [-143.0, FLOP_HOLD, -382.0], [-460.0, -512.0, -587.0]]}]}
     setup = [[150.0, 210.0, 850.0], [230.0, SETUP, 900.0], [920.0, 960.0, 1500.0]]
     return found | {"kind": "latch", "inputs": {"GATE": {"clock": True, "min_pulse_width_high_ns": WIDTH}},
                     "arcs": [arc("Q", "GATE", ENABLE), arc("Q", "D", DATA)], "constraints": [
@@ -57,6 +71,15 @@ def ngspice_figures(figures, scale=1.0):
 
 
 ENERGY_RUN = "pgen_1 pulse energy"
+SETUP_RUN, HOLD_RUN, HIGH_RUN = "dftspc_1 setup of D rising", "dftspc_1 hold of D falling", "dftspc_1 CLK high"
+# Q at the deadline, at its worst after it and at the end, as shares of VDD
+TAKES_1, MISSES_1, TAKES_0, MISSES_0 = (0.99, 0.98, 1.0), (0.01, 0.0, 0.0), (0.01, 0.02, 0.0), (0.99, 1.0, 1.0)
+
+
+def trial_figures(*trials):
+    """What ngspice prints for the copies of a flip-flop deck, one tuple of shares per copy."""
+    return {f"q_{figure}_{index}": share * VDD for index, shares in enumerate(trials)
+            for figure, share in zip(("deadline", "worst", "end"), shares)}
 INTEGRAL = re.compile(r"^meas tran supply_charge integ i\(vpwr\) from=(\S+) to=(\S+)$", re.MULTILINE)
 # a standing supply current of 0.1 nA, far above the cell's own, so that a window left out of the sum shows
 STANDING = 1e-10
@@ -81,7 +104,14 @@ class FakeNgspice:
                         "dlp_1 GATE pulse writing 1 at the table's width": {"q_end": 0.999 * VDD},
                         "dlp_1 GATE pulse writing 0 at the table's width": {"q_end": 0.001 * VDD},
                         "dlp_1 GATE pulse writing 1 10 % short of it": {"q_end": 0.001 * VDD},
-                        "dlp_1 GATE pulse writing 0 10 % short of it": {"q_end": 0.001 * VDD}}
+                        "dlp_1 GATE pulse writing 0 10 % short of it": {"q_end": 0.001 * VDD},
+                        "dftspc_1 CLK to Q": ngspice_figures(CLOCK),
+                        # at the table after each rest, then 10 % short after each rest
+                        SETUP_RUN: trial_figures(TAKES_1, TAKES_1, MISSES_1, TAKES_1),
+                        HOLD_RUN: trial_figures(TAKES_1, TAKES_1, TAKES_1, MISSES_1),
+                        # taking 1 after each rest, then 0, at the table and then 10 % short
+                        HIGH_RUN: trial_figures(TAKES_1, TAKES_1, TAKES_0, TAKES_0,
+                                                TAKES_1, TAKES_1, TAKES_0, MISSES_0)}
         # the pulse's energy in J, from which the supply's figures are made
         self.energy = (RISE_POWER + FALL_POWER) * 1e-12
         self.failing = {}
@@ -104,8 +134,11 @@ def project(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     cells = tmp_path / "build" / "lib" / "tt_0p50" / "cells"
     cells.mkdir(parents=True)
-    for cell in ("pgen_1", "dlp_1"):
+    for cell in ("pgen_1", "dlp_1", "dftspc_1"):
         (cells / f"{cell}.json").write_text(json.dumps(characterisation(cell)))
+    (tmp_path / "build" / "extracted" / "dftspc_1.spice").write_text(
+        ".subckt dftspc_1 D CLK VGND VNB VPB VPWR Q\nX0 Q D VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15\n"
+        ".ends dftspc_1\n")
     return tmp_path
 
 
@@ -286,7 +319,7 @@ def test_the_drawn_energy_leaves_out_the_standing_current_and_the_load_once():
 def test_figures_at_the_tables_pass_with_one_line_each(project, ngspice, capsys):
     assert crosscheck_main() == 0
     lines = capsys.readouterr().out.splitlines()
-    assert len(lines) == 15
+    assert len(lines) == 26
     assert lines[1].startswith("pgen_1 CLK to PCLK at 200 ns, 4.85 fF, cell_fall: table 1172.00 ns, "
                                "ngspice 1172.00 ns, difference +0.00 ns")
     assert lines[7].startswith("dlp_1 D to Q at 200 ns, 4.85 fF, fall_transition: table 126.11 ns, "
@@ -297,8 +330,17 @@ def test_figures_at_the_tables_pass_with_one_line_each(project, ngspice, capsys)
     assert "238.55 ns: writing 1 Q ends at 0.001 of VDD, kept, writing 0 Q ends at 0.001 of VDD, written" in lines[12]
     assert lines[13].startswith("pgen_1 pulse energy at 200 ns, 4.85 fF, rise_power + fall_power: "
                                 "table 0.007312 pJ, ngspice 0.007312 pJ, difference +0.00 %")
-    assert all(line.endswith("pass") for line in lines[:14])
-    assert lines[14].startswith("tt_0p50: 0 of 14 checks fail")
+    assert lines[14].startswith("dftspc_1 CLK to Q at 200 ns, 4.85 fF, cell_rise: table 176.15 ns, ngspice 176.15 ns")
+    assert lines[18] == ("dftspc_1 setup of D rising against CLK rising at D 200 ns, CLK 200 ns (table -25.90 ns), "
+                         "at the table's value, D 25.90 ns after CLK: after CLK low for the settling time "
+                         "Q 0.990, 0.980, 1.000 of VDD, taken; after CLK low for 15.26 us Q 0.990, 0.980, 1.000 of VDD, "
+                         "taken, wanted taken in each, pass")
+    assert "10 % short of it, D 28.49 ns after CLK: after CLK low for the settling time Q 0.010, 0.000, 0.000" in lines[19]
+    assert "10 % short of it, D 212.22 ns before CLK: " in lines[21]
+    assert lines[22].startswith("dftspc_1 CLK high at 200 ns, 0.5 fF (table 233.58 ns), at the table's width, taking 1: ")
+    assert lines[24].startswith("dftspc_1 CLK high at 200 ns, 0.5 fF (table 233.58 ns), 210.22 ns: taking 1 after")
+    assert all(line.endswith("pass") for line in lines[:25])
+    assert lines[25].startswith("tt_0p50: 0 of 25 checks fail")
     assert not list((project / "build" / "lib" / "tt_0p50" / "work").iterdir())
 
 
@@ -314,7 +356,7 @@ def test_a_figure_past_the_bar_fails_the_command(project, ngspice, capsys, run, 
     ngspice.figures[run][name] *= scale
     assert crosscheck_main() == (0 if passes else 1)
     out = capsys.readouterr().out
-    assert out.splitlines()[-1].startswith(f"tt_0p50: {0 if passes else 1} of 14 checks fail")
+    assert out.splitlines()[-1].startswith(f"tt_0p50: {0 if passes else 1} of 25 checks fail")
     assert f"{name}: table" in out
 
 
@@ -330,7 +372,7 @@ def test_setup_needs_q_stored_at_the_table_and_kept_ten_percent_short(project, n
     ngspice.figures["dlp_1 setup at the table's setup"]["q_end"] = at_table * VDD
     ngspice.figures["dlp_1 setup 10 % short of it"]["q_end"] = short * VDD
     assert crosscheck_main() == (1 if failures else 0)
-    assert capsys.readouterr().out.splitlines()[-1].startswith(f"tt_0p50: {failures} of 14 checks fail")
+    assert capsys.readouterr().out.splitlines()[-1].startswith(f"tt_0p50: {failures} of 25 checks fail")
 
 
 @pytest.mark.parametrize("failing, figures", [
@@ -346,7 +388,7 @@ def test_a_failed_simulation_fails_its_figures(project, ngspice, capsys, failing
         ngspice.figures["pgen_1 CLK to PCLK"] = figures
     assert crosscheck_main() == 1
     captured = capsys.readouterr()
-    assert captured.out.splitlines()[-1].startswith("tt_0p50: 4 of 14 checks fail")
+    assert captured.out.splitlines()[-1].startswith("tt_0p50: 4 of 25 checks fail")
     assert captured.out.count("ngspice failed, FAIL") == 4
     error = captured.err.splitlines()
     assert len(error) == 1 and error[0].startswith("detenta crosscheck: pgen_1 CLK to PCLK: ")
@@ -370,7 +412,7 @@ def test_gate_pulse_must_write_both_values_at_the_table_and_miss_one_ten_percent
         ngspice.figures[f"dlp_1 GATE pulse writing {new} 10 % short of it"]["q_end"] = shorter * VDD
     assert crosscheck_main() == (1 if failures else 0)
     lines = capsys.readouterr().out.splitlines()
-    assert lines[-1].startswith(f"tt_0p50: {failures} of 14 checks fail")
+    assert lines[-1].startswith(f"tt_0p50: {failures} of 25 checks fail")
     assert sum(line.endswith("FAIL") for line in lines[10:13]) == failures
 
 
@@ -381,7 +423,7 @@ def test_a_pulse_energy_past_ten_percent_fails_the_command(project, ngspice, cap
     assert crosscheck_main() == (0 if passes else 1)
     lines = capsys.readouterr().out.splitlines()
     assert lines[13].startswith("pgen_1 pulse energy") and lines[13].endswith("pass" if passes else "FAIL")
-    assert lines[-1].startswith(f"tt_0p50: {0 if passes else 1} of 14 checks fail")
+    assert lines[-1].startswith(f"tt_0p50: {0 if passes else 1} of 25 checks fail")
 
 
 @pytest.mark.parametrize("run, figures, failures", [
@@ -394,7 +436,7 @@ def test_a_width_or_energy_figure_that_ngspice_leaves_out_fails(project, ngspice
     ngspice.figures[run] = figures
     assert crosscheck_main() == 1
     captured = capsys.readouterr()
-    assert captured.out.splitlines()[-1].startswith(f"tt_0p50: {failures} of 14 checks fail")
+    assert captured.out.splitlines()[-1].startswith(f"tt_0p50: {failures} of 25 checks fail")
     assert captured.out.count("ngspice failed, FAIL") == failures
     assert captured.err.startswith(f"detenta crosscheck: {run}: ngspice gave no ")
 
@@ -402,13 +444,13 @@ def test_a_width_or_energy_figure_that_ngspice_leaves_out_fails(project, ngspice
 def test_a_failed_energy_run_is_no_pass(project, ngspice, capsys):
     ngspice.failing[ENERGY_RUN] = spice.SpiceError("ngspice is not on PATH")
     assert crosscheck_main() == 1
-    assert capsys.readouterr().out.splitlines()[-1].startswith("tt_0p50: 1 of 14 checks fail")
+    assert capsys.readouterr().out.splitlines()[-1].startswith("tt_0p50: 1 of 25 checks fail")
 
 
 def test_a_failed_setup_run_is_no_pass(project, ngspice, capsys):
     ngspice.failing["dlp_1 setup 10 % short of it"] = spice.SpiceError("ngspice is not on PATH")
     assert crosscheck_main() == 1
-    assert capsys.readouterr().out.splitlines()[-1].startswith("tt_0p50: 1 of 14 checks fail")
+    assert capsys.readouterr().out.splitlines()[-1].startswith("tt_0p50: 1 of 25 checks fail")
 
 
 def write_input(project, relative, text):
@@ -474,3 +516,157 @@ def test_another_lib_dir_is_read(project, ngspice, capsys):
 def test_the_command_is_known_to_detenta(project, ngspice, capsys):
     assert cli.main(["crosscheck", "--corner", "nokit_0p50"]) == 2
     assert "unknown corner 'nokit_0p50'" in capsys.readouterr().err
+
+
+# the flip-flop
+
+FLOP_MEASURE = re.compile(r"^meas tran (\w+) trig v\((\w+)\) val=(\S+) (rise|fall)=1 td=(\S+) "
+                          r"targ v\((\w+)\) val=(\S+) (rise|fall)=1 td=(\S+)$", re.MULTILINE)
+
+
+def test_the_flop_deck_times_q_from_the_second_and_third_rising_clock(project, ngspice):
+    assert crosscheck_main() == 0
+    deck = ngspice.deck("dftspc_1 CLK to Q")
+    clock, data = edges(deck, "clk"), edges(deck, "d")
+    rises = [moment for moment, _ in clock[::2]]
+    assert len(clock) == 5 and len(rises) == 3 and len(data) == 2
+    assert rises[0] < data[0][0] < rises[1] < data[1][0] < rises[2]
+    assert all(slew == pytest.approx(200e-9) for _, slew in clock + data)
+    found = {name: (trigger, float(level), edge, float(start), target, float(at), direction, float(until))
+             for name, trigger, level, edge, start, target, at, direction, until in FLOP_MEASURE.findall(deck)}
+    assert sorted(found) == sorted(crosscheck.FIGURES)
+    for name, rise in (("cell_rise", rises[1]), ("cell_fall", rises[2])):
+        trigger, level, edge, start, target, at, direction, until = found[name]
+        assert (trigger, level, edge, target, at, direction) == ("clk", 0.25, "rise", "q", 0.25, name[5:])
+        assert rises[rises.index(rise) - 1] < start == until < rise - 100e-9
+    assert found["rise_transition"][:3] == ("q", 0.1, "rise") and found["rise_transition"][5] == 0.4
+    assert found["fall_transition"][3] == found["cell_fall"][3]
+    assert re.search(r"^cq q 0 4\.85e-15$", deck, re.MULTILINE)
+    assert re.search(r"^x1 d clk 0 0 pwr pwr q dftspc_1$", deck, re.MULTILINE)
+
+
+def deck_measure(deck, name):
+    return float(re.search(rf"^meas tran {name} .*?(?:at|to)=(\S+)$", deck, re.MULTILINE).group(1))
+
+
+# Q rises in both: the setup takes D's new 1, and the hold keeps the 1 that D held at the edge
+@pytest.mark.parametrize("run, rising, offsets", [
+    (SETUP_RUN, True, [25.9e-9, 25.9e-9, 28.49e-9, 28.49e-9]),
+    (HOLD_RUN, True, [-192.93e-9, -192.93e-9, -212.223e-9, -212.223e-9]),
+])
+def test_the_flop_setup_and_hold_decks_move_d_as_the_characteriser_does(project, ngspice, run, rising, offsets):
+    assert crosscheck_main() == 0
+    deck = ngspice.deck(run)
+    for index, offset in enumerate(offsets):
+        clock, data = edges(deck, f"clk_{index}"), edges(deck, f"d_{index}")
+        edge = clock[-2][0]
+        falls = [moment for moment, _ in clock[1:-2:2]]
+        assert data[-1][0] - edge == pytest.approx(offset, rel=1e-9)
+        # every other copy rests with CLK low for half the slowest clock period before the edge
+        low = edge - falls[-1] - 200e-9
+        assert (low >= 15.26e-6 - 1e-12) is (index % 2 == 1)
+        assert deck_measure(deck, f"q_deadline_{index}") == pytest.approx(edge + 3 * LIGHT[True], rel=1e-9)
+        assert deck_measure(deck, f"q_end_{index}") > clock[-1][0]
+        worst = re.search(rf"^meas tran q_worst_{index} (min|max) v\(q_{index}\) from=(\S+) to=(\S+)$", deck,
+                          re.MULTILINE)
+        assert float(worst.group(3)) == deck_measure(deck, f"q_end_{index}")
+        assert re.search(rf"^cq_{index} q_{index} 0 5e-16$", deck, re.MULTILINE)
+        assert re.search(rf"^x{index} d_{index} clk_{index} 0 0 pwr pwr q_{index} dftspc_1$", deck, re.MULTILINE)
+        assert data[-1][1] == pytest.approx(200e-9)
+        assert worst.group(1) == ("min" if rising else "max")
+
+
+def test_the_flop_high_width_deck_pulses_clk_for_the_table_and_ten_percent_less(project, ngspice):
+    assert crosscheck_main() == 0
+    deck = ngspice.deck(HIGH_RUN)
+    for index in range(8):
+        clock = edges(deck, f"clk_{index}")
+        assert clock[-1][0] - clock[-2][0] == pytest.approx(FLOP_WIDTH * 1e-9 * (1 if index < 4 else 0.9), rel=1e-9)
+        taking = 1 if index % 4 < 2 else 0
+        nominal = LIGHT[bool(taking)]
+        assert deck_measure(deck, f"q_deadline_{index}") == pytest.approx(clock[-2][0] + 3 * nominal, rel=1e-9)
+        assert re.search(rf"^meas tran q_worst_{index} {'min' if taking else 'max'} ", deck, re.MULTILINE)
+        assert edges(deck, f"d_{index}")[-1][1] == pytest.approx(20e-9)
+
+
+@pytest.mark.parametrize("shares, rising, taken", [
+    ((0.501, 0.501, 0.901), True, True),
+    ((0.499, 0.6, 0.95), True, False),
+    ((0.6, 0.499, 0.95), True, False),
+    ((0.6, 0.6, 0.899), True, False),
+    ((0.499, 0.499, 0.099), False, True),
+    ((0.501, 0.4, 0.05), False, False),
+    ((0.4, 0.501, 0.05), False, False),
+    ((0.4, 0.4, 0.101), False, False),
+    ((math.nan, 0.9, 1.0), True, False),
+])
+def test_q_takes_the_new_value_past_half_from_the_deadline_and_near_its_rail_at_the_end(shares, rising, taken):
+    assert crosscheck.takes(shares, rising) is taken
+
+
+@pytest.mark.parametrize("run, trials, failures", [
+    (SETUP_RUN, (TAKES_1, MISSES_1, MISSES_1, MISSES_1), 1),
+    (SETUP_RUN, (MISSES_1, TAKES_1, MISSES_1, TAKES_1), 1),
+    (SETUP_RUN, (TAKES_1, TAKES_1, TAKES_1, TAKES_1), 1),
+    (SETUP_RUN, (TAKES_1, TAKES_1, (0.3, 0.3, 1.0), TAKES_1), 0),
+    (HOLD_RUN, (TAKES_1, (0.99, 0.49, 1.0), TAKES_1, TAKES_1), 2),
+    (HIGH_RUN, (TAKES_1, TAKES_1, TAKES_0, MISSES_0, TAKES_1, TAKES_1, TAKES_0, MISSES_0), 1),
+    (HIGH_RUN, (TAKES_1, TAKES_1, TAKES_0, TAKES_0, TAKES_1, TAKES_1, TAKES_0, TAKES_0), 1),
+    (HIGH_RUN, (TAKES_1, TAKES_1, TAKES_0, TAKES_0, MISSES_1, TAKES_1, TAKES_0, TAKES_0), 0),
+    (HIGH_RUN, (MISSES_1, TAKES_1, TAKES_0, MISSES_0, TAKES_1, TAKES_1, TAKES_0, TAKES_0), 3),
+])
+def test_the_flop_takes_the_value_at_the_table_after_each_rest_and_misses_it_ten_percent_short(
+        project, ngspice, capsys, run, trials, failures):
+    ngspice.figures[run] = trial_figures(*trials)
+    assert crosscheck_main() == (1 if failures else 0)
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-1].startswith(f"tt_0p50: {failures} of 25 checks fail")
+    assert sum(line.endswith("FAIL") for line in lines[18:25]) == failures
+
+
+@pytest.mark.parametrize("run, failures", [("dftspc_1 CLK to Q", 4), (SETUP_RUN, 2), (HIGH_RUN, 3)])
+def test_a_failed_flop_run_fails_each_of_its_checks(project, ngspice, capsys, run, failures):
+    ngspice.failing[run] = spice.SpiceError("ngspice reported errors on deck.sp (exit 1):\n  Error: no such vector")
+    assert crosscheck_main() == 1
+    captured = capsys.readouterr()
+    assert captured.out.splitlines()[-1].startswith(f"tt_0p50: {failures} of 25 checks fail")
+    assert captured.out.count("ngspice failed, FAIL") == failures
+    assert captured.err == f"detenta crosscheck: {run}: ngspice reported errors on deck.sp (exit 1): Error: no such vector\n"
+
+
+def test_a_flop_figure_that_ngspice_leaves_out_fails(project, ngspice, capsys):
+    figures = trial_figures(TAKES_1, TAKES_1, TAKES_1, MISSES_1)
+    del figures["q_worst_2"]
+    ngspice.figures[HOLD_RUN] = figures
+    assert crosscheck_main() == 1
+    captured = capsys.readouterr()
+    assert captured.out.splitlines()[-1].startswith("tt_0p50: 2 of 25 checks fail")
+    assert captured.err.startswith(f"detenta crosscheck: {HOLD_RUN}: ngspice gave no q_worst_2 ")
+
+
+FLOP = "build/lib/tt_0p50/cells/dftspc_1.json"
+NO_HOLD = characterisation("dftspc_1")
+NO_HOLD["constraints"] = NO_HOLD["constraints"][:1]
+NO_CLOCK_WIDTH = characterisation("dftspc_1") | {"inputs": {"CLK": {"clock": True}}}
+SHORT_SETUP = characterisation("dftspc_1")
+SHORT_SETUP["constraints"][0]["rise_constraint"] = SHORT_SETUP["constraints"][0]["rise_constraint"][:2]
+NO_CLOCK_ARC = characterisation("dftspc_1") | {"arcs": []}
+
+
+@pytest.mark.parametrize("relative, text, message", [
+    (FLOP, None, "dftspc_1.json is missing (detenta lib --corner tt_0p50 writes it)"),
+    (FLOP, '{"cell": "dftspc_1", "constraints": [', "dftspc_1.json is not JSON"),
+    (FLOP, json.dumps(characterisation("dlp_1")), "does not hold the characterisation of dftspc_1"),
+    (FLOP, json.dumps(NO_HOLD), "dftspc_1 has 0 hold_rising tables of D against CLK, not one"),
+    (FLOP, json.dumps(SHORT_SETUP), "dftspc_1 setup_rising rise_constraint is not a 3 x 3 table"),
+    (FLOP, json.dumps(NO_CLOCK_WIDTH), "dftspc_1: inputs.CLK.min_pulse_width_high_ns is None, not a width"),
+    (FLOP, json.dumps(NO_CLOCK_ARC), "dftspc_1 has 0 arcs from CLK to Q, not one"),
+    ("build/extracted/dftspc_1.spice", None, "build/extracted/dftspc_1.spice is missing"),
+])
+def test_a_bad_flop_input_stops_with_exit_2_before_any_simulation(project, ngspice, capsys, relative, text, message):
+    write_input(project, relative, text)
+    assert crosscheck_main() == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.count("\n") == 1 and message in captured.err
+    assert ngspice.runs == []

@@ -1,4 +1,4 @@
-"""detenta crosscheck: pgen_1's and dlp_1's tables against plain ngspice transients of the extracted netlists."""
+"""detenta crosscheck: pgen_1's, dlp_1's and dftspc_1's tables against plain ngspice runs of the extracted netlists."""
 
 import concurrent.futures
 import json
@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from detenta import kit, spice
-from detenta.characterise import bench, latch, library, pulse
+from detenta.characterise import bench, flop, latch, library, pulse, search
 from detenta.characterise.command import CONFIG, Parser, one_line
 from detenta.characterise.measure import DELAY_LEVEL, SLEW_DERATE, SLEW_LEVELS
 from detenta.characterise.plan import QUICK_SLEW, at_slew
@@ -63,7 +63,7 @@ class Setup:
 
 @dataclass(frozen=True)
 class Width:
-    """GATE's shortest high pulse, its slew, the light load, and GATE to Q's delay there keyed by Q rising."""
+    """A clock's shortest high pulse, its slew, the light load, and clock to Q's delay there keyed by Q rising."""
     value: float
     slew: float
     load: float
@@ -78,6 +78,32 @@ class Energy:
     load: float
     start: float
     end: float
+
+
+@dataclass(frozen=True)
+class Constraint:
+    """A flip-flop's setup or hold of D's edge against CLK rising, in s, and CLK to Q's delay keyed by Q rising."""
+    kind: str
+    rising: bool
+    value: float
+    slew_data: float
+    slew_clock: float
+    load: float
+    nominal: dict
+
+
+@dataclass(frozen=True)
+class Trial:
+    """One copy of the flip-flop in a deck, driven through one of the characteriser's phases.
+
+    Trials of one group make one check: every one must take the new value,
+    or, if not wanted, at least one must miss it.
+    """
+    group: str
+    detail: str
+    stimulus: bench.Stimulus
+    phase: flop.Phase
+    wanted: bool
 
 
 # comparison rule and setup verdict
@@ -115,6 +141,20 @@ def energy_within(table: float, measured: float) -> bool:
     if not (math.isfinite(table) and math.isfinite(measured)):
         return False
     return abs(table - measured) <= ENERGY_BAR * abs(measured)
+
+
+def takes(shares: tuple, rising: bool) -> bool:
+    """Q, as shares of VDD at the deadline, at its worst after it and at the end, took the new value.
+
+    This is the characteriser's rule: past half the supply from three
+    nominal delays after CLK to the end, and within a tenth of the rail at
+    the end.
+    """
+    toward = [share if rising else 1 - share for share in shares]
+    if not all(math.isfinite(share) for share in toward):
+        return False
+    at_deadline, least, at_end = toward
+    return at_deadline >= search.HALF and least >= search.HALF and at_end >= STORED
 
 
 # inputs
@@ -187,25 +227,48 @@ def setup_point(found: dict, cell: str) -> Setup:
     return Setup(data[len(data) // 2] * 1e-9, enable[len(enable) // 2] * 1e-9, value * 1e-9)
 
 
-def width_point(found: dict, cell: str) -> Width:
-    """GATE's min_pulse_width_high, taken at the middle constraint slew on the light load."""
-    value = found.get("inputs", {}).get(latch.ENABLE, {}).get("min_pulse_width_high_ns")
-    if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise library.InputError(f"{cell}: inputs.{latch.ENABLE}.min_pulse_width_high_ns is {value!r}, "
-                                 f"not a width")
-    constraint = axis(found, cell, "constraint", "index_2_ns")
+def constraint_point(found: dict, cell: str, kind: str, rising: bool) -> Constraint:
+    """A flip-flop's setup or hold of D rising (or falling) against CLK rising, at the middle of its table."""
+    data = axis(found, cell, "constraint", "index_1_ns")
+    clock = axis(found, cell, "constraint", "index_2_ns")
+    loads = axis(found, cell, "delay", "index_2_pf")
+    timing_type = f"{kind}_rising"
+    entries = [entry for entry in found.get("constraints", []) if isinstance(entry, dict)
+               and (entry.get("pin"), entry.get("related_pin"), entry.get("timing_type"))
+               == (flop.DATA, flop.CLOCK, timing_type)]
+    if len(entries) != 1:
+        raise library.InputError(f"{cell} has {len(entries)} {timing_type} tables of D against CLK, not one")
+    table = "rise_constraint" if rising else "fall_constraint"
+    value = middle(f"{cell} {timing_type} {table}", entries[0].get(table), data, clock)
+    slew = clock[len(clock) // 2] * 1e-9
+    return Constraint(kind, rising, value * 1e-9, data[len(data) // 2] * 1e-9, slew, loads[0] * 1e-12,
+                      light_delays(found, cell, flop.CLOCK, flop.OUTPUT, slew))
+
+
+def light_delays(found: dict, cell: str, clock: str, output: str, slew: float) -> dict:
+    """Clock to output's delay on the light load at a slew, in s, keyed by the output rising."""
     slews = axis(found, cell, "delay", "index_1_ns")
     loads = axis(found, cell, "delay", "index_2_pf")
-    arc = find_arc(found, cell, latch.ENABLE, latch.OUTPUT)
-    slew = constraint[len(constraint) // 2] * 1e-9
+    arc = find_arc(found, cell, clock, output)
     nominal = {}
     for rising, name in ((True, "cell_rise"), (False, "cell_fall")):
-        middle(f"{cell} {latch.ENABLE} to {latch.OUTPUT} {name}", arc.get(name), slews, loads)
+        middle(f"{cell} {clock} to {output} {name}", arc.get(name), slews, loads)
         light = [row[0] for row in arc[name]]
         if not all(isinstance(delay, (int, float)) and math.isfinite(delay) for delay in light):
-            raise library.InputError(f"{cell} {latch.ENABLE} to {latch.OUTPUT} {name} has no delay on the light load")
+            raise library.InputError(f"{cell} {clock} to {output} {name} has no delay on the light load")
         nominal[rising] = at_slew([value * 1e-9 for value in slews], light, slew) * 1e-9
-    return Width(value * 1e-9, slew, loads[0] * 1e-12, nominal)
+    return nominal
+
+
+def width_point(found: dict, cell: str, clock: str = latch.ENABLE, output: str = latch.OUTPUT) -> Width:
+    """The clock's min_pulse_width_high, taken at the middle constraint slew on the light load."""
+    value = found.get("inputs", {}).get(clock, {}).get("min_pulse_width_high_ns")
+    if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise library.InputError(f"{cell}: inputs.{clock}.min_pulse_width_high_ns is {value!r}, not a width")
+    constraint = axis(found, cell, "constraint", "index_2_ns")
+    loads = axis(found, cell, "delay", "index_2_pf")
+    slew = constraint[len(constraint) // 2] * 1e-9
+    return Width(value * 1e-9, slew, loads[0] * 1e-12, light_delays(found, cell, clock, output, slew))
 
 
 def energy_point(found: dict, cell: str, arc: Arc) -> Energy:
@@ -228,20 +291,39 @@ def read_netlist(found: dict, cell: str) -> library.Netlist:
 
 # decks
 
-def nodes(netlist: library.Netlist, pins: bench.Pins) -> list[str]:
+def nodes(netlist: library.Netlist, pins: bench.Pins, suffix: str = "") -> list[str]:
     strangers = [port for port in netlist.ports
                  if port not in bench.SUPPLIES and port not in pins.inputs + pins.outputs]
     if strangers:
         raise library.InputError(f"{netlist.path}: {netlist.cell} has ports that are neither supplies nor pins: "
                                  f"{', '.join(strangers)}")
-    return [("pwr" if bench.SUPPLIES[port] == "pwr" else "0") if port in bench.SUPPLIES else port.lower()
+    return [("pwr" if bench.SUPPLIES[port] == "pwr" else "0") if port in bench.SUPPLIES else port.lower() + suffix
             for port in netlist.ports]
+
+
+def copies_deck(title: str, corner: library.Corner, netlist: library.Netlist, stimuli: list, load: float,
+                stop: float, step: float, measures: list[str]) -> str:
+    """One copy of the cell for each stimulus, with its nodes named PIN_INDEX."""
+    lines = header(title, corner, netlist)
+    for index, stimulus in enumerate(stimuli):
+        for pin in stimulus.pins.inputs:
+            points = stimulus.points(pin, 0)
+            pairs = " ".join(f"{moment:.12g} {volts:.9g}" for moment, volts in points)
+            lines.append(f"v{pin.lower()}_{index} {pin.lower()}_{index} 0 pwl({pairs})")
+        lines += [f"c{pin.lower()}_{index} {pin.lower()}_{index} 0 {load:.9g}" for pin in stimulus.pins.outputs]
+        lines.append(f"x{index} {' '.join(nodes(netlist, stimulus.pins, f'_{index}'))} {netlist.cell}")
+    lines += [".control", f"tran {step:.6g} {stop:.12g} 0 {step:.6g}", *measures, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def header(title: str, corner: library.Corner, netlist: library.Netlist) -> list[str]:
+    return [f"* {title}", f'.lib "{kit.combined_lib()}" {kit.section(corner.process)}', f".temp {corner.temp:g}",
+            f".option {bench.OPTIONS}", netlist.text.rstrip(), f"vpwr pwr 0 {corner.vdd:g}"]
 
 
 def deck(title: str, corner: library.Corner, netlist: library.Netlist, stimulus: bench.Stimulus, load: float,
          stop: float, step: float, measures: list[str]) -> str:
-    lines = [f"* {title}", f'.lib "{kit.combined_lib()}" {kit.section(corner.process)}', f".temp {corner.temp:g}",
-             f".option {bench.OPTIONS}", netlist.text.rstrip(), f"vpwr pwr 0 {corner.vdd:g}"]
+    lines = header(title, corner, netlist)
     for pin in stimulus.pins.inputs:
         points = stimulus.points(pin, 0)
         if len(points) == 1:
@@ -348,6 +430,92 @@ def energy_run(corner, netlist, energy: Energy) -> Run:
                 [f"meas tran supply_charge integ i(vpwr) from={energy.start:.12g} to={energy.end:.12g}",
                  f"meas tran supply_rest find i(vpwr) at={energy.end:.12g}"])
     return Run("pgen_1 pulse energy", text, ("supply_charge", "supply_rest"))
+
+
+def flop_run(corner, netlist, arc: Arc) -> Run:
+    """CLK takes D = 0, then D = 1 and D = 0 again, each on its own rising edge; the last two edges are timed.
+
+    Q has no one value before the first rising edge, so the measures start
+    a slew before the edge that they time.
+    """
+    stimulus = bench.Stimulus(flop.PINS, corner.vdd, copies=1)
+    moment = LEAD + arc.slew / 2
+    timed = []
+    for pin, level in ((flop.CLOCK, 1), (flop.CLOCK, 0), (flop.DATA, 1), (flop.CLOCK, 1), (flop.CLOCK, 0),
+                       (flop.DATA, 0), (flop.CLOCK, 1)):
+        stimulus.edge(pin, moment, level, arc.slew)
+        if pin == flop.CLOCK and level:
+            timed.append(moment - arc.slew)
+        moment += arc.slew + SETTLE
+    low, high = (level * corner.vdd for level in SLEW_LEVELS)
+    half = DELAY_LEVEL * corner.vdd
+    rise, fall = (f"td={start:.12g}" for start in timed[1:])
+    measures = [
+        f"meas tran cell_rise trig v(clk) val={half:.6g} rise=1 {rise} targ v(q) val={half:.6g} rise=1 {rise}",
+        f"meas tran cell_fall trig v(clk) val={half:.6g} rise=1 {fall} targ v(q) val={half:.6g} fall=1 {fall}",
+        f"meas tran rise_transition trig v(q) val={low:.6g} rise=1 {rise} targ v(q) val={high:.6g} rise=1 {rise}",
+        f"meas tran fall_transition trig v(q) val={high:.6g} fall=1 {fall} targ v(q) val={low:.6g} fall=1 {fall}"]
+    text = deck(f"detenta crosscheck: dftspc_1 CLK to Q at {corner.name}", corner, netlist, stimulus, arc.load,
+                moment - arc.slew / 2, arc.slew / STEPS_PER_SLEW, measures)
+    return Run(f"{arc.cell} {arc.source} to {arc.output}", text, FIGURES)
+
+
+def rest_text(rest: float) -> str:
+    return f"after CLK low for {rest * 1e6:g} us" if rest else "after CLK low for the settling time"
+
+
+def moment_text(kind: str, value: float) -> str:
+    offset = -value if kind == "setup" else value
+    return f"D {abs(offset) * 1e9:.2f} ns {'before' if offset < 0 else 'after'} CLK"
+
+
+def constraint_trials(corner, constraint: Constraint) -> list[Trial]:
+    """The characteriser's own phase at the table's value and 10 % short of it, after each of its rests."""
+    delay = constraint.nominal[constraint.rising == (constraint.kind == "setup")]
+    trials = []
+    for value, wanted, label in ((constraint.value, True, "at the table's value"),
+                                 (shortened(constraint.value), False, "10 % short of it")):
+        for rest in flop.RESTS:
+            stimulus = bench.Stimulus(flop.PINS, corner.vdd, copies=1)
+            phase = flop.constraint_phase(stimulus, LEAD, constraint.kind, constraint.rising, [value],
+                                          constraint.slew_data, constraint.slew_clock, delay, rest)
+            trials.append(Trial(f"{label}, {moment_text(constraint.kind, value)}", rest_text(rest), stimulus, phase,
+                                wanted))
+    return trials
+
+
+def width_trials(corner, width: Width) -> list[Trial]:
+    """The characteriser's own CLK high phase for each value, at the table's width and 10 % short of it."""
+    trials = []
+    for pulse_width, wanted, label in ((width.value, True, "at the table's width"),
+                                       (shortened(width.value), False, f"{shortened(width.value) * 1e9:.2f} ns")):
+        for rising in (True, False):
+            for rest in flop.RESTS:
+                stimulus = bench.Stimulus(flop.PINS, corner.vdd, copies=1)
+                phase = flop.width_phase(stimulus, LEAD, True, rising, [pulse_width], QUICK_SLEW, width.slew,
+                                         width.nominal[rising], rest)
+                group = f"{label}, taking {int(rising)}" if wanted else label
+                trials.append(Trial(group, f"taking {int(rising)} {rest_text(rest)}", stimulus, phase, wanted))
+    return trials
+
+
+def trials_run(name: str, corner, netlist, trials: list[Trial], load: float, slew: float) -> Run:
+    """Each trial on its own copy of the cell in one transient; Q at the deadline, at its worst after, and at the end."""
+    stimuli = [trial.stimulus for trial in trials]
+    stop = max(trial.phase.end for trial in trials)
+    step = slew / STEPS_PER_SLEW
+    measures, wanted = [], []
+    for index, trial in enumerate(trials):
+        phase, output = trial.phase, f"v({flop.OUTPUT.lower()}_{index})"
+        worst = "min" if phase.rising else "max"
+        measures += [f"meas tran q_deadline_{index} find {output} at={phase.deadlines[0]:.12g}",
+                     f"meas tran q_worst_{index} {worst} {output} from={phase.deadlines[0]:.12g} to={phase.end:.12g}",
+                     f"meas tran q_end_{index} find {output} at={phase.end:.12g}"]
+        wanted += [f"q_{figure}_{index}" for figure in ("deadline", "worst", "end")]
+    # the transient runs a step past the last reading, which ngspice can't take at the very last point
+    text = copies_deck(f"detenta crosscheck: {name} at {corner.name}", corner, netlist, stimuli, load,
+                       stop + step, step, measures)
+    return Run(name, text, tuple(wanted))
 
 
 def drawn_energy(energy: Energy, found: dict, vdd: float) -> float:
@@ -457,6 +625,31 @@ def report_energy(energy: Energy, found: dict, reason: str | None, vdd: float) -
     return int(not passed)
 
 
+def report_trials(where: str, trials: list[Trial], found: dict, reason: str | None, vdd: float) -> int:
+    """One line for each group of trials; returns the count that fail."""
+    groups = {}
+    for index, trial in enumerate(trials):
+        groups.setdefault(trial.group, []).append((index, trial))
+    failures = 0
+    for group, members in groups.items():
+        wanted = members[0][1].wanted
+        if reason:
+            failures += 1
+            print(f"{where}, {group}: ngspice failed, FAIL")
+            continue
+        shown, taken = [], []
+        for index, trial in members:
+            shares = tuple(found[f"q_{figure}_{index}"] / vdd for figure in ("deadline", "worst", "end"))
+            taken.append(takes(shares, trial.phase.rising))
+            shown.append(f"{trial.detail} Q {', '.join(f'{share:.3f}' for share in shares)} of VDD, "
+                         f"{'taken' if taken[-1] else 'missed'}")
+        passed = all(taken) if wanted else not all(taken)
+        failures += not passed
+        print(f"{where}, {group}: {'; '.join(shown)}, wanted {'taken in each' if wanted else 'missed in one'}, "
+              f"{'pass' if passed else 'FAIL'}")
+    return failures
+
+
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     parser = Parser(prog="detenta crosscheck", description=__doc__)
@@ -479,6 +672,20 @@ def main(argv=None) -> int:
         energy = energy_point(generator, "pgen_1", pulse_arc)
         light = axis(storage, "dlp_1", "delay", "index_2_pf")[0] * 1e-12
         generator_netlist, storage_netlist = read_netlist(generator, "pgen_1"), read_netlist(storage, "dlp_1")
+        register = read_cell(cells, "dftspc_1", corner)
+        register_arc = arc_point(register, "dftspc_1", flop.CLOCK, flop.OUTPUT)
+        register_checks = [constraint_point(register, "dftspc_1", "setup", True),
+                           constraint_point(register, "dftspc_1", "hold", False)]
+        register_width = width_point(register, "dftspc_1", flop.CLOCK, flop.OUTPUT)
+        register_netlist = read_netlist(register, "dftspc_1")
+        # (run name, where its lines say it was taken, trials)
+        register_runs = [(f"dftspc_1 {check.kind} of D {'rising' if check.rising else 'falling'}",
+                          f"against CLK rising at D {check.slew_data * 1e9:g} ns, CLK {check.slew_clock * 1e9:g} ns "
+                          f"(table {check.value * 1e9:.2f} ns)", constraint_trials(corner, check))
+                         for check in register_checks]
+        register_runs.append(("dftspc_1 CLK high", f"at {register_width.slew * 1e9:g} ns, "
+                              f"{register_width.load * 1e15:.3g} fF (table {register_width.value * 1e9:.2f} ns)",
+                              width_trials(corner, register_width)))
         leads = [(setup.value, "stores 1", "at the table's setup"),
                  (shortened(setup.value), "keeps 0", "10 % short of it")]
         runs = [pulse_run(corner, generator_netlist, pulse_arc), latch_run(corner, storage_netlist, data_arc),
@@ -487,7 +694,10 @@ def main(argv=None) -> int:
                   for pulse_width, label in ((width.value, "at the table's width"),
                                              (shortened(width.value), "10 % short of it"))
                   for new in (1, 0)),
-                energy_run(corner, generator_netlist, energy)]
+                energy_run(corner, generator_netlist, energy),
+                flop_run(corner, register_netlist, register_arc),
+                *(trials_run(name, corner, register_netlist, trials, register_width.load, register_width.slew)
+                  for name, _, trials in register_runs)]
     except (library.InputError, kit.KitError, bench.BenchError) as error:
         print(f"detenta crosscheck: {error}", file=sys.stderr)
         return 2
@@ -507,7 +717,11 @@ def main(argv=None) -> int:
         failures += report_setup(setup, lead, wanted, *outcome, corner.vdd)
     failures += report_width(width, outcomes[4:6], outcomes[6:8], corner.vdd)
     failures += report_energy(energy, *outcomes[8], corner.vdd)
-    checks = 2 * len(FIGURES) + len(leads) + 3 + 1
+    failures += report_arc(register_arc, *outcomes[9])
+    for (name, where, trials), outcome in zip(register_runs, outcomes[10:]):
+        failures += report_trials(f"{name} {where}", trials, *outcome, corner.vdd)
+    checks = (3 * len(FIGURES) + len(leads) + 3 + 1
+              + sum(len({trial.group for trial in trials}) for _, _, trials in register_runs))
     seconds = time.perf_counter() - start
     if failures:
         print(f"{corner.name}: {failures} of {checks} checks fail, in {seconds:.0f} s (decks and logs in {folder})")
