@@ -7,7 +7,7 @@ DETENTA := $(VENV)/bin/detenta
 SIGNOFF ?= signoff
 CORNER ?= tt_0p50
 CORNERS := tt_0p50 ss_0p50
-LIB_CELLS := dlp_1 pgen_1 tap_1
+LIB_CELLS := dlp_1 pgen_1 tap_1 dftspc_1
 PYTEST_ARGS ?=
 
 .PHONY: all setup views cells check extract liberty libs lib crosscheck pytest study mc-check signoff pending test clean
