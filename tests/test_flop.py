@@ -25,14 +25,16 @@ def edges_of(stimulus, pin, copy):
 class FlopModel:
     """Q takes D a delay after each rising CLK edge, unless the edge breaks a limit, when Q keeps its value.
 
-    setup and hold are keyed by D's new level, high and low by the level
-    taken. A limit may be a pair (after a short rest, after a long one),
-    where the rest is how long CLK was low before the edge.
+    setup and hold are keyed by D's new level; high, low and the delay by
+    the level taken. A limit may be a pair (after a short rest, after a
+    long one), where the rest is how long CLK was low before the edge, or
+    for the low time, how long CLK was high before it fell.
     """
 
-    def __init__(self, setup, hold, high=None, low=None, delay=80e-9, long_rest=10e-6):
-        self.setup, self.hold, self.delay, self.long_rest = setup, hold, delay, long_rest
+    def __init__(self, setup, hold, high=None, low=None, delay=None, long_rest=10e-6):
+        self.setup, self.hold, self.long_rest = setup, hold, long_rest
         self.high, self.low = high or {0: 0.0, 1: 0.0}, low or {0: 0.0, 1: 0.0}
+        self.delay = delay or {0: 80e-9, 1: 80e-9}
 
     def limit(self, table, level, rested):
         value = table[level]
@@ -40,11 +42,12 @@ class FlopModel:
 
     def q(self, stimulus, copy):
         clock, data = edges_of(stimulus, "CLK", copy), edges_of(stimulus, "D", copy)
-        stored, points, fallen = 0, [(0.0, 0.0)], -math.inf
+        stored, points, fallen, raised, held = 0, [(0.0, 0.0)], -math.inf, -math.inf, math.inf
         for index, (moment, level) in enumerate(clock):
             if not level:
-                fallen = moment
+                fallen, held = moment, moment - raised
                 continue
+            raised = moment
             rested = moment - fallen >= self.long_rest
             # D's last edge that is early enough is the value taken
             at_edge = 0
@@ -55,10 +58,11 @@ class FlopModel:
             high = (later[0] if later else math.inf) - moment
             broken = any(moment - self.limit(self.setup, new, rested) < when < moment + self.limit(self.hold, new, rested)
                          for when, new in data)
-            short = high < self.limit(self.high, at_edge, rested) or moment - fallen < self.limit(self.low, at_edge, rested)
+            short = (high < self.limit(self.high, at_edge, rested)
+                     or moment - fallen < self.limit(self.low, at_edge, held >= self.long_rest))
             if broken or short or at_edge == stored:
                 continue
-            start = moment + self.delay
+            start = moment + self.delay[at_edge]
             points += [(start, stored * VDD), (start + 1e-9, at_edge * VDD)]
             stored = at_edge
         return points
@@ -113,6 +117,14 @@ def test_setup_and_hold_are_the_worse_of_a_short_and_a_long_rest(short, long):
     found = flop.constraints(ModelBench(model), flop_plan(), 1, 1, NOMINAL)
     assert near(found["setup_rise"], 60e-9) and near(found["setup_fall"], 60e-9)
     assert near(found["hold_rise"], 10e-9)
+
+
+def test_each_test_waits_three_delays_of_its_own_q_edge():
+    # Q rises in 250 ns and falls in 80 ns, so a deadline of three falling delays misses every rise
+    model = FlopModel({1: 40e-9, 0: 120e-9}, {1: -10e-9, 0: 30e-9}, delay={1: 250e-9, 0: 80e-9})
+    found = flop.constraints(ModelBench(model), flop_plan(), 1, 1, {"rise": 100e-9, "fall": 30e-9})
+    assert near(found["setup_rise"], 40e-9) and near(found["hold_fall"], 30e-9)
+    assert near(found["setup_fall"], 120e-9) and near(found["hold_rise"], -10e-9)
 
 
 def test_clock_rests_low_for_half_the_slowest_period_before_the_long_test():
@@ -192,6 +204,12 @@ def test_the_pulse_width_is_the_greater_of_the_two_values(high, widths):
 def test_the_high_width_is_the_worse_of_a_short_and_a_long_rest(short, long):
     model = FlopModel({0: 0.0, 1: 0.0}, {0: 0.0, 1: 0.0}, high={1: (short, long), 0: 250e-9})
     assert near(flop.pulse_width(ModelBench(model), flop_plan(), NOMINAL, 200e-9, True), 330e-9)
+
+
+@pytest.mark.parametrize("short, long", [(300e-9, 330e-9), (330e-9, 300e-9)])
+def test_the_low_width_is_the_worse_after_clk_high_for_a_short_and_a_long_time(short, long):
+    model = FlopModel({0: 0.0, 1: 0.0}, {0: 0.0, 1: 0.0}, low={1: 250e-9, 0: (short, long)})
+    assert near(flop.pulse_width(ModelBench(model), flop_plan(), NOMINAL, 200e-9, False), 330e-9)
 
 
 def test_a_low_pulse_as_short_as_the_ramps_that_takes_both_values_gives_the_slew():
@@ -297,3 +315,18 @@ def test_the_command_writes_the_flop_in_the_schemas_units(flop_project):
 def test_a_flop_table_is_labelled_by_d_and_clk():
     assert command.label(flop_plan(), ("constraints", 0, 2), ()) == "setup and hold at D 20 ns, CLK 2000 ns"
     assert command.label(flop_plan(), ("width", "low"), (NOMINAL, 200e-9, False)) == "pulse width low at 200 ns"
+
+
+def test_a_flop_search_without_a_result_stops_the_command_with_exit_1(flop_project, capsys, monkeypatch):
+    project, _ = flop_project
+
+    def failing(_bench, each, nominal, slew, high):
+        raise search.SearchError("CLK high time taking 0 after the settling time: no result within 6 transients "
+                                 "(bracket 2e-07 to 1.2e-06)")
+
+    monkeypatch.setattr(flop, "pulse_width", failing)
+    assert lib_main("--cells", "dftspc_1") == 1
+    error = capsys.readouterr().err.splitlines()[-1]
+    assert error.startswith("detenta lib: dftspc_1 pulse width high at 200 ns: CLK high time taking 0 after the "
+                            "settling time: no result within 6 transients")
+    assert not (project / "build" / "lib" / "tt_0p50" / "cells").exists()
