@@ -1,9 +1,9 @@
 * dftspc_1: TSPC D flip-flop, rising edge, with keepers on the nodes that float low
-* A plain nine-transistor TSPC keeps x, y and qn on floating nodes, and the pMOS off current pulls a low
-* one up within the half period of the slowest clock at ff and at the fast-pMOS skew. Each node that
-* floats low gets an nMOS keeper that is on only in the state it keeps, and qn gets a pMOS keeper too,
-* so that every node of the cell is driven in both phases of the clock. No keeper is switched on by a
-* node that changes after the clock edge, so no keeper races the stage it keeps.
+* In a plain TSPC the pMOS off current pulls a floating low node up within the half period of the
+* slowest clock at ff and when the pMOS is fast. Each such node gets an nMOS keeper that is on only in
+* the state it keeps, and qn, which floats at both values, a pMOS keeper too. The keepers are switched
+* by nodes that are settled at the clock edge, so none races the stage it keeps. y alone still floats
+* high after a captured 1, where the pMOS off current holds it.
 * Main path: nMOS 0.42 um and pMOS 1.05 um; keepers and the x inverter 0.42 um. Every device is 0.15 um long.
 .subckt dftspc_1 D CLK VGND VNB VPB VPWR Q
 
