@@ -1,9 +1,9 @@
-* dftspc_1: TSPC D flip-flop, rising edge, with keepers on the nodes that float low
+* dftspc_1: TSPC D flip-flop, rising edge, with keepers on the nodes that float
 * In a plain TSPC the pMOS off current pulls a floating low node up within the half period of the
-* slowest clock at ff and when the pMOS is fast. Each such node gets an nMOS keeper that is on only in
-* the state it keeps, and qn, which floats at both values, a pMOS keeper too. The keepers are switched
-* by nodes that are settled at the clock edge, so none races the stage it keeps. y alone still floats
-* high after a captured 1, where the pMOS off current holds it.
+* slowest clock at ff and when the pMOS is fast, and the nMOS off current pulls y down when the nMOS is
+* fast. Each node gets keepers that are on only in the state they keep, so every node is driven in both
+* phases of the clock. The keepers are switched by nodes that are settled at the clock edge, so none
+* races the stage it keeps.
 * Main path: nMOS 0.42 um and pMOS 1.05 um; keepers and the x inverter 0.42 um. Every device is 0.15 um long.
 .subckt dftspc_1 D CLK VGND VNB VPB VPWR Q
 
@@ -20,8 +20,10 @@ XMnxb xb x VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XMpkx x y VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMnkx x xb b VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 
-* second stage: y is precharged while CLK is low and falls on the rising edge if x is high
+* second stage: y is precharged while CLK is low and falls on the rising edge if x is high. Mpky holds it
+* high while CLK is high and x is low, so that y is the NAND of x and CLK.
 XMp3 y CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=1.05 l=0.15
+XMpky y x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMn2 y x b VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XMn3 b CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 
