@@ -10,7 +10,7 @@ again, so the two can only differ by method, never by extraction.
 ``make lib CORNER=tt_0p50`` runs three steps and copies the result into
 lib/tt_0p50/detenta.lib, which is committed:
 
-1. ``signoff extract signoff/detenta.toml dlp_1 pgen_1 tap_1`` writes
+1. ``signoff extract signoff/detenta.toml dlp_1 pgen_1 tap_1 dftspc_1`` writes
    build/extracted/CELL.spice.
 2. ``detenta lib --corner tt_0p50`` characterises every cell of the
    configuration and writes one JSON file per cell under
@@ -49,13 +49,14 @@ with 20 % and 80 % slew thresholds and a slew derate of 0.6.
        pgen_1's CLK), in equal ratios, on the slowest side state that the
        arc's ``when`` allows
    * - Setup and hold
-     - 3 by 3 over D's and GATE's transitions (20, 200 and 2000 ns), by
+     - 3 by 3 over the transitions of D and of GATE or CLK (20, 200 and 2000 ns), by
        bisection with eight copies of the cell per transient, each copy with
        its own data offset, to 1 % of the value
    * - Minimum pulse width
      - bisection of the shortest GATE pulse that writes either value
-       (dlp_1), and of the CLK high and low times that keep 95 % of the
-       output pulse (pgen_1)
+       (dlp_1), of the CLK high and low times that keep 95 % of the
+       output pulse (pgen_1), and of the shortest CLK high and low times
+       that still capture and keep either value (dftspc_1)
    * - Pin capacitance
      - charge over swing on a ramped input, rise and fall, with the larger
        of the two as the pin's capacitance
@@ -85,6 +86,18 @@ so a table written in fJ would be off by 1000 and fail.
 pgen_1's arcs run from CLK rising to PCLK rising (the start of the pulse) and
 to PCLK falling (its end), and PCLK carries ``pulse_clock :
 rise_triggered_high_pulse``.
+
+dftspc_1 is written as a flip-flop (``ff`` with ``clocked_on : "CLK"``), with
+one arc from CLK rising to Q and the setup and hold of D against CLK rising.
+Its setup passes when Q crosses half the supply within three nominal CLK to Q
+delays of CLK's edge, stays past it and ends within a tenth of its rail. In a
+hold run Q starts at the other value and must take the one that D held at the
+edge, while D moves away after it. Node b, between Mn2 and Mn3, charges slowly
+through Mn2 while CLK is low, and that moves the constraints by a few ns. At
+tt the setup of D rising moves from -25 ns to -31 ns as CLK's low time grows
+from 0.5 to 15 us. Each constraint and pulse width of dftspc_1 is therefore
+the worse of two runs, one after CLK has been low for six nominal delays and
+one after 15.26 us, half the slowest clock period.
 
 Results
 =======

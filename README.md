@@ -3,10 +3,11 @@
 detenta is a 12-track standard-cell library for SKY130 that runs from a 0.5 V supply. It holds
 the registers and the few gates around them on the critical paths of an always-on sensor-hub
 accumulator. Every transistor is a pfet_01v8 or an nfet_01v8_lvt. The cells so far are dlp_1 (a
-pulsed latch), pgen_1 (its pulse generator) and tap_1. The documents Template and Specification
-under doc/ describe the cell template and the targets of the first release, Pulsed register
-describes pgen_1 with dlp_1 and the benches that judge them, and Characterisation describes how
-the Liberty in lib/ is made.
+pulsed latch), pgen_1 (its pulse generator), dftspc_1 (a TSPC flip-flop) and tap_1. The documents
+Template and Specification under doc/ describe the cell template and the targets of the first
+release, Pulsed register describes pgen_1 with dlp_1 and the benches that judge them, TSPC
+flip-flop does the same for dftspc_1, and Characterisation describes how the Liberty in lib/ is
+made.
 
 ## Set-up and use
 
@@ -58,10 +59,11 @@ also lists every cell, row and fault of the specification that isn't built yet.
 | src/detenta/ | layer map, cross-sections, template, build, template check, ngspice runner, device fit, bivariate normal CDF, the retention model, the Monte-Carlo, the sizing study, the Liberty writer and the specify transform |
 | src/detenta/characterise/ | the characteriser: benches of eight copies, the searches, the measurements per cell kind |
 | cells/NAME/ | layout.py (gdsfactory), NAME.spice (schematic), NAME.v (Verilog model) |
-| benches/ | SPICE decks of the specification's rows, run by the sign-off on the extracted netlists, and the toggle count of race_through |
+| benches/ | SPICE decks of the specification's rows, run by the sign-off on the extracted netlists, the toggle count of race_through and the held time of dynamic_hold |
 | lef/ | committed LEF views and site.lef |
 | lib/CORNER/ | committed Liberty of each corner, written by `make lib` |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| signoff/ | sign-off configuration, the locked limits, the pending list, and corners.toml with the fast and skewed corners for `signoff sim` |
 | reports/ | the sizing study's report, its normal-probability plots and the figures that CI holds its short Monte-Carlo against, all written by `make study` |
-| doc/ | specification, template, pulsed register, characterisation, retention model and design review, with the pin tables that `make cells` generates in doc/pins/ |
+| doc/ | specification, template, pulsed register, TSPC flip-flop, characterisation, retention model and design review, with the pin tables that `make cells` generates in doc/pins/ |
+| studies/ | one-off studies: the complementary pulse for dlp_1, and the held time of dftspc_1 against a hand calculation |
 | tests/ | pytest tests, with our own inputs in tests/cases (the benches' stand-in cells among them) and the planted faults in tests/faults |
