@@ -26,11 +26,12 @@ MACRO dftspc_1
     PORT
       LAYER met1 ;
         RECT 1.725 2.040 1.955 2.115 ;
-        RECT 1.725 1.940 3.150 2.040 ;
-        RECT 1.725 1.900 3.280 1.940 ;
+        RECT 1.725 1.900 2.940 2.040 ;
         RECT 1.725 1.825 1.955 1.900 ;
-        RECT 3.010 1.725 3.280 1.900 ;
-        RECT 3.050 1.650 3.280 1.725 ;
+        RECT 2.800 1.260 2.940 1.900 ;
+        RECT 3.105 1.260 3.335 1.335 ;
+        RECT 2.800 1.120 3.335 1.260 ;
+        RECT 3.105 1.045 3.335 1.120 ;
     END
   END CLK
   PIN VGND
@@ -93,7 +94,7 @@ MACRO dftspc_1
         RECT 0.425 1.705 0.595 3.125 ;
         RECT 1.755 1.885 1.925 2.375 ;
         RECT 2.185 1.695 2.355 3.125 ;
-        RECT 3.350 2.980 3.520 3.820 ;
+        RECT 3.350 2.980 3.520 3.795 ;
         RECT 3.825 3.715 3.995 3.995 ;
         RECT 3.745 3.545 4.075 3.715 ;
         RECT 4.755 3.150 4.925 3.795 ;
@@ -103,7 +104,7 @@ MACRO dftspc_1
         RECT 2.615 2.295 2.785 2.810 ;
         RECT 4.785 2.375 4.955 2.810 ;
         RECT 2.615 2.045 2.910 2.295 ;
-        RECT 3.365 2.215 3.535 2.375 ;
+        RECT 3.135 2.045 3.305 2.375 ;
         RECT 0.085 1.365 0.685 1.535 ;
         RECT 0.085 0.615 0.255 1.365 ;
         RECT 0.855 1.195 1.025 1.355 ;
@@ -112,13 +113,14 @@ MACRO dftspc_1
         RECT 2.185 1.525 2.570 1.695 ;
         RECT 2.400 1.365 2.570 1.525 ;
         RECT 2.740 1.195 2.910 2.045 ;
-        RECT 3.080 2.045 3.535 2.215 ;
+        RECT 2.095 1.025 2.910 1.195 ;
+        RECT 3.135 1.195 3.305 1.355 ;
+        RECT 3.825 1.195 3.995 2.375 ;
         RECT 4.785 2.205 5.160 2.375 ;
         RECT 4.990 2.045 5.160 2.205 ;
-        RECT 3.080 1.710 3.250 2.045 ;
         RECT 5.635 1.615 5.805 3.820 ;
         RECT 4.435 1.445 5.805 1.615 ;
-        RECT 2.095 1.025 2.910 1.195 ;
+        RECT 3.135 1.025 3.995 1.195 ;
         RECT 4.300 1.105 5.670 1.275 ;
         RECT 0.085 0.285 0.380 0.615 ;
         RECT 1.060 0.595 1.685 0.765 ;
@@ -139,6 +141,11 @@ MACRO dftspc_1
         RECT 0.000 -0.085 5.980 0.085 ;
       LAYER met1 ;
         RECT 4.725 3.090 4.955 3.380 ;
+        RECT 2.155 2.660 2.385 2.735 ;
+        RECT 2.155 2.520 3.290 2.660 ;
+        RECT 2.155 2.445 2.385 2.520 ;
+        RECT 3.150 2.355 3.290 2.520 ;
+        RECT 3.105 2.065 3.335 2.355 ;
         RECT 0.205 1.740 0.625 2.030 ;
         RECT 0.205 0.750 0.345 1.740 ;
         RECT 1.725 1.600 1.955 1.675 ;

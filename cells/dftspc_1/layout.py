@@ -42,7 +42,8 @@ KEEPER_PMOS = 0.42
 ROW_1, ROW_2, ROW_3, ROW_4 = PAD_ROWS
 
 # Columns, left to right. The x inverter sits at the left edge, the output inverter at the right,
-# and Mn2, Mpkx, Mn3 and Mp3 fill the two breaks of the nMOS row between them.
+# and Mn2, Mpkx, Mn3 and Mp3 fill the two breaks of the nMOS row between them. Mpky closes the
+# break of the pMOS row over Mn3, so that row is one strip.
 XB_CONTACT = 0.295
 X_GATE = 0.51                 # Mnxb, Mpxb
 LEFT_SUPPLY = 0.725
@@ -56,9 +57,9 @@ Y_CONTACT = 2.485
 MPKX_GATE = 2.70              # pMOS only
 MPKX_SUPPLY = 2.915
 MN3_B = 3.005
-MN3_GATE = 3.22               # nMOS only
-MN3_SUPPLY = 3.435            # VGND below, y of Mp3 above
-MP3_GATE = 3.65               # pMOS only
+MN3_GATE = 3.22               # Mn3 (CLK) below, Mpky (x) above
+MN3_SUPPLY = 3.435            # VGND below, y of Mpky and Mp3 above
+MP3_GATE = 3.695              # pMOS only, a diffusion step past Mpky
 MP3_SUPPLY = 3.91
 C_LEFT = 3.955
 CLK_GATE = 4.17               # Mn4, Mpkq1
@@ -83,23 +84,22 @@ NMOS_STRIPS = [
     (C_LEFT, [(CLK_GATE, NMOS), (Q_GATE, NMOS), (Y_GATE, NMOS), (QN_GATE, NMOS)], Q_CONTACT),
 ]
 PMOS_STRIPS = [
-    (XB_CONTACT, [(X_GATE, KEEPER_PMOS), (D_GATE, PMOS), (SPLIT_GATE, PMOS), (MPKX_GATE, KEEPER_PMOS)],
-     MPKX_SUPPLY),
-    (MN3_SUPPLY, [(MP3_GATE, PMOS), (CLK_GATE, KEEPER_PMOS), (Q_GATE, KEEPER_PMOS), (Y_GATE, PMOS),
-                  (QN_GATE, PMOS)], Q_CONTACT),
+    (XB_CONTACT, [(X_GATE, KEEPER_PMOS), (D_GATE, PMOS), (SPLIT_GATE, PMOS), (MPKX_GATE, KEEPER_PMOS),
+                  (MN3_GATE, KEEPER_PMOS), (MP3_GATE, PMOS), (CLK_GATE, KEEPER_PMOS), (Q_GATE, KEEPER_PMOS),
+                  (Y_GATE, PMOS), (QN_GATE, PMOS)], Q_CONTACT),
 ]
 
 # contact columns; a pMOS contact takes the width of the narrower device beside it
 NMOS_CONTACTS = [XB_CONTACT, X_CONTACT, B_CONTACT, Y_CONTACT, MN3_B, C_LEFT, QN_CONTACT, C_RIGHT, Q_CONTACT]
 NMOS_SUPPLIES = [LEFT_SUPPLY, MN3_SUPPLY, RIGHT_SUPPLY]
-PMOS_CONTACTS = [(XB_CONTACT, KEEPER_PMOS), (MN2_GATE, KEEPER_PMOS), (MN3_SUPPLY, PMOS),
+PMOS_CONTACTS = [(XB_CONTACT, KEEPER_PMOS), (MN2_GATE, KEEPER_PMOS), (MN3_SUPPLY, KEEPER_PMOS),
                  (C_RIGHT, KEEPER_PMOS), (Q_CONTACT, PMOS)]
 PMOS_SUPPLIES = [(LEFT_SUPPLY, KEEPER_PMOS), (MPKX_SUPPLY, KEEPER_PMOS), (MP3_SUPPLY, KEEPER_PMOS),
                  (RIGHT_SUPPLY, PMOS)]
 
 # pin crossings
 D_TRACK = track_x(2)
-CLK_TRACK = track_x(7)
+CLK_TRACK = track_x(8)
 Q_TRACK = track_x(11)
 
 # li and met1 off the track rows
@@ -115,9 +115,9 @@ Y_MCONS = (1.50, 2.18)        # either side of the split gate's nMOS pad
 Y_BEND_X = 2.825
 Y_PMOS_Y = 2.895
 Y_DROP_X = 4.87
+X_LINK_Y = 2.59               # met1 from x's pMOS contact over y's li to Mpky's pad
 CLK_ROUTE_Y = 1.97
-CLK_BEND_X = 3.08
-CLK_LANDING = (3.165, 1.795)
+CLK_BEND_X = 2.87             # clear of the met1 on Mpky's pad
 QN_MCON_Y = 3.235
 Q_MCON_Y = 0.85
 NMOS_MCON_Y = 0.53
@@ -157,15 +157,15 @@ def layout():
     cell.gate(SPLIT_GATE, ROW_4, p_top)
     cell.gate(MN2_GATE, n_bottom, ROW_2)
     cell.gate(MPKX_GATE, ROW_4, p_top)
+    cell.gate(MN3_GATE, n_bottom, ROW_1)
+    cell.gate(MN3_GATE, ROW_4, p_top)
 
-    # Mn3, Mp3 and the CLK gate joined by a poly strip on the fourth pad row, with the pad on CLK's track
-    cell.gate(MN3_GATE, n_bottom, ROW_4)
+    # Mp3 and the CLK gate joined on the fourth pad row by a poly block as tall as the pad between
+    # them, because a pad on the bare strip would leave notches narrower than the poly spacing
     cell.gate(MP3_GATE, ROW_4, p_top)
-    cell.rect(LAYER.poly, MN3_GATE - HALF_GATE, ROW_4 - HALF_GATE, CLK_GATE + HALF_GATE, ROW_4 + HALF_GATE)
+    cell.rect(LAYER.poly, MP3_GATE - HALF_GATE, ROW_4 - PAD_HALF_HEIGHT, CLK_GATE + HALF_GATE,
+              ROW_4 + PAD_HALF_HEIGHT)
     cell.poly_pad(CLK_TRACK, ROW_4)
-
-    # the strip's pad would leave a notch narrower than the poly spacing beside Mn3's gate
-    cell.rect(LAYER.poly, MN3_GATE - HALF_GATE, ROW_4 - PAD_HALF_HEIGHT, CLK_TRACK, ROW_4 + PAD_HALF_HEIGHT)
 
     # gate pads
     cell.poly_pad(X_GATE, ROW_3)
@@ -174,6 +174,8 @@ def layout():
     cell.poly_pad(SPLIT_GATE, ROW_1)
     cell.poly_pad(SPLIT_GATE, ROW_4)
     cell.poly_pad(MPKX_GATE, ROW_4)
+    cell.poly_pad(MN3_GATE, ROW_1)
+    cell.poly_pad(MN3_GATE, ROW_4)
     cell.poly_pad(Q_GATE, ROW_2, li="horizontal")
     cell.poly_pad(Y_GATE, ROW_4)
     cell.poly_pad(QN_GATE, ROW_1, li="horizontal")
@@ -216,8 +218,13 @@ def layout():
     cell.li(MN2_GATE - HALF_LI, ROW_2 + PAD_LI_END - LICON, MN2_GATE + HALF_LI, narrow_bottom)
     cell.li(MN2_GATE - HALF_LI, ROW_2 + PAD_LI_END - LICON, Y_CONTACT + HALF_LI, ROW_2 + PAD_LI_END)
 
+    # x on to Mpky's pad by met1, over y's li
+    cell.mcon(MN2_GATE, X_LINK_Y)
+    cell.mcon(MN3_GATE, ROW_4)
+    cell.wire("met1", [(MN2_GATE, X_LINK_Y), (MN3_GATE, X_LINK_Y), (MN3_GATE, ROW_4)])
+
     # y: Mns's pad by met1 over the split gate to the nMOS contact, then li up past Mpkx's pad, along
-    # the pMOS row through Mp3's contact and down to the pad of Mn5 and Mp4
+    # the pMOS row past the contact of Mpky and Mp3 and down to the pad of Mn5 and Mp4
     y_left, y_right = Y_MCONS
     cell.li(MNS_GATE - HALF_LI, Y_LINK_Y - HALF_LI, y_left + HALF_LI, Y_LINK_Y + HALF_LI)
     cell.mcon(y_left, Y_LINK_Y)
@@ -231,6 +238,7 @@ def layout():
     cell.li(MPKX_GATE - HALF_LI, Y_PMOS_Y - HALF_LI, Y_DROP_X + HALF_LI, Y_PMOS_Y + HALF_LI)
     cell.li(Y_DROP_X - HALF_LI, ROW_4 + PAD_LI_END - LICON, Y_DROP_X + HALF_LI, Y_PMOS_Y)
     cell.li(Y_DROP_X - HALF_LI, ROW_4 + PAD_LI_END - LICON, Y_GATE + HALF_LI, ROW_4 + PAD_LI_END)
+    cell.li(MN3_SUPPLY - HALF_LI, Y_PMOS_Y, MN3_SUPPLY + HALF_LI, narrow_bottom)
 
     # b and c: met1 over the nMOS row
     for left, right in ((B_CONTACT, MN3_B), (C_LEFT, C_RIGHT)):
@@ -254,15 +262,15 @@ def layout():
     cell.mcon(Q_CONTACT, ROW_2)
     cell.wire("met1", [(Q_CONTACT, Q_MCON_Y), (Q_CONTACT, ROW_2)])
 
-    # CLK: Mp2's pad by met1 to the strip's pad, landing below the CLK pin's access crossing
+    # CLK: Mp2's pad by met1 down to Mn3's pad, then li along the first pad row and up to the strip's pad
     cell.li(SPLIT_GATE - HALF_LI, CLK_ROUTE_Y - HALF_LI, SPLIT_GATE + HALF_LI, ROW_4)
     cell.mcon(SPLIT_GATE, CLK_ROUTE_Y)
-    cell.mcon(*CLK_LANDING)
-    cell.wire("met1", [(SPLIT_GATE, CLK_ROUTE_Y), (CLK_BEND_X, CLK_ROUTE_Y), (CLK_BEND_X, CLK_LANDING[1]),
-                       CLK_LANDING])
-    bar_bottom = ROW_4 - PAD_LI_END
-    cell.li(CLK_LANDING[0] - HALF_LI, CLK_LANDING[1] - HALF_LI, CLK_LANDING[0] + HALF_LI, bar_bottom + LICON)
-    cell.li(CLK_LANDING[0] - HALF_LI, bar_bottom, CLK_TRACK + HALF_LI, bar_bottom + LICON)
+    cell.mcon(MN3_GATE, ROW_1)
+    cell.wire("met1", [(SPLIT_GATE, CLK_ROUTE_Y), (CLK_BEND_X, CLK_ROUTE_Y), (CLK_BEND_X, ROW_1),
+                       (MN3_GATE, ROW_1)])
+    bar_bottom = ROW_1 - PAD_LI_END
+    cell.li(MN3_GATE, bar_bottom, CLK_TRACK + HALF_LI, bar_bottom + LICON)
+    cell.li(CLK_TRACK - HALF_LI, bar_bottom, CLK_TRACK + HALF_LI, ROW_4)
 
     # D: a bar from its pad to the crossing on D's track
     cell.li(D_TRACK - HALF_LI, ROW_3 - HALF_LI, D_GATE, ROW_3 + HALF_LI)
