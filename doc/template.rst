@@ -181,6 +181,13 @@ Cells
      -
      -
      -
+   * - dftspc_1
+     - 13
+     - 5.98 by 4.08 um
+     - 24.40 um²
+     - sky130_fd_sc_hd__dfxtp_1
+     - 20.02 um²
+     -
 
 Our areas are the figures tap_1.area_um2 and dlp_1.area_um2 that the whole
 ``signoff run signoff/detenta.toml`` reported on 2026-12-20 for dlp_1 drawn
@@ -191,6 +198,9 @@ the kit's uses twelve of a site two thirds as tall.
 pgen_1's area is the figure pgen_1.area_um2 that the whole ``signoff run
 signoff/detenta.toml`` reported on 2026-12-21 for the layout with three stage
 pairs described below. The kit has no pulse generator to set beside it.
+dftspc_1's is the figure dftspc_1.area_um2 of ``signoff run signoff/detenta.toml
+--only drc,abutment,lvs,pex,lef,original`` on 2026-12-21, 1.22 times the kit's
+flip-flop, which has 24 devices to our 20.
 
 dlp_1's retention VDD is the Monte-Carlo's at its sizing A, from
 ``detenta study --workers 6`` (2000 trials, seed 1). The model gives
@@ -401,3 +411,51 @@ chosen. Every run passed all six checks. pgen_1 is drawn with three pairs.
      - 7.36 by 4.08 um
      - 30.03 um²
      - 20 devices and 6 ports match
+
+dftspc_1
+========
+
+dftspc_1 is the TSPC flip-flop described in the document TSPC flip-flop. Its
+20 devices sit in 13 sites. The nMOS devices form a graph with six nodes of
+odd degree (VGND, b, c, xb, y and Q), so the nMOS row needs three strips and
+two breaks. Ten nMOS gates at the 0.43 um contact pitch and two breaks of
+0.95 um from gate to gate come to 5.86 um with the edge margins, so the cell
+cannot fit in 12 sites.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Strip, left to right
+   * - nMOS
+     - xb, Mnxb, VGND, Mns, s, Mn1, x, Mnkx, b, Mn2, y
+   * - nMOS
+     - b, Mn3, VGND
+   * - nMOS
+     - c, Mn4, qn, Mnkq, c, Mn5, VGND, Mon, Q
+   * - pMOS
+     - xb, Mpxb, VPWR, Mp1, a, Mp2, x, Mpkx, VPWR, Mpky, y, Mp3, VPWR,
+       Mpkq1, k, Mpkq2, qn, Mp4, VPWR, Mop, Q
+
+The nodes s, a and k have no contact. Six gate columns are shared by an nMOS
+and a pMOS of the same input. Two columns are split in the band between the
+rows: Mnkx (xb) lies under Mp2 (CLK), and Mn3 (CLK) under Mpky (x). Mns and
+Mn2 are gates of the nMOS row alone, and Mpkx and Mp3 stand over the two
+breaks of the nMOS row. Mn3, Mp3 and the gate of Mn4 and Mpkq1 are joined by
+a poly strip on the fourth pad row.
+
+b and c run on met1 over the nMOS row. x runs on met1 along the nMOS row and
+up the left edge, then on li1 under the pMOS contacts, with a short met1 hop
+over y's li1 to Mpky's pad. y runs on li1 under the pMOS contacts, and xb,
+qn and Q on li1 with short met1 risers. CLK joins Mp2's pad to the strip's
+pad on met1.
+
+.. include:: pins/dftspc_1.rst
+
+Magic writes CLK's LEF port as the met1 of its route inside the cell, and the
+li1 bar that holds the access crossings above lies under the obstructions.
+pgen_1's CLK is written the same way. The lef check passes, since the port is
+on CLK's own net, but a router that reads the LEF does not see the crossings
+of the table. Whether it reaches CLK on the met1 is left to ``make block``,
+which is not built yet.
+

@@ -12,4 +12,17 @@ module dftspc_1 (
     output reg Q
 );
     always @(posedge CLK) Q <= D;
+
+    // specify: written by detenta specify from lib/ss_0p50/detenta.lib, not to be edited
+    // each delay, setup and hold is the middle entry of its Liberty table
+    specify
+        // at input_net_transition 200 ns, total_output_net_capacitance 0.0048 pF
+        (posedge CLK => (Q +: D)) = (1004.400, 1704.900);
+        // at constrained_pin_transition 200 ns, related_pin_transition 200 ns
+        $setuphold(posedge CLK, posedge D, -23.378, 68.355);
+        $setuphold(posedge CLK, negedge D, 588.670, -561.730);
+        $width(posedge CLK, 1250.700);
+        $width(negedge CLK, 562.260);
+    endspecify
+    // end of specify
 endmodule

@@ -38,6 +38,28 @@ library ("detenta_ss_0p50") {
   voltage_map (VGND, 0) ;
   voltage_map (VPB, 0.5) ;
   voltage_map (VNB, 0) ;
+  lu_table_template ("dftspc_1_delay") {
+    variable_1 : input_net_transition ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("20, 43.1, 92.8, 200, 431, 928, 2000") ;
+    index_2 ("0.0005, 0.00106, 0.00226, 0.0048, 0.0102, 0.0217, 0.046") ;
+  }
+  lu_table_template ("dftspc_1_constraint") {
+    variable_1 : constrained_pin_transition ;
+    variable_2 : related_pin_transition ;
+    index_1 ("20, 200, 2000") ;
+    index_2 ("20, 200, 2000") ;
+  }
+  power_lut_template ("dftspc_1_energy") {
+    variable_1 : input_transition_time ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("20, 43.1, 92.8, 200, 431, 928, 2000") ;
+    index_2 ("0.0005, 0.00106, 0.00226, 0.0048, 0.0102, 0.0217, 0.046") ;
+  }
+  power_lut_template ("dftspc_1_input_energy") {
+    variable_1 : input_transition_time ;
+    index_1 ("20, 43.1, 92.8, 200, 431, 928, 2000") ;
+  }
   lu_table_template ("dlp_1_delay") {
     variable_1 : input_net_transition ;
     variable_2 : total_output_net_capacitance ;
@@ -75,6 +97,218 @@ library ("detenta_ss_0p50") {
   power_lut_template ("pgen_1_input_energy") {
     variable_1 : input_transition_time ;
     index_1 ("20, 43.1, 92.8, 200, 431, 928, 2000") ;
+  }
+  cell ("dftspc_1") {
+    area : 24.3984 ;
+    cell_leakage_power : 0.0011072 ;
+    leakage_power () {
+      when : "!D & !CLK & !Q" ;
+      value : 0.00072154 ;
+    }
+    leakage_power () {
+      when : "!D & !CLK & Q" ;
+      value : 0.00083657 ;
+    }
+    leakage_power () {
+      when : "!D & CLK & !Q" ;
+      value : 0.0013793 ;
+    }
+    leakage_power () {
+      when : "!D & CLK & Q" ;
+      value : 0.0013043 ;
+    }
+    leakage_power () {
+      when : "D & !CLK & !Q" ;
+      value : 0.0011141 ;
+    }
+    leakage_power () {
+      when : "D & !CLK & Q" ;
+      value : 0.0012287 ;
+    }
+    leakage_power () {
+      when : "D & CLK & !Q" ;
+      value : 0.0013849 ;
+    }
+    leakage_power () {
+      when : "D & CLK & Q" ;
+      value : 0.00088787 ;
+    }
+    pg_pin ("VPWR") {
+      pg_type : primary_power ;
+      voltage_name : VPWR ;
+      related_bias_pin : VPB ;
+    }
+    pg_pin ("VGND") {
+      pg_type : primary_ground ;
+      voltage_name : VGND ;
+      related_bias_pin : VNB ;
+    }
+    pg_pin ("VPB") {
+      pg_type : nwell ;
+      voltage_name : VPB ;
+      physical_connection : device_layer ;
+    }
+    pg_pin ("VNB") {
+      pg_type : pwell ;
+      voltage_name : VNB ;
+      physical_connection : device_layer ;
+    }
+    ff ("IQ", "IQN") {
+      next_state : "D" ;
+      clocked_on : "CLK" ;
+    }
+    pin ("CLK") {
+      direction : input ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+      capacitance : 0.0042258 ;
+      rise_capacitance : 0.004225 ;
+      fall_capacitance : 0.0042258 ;
+      clock : true ;
+      min_pulse_width_high : 1250.7 ;
+      min_pulse_width_low : 562.26 ;
+      internal_power () {
+        rise_power ("dftspc_1_input_energy") {
+          values ("0.00067675, 0.00064265, 0.00063797, 0.00062228, 0.00061569, 0.00062521, 0.00065794") ;
+        }
+        fall_power ("dftspc_1_input_energy") {
+          values ("0.0013631, 0.0013661, 0.0013744, 0.0013714, 0.0013697, 0.0013661, 0.0013616") ;
+        }
+      }
+    }
+    pin ("D") {
+      direction : input ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+      capacitance : 0.0017521 ;
+      rise_capacitance : 0.0017521 ;
+      fall_capacitance : 0.0017135 ;
+      internal_power () {
+        rise_power ("dftspc_1_input_energy") {
+          values ("0.001182, 0.0011694, 0.0011651, 0.0011606, 0.0011524, 0.0011452, 0.0011381") ;
+        }
+        fall_power ("dftspc_1_input_energy") {
+          values ("0.0013592, 0.0013567, 0.0013605, 0.0013613, 0.0013613, 0.0013575, 0.0013454") ;
+        }
+      }
+      timing () {
+        related_pin : "CLK" ;
+        timing_type : setup_rising ;
+        rise_constraint ("dftspc_1_constraint") {
+          values ( \
+            "-25.452, -97.438, -829.67", \
+            "65.645, -23.378, -762.78", \
+            "744.72, 674.21, -120.25" \
+          ) ;
+        }
+        fall_constraint ("dftspc_1_constraint") {
+          values ( \
+            "469.16, 523.31, 1083.8", \
+            "535.08, 588.67, 1149.4", \
+            "1147.4, 1203.8, 1752.2" \
+          ) ;
+        }
+      }
+      timing () {
+        related_pin : "CLK" ;
+        timing_type : hold_rising ;
+        rise_constraint ("dftspc_1_constraint") {
+          values ( \
+            "66.617, 138.33, 864.78", \
+            "-13.55, 68.355, 799.19", \
+            "-657.49, -594.42, 168.58" \
+          ) ;
+        }
+        fall_constraint ("dftspc_1_constraint") {
+          values ( \
+            "-444.83, -497.82, -1065.4", \
+            "-508.97, -561.73, -1130.9", \
+            "-1112.2, -1171.4, -1726.9" \
+          ) ;
+        }
+      }
+    }
+    pin ("Q") {
+      direction : output ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+      function : "IQ" ;
+      max_capacitance : 0.046 ;
+      internal_power () {
+        related_pin : "CLK" ;
+        rise_power ("dftspc_1_energy") {
+          values ( \
+            "0.00051853, 0.00052043, 0.00052225, 0.00052159, 0.00051585, 0.00050597, 0.00049703", \
+            "0.00050669, 0.00050879, 0.00051114, 0.00051132, 0.00050573, 0.00049642, 0.00048685", \
+            "0.00050021, 0.00050244, 0.00050534, 0.00050675, 0.00050264, 0.00049367, 0.0004804", \
+            "0.00049493, 0.00049717, 0.00050033, 0.00050306, 0.00050127, 0.00049352, 0.0004817", \
+            "0.00048957, 0.00049168, 0.00049465, 0.00049758, 0.00049778, 0.0004931, 0.00048117", \
+            "0.00048304, 0.00048478, 0.00048723, 0.00048997, 0.00049137, 0.00049008, 0.00048132", \
+            "0.00047324, 0.00047471, 0.00047704, 0.00048008, 0.00048255, 0.00048392, 0.00048043" \
+          ) ;
+        }
+        fall_power ("dftspc_1_energy") {
+          values ( \
+            "0.0012559, 0.0012583, 0.0012625, 0.0012687, 0.0012766, 0.0012844, 0.0012873", \
+            "0.0012519, 0.0012543, 0.0012586, 0.0012648, 0.0012728, 0.0012807, 0.0012837", \
+            "0.0012435, 0.0012459, 0.0012501, 0.0012564, 0.0012644, 0.0012722, 0.0012755", \
+            "0.0012339, 0.0012362, 0.0012404, 0.0012466, 0.0012544, 0.0012623, 0.0012659", \
+            "0.0012241, 0.0012265, 0.0012306, 0.0012367, 0.0012444, 0.0012521, 0.0012558", \
+            "0.0012148, 0.0012173, 0.0012214, 0.0012276, 0.0012352, 0.0012427, 0.0012464", \
+            "0.0012038, 0.0012061, 0.0012103, 0.0012164, 0.0012239, 0.0012312, 0.0012348" \
+          ) ;
+        }
+      }
+      timing () {
+        related_pin : "CLK" ;
+        timing_type : rising_edge ;
+        timing_sense : non_unate ;
+        cell_rise ("dftspc_1_delay") {
+          values ( \
+            "817.94, 835.65, 868.93, 927.16, 1031, 1233.9, 1655.7", \
+            "828.96, 846.94, 880.18, 938.46, 1042.3, 1245.2, 1666.9", \
+            "851.69, 869.73, 903.04, 961.46, 1065.5, 1268.3, 1689.9", \
+            "894.5, 912.29, 945.77, 1004.4, 1108.6, 1311.6, 1733.2", \
+            "979.81, 997.7, 1031.1, 1089.8, 1194.4, 1397.7, 1819.3", \
+            "1162.4, 1180.3, 1213.6, 1272.3, 1377, 1580.7, 2002.7", \
+            "1560.6, 1578.6, 1612, 1671, 1775.8, 1979.8, 2402.3" \
+          ) ;
+        }
+        rise_transition ("dftspc_1_delay") {
+          values ( \
+            "356.57, 373.08, 409.03, 489.36, 678.6, 1126.2, 2130", \
+            "356.52, 372.78, 408.5, 489.33, 678.07, 1126.1, 2129.6", \
+            "356.45, 372.85, 408.46, 488.94, 677.67, 1126, 2129.9", \
+            "356.65, 373.06, 408.74, 488.46, 677.82, 1125.8, 2130.1", \
+            "356.91, 373.04, 408.71, 488.95, 677.69, 1125.6, 2130.1", \
+            "357.4, 373.72, 409.21, 489.42, 677.6, 1125.6, 2130.1", \
+            "359.61, 375.88, 411.02, 490.71, 678.36, 1125.8, 2130" \
+          ) ;
+        }
+        cell_fall ("dftspc_1_delay") {
+          values ( \
+            "1426.6, 1449.1, 1496.4, 1596.4, 1808, 2256.7, 3201.8", \
+            "1440.6, 1463, 1510.1, 1610.1, 1821.8, 2270.6, 3215.7", \
+            "1471.3, 1493.8, 1541, 1641, 1852.7, 2301.5, 3246.7", \
+            "1535.4, 1557.8, 1604.9, 1704.9, 1916.6, 2365.5, 3310.7", \
+            "1661.4, 1683.5, 1731, 1830.9, 2042.6, 2491.4, 3436.7", \
+            "1903.8, 1926.2, 1973.6, 2073.5, 2285.2, 2734.1, 3679.4", \
+            "2376.8, 2399.2, 2446.6, 2546.5, 2758.1, 3207, 4152.3" \
+          ) ;
+        }
+        fall_transition ("dftspc_1_delay") {
+          values ( \
+            "340.64, 392.51, 503.62, 739.9, 1243.4, 2314.9, 4577", \
+            "341.55, 392.6, 503.88, 740.18, 1243.6, 2315.3, 4577.2", \
+            "342.1, 393.06, 504.18, 740.51, 1244, 2315.4, 4577.8", \
+            "342.24, 393.53, 504.66, 740.88, 1244.3, 2315.9, 4577.9", \
+            "342.47, 393.77, 504.94, 741.27, 1244.6, 2316.1, 4578.1", \
+            "342.4, 393.95, 505.16, 741.41, 1244.6, 2316.3, 4578.2", \
+            "343.36, 394.39, 505.47, 741.65, 1244.9, 2316.4, 4578.4" \
+          ) ;
+        }
+      }
+    }
   }
   cell ("dlp_1") {
     area : 18.768 ;

@@ -38,6 +38,28 @@ library ("detenta_tt_0p50") {
   voltage_map (VGND, 0) ;
   voltage_map (VPB, 0.5) ;
   voltage_map (VNB, 0) ;
+  lu_table_template ("dftspc_1_delay") {
+    variable_1 : input_net_transition ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("20, 43.1, 92.8, 200, 431, 928, 2000") ;
+    index_2 ("0.0005, 0.00107, 0.00227, 0.00485, 0.0103, 0.022, 0.047") ;
+  }
+  lu_table_template ("dftspc_1_constraint") {
+    variable_1 : constrained_pin_transition ;
+    variable_2 : related_pin_transition ;
+    index_1 ("20, 200, 2000") ;
+    index_2 ("20, 200, 2000") ;
+  }
+  power_lut_template ("dftspc_1_energy") {
+    variable_1 : input_transition_time ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("20, 43.1, 92.8, 200, 431, 928, 2000") ;
+    index_2 ("0.0005, 0.00107, 0.00227, 0.00485, 0.0103, 0.022, 0.047") ;
+  }
+  power_lut_template ("dftspc_1_input_energy") {
+    variable_1 : input_transition_time ;
+    index_1 ("20, 43.1, 92.8, 200, 431, 928, 2000") ;
+  }
   lu_table_template ("dlp_1_delay") {
     variable_1 : input_net_transition ;
     variable_2 : total_output_net_capacitance ;
@@ -75,6 +97,218 @@ library ("detenta_tt_0p50") {
   power_lut_template ("pgen_1_input_energy") {
     variable_1 : input_transition_time ;
     index_1 ("20, 43.1, 92.8, 200, 431, 928, 2000") ;
+  }
+  cell ("dftspc_1") {
+    area : 24.3984 ;
+    cell_leakage_power : 0.0092149 ;
+    leakage_power () {
+      when : "!D & !CLK & !Q" ;
+      value : 0.0060895 ;
+    }
+    leakage_power () {
+      when : "!D & !CLK & Q" ;
+      value : 0.0074253 ;
+    }
+    leakage_power () {
+      when : "!D & CLK & !Q" ;
+      value : 0.011544 ;
+    }
+    leakage_power () {
+      when : "!D & CLK & Q" ;
+      value : 0.010703 ;
+    }
+    leakage_power () {
+      when : "D & !CLK & !Q" ;
+      value : 0.008859 ;
+    }
+    leakage_power () {
+      when : "D & !CLK & Q" ;
+      value : 0.010181 ;
+    }
+    leakage_power () {
+      when : "D & CLK & !Q" ;
+      value : 0.011603 ;
+    }
+    leakage_power () {
+      when : "D & CLK & Q" ;
+      value : 0.0073139 ;
+    }
+    pg_pin ("VPWR") {
+      pg_type : primary_power ;
+      voltage_name : VPWR ;
+      related_bias_pin : VPB ;
+    }
+    pg_pin ("VGND") {
+      pg_type : primary_ground ;
+      voltage_name : VGND ;
+      related_bias_pin : VNB ;
+    }
+    pg_pin ("VPB") {
+      pg_type : nwell ;
+      voltage_name : VPB ;
+      physical_connection : device_layer ;
+    }
+    pg_pin ("VNB") {
+      pg_type : pwell ;
+      voltage_name : VNB ;
+      physical_connection : device_layer ;
+    }
+    ff ("IQ", "IQN") {
+      next_state : "D" ;
+      clocked_on : "CLK" ;
+    }
+    pin ("CLK") {
+      direction : input ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+      capacitance : 0.0043752 ;
+      rise_capacitance : 0.0043752 ;
+      fall_capacitance : 0.0043277 ;
+      clock : true ;
+      min_pulse_width_high : 325.27 ;
+      min_pulse_width_low : 296.56 ;
+      internal_power () {
+        rise_power ("dftspc_1_input_energy") {
+          values ("0.00075617, 0.00073254, 0.00072363, 0.00073684, 0.00077688, 0.00085026, 0.00096074") ;
+        }
+        fall_power ("dftspc_1_input_energy") {
+          values ("0.0014246, 0.0014431, 0.001437, 0.0014346, 0.0014301, 0.0014306, 0.0014448") ;
+        }
+      }
+    }
+    pin ("D") {
+      direction : input ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+      capacitance : 0.0017804 ;
+      rise_capacitance : 0.0017784 ;
+      fall_capacitance : 0.0017804 ;
+      internal_power () {
+        rise_power ("dftspc_1_input_energy") {
+          values ("0.0011779, 0.0011743, 0.0011669, 0.001158, 0.0011477, 0.0011373, 0.001136") ;
+        }
+        fall_power ("dftspc_1_input_energy") {
+          values ("0.0013845, 0.0013907, 0.0013898, 0.0013894, 0.0013835, 0.0013698, 0.0013558") ;
+        }
+      }
+      timing () {
+        related_pin : "CLK" ;
+        timing_type : setup_rising ;
+        rise_constraint ("dftspc_1_constraint") {
+          values ( \
+            "-3.9858, -78.853, -608.33", \
+            "68.404, -11.142, -550.64", \
+            "552.16, 473.02, -113.37" \
+          ) ;
+        }
+        fall_constraint ("dftspc_1_constraint") {
+          values ( \
+            "203.7, 256.47, 681.8", \
+            "266.95, 318.64, 741.06", \
+            "809.64, 852.92, 1144.2" \
+          ) ;
+        }
+      }
+      timing () {
+        related_pin : "CLK" ;
+        timing_type : hold_rising ;
+        rise_constraint ("dftspc_1_constraint") {
+          values ( \
+            "12.891, 86.43, 631.96", \
+            "-55.085, 21.108, 574.02", \
+            "-508.59, -443.89, 139.18" \
+          ) ;
+        }
+        fall_constraint ("dftspc_1_constraint") {
+          values ( \
+            "-194.69, -252.92, -659.35", \
+            "-257.33, -315.7, -711.89", \
+            "-794.37, -841.18, -1100.8" \
+          ) ;
+        }
+      }
+    }
+    pin ("Q") {
+      direction : output ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+      function : "IQ" ;
+      max_capacitance : 0.047 ;
+      internal_power () {
+        related_pin : "CLK" ;
+        rise_power ("dftspc_1_energy") {
+          values ( \
+            "0.00050249, 0.00050521, 0.00050885, 0.00051195, 0.00050984, 0.00050178, 0.0004894", \
+            "0.00049419, 0.00049684, 0.00050056, 0.00050459, 0.00050508, 0.00049941, 0.00048683", \
+            "0.00048004, 0.00048239, 0.00048568, 0.0004897, 0.00049192, 0.00048983, 0.00047937", \
+            "0.00047078, 0.00047265, 0.0004753, 0.00047897, 0.000482, 0.00048303, 0.00047705", \
+            "0.000457, 0.0004586, 0.00046119, 0.00046504, 0.00046897, 0.00047229, 0.00047056", \
+            "0.00044744, 0.00044904, 0.00045157, 0.00045572, 0.00046036, 0.00046524, 0.00046502", \
+            "0.00045084, 0.00045232, 0.00045467, 0.0004589, 0.00046237, 0.00046572, 0.00046492" \
+          ) ;
+        }
+        fall_power ("dftspc_1_energy") {
+          values ( \
+            "0.0013102, 0.0013134, 0.0013189, 0.001327, 0.0013357, 0.0013408, 0.0013413", \
+            "0.001312, 0.0013151, 0.0013205, 0.0013283, 0.001337, 0.0013421, 0.0013424", \
+            "0.0012954, 0.0012986, 0.0013039, 0.0013116, 0.0013201, 0.0013255, 0.0013255", \
+            "0.0012854, 0.0012885, 0.0012939, 0.0013014, 0.0013097, 0.0013151, 0.0013145", \
+            "0.0012695, 0.0012726, 0.0012777, 0.0012851, 0.0012932, 0.0012985, 0.0012977", \
+            "0.0012515, 0.0012545, 0.0012595, 0.0012665, 0.0012743, 0.0012796, 0.0012793", \
+            "0.0012275, 0.0012303, 0.001235, 0.0012417, 0.0012494, 0.0012559, 0.0012581" \
+          ) ;
+        }
+      }
+      timing () {
+        related_pin : "CLK" ;
+        timing_type : rising_edge ;
+        timing_sense : non_unate ;
+        cell_rise ("dftspc_1_delay") {
+          values ( \
+            "153.84, 158.34, 167.23, 185.19, 221.83, 299.78, 466.33", \
+            "163.54, 168.02, 176.93, 194.93, 231.68, 309.73, 476.27", \
+            "182.19, 186.67, 195.56, 213.55, 250.37, 328.58, 495.21", \
+            "221.18, 225.65, 234.5, 252.49, 289.34, 367.68, 534.49", \
+            "305.72, 310.18, 319.03, 337.05, 373.93, 452.36, 619.35", \
+            "489.93, 494.43, 503.35, 521.36, 558.23, 636.67, 803.72", \
+            "849.97, 856.1, 867.32, 887.42, 924.8, 1002.5, 1168.7" \
+          ) ;
+        }
+        rise_transition ("dftspc_1_delay") {
+          values ( \
+            "80.421, 88.553, 106.58, 147.34, 237.28, 435.02, 859.69", \
+            "80.475, 88.597, 106.59, 147.33, 237.27, 435.02, 859.68", \
+            "80.518, 88.643, 106.64, 147.36, 237.27, 435.02, 859.69", \
+            "80.662, 88.778, 106.76, 147.43, 237.29, 435.02, 859.7", \
+            "81.082, 89.139, 106.99, 147.55, 237.32, 435.02, 859.7", \
+            "83.716, 91.298, 108.45, 148.25, 237.52, 435.03, 859.65", \
+            "127.84, 132.06, 142.86, 172.32, 249.58, 438.24, 860.19" \
+          ) ;
+        }
+        cell_fall ("dftspc_1_delay") {
+          values ( \
+            "283.15, 286.94, 294.71, 311.1, 345.21, 417.67, 571.69", \
+            "294.94, 298.74, 306.5, 322.91, 357.04, 429.52, 583.55", \
+            "319.49, 323.26, 331.06, 347.45, 381.6, 454.09, 608.11", \
+            "369.93, 373.69, 381.48, 397.89, 432.03, 504.54, 658.55", \
+            "469.85, 473.64, 481.42, 497.82, 531.97, 604.49, 758.5", \
+            "671.24, 675.05, 682.82, 699.21, 733.34, 805.88, 959.92", \
+            "1074.6, 1078.4, 1086.1, 1102.6, 1136.7, 1209.3, 1363.5" \
+          ) ;
+        }
+        fall_transition ("dftspc_1_delay") {
+          values ( \
+            "60.834, 68.902, 86.089, 123.56, 203.19, 374.04, 738.18", \
+            "60.944, 68.987, 86.231, 123.7, 203.35, 374.17, 738.32", \
+            "60.991, 69.099, 86.322, 123.83, 203.47, 374.32, 738.43", \
+            "61.069, 69.187, 86.435, 123.94, 203.59, 374.43, 738.54", \
+            "61.196, 69.251, 86.494, 124.03, 203.67, 374.51, 738.6", \
+            "61.24, 69.345, 86.601, 124.11, 203.76, 374.59, 738.69", \
+            "61.415, 69.439, 86.691, 124.18, 203.8, 374.62, 738.71" \
+          ) ;
+        }
+      }
+    }
   }
   cell ("dlp_1") {
     area : 18.768 ;
