@@ -136,6 +136,27 @@ def test_clock_rests_low_for_half_the_slowest_period_before_the_long_test():
         assert (phase.clocks[0] - 100e-9) - (falls[-1] + 100e-9) >= 15.26e-6 - 1e-15
 
 
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_clock_stays_high_twenty_delays_after_the_edge_under_test(kind):
+    stimulus = Stimulus(flop.PINS, VDD, copies=1)
+    phase = flop.constraint_phase(stimulus, 0.0, kind, True, [50e-9], 200e-9, 20e-9, 100e-9)
+    falls = [moment for moment, level in edges_of(stimulus, "CLK", 0) if not level and moment > phase.clocks[0]]
+    assert falls[0] - phase.clocks[0] >= 2e-6
+    assert phase.end > falls[0]
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_a_hold_rests_with_d_at_the_new_value_and_returns_it_just_before_the_edge(rising):
+    stimulus = Stimulus(flop.PINS, VDD, copies=1)
+    phase = flop.constraint_phase(stimulus, 0.0, "hold", rising, [50e-9], 200e-9, 200e-9, 100e-9, 15.26e-6)
+    old = 0 if rising else 1
+    edge = phase.clocks[0]
+    falls = [moment for moment, level in edges_of(stimulus, "CLK", 0) if not level and moment < edge]
+    returns = [moment for moment, level in edges_of(stimulus, "D", 0) if level == old and moment < edge]
+    assert returns[-1] - falls[-1] >= 15.26e-6
+    assert edge - returns[-1] < 1e-6
+
+
 @pytest.mark.parametrize("kind, rising, held, data_at_edge", [
     ("setup", True, 0, 0), ("setup", False, 1, 1), ("hold", True, 1, 0), ("hold", False, 0, 1)])
 def test_a_phase_starts_from_the_value_that_its_test_must_change(kind, rising, held, data_at_edge):
@@ -320,7 +341,10 @@ def test_a_flop_table_is_labelled_by_d_and_clk():
 def test_a_flop_search_without_a_result_stops_the_command_with_exit_1(flop_project, capsys, monkeypatch):
     project, _ = flop_project
 
+    # only the high width fails, so that the first error does not depend on which job the pool ends first
     def failing(_bench, each, nominal, slew, high):
+        if not high:
+            return 300e-9
         raise search.SearchError("CLK high time taking 0 after the settling time: no result within 6 transients "
                                  "(bracket 2e-07 to 1.2e-06)")
 

@@ -19,8 +19,8 @@ module dftspc_1 (
         // at input_net_transition 200 ns, total_output_net_capacitance 0.0048 pF
         (posedge CLK => (Q +: D)) = (1004.400, 1704.900);
         // at constrained_pin_transition 200 ns, related_pin_transition 200 ns
-        $setuphold(posedge CLK, posedge D, -23.378, 68.355);
-        $setuphold(posedge CLK, negedge D, 588.670, -561.730);
+        $setuphold(posedge CLK, posedge D, -23.378, 64.274);
+        $setuphold(posedge CLK, negedge D, 588.670, -530.840);
         $width(posedge CLK, 1250.700);
         $width(negedge CLK, 562.260);
     endspecify

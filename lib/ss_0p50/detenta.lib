@@ -196,14 +196,14 @@ library ("detenta_ss_0p50") {
         timing_type : setup_rising ;
         rise_constraint ("dftspc_1_constraint") {
           values ( \
-            "-25.452, -97.438, -829.67", \
-            "65.645, -23.378, -762.78", \
-            "744.72, 674.21, -120.25" \
+            "-25.452, -97.438, -825.64", \
+            "65.645, -23.378, -759.65", \
+            "744.72, 674.99, -114.04" \
           ) ;
         }
         fall_constraint ("dftspc_1_constraint") {
           values ( \
-            "469.16, 523.31, 1083.8", \
+            "469.72, 523.31, 1083.8", \
             "535.08, 588.67, 1149.4", \
             "1147.4, 1203.8, 1752.2" \
           ) ;
@@ -214,16 +214,16 @@ library ("detenta_ss_0p50") {
         timing_type : hold_rising ;
         rise_constraint ("dftspc_1_constraint") {
           values ( \
-            "66.617, 138.33, 864.78", \
-            "-13.55, 68.355, 799.19", \
-            "-657.49, -594.42, 168.58" \
+            "62.649, 135.1, 864.78", \
+            "-17.766, 64.274, 797.82", \
+            "-662.27, -598.55, 167.82" \
           ) ;
         }
         fall_constraint ("dftspc_1_constraint") {
           values ( \
-            "-444.83, -497.82, -1065.4", \
-            "-508.97, -561.73, -1130.9", \
-            "-1112.2, -1171.4, -1726.9" \
+            "-421.19, -465.93, -992.88", \
+            "-486.06, -530.84, -1055.8", \
+            "-1092.9, -1136.2, -1626.4" \
           ) ;
         }
       }

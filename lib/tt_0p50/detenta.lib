@@ -198,7 +198,7 @@ library ("detenta_tt_0p50") {
           values ( \
             "-3.9858, -78.853, -608.33", \
             "68.404, -11.142, -550.64", \
-            "552.16, 473.02, -113.37" \
+            "556.26, 477.68, -112.26" \
           ) ;
         }
         fall_constraint ("dftspc_1_constraint") {
@@ -214,16 +214,16 @@ library ("detenta_tt_0p50") {
         timing_type : hold_rising ;
         rise_constraint ("dftspc_1_constraint") {
           values ( \
-            "12.891, 86.43, 631.96", \
-            "-55.085, 21.108, 574.02", \
-            "-508.59, -443.89, 139.18" \
+            "10.634, 84.173, 626.24", \
+            "-57.859, 18.428, 568.9", \
+            "-517.71, -450.22, 133.15" \
           ) ;
         }
         fall_constraint ("dftspc_1_constraint") {
           values ( \
-            "-194.69, -252.92, -659.35", \
-            "-257.33, -315.7, -711.89", \
-            "-794.37, -841.18, -1100.8" \
+            "-178.75, -221.37, -637.48", \
+            "-240.58, -283.02, -691.26", \
+            "-761.53, -785.25, -1070.6" \
           ) ;
         }
       }

@@ -16,6 +16,11 @@ PINS = Pins((DATA, CLOCK), (OUTPUT,))
 # by a few ns between the two, not always the same way, so each figure is the worse of the two.
 RESTS = (0.0, 15.26e-6)
 
+# CLK stays high this many nominal delays after a constraint's edge. A capture near the limit can leave x
+# half risen, and the keepers then settle it, which at tt took 2.1 us from the edge to flip Q back, so a
+# CLK that falls early would keep a value that a whole high phase loses.
+RESOLVE = 20
+
 # copy of each leakage state in the inputs run: (D, CLK, Q)
 STATES = {state: copy for copy, state in enumerate(itertools.product((0, 1), repeat=3))}
 
@@ -203,15 +208,19 @@ def constraint_phase(stimulus, start, kind, rising, values, data_slew, clock_sle
     rising is D's edge. A setup starts from Q at D's old value and must take
     the new one; a hold starts from Q at the new value and must take the old
     one, which D held at the clock edge. CLK stays low for at least rest
-    ahead of the edge under test.
+    ahead of the edge under test, and in a hold the rest ends when D returns
+    to the old value.
     """
     old, new = (0, 1) if rising else (1, 0)
     settle = 2 * search.SETTLE_MULTIPLE * nominal
     taken = new if kind == "setup" else old
     ready = _write(stimulus, start, 1 - taken, data_slew, clock_slew, settle)
     if kind == "hold":
-        stimulus.edge(DATA, ready + data_slew / 2, old, data_slew)
-        ready += data_slew
+        # The rest comes before D returns to the old value, while D still holds the new one: with D low, x
+        # is high and b charges through Mn2, and a charged b lets x rise sooner after D falls.
+        stimulus.edge(DATA, ready + rest + data_slew / 2, old, data_slew)
+        ready += rest + data_slew
+        rest = 0.0
     offsets = [-value if kind == "setup" else value for value in values]
     edge = max(ready + max(settle, rest) + clock_slew / 2, ready + data_slew / 2 - min(offsets))
     stimulus.edge(CLOCK, edge, 1, clock_slew)
@@ -219,7 +228,7 @@ def constraint_phase(stimulus, start, kind, rising, values, data_slew, clock_sle
     for copy, moved in enumerate(moves):
         stimulus.edge(DATA, moved, new, data_slew, copy)
     deadline = edge + search.SETTLE_MULTIPLE * nominal
-    fall = max(deadline, max(moves) + data_slew / 2, edge + clock_slew / 2) + nominal + clock_slew / 2
+    fall = max(deadline, max(moves) + data_slew / 2, edge + clock_slew / 2 + RESOLVE * nominal) + nominal + clock_slew / 2
     stimulus.edge(CLOCK, fall, 0, clock_slew)
     end = fall + clock_slew / 2 + 2 * nominal
     count = len(values)
@@ -331,7 +340,9 @@ def constraints(bench, plan, data_index: int, clock_index: int, nominal: dict) -
             kind, rising, delay = plans[id(found)]
             return constraint_phase(stimulus, start, kind, rising, values, data_slew, clock_slew, delay, rest)
 
-        for key, value in zip(keys, _run_phases(bench, searches, place, plan.loads[0])):
+        # the step that the phases had before CLK stayed high for RESOLVE delays
+        step = min(delay for _, _, delay in plans.values()) / 10
+        for key, value in zip(keys, _run_phases(bench, searches, place, plan.loads[0], step)):
             worst[key] = max(worst.get(key, value), value)
     return {f"{kind}_{_direction(rising)}": worst[kind, rising] for kind, rising in keys}
 
