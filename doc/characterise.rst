@@ -102,7 +102,8 @@ one after 15.26 us, half the slowest clock period.
 Results
 =======
 
-The figures below are from ``make libs`` on 2026-12-21. Delays, transitions
+The figures below are from ``make libs`` on 2026-12-21 (dftspc_1 from the
+last run of that day, after the hold change described under Checks). Delays, transitions
 and energies are at the middle entry of each table (200 ns input transition,
 4.8 fF load at ss_0p50 and 4.85 fF at tt_0p50), and setup and hold at
 200 ns on both pins.
@@ -153,6 +154,27 @@ and energies are at the middle entry of each table (200 ns input transition,
    * - pgen_1 energy, pulse start / end
      - 3.8 / 3.5 fJ
      - 3.7 / 3.6 fJ
+   * - dftspc_1 CLK to Q, rise / fall
+     - 252 / 398 ns
+     - 1004 / 1705 ns
+   * - dftspc_1 setup, D rise / fall
+     - -11 / 319 ns
+     - -23 / 589 ns
+   * - dftspc_1 hold, D rise / fall
+     - 18 / -283 ns
+     - 64 / -531 ns
+   * - dftspc_1 minimum CLK high / low
+     - 325 / 297 ns
+     - 1251 / 562 ns
+   * - dftspc_1 capacitance, D / CLK
+     - 1.78 / 4.38 fF
+     - 1.75 / 4.23 fF
+   * - dftspc_1 leakage, mean of eight states
+     - 9.2 pW
+     - 1.1 pW
+   * - dftspc_1 energy, CLK to Q rise / fall
+     - 0.48 / 1.30 fJ
+     - 0.50 / 1.25 fJ
 
 Checks
 ======
@@ -161,6 +183,16 @@ The sign-off's liberty check reads both libraries with OpenSTA and Yosys and
 compares them with the other views, and every item passes. Its arcs check
 simulates dlp_1's delays, transitions, setup, hold, capacitance, leakage and
 energy again at both corners, and every item passes.
+
+The arcs check runs dftspc_1 at each setup and hold from its own start, and
+its first run failed the hold of D falling at tt (CLK 20 ns, D 200 ns): our
+table gave -257 ns, and the cell still failed at -244.5 ns. Our hold run
+dropped CLK one delay after the deadline, and a capture near the limit can
+leave x half risen, which the keepers settle later. At tt that took 2.1 us
+and turned Q back. The characteriser now keeps CLK high for 20 nominal
+delays after each constraint's edge, and a hold's 15.26 us rest comes before
+D returns to the old value. The table then gave -221.4 ns for that entry, and
+every dftspc_1 item of arcs passes at both corners.
 
 The sign-off cannot judge pgen_1's logic or arcs once a Liberty exists. Its
 step between vectors then comes from the Liberty's slowest edges (4.65 us at

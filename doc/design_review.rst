@@ -7,9 +7,9 @@ ordinary operation, for limits, errors and mode changes, and for budgets. The
 findings are listed in "Design review of the first-release plan" as R1 to R15.
 The table below is our record of them, with the fix that the plan adopted and
 the test or run that covers each one. Built so far are the template and the
-tap_1, dlp_1 and pgen_1 layouts, whose DRC, LVS, extraction, LEF, abutment and
+tap_1, dlp_1, pgen_1 and dftspc_1 layouts, whose DRC, LVS, extraction, LEF, abutment and
 originality are judged by ``signoff run signoff/detenta.toml``, the benches of
-the rows pulse_write, race_through and min_supply_dlp_1, the retention model
+the rows pulse_write, race_through, dynamic_hold and min_supply, the retention model
 with its Monte-Carlo and the sizing study, and the CI script (.ci/run). Where
 the cover is not built yet, or a row it names is not met, the row names the
 pending key that holds it, and CI prints the pending list at the end of each
@@ -34,8 +34,9 @@ First review
      - Every sampled row names tt_0p50 and ss_0p50, as the locked limits do.
      - The sign-off report lists both corners for each sampled row:
        pulse_write, race_through and min_supply_dlp_1 run 30 samples at
-       tt_0p50 and at ss_0p50. The rows of dftspc_1 and dfsp_1 wait for
-       their cells (``release:cell:dftspc_1``, ``release:cell:dfsp_1``).
+       tt_0p50 and at ss_0p50, and so do dynamic_hold and
+       min_supply_dftspc_1. The rows of dfsp_1 wait for their cell
+       (``release:cell:dfsp_1``).
    * - R2
      - The block sign-off needs a fast corner with minimum RC, and CI built
        Liberty for tt and ss only. The block run would fail on every change,
@@ -57,11 +58,17 @@ First review
        long-L off devices, and the cell is sized at ff and at the fast-pMOS
        skew. The hold and minimum-supply rows also run at ff_0p50, fs_0p50 and
        sf_0p50 in ``make corners``.
-     - dynamic_hold and the min_supply rows in the corners run, with sf_0p50
-       (kit section fs) named as the worst case. A cut inner node of dftspc_1
-       must fail LVS or the logic check. Not built yet
-       (``release:cell:dftspc_1``, ``release:make_corners``,
-       ``release:fault:cut_tspc_node``).
+     - dftspc_1 has keepers on every node that can float (TSPC flip-flop,
+       section The circuit). The dynamic_hold row runs 30 samples at tt_0p50
+       and ss_0p50 in CI, and ``signoff sim signoff/corners.toml dynamic_hold``
+       ran it at ff_0p50, sf_0p50 (the kit's fs section, fast pMOS) and
+       fs_0p50 (TSPC flip-flop, section Sizing). The plain TSPC of
+       studies/held_time loses Q in 4.1 us at sf_0p50 and 4.7 us at ff_0p50,
+       and dftspc_1 without x's low keeper in 16.8 us at sf_0p50. A cut inner
+       node (the fault cut_tspc_node) fails lvs. Samples that fail the row
+       stand on the pending list (``detenta:spec:dynamic_hold``,
+       ``release:corners:dynamic_hold:sf_0p50``), and the corners run as a
+       make target is not built (``release:make_corners``).
    * - R4
      - The CI budget does not close on 2 cores. The figures of the plan gave
        128 minutes there, and each ngspice process spends about 6 s loading
@@ -249,7 +256,13 @@ the part must keep and the pending key that holds it.
        is held high. Q is judged for the whole hold, and nodes that legally
        follow D are not judged. The min_supply_dftspc_1 bench and its stretch
        row drive D the same way.
-     - Not built yet (``release:cell:dftspc_1``)
+     - Built. benches/dynamic_hold.sp moves D 200 ns after each rising edge
+       and keeps it there for the whole period, and benches/held_time.py
+       refuses a run in which D has not moved by the falling edge
+       (tests/test_held_time.py, test_d_that_never_moves_fails).
+       benches/min_supply.sp moves dftspc_1's D just after each rising edge
+       too (tests/test_benches.py,
+       test_the_flip_flop_holds_with_d_already_at_the_next_value).
    * - 2
      - min_supply_dlp_1 names only dlp_1 and the slowest clock. With that
        clock on GATE the latch is open for half a period and writes easily at

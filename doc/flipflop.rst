@@ -11,8 +11,8 @@ The circuit
 ===========
 
 The cell is the nine-transistor TSPC of Yuan and Svensson with an output
-inverter, and eight more devices that keep its nodes driven through both
-phases of the clock.
+inverter, and nine more devices that keep its nodes driven through both
+phases of the clock. It is 13 sites wide (Template, section dftspc_1).
 
 .. list-table::
    :header-rows: 1
@@ -28,8 +28,9 @@ phases of the clock.
      - Mpxb, Mnxb
      - The inverse of x, for x's low keeper.
    * - y
-     - Mp3, Mn2, Mn3
-     - Low: precharged high. High: falls on the edge if x is high.
+     - Mp3, Mpky, Mn2, Mn3
+     - Low: precharged high. High: falls on the edge if x is high, so y is
+       the NAND of x and CLK.
    * - qn
      - Mp4, Mn4, Mn5
      - Low: kept. High: the inverse of y.
@@ -41,12 +42,13 @@ A plain TSPC leaves three nodes floating for the whole of one phase: x and
 y while CLK is high, once D has moved, and qn while CLK is low. At 0.50 V
 the off current of a 1.05 um pfet_01v8 is 12 to 700 times that of a
 0.42 um nfet_01v8_lvt at every corner but fs_0p50 (the kit's sf section),
-where it is 0.4 times. A node that floats high is therefore held there by
-the pMOS leakage, while a node that floats low is pulled up. At sf_0p50 (the
-kit's fs section) and at ff_0p50 that takes 4 to 13 us, less than the
-15.26 us half period of the 32.768 kHz clock (see Sizing below). Each node
-that can float low therefore gets an nMOS keeper, and qn, which carries
-both values, gets a pMOS keeper as well.
+where it is 0.4 times. A node that floats low is therefore pulled up, and at
+sf_0p50 (the kit's fs section) and at ff_0p50 that takes 4 to 13 us, less
+than the 15.26 us half period of the 32.768 kHz clock (see Sizing below). A
+node that floats high is held by the pMOS leakage at most corners, but at
+fs_0p50 the nMOS wins, and y, left high after a captured 1, let Q go after
+230 us (schematic, no mismatch). Every node therefore gets a keeper for each
+value that it can float at.
 
 .. list-table::
    :header-rows: 1
@@ -69,10 +71,14 @@ both values, gets a pMOS keeper as well.
    * - Mpkq1, Mpkq2
      - qn high
      - Q is low and CLK is low.
+   * - Mpky
+     - y high
+     - x is low. With CLK low, Mp3 holds y high anyway.
 
-With x held, y needs no keeper of its own. After a captured 0, x stays
-high, so Mn2 and Mn3 hold y low. After a captured 1, x stays low and y
-floats high, where the pMOS leakage keeps it.
+After a captured 0, x stays high, so Mn2 and Mn3 hold y low. Without Mpky,
+the characteriser's leakage runs at ss_0p50 found the supply current of the
+two states with CLK high and Q high still moving after 1.6 ms, because y was
+still settling.
 
 No keeper is turned on by a node that changes just after the edge. A keeper
 on x gated by y, which we tried first, races the evaluation of y when a 0
@@ -131,3 +137,122 @@ moves, one captured value only, and missing and garbled files. The bench tests
 (tests/test_benches.py) run both decks on a behavioural stand-in for dftspc_1,
 whose lowest working supply, leakage of the held state and hold behaviour are
 set by parameters.
+
+Sizing
+======
+
+Every main-path device keeps dlp_1's widths, and every keeper is a minimum
+device, so the sizing evidence is whether each node keeps its value at the
+corners where the leakage is worst. The runs below are the dynamic_hold deck
+at 0.50 V. The plain TSPC (studies/held_time/plain_tspc.spice, the nine
+transistors and the output inverter without keepers) ran as a schematic
+without mismatch, from ``studies/held_time/hand_check.py --plain``. dftspc_1
+ran on its extracted netlist with 30 mismatch samples, from ``signoff sim
+signoff/corners.toml dynamic_hold --corner C --samples 30`` on 2026-12-21.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 52
+
+   * - Corner
+     - Plain TSPC, held time
+     - dftspc_1, 30 samples
+   * - tt_0p50
+     - 30.52 us
+     - 30.52 us in all 30 (CI run)
+   * - ss_0p50
+     - 30.52 us
+     - 30.52 us in 27, 0 in three (CI run, see Results)
+   * - ff_0p50
+     - 4.7 us after a 1, 12.4 us after a 0
+     - 30.52 us in all 30, Q at least 0.94 of the supply on its side
+   * - sf_0p50 (kit fs, fast pMOS)
+     - 6.8 us after a 1, 4.1 us after a 0
+     - 30.52 us in 23, 0 in seven
+   * - fs_0p50 (kit sf, fast nMOS)
+     - 30.52 us
+     - 30.52 us in all 30, Q at least 0.94 of the supply on its side
+
+A held time of 0 is a capture that failed at the edge, not a value lost
+later. At sf_0p50 the nMOS stack of Mn2 and Mn3 sinks only 1.2 nA from y
+(18 nA at tt), so y takes about 1.5 us to fall, and D rising 200 ns after
+the edge discharges x through Mn1 and Mns before Mns has opened. Without
+mismatch the cell captures with D moving 50 ns after the edge, and in a
+16-sample run of our own at the kit's fs section, the two samples that failed
+with D moving at 200 ns captured and held with D moving at 2 us. The hold
+time of dftspc_1 therefore spreads widely under mismatch where the nMOS are
+slow. Wider Mn2 and Mn3 would speed y up, and they are the next step.
+
+Hand check of the held time
+---------------------------
+
+``studies/held_time/hand_check.py`` takes the extracted netlist, removes x's
+low keeper Mnkx, and runs the dynamic_hold deck on it without mismatch. x
+then floats low after a captured 1, and the pMOS leakage through Mp1 and Mp2
+pulls it up. The same script measures, on that netlist in the held state,
+the current that the cell drives into x held at 0 V, x's capacitance (from an
+AC run at 1 kHz), and the level of x at which Q falls to half the supply in a
+DC sweep. The hand figure is the time D takes to move (225 ns) plus C times
+that level over the current. On 2026-12-21:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Capacitance of x
+     - Leakage into x
+     - Trip level
+     - By hand
+     - Bench
+   * - sf_0p50 (kit fs)
+     - 5.25 fF
+     - 230 pA
+     - 0.416 V
+     - 9.75 us
+     - 16.78 us
+   * - ff_0p50
+     - 5.14 fF
+     - 116 pA
+     - 0.276 V
+     - 12.54 us
+     - 22.03 us
+
+The bench holds 1.7 to 1.8 times as long as the hand figure. The hand figure
+stops when x reaches the DC trip level, while y still has to be discharged
+through Mn2, whose gate is only just above that level, before Q falls. Both
+are well short of 30.52 us, so x needs its keeper.
+
+Results
+=======
+
+The sign-off runs both rows on the extracted netlist at tt_0p50 and ss_0p50
+with 30 samples each. The figures are from ``signoff sim signoff/detenta.toml
+dynamic_hold`` and ``min_supply`` on 2026-12-21.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt_0p50
+     - ss_0p50
+   * - dynamic_hold
+     - at least 30.52 us
+     - 30.52 us in all 30
+     - 30.52 us in 27, 0 in three
+   * - min_supply_dftspc_1
+     - at most 0.40 V
+     - 0.269 to 0.313 V
+     - 0.363 to 0.456 V, 15 above 0.40 V
+   * - min_supply_dftspc_1_stretch
+     - at most 0.30 V
+     - 9 above 0.30 V
+     - all above 0.30 V
+
+Both rows stay on the pending list. The three dynamic_hold samples at ss fail
+as the seven at sf_0p50 do, with a capture lost at the edge. The failing
+min_supply samples were not examined further.
+
+The Liberty figures of dftspc_1 are in the document Characterisation. Its
+area is 24.40 um², 1.22 times the kit's sky130_fd_sc_hd__dfxtp_1 (20.02 um²),
+which has 24 devices to our 20 in a row two thirds as tall.

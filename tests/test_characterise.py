@@ -1,5 +1,6 @@
 import json
 import math
+import re
 import shutil
 
 import numpy as np
@@ -288,6 +289,13 @@ def write_project(folder, netlists=NETLISTS):
     (folder / "signoff").mkdir()
     for name in ("detenta.toml", "detenta.limits.toml"):
         shutil.copyfile(ROOT / "signoff" / name, folder / "signoff" / name)
+
+    # the library holds exactly the cells that have a netlist here
+    config = folder / "signoff" / "detenta.toml"
+    cells = ", ".join(f'"{cell}"' for cell in sorted(netlists))
+    text, count = re.subn(r"^cells = \[.*\]$", f"cells = [{cells}]", config.read_text(), count=1, flags=re.M)
+    assert count == 1
+    config.write_text(text)
     shutil.copytree(ROOT / "lef", folder / "lef")
     extracted = folder / "build" / "extracted"
     extracted.mkdir(parents=True)
