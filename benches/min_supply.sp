@@ -47,15 +47,19 @@ foreach register 0 1
   * A trial at one supply: rising edges at 2, 32.52 and 63.04 us capture 0, 1 and 0, and Q is read just
   * before the next rising edge, a full period later. For dlp_1, D moves to the next value on each
   * falling edge. For dftspc_1 it moves just after the hold time that follows each rising edge, so that
-  * the flip-flop holds each value with D at the other for the whole period. The hold time grows with
-  * the gate delays.
+  * the flip-flop holds each value with D at the other for the whole period. The flip-flop's hold time
+  * is set by its stacked nMOS in weak inversion and grows e-fold for every 40 mV less supply, faster
+  * than the gate delays, so D moves that much later, but never later than a quarter of the period.
   * The sources follow the supply, so no input drives a register above its own rail.
   * The supply walks down from 0.45 V in 50 mV steps to the first failure, then three bisections follow.
   * A register that fails at 0.45 V is tried at 0.50 V, and the bisection runs between the two.
   * Gate delays grow about e-fold for every 60 mV less supply, and the largest time step follows them.
   while tries < 12
     let largest = 40n*exp((0.5 - supply)/0.06)
-    let hold_after = 200n*exp((0.5 - supply)/0.06)
+    let hold_after = 200n*exp((0.5 - supply)/0.04)
+    if hold_after > 7.63u
+      let hold_after = 7.63u
+    end
     alter vdd dc = $&supply
     if $register = 0
       alter @vclk_latch[pwl] = [ 0 0 2u 0 2.1u $&supply 17.26u $&supply 17.36u 0 32.52u 0 32.62u $&supply 47.78u $&supply 47.88u 0 63.04u 0 63.14u $&supply 78.3u $&supply 78.4u 0 ]

@@ -123,8 +123,11 @@ clock of its own. The deck runs the supply search of the Pulsed register
 document once for each register, while the other's clock stays low. For
 dftspc_1, D moves to the next value just after the hold time that follows each
 rising edge, so every value is held with D at the other for a whole period.
-The hold time is scaled with the supply as the gate delays are, e-fold for every
-60 mV less. The figure is dftspc_1_vmin_v.
+D moves 200 ns after the edge at 0.50 V, and e-fold later for every 40 mV less
+supply, because the hold is set by y's fall through two stacked nMOS in weak
+inversion, which slows faster than the gate delays (e-fold for every 60 mV).
+It moves no later than a quarter of the period (7.63 us), which it reaches
+below 0.32 V. The figure is dftspc_1_vmin_v.
 
 Tests
 -----

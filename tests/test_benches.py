@@ -124,8 +124,9 @@ def test_the_weakest_latch_sets_the_lowest_supply(tmp_path, slow_latch):
     assert 0.355 < figures["dlp_1_vmin_v"] <= 0.3625 + 1e-9
 
 
-@pytest.mark.parametrize("floor", [0.395, 0.405, 0.295, 0.305])
+@pytest.mark.parametrize("floor", [0.395, 0.405, 0.295, 0.305, 0.25])
 def test_the_flip_flops_lowest_supply_on_either_side_of_each_limit(tmp_path, floor):
+    """At 0.25 V the flip-flop's D still moves within the period, so the search goes below the stretch row."""
     figures = run_bench("min_supply", tmp_path, flop_floor=floor)
     assert floor < figures["dftspc_1_vmin_v"] <= floor + 0.00625 + 1e-9
 
