@@ -127,7 +127,7 @@ D moves 200 ns after the edge at 0.50 V, and e-fold later for every 40 mV less
 supply, because the hold is set by y's fall through two stacked nMOS in weak
 inversion, which slows faster than the gate delays (e-fold for every 60 mV).
 It moves no later than a quarter of the period (7.63 us), which it reaches
-below 0.32 V. The figure is dftspc_1_vmin_v.
+below 0.354 V. The figure is dftspc_1_vmin_v.
 
 Tests
 -----
