@@ -22,7 +22,7 @@ MACRO dftspc_1
   PIN CLK
     DIRECTION INPUT ;
     USE CLOCK ;
-    ANTENNAGATEAREA 0.504000 ;
+    ANTENNAGATEAREA 0.535500 ;
     PORT
       LAYER met1 ;
         RECT 1.725 2.040 1.955 2.115 ;
@@ -48,6 +48,7 @@ MACRO dftspc_1
     USE GROUND ;
     PORT
       LAYER pwell ;
+        RECT 1.380 0.790 3.690 1.000 ;
         RECT 0.040 0.110 5.975 0.790 ;
     END
   END VNB

@@ -4,7 +4,9 @@
 * fast. Each node gets keepers that are on only in the state they keep, so every node is driven in both
 * phases of the clock. The keepers are switched by nodes that are settled at the clock edge, so none
 * races the stage it keeps.
-* Main path: nMOS 0.42 um and pMOS 1.05 um; keepers and the x inverter 0.42 um. Every device is 0.15 um long.
+* Main path: nMOS 0.42 um and pMOS 1.05 um, but 0.63 um for the second stage's nMOS stack (Mn2, Mn3), which
+* discharges y. Keepers and the x inverter are 0.42 um, except Mnkx at 0.63 um, because it shares b's diffusion
+* with Mn2 too closely for a step. Every device is 0.15 um long.
 .subckt dftspc_1 D CLK VGND VNB VPB VPWR Q
 
 * first stage: x follows the inverse of D while CLK is low
@@ -18,14 +20,14 @@ XMns s y VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XMpxb xb x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMnxb xb x VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XMpkx x y VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMnkx x xb b VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XMnkx x xb b VNB sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15
 
 * second stage: y is precharged while CLK is low and falls on the rising edge if x is high. Mpky holds it
 * high while CLK is high and x is low, so that y is the NAND of x and CLK.
 XMp3 y CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=1.05 l=0.15
 XMpky y x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMn2 y x b VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
-XMn3 b CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XMn2 y x b VNB sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15
+XMn3 b CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15
 
 * third stage: qn is the inverse of y while CLK is high
 XMp4 qn y VPWR VPB sky130_fd_pr__pfet_01v8 w=1.05 l=0.15

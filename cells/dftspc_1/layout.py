@@ -36,6 +36,7 @@ LANDING_HALF_HEIGHT = MCON / 2 + MET1_MCON_ENCLOSURE_END
 
 # device widths, as in dftspc_1.spice; the x inverter's pMOS is as narrow as the keepers
 NMOS = 0.42
+STACK_NMOS = 0.63             # Mn2 and Mn3, and Mnkx beside Mn2
 PMOS = 1.05
 KEEPER_PMOS = 0.42
 
@@ -76,11 +77,15 @@ Q_CONTACT = 5.72
 # two rows away from both, so the split gate is 0.48 um from the D gate, where pads in neighbouring
 # rows keep the poly spacing.
 
+# Mn2's gate is 0.43 um from Mnkx's, too close for a diffusion step at b, so Mnkx is as wide as Mn2
+# and the first strip steps up between Mn1 and Mnkx, whose gates are 0.48 um apart. The wide nMOS
+# reach y = 0.87 um. Every nMOS contact keeps the licon of a 0.42 um device.
+
 # diffusion strips: (left contact, [(gate, width), ...], right contact)
 NMOS_STRIPS = [
-    (XB_CONTACT, [(X_GATE, NMOS), (MNS_GATE, NMOS), (D_GATE, NMOS), (SPLIT_GATE, NMOS), (MN2_GATE, NMOS)],
-     Y_CONTACT),
-    (MN3_B, [(MN3_GATE, NMOS)], MN3_SUPPLY),
+    (XB_CONTACT, [(X_GATE, NMOS), (MNS_GATE, NMOS), (D_GATE, NMOS), (SPLIT_GATE, STACK_NMOS),
+                  (MN2_GATE, STACK_NMOS)], Y_CONTACT),
+    (MN3_B, [(MN3_GATE, STACK_NMOS)], MN3_SUPPLY),
     (C_LEFT, [(CLK_GATE, NMOS), (Q_GATE, NMOS), (Y_GATE, NMOS), (QN_GATE, NMOS)], Q_CONTACT),
 ]
 PMOS_STRIPS = [
