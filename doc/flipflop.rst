@@ -84,9 +84,12 @@ No keeper is turned on by a node that changes just after the edge. A keeper
 on x gated by y, which we tried first, races the evaluation of y when a 0
 is captured: y is still precharged, and the keeper discharges x before y has
 fallen. Keepers gated by qn race in the same way, and long-channel keepers
-load the node they are meant to hold with their gate or channel charge. Every
-keeper is a minimum device (0.42 um wide, 0.15 um long), and the main path
-keeps dlp_1's 0.42 um nMOS and 1.05 um pMOS.
+load the node they are meant to hold with their gate or channel charge. The
+keepers are minimum devices (0.42 um wide, 0.15 um long), and the main path
+keeps dlp_1's 0.42 um nMOS and 1.05 um pMOS, but for Mn2 and Mn3, which
+discharge y, at 0.63 um (see Sizing). Mnkx shares b's diffusion with Mn2, and
+its gate is too close to Mn2's for a step in the diffusion, so it is 0.63 um
+wide as well.
 
 Benches
 =======

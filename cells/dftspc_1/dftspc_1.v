@@ -17,12 +17,12 @@ module dftspc_1 (
     // each delay, setup and hold is the middle entry of its Liberty table
     specify
         // at input_net_transition 200 ns, total_output_net_capacitance 0.0048 pF
-        (posedge CLK => (Q +: D)) = (1004.400, 1704.900);
+        (posedge CLK => (Q +: D)) = (1004.300, 1193.100);
         // at constrained_pin_transition 200 ns, related_pin_transition 200 ns
-        $setuphold(posedge CLK, posedge D, -23.378, 64.274);
-        $setuphold(posedge CLK, negedge D, 588.670, -530.840);
-        $width(posedge CLK, 1250.700);
-        $width(negedge CLK, 562.260);
+        $setuphold(posedge CLK, posedge D, 112.160, -29.460);
+        $setuphold(posedge CLK, negedge D, 614.360, -573.240);
+        $width(posedge CLK, 755.290);
+        $width(negedge CLK, 587.020);
     endspecify
     // end of specify
 endmodule

@@ -100,38 +100,38 @@ library ("detenta_ss_0p50") {
   }
   cell ("dftspc_1") {
     area : 24.3984 ;
-    cell_leakage_power : 0.0011072 ;
+    cell_leakage_power : 0.0011209 ;
     leakage_power () {
       when : "!D & !CLK & !Q" ;
-      value : 0.00072154 ;
+      value : 0.00073378 ;
     }
     leakage_power () {
       when : "!D & !CLK & Q" ;
-      value : 0.00083657 ;
+      value : 0.00084882 ;
     }
     leakage_power () {
       when : "!D & CLK & !Q" ;
-      value : 0.0013793 ;
+      value : 0.0013936 ;
     }
     leakage_power () {
       when : "!D & CLK & Q" ;
-      value : 0.0013043 ;
+      value : 0.0013186 ;
     }
     leakage_power () {
       when : "D & !CLK & !Q" ;
-      value : 0.0011141 ;
+      value : 0.0011283 ;
     }
     leakage_power () {
       when : "D & !CLK & Q" ;
-      value : 0.0012287 ;
+      value : 0.001243 ;
     }
     leakage_power () {
       when : "D & CLK & !Q" ;
-      value : 0.0013849 ;
+      value : 0.0013992 ;
     }
     leakage_power () {
       when : "D & CLK & Q" ;
-      value : 0.00088787 ;
+      value : 0.00090214 ;
     }
     pg_pin ("VPWR") {
       pg_type : primary_power ;
@@ -161,18 +161,18 @@ library ("detenta_ss_0p50") {
       direction : input ;
       related_power_pin : VPWR ;
       related_ground_pin : VGND ;
-      capacitance : 0.0042258 ;
-      rise_capacitance : 0.004225 ;
-      fall_capacitance : 0.0042258 ;
+      capacitance : 0.0045108 ;
+      rise_capacitance : 0.0045108 ;
+      fall_capacitance : 0.0043463 ;
       clock : true ;
-      min_pulse_width_high : 1250.7 ;
-      min_pulse_width_low : 562.26 ;
+      min_pulse_width_high : 755.29 ;
+      min_pulse_width_low : 587.02 ;
       internal_power () {
         rise_power ("dftspc_1_input_energy") {
-          values ("0.00067675, 0.00064265, 0.00063797, 0.00062228, 0.00061569, 0.00062521, 0.00065794") ;
+          values ("0.00054671, 0.00053543, 0.00052416, 0.00051292, 0.00050928, 0.00051517, 0.00053082") ;
         }
         fall_power ("dftspc_1_input_energy") {
-          values ("0.0013631, 0.0013661, 0.0013744, 0.0013714, 0.0013697, 0.0013661, 0.0013616") ;
+          values ("0.0014503, 0.0014749, 0.0014712, 0.0014694, 0.0014635, 0.0014579, 0.0014525") ;
         }
       }
     }
@@ -180,15 +180,15 @@ library ("detenta_ss_0p50") {
       direction : input ;
       related_power_pin : VPWR ;
       related_ground_pin : VGND ;
-      capacitance : 0.0017521 ;
-      rise_capacitance : 0.0017521 ;
-      fall_capacitance : 0.0017135 ;
+      capacitance : 0.0017786 ;
+      rise_capacitance : 0.0017786 ;
+      fall_capacitance : 0.0017208 ;
       internal_power () {
         rise_power ("dftspc_1_input_energy") {
-          values ("0.001182, 0.0011694, 0.0011651, 0.0011606, 0.0011524, 0.0011452, 0.0011381") ;
+          values ("0.0012493, 0.0012417, 0.0012356, 0.0012296, 0.0012223, 0.0012144, 0.0012078") ;
         }
         fall_power ("dftspc_1_input_energy") {
-          values ("0.0013592, 0.0013567, 0.0013605, 0.0013613, 0.0013613, 0.0013575, 0.0013454") ;
+          values ("0.001476, 0.0014844, 0.0014837, 0.0014819, 0.0014814, 0.0014783, 0.0014661") ;
         }
       }
       timing () {
@@ -196,16 +196,16 @@ library ("detenta_ss_0p50") {
         timing_type : setup_rising ;
         rise_constraint ("dftspc_1_constraint") {
           values ( \
-            "-25.452, -97.438, -825.64", \
-            "65.645, -23.378, -759.65", \
-            "744.72, 674.99, -114.04" \
+            "153.97, 2.165, -673.46", \
+            "212.71, 112.16, -606.33", \
+            "880.41, 805.49, 82.563" \
           ) ;
         }
         fall_constraint ("dftspc_1_constraint") {
           values ( \
-            "469.72, 523.31, 1083.8", \
-            "535.08, 588.67, 1149.4", \
-            "1147.4, 1203.8, 1752.2" \
+            "502.26, 545.15, 1102.8", \
+            "568.31, 614.36, 1168.8", \
+            "1178.1, 1223.9, 1771.6" \
           ) ;
         }
       }
@@ -214,16 +214,16 @@ library ("detenta_ss_0p50") {
         timing_type : hold_rising ;
         rise_constraint ("dftspc_1_constraint") {
           values ( \
-            "62.649, 135.1, 864.78", \
-            "-17.766, 64.274, 797.82", \
-            "-662.27, -598.55, 167.82" \
+            "-65.077, 53.029, 714.7", \
+            "-123.25, -29.46, 648.19", \
+            "-795.62, -724.88, -23.535" \
           ) ;
         }
         fall_constraint ("dftspc_1_constraint") {
           values ( \
-            "-421.19, -465.93, -992.88", \
-            "-486.06, -530.84, -1055.8", \
-            "-1092.9, -1136.2, -1626.4" \
+            "-471.77, -508.39, -1038.1", \
+            "-538.79, -573.24, -1102.6", \
+            "-1144.9, -1178.3, -1689.2" \
           ) ;
         }
       }
@@ -238,24 +238,24 @@ library ("detenta_ss_0p50") {
         related_pin : "CLK" ;
         rise_power ("dftspc_1_energy") {
           values ( \
-            "0.00051853, 0.00052043, 0.00052225, 0.00052159, 0.00051585, 0.00050597, 0.00049703", \
-            "0.00050669, 0.00050879, 0.00051114, 0.00051132, 0.00050573, 0.00049642, 0.00048685", \
-            "0.00050021, 0.00050244, 0.00050534, 0.00050675, 0.00050264, 0.00049367, 0.0004804", \
-            "0.00049493, 0.00049717, 0.00050033, 0.00050306, 0.00050127, 0.00049352, 0.0004817", \
-            "0.00048957, 0.00049168, 0.00049465, 0.00049758, 0.00049778, 0.0004931, 0.00048117", \
-            "0.00048304, 0.00048478, 0.00048723, 0.00048997, 0.00049137, 0.00049008, 0.00048132", \
-            "0.00047324, 0.00047471, 0.00047704, 0.00048008, 0.00048255, 0.00048392, 0.00048043" \
+            "0.0005291, 0.00053095, 0.00053275, 0.00053203, 0.00052574, 0.00051645, 0.00050687", \
+            "0.0004982, 0.00050034, 0.00050276, 0.00050304, 0.00049755, 0.00048828, 0.00047885", \
+            "0.00049593, 0.00049819, 0.00050109, 0.00050254, 0.00049847, 0.00048953, 0.00047613", \
+            "0.00049222, 0.00049446, 0.00049762, 0.00050036, 0.00049859, 0.00049086, 0.00047905", \
+            "0.00048834, 0.00049039, 0.00049343, 0.00049635, 0.00049662, 0.00049189, 0.00048097", \
+            "0.00048234, 0.00048405, 0.00048667, 0.00048944, 0.00049074, 0.00048918, 0.00048173", \
+            "0.00047261, 0.00047411, 0.00047634, 0.00047916, 0.00048158, 0.00048301, 0.00047923" \
           ) ;
         }
         fall_power ("dftspc_1_energy") {
           values ( \
-            "0.0012559, 0.0012583, 0.0012625, 0.0012687, 0.0012766, 0.0012844, 0.0012873", \
-            "0.0012519, 0.0012543, 0.0012586, 0.0012648, 0.0012728, 0.0012807, 0.0012837", \
-            "0.0012435, 0.0012459, 0.0012501, 0.0012564, 0.0012644, 0.0012722, 0.0012755", \
-            "0.0012339, 0.0012362, 0.0012404, 0.0012466, 0.0012544, 0.0012623, 0.0012659", \
-            "0.0012241, 0.0012265, 0.0012306, 0.0012367, 0.0012444, 0.0012521, 0.0012558", \
-            "0.0012148, 0.0012173, 0.0012214, 0.0012276, 0.0012352, 0.0012427, 0.0012464", \
-            "0.0012038, 0.0012061, 0.0012103, 0.0012164, 0.0012239, 0.0012312, 0.0012348" \
+            "0.001302, 0.0013046, 0.0013091, 0.0013155, 0.0013231, 0.0013282, 0.0013272", \
+            "0.001295, 0.0012975, 0.0013021, 0.0013086, 0.0013163, 0.0013217, 0.0013208", \
+            "0.0012866, 0.0012892, 0.0012937, 0.0013002, 0.0013079, 0.0013136, 0.001313", \
+            "0.0012783, 0.0012809, 0.0012853, 0.0012916, 0.0012991, 0.001305, 0.0013046", \
+            "0.00127, 0.0012726, 0.0012769, 0.0012832, 0.0012905, 0.0012964, 0.0012961", \
+            "0.0012594, 0.001262, 0.0012663, 0.0012725, 0.0012797, 0.0012854, 0.0012852", \
+            "0.0012447, 0.0012472, 0.0012514, 0.0012575, 0.0012645, 0.00127, 0.0012697" \
           ) ;
         }
       }
@@ -265,46 +265,46 @@ library ("detenta_ss_0p50") {
         timing_sense : non_unate ;
         cell_rise ("dftspc_1_delay") {
           values ( \
-            "817.94, 835.65, 868.93, 927.16, 1031, 1233.9, 1655.7", \
-            "828.96, 846.94, 880.18, 938.46, 1042.3, 1245.2, 1666.9", \
-            "851.69, 869.73, 903.04, 961.46, 1065.5, 1268.3, 1689.9", \
-            "894.5, 912.29, 945.77, 1004.4, 1108.6, 1311.6, 1733.2", \
-            "979.81, 997.7, 1031.1, 1089.8, 1194.4, 1397.7, 1819.3", \
-            "1162.4, 1180.3, 1213.6, 1272.3, 1377, 1580.7, 2002.7", \
-            "1560.6, 1578.6, 1612, 1671, 1775.8, 1979.8, 2402.3" \
+            "818.55, 836.51, 869.72, 927.96, 1031.8, 1234.7, 1656.5", \
+            "829.41, 847.4, 880.64, 938.93, 1042.8, 1245.7, 1667.4", \
+            "851.77, 869.77, 903.12, 961.57, 1065.6, 1268.4, 1690", \
+            "894.37, 912.16, 945.65, 1004.3, 1108.5, 1311.5, 1733", \
+            "979.5, 997.41, 1030.9, 1089.5, 1194, 1397.3, 1819", \
+            "1162.3, 1180.2, 1213.6, 1272.3, 1377, 1580.7, 2002.6", \
+            "1560.4, 1578.3, 1611.8, 1670.7, 1775.6, 1979.6, 2402" \
           ) ;
         }
         rise_transition ("dftspc_1_delay") {
           values ( \
-            "356.57, 373.08, 409.03, 489.36, 678.6, 1126.2, 2130", \
-            "356.52, 372.78, 408.5, 489.33, 678.07, 1126.1, 2129.6", \
-            "356.45, 372.85, 408.46, 488.94, 677.67, 1126, 2129.9", \
-            "356.65, 373.06, 408.74, 488.46, 677.82, 1125.8, 2130.1", \
-            "356.91, 373.04, 408.71, 488.95, 677.69, 1125.6, 2130.1", \
-            "357.4, 373.72, 409.21, 489.42, 677.6, 1125.6, 2130.1", \
-            "359.61, 375.88, 411.02, 490.71, 678.36, 1125.8, 2130" \
+            "356.57, 372.81, 408.62, 489.57, 678.26, 1126.1, 2129.6", \
+            "356.5, 372.78, 408.51, 489.31, 678.04, 1126.1, 2129.6", \
+            "356.62, 372.69, 408.23, 489.06, 677.89, 1125.9, 2129.8", \
+            "356.66, 373.06, 408.74, 488.47, 677.82, 1125.8, 2130.1", \
+            "356.61, 373.28, 408.93, 488.26, 677.42, 1125.7, 2130.1", \
+            "357.54, 373.77, 409.43, 489.56, 677.89, 1125.7, 2130", \
+            "359.65, 375.63, 411.02, 490.6, 678.32, 1125.7, 2130.1" \
           ) ;
         }
         cell_fall ("dftspc_1_delay") {
           values ( \
-            "1426.6, 1449.1, 1496.4, 1596.4, 1808, 2256.7, 3201.8", \
-            "1440.6, 1463, 1510.1, 1610.1, 1821.8, 2270.6, 3215.7", \
-            "1471.3, 1493.8, 1541, 1641, 1852.7, 2301.5, 3246.7", \
-            "1535.4, 1557.8, 1604.9, 1704.9, 1916.6, 2365.5, 3310.7", \
-            "1661.4, 1683.5, 1731, 1830.9, 2042.6, 2491.4, 3436.7", \
-            "1903.8, 1926.2, 1973.6, 2073.5, 2285.2, 2734.1, 3679.4", \
-            "2376.8, 2399.2, 2446.6, 2546.5, 2758.1, 3207, 4152.3" \
+            "926.11, 948.39, 996.3, 1096.9, 1309.1, 1757.9, 2702.5", \
+            "938.45, 961.09, 1008.7, 1109.4, 1321.6, 1770.5, 2715.1", \
+            "965.65, 987.96, 1035.9, 1136.5, 1348.8, 1797.8, 2742.3", \
+            "1022.2, 1044.5, 1092.6, 1193.1, 1405.4, 1854.5, 2799.1", \
+            "1137.9, 1160.3, 1208.3, 1308.7, 1521.1, 1970.2, 2914.9", \
+            "1365.8, 1388, 1436.1, 1536.6, 1748.9, 2198.1, 3142.8", \
+            "1819.4, 1841.7, 1889.8, 1990.2, 2202.5, 2651.6, 3596.4" \
           ) ;
         }
         fall_transition ("dftspc_1_delay") {
           values ( \
-            "340.64, 392.51, 503.62, 739.9, 1243.4, 2314.9, 4577", \
-            "341.55, 392.6, 503.88, 740.18, 1243.6, 2315.3, 4577.2", \
-            "342.1, 393.06, 504.18, 740.51, 1244, 2315.4, 4577.8", \
-            "342.24, 393.53, 504.66, 740.88, 1244.3, 2315.9, 4577.9", \
-            "342.47, 393.77, 504.94, 741.27, 1244.6, 2316.1, 4578.1", \
-            "342.4, 393.95, 505.16, 741.41, 1244.6, 2316.3, 4578.2", \
-            "343.36, 394.39, 505.47, 741.65, 1244.9, 2316.4, 4578.4" \
+            "338.16, 390.13, 502.33, 739.78, 1244, 2315.5, 4577.7", \
+            "338.61, 390.43, 502.55, 740.19, 1244.3, 2315.8, 4578", \
+            "338.84, 390.76, 503.07, 740.47, 1244.6, 2316.2, 4578.2", \
+            "339.31, 391.07, 503.4, 740.77, 1245, 2316.6, 4578.3", \
+            "339.5, 391.3, 503.61, 741.01, 1245.2, 2316.8, 4578.7", \
+            "339.84, 391.52, 503.8, 741.23, 1245.4, 2316.9, 4579", \
+            "339.55, 391.59, 503.9, 741.43, 1245.5, 2317.2, 4579" \
           ) ;
         }
       }

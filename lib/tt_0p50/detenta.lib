@@ -100,38 +100,38 @@ library ("detenta_tt_0p50") {
   }
   cell ("dftspc_1") {
     area : 24.3984 ;
-    cell_leakage_power : 0.0092149 ;
+    cell_leakage_power : 0.0092685 ;
     leakage_power () {
       when : "!D & !CLK & !Q" ;
-      value : 0.0060895 ;
+      value : 0.0061388 ;
     }
     leakage_power () {
       when : "!D & !CLK & Q" ;
-      value : 0.0074253 ;
+      value : 0.0074783 ;
     }
     leakage_power () {
       when : "!D & CLK & !Q" ;
-      value : 0.011544 ;
+      value : 0.011599 ;
     }
     leakage_power () {
       when : "!D & CLK & Q" ;
-      value : 0.010703 ;
+      value : 0.010757 ;
     }
     leakage_power () {
       when : "D & !CLK & !Q" ;
-      value : 0.008859 ;
+      value : 0.0089133 ;
     }
     leakage_power () {
       when : "D & !CLK & Q" ;
-      value : 0.010181 ;
+      value : 0.010235 ;
     }
     leakage_power () {
       when : "D & CLK & !Q" ;
-      value : 0.011603 ;
+      value : 0.011658 ;
     }
     leakage_power () {
       when : "D & CLK & Q" ;
-      value : 0.0073139 ;
+      value : 0.0073683 ;
     }
     pg_pin ("VPWR") {
       pg_type : primary_power ;
@@ -161,18 +161,18 @@ library ("detenta_tt_0p50") {
       direction : input ;
       related_power_pin : VPWR ;
       related_ground_pin : VGND ;
-      capacitance : 0.0043752 ;
-      rise_capacitance : 0.0043752 ;
-      fall_capacitance : 0.0043277 ;
+      capacitance : 0.0045459 ;
+      rise_capacitance : 0.0044531 ;
+      fall_capacitance : 0.0045459 ;
       clock : true ;
-      min_pulse_width_high : 325.27 ;
-      min_pulse_width_low : 296.56 ;
+      min_pulse_width_high : 275.61 ;
+      min_pulse_width_low : 308.97 ;
       internal_power () {
         rise_power ("dftspc_1_input_energy") {
-          values ("0.00075617, 0.00073254, 0.00072363, 0.00073684, 0.00077688, 0.00085026, 0.00096074") ;
+          values ("0.0006586, 0.00065069, 0.0006587, 0.0006651, 0.00069404, 0.0007379, 0.00079479") ;
         }
         fall_power ("dftspc_1_input_energy") {
-          values ("0.0014246, 0.0014431, 0.001437, 0.0014346, 0.0014301, 0.0014306, 0.0014448") ;
+          values ("0.0015314, 0.0015325, 0.0015331, 0.0015255, 0.0015198, 0.0015217, 0.0015397") ;
         }
       }
     }
@@ -180,15 +180,15 @@ library ("detenta_tt_0p50") {
       direction : input ;
       related_power_pin : VPWR ;
       related_ground_pin : VGND ;
-      capacitance : 0.0017804 ;
-      rise_capacitance : 0.0017784 ;
-      fall_capacitance : 0.0017804 ;
+      capacitance : 0.0018248 ;
+      rise_capacitance : 0.0018188 ;
+      fall_capacitance : 0.0018248 ;
       internal_power () {
         rise_power ("dftspc_1_input_energy") {
-          values ("0.0011779, 0.0011743, 0.0011669, 0.001158, 0.0011477, 0.0011373, 0.001136") ;
+          values ("0.0012592, 0.0012483, 0.0012393, 0.0012286, 0.0012193, 0.0012089, 0.0012069") ;
         }
         fall_power ("dftspc_1_input_energy") {
-          values ("0.0013845, 0.0013907, 0.0013898, 0.0013894, 0.0013835, 0.0013698, 0.0013558") ;
+          values ("0.0015094, 0.0015033, 0.0015079, 0.0015055, 0.0015011, 0.0014868, 0.0014708") ;
         }
       }
       timing () {
@@ -196,16 +196,16 @@ library ("detenta_tt_0p50") {
         timing_type : setup_rising ;
         rise_constraint ("dftspc_1_constraint") {
           values ( \
-            "-3.9858, -78.853, -608.33", \
-            "68.404, -11.142, -550.64", \
-            "556.26, 477.68, -112.26" \
+            "6.4378, -68.085, -547.09", \
+            "78.634, 2.2286, -487.97", \
+            "597.3, 514.97, -28.111" \
           ) ;
         }
         fall_constraint ("dftspc_1_constraint") {
           values ( \
-            "203.7, 256.47, 681.8", \
-            "266.95, 318.64, 741.06", \
-            "809.64, 852.92, 1144.2" \
+            "215, 267.74, 693.85", \
+            "277.54, 329.85, 756.2", \
+            "829.76, 871.1, 1166" \
           ) ;
         }
       }
@@ -214,16 +214,16 @@ library ("detenta_tt_0p50") {
         timing_type : hold_rising ;
         rise_constraint ("dftspc_1_constraint") {
           values ( \
-            "10.634, 84.173, 626.24", \
-            "-57.859, 18.428, 568.9", \
-            "-517.71, -450.22, 133.15" \
+            "2.2165, 74.079, 560.5", \
+            "-69.101, 5.5531, 501.27", \
+            "-549.52, -484.5, 45.27" \
           ) ;
         }
         fall_constraint ("dftspc_1_constraint") {
           values ( \
-            "-178.75, -221.37, -637.48", \
-            "-240.58, -283.02, -691.26", \
-            "-761.53, -785.25, -1070.6" \
+            "-193.44, -235.41, -665.91", \
+            "-255.44, -296.41, -725.65", \
+            "-786.14, -813.23, -1120.9" \
           ) ;
         }
       }
@@ -238,24 +238,24 @@ library ("detenta_tt_0p50") {
         related_pin : "CLK" ;
         rise_power ("dftspc_1_energy") {
           values ( \
-            "0.00050249, 0.00050521, 0.00050885, 0.00051195, 0.00050984, 0.00050178, 0.0004894", \
-            "0.00049419, 0.00049684, 0.00050056, 0.00050459, 0.00050508, 0.00049941, 0.00048683", \
-            "0.00048004, 0.00048239, 0.00048568, 0.0004897, 0.00049192, 0.00048983, 0.00047937", \
-            "0.00047078, 0.00047265, 0.0004753, 0.00047897, 0.000482, 0.00048303, 0.00047705", \
-            "0.000457, 0.0004586, 0.00046119, 0.00046504, 0.00046897, 0.00047229, 0.00047056", \
-            "0.00044744, 0.00044904, 0.00045157, 0.00045572, 0.00046036, 0.00046524, 0.00046502", \
-            "0.00045084, 0.00045232, 0.00045467, 0.0004589, 0.00046237, 0.00046572, 0.00046492" \
+            "0.00051705, 0.00051976, 0.00052339, 0.00052648, 0.00052436, 0.00051628, 0.00050389", \
+            "0.00049693, 0.00049956, 0.00050331, 0.0005075, 0.00050844, 0.00050258, 0.00048938", \
+            "0.00048412, 0.00048646, 0.00048974, 0.00049373, 0.00049596, 0.0004939, 0.00048341", \
+            "0.00047202, 0.0004739, 0.00047656, 0.00048017, 0.00048325, 0.00048443, 0.00047824", \
+            "0.00045818, 0.00045978, 0.0004624, 0.00046625, 0.0004706, 0.00047382, 0.00047158", \
+            "0.00044711, 0.00044871, 0.00045128, 0.00045537, 0.00046001, 0.00046491, 0.00046465", \
+            "0.00045062, 0.00045214, 0.0004545, 0.0004586, 0.00046234, 0.00046543, 0.00046671" \
           ) ;
         }
         fall_power ("dftspc_1_energy") {
           values ( \
-            "0.0013102, 0.0013134, 0.0013189, 0.001327, 0.0013357, 0.0013408, 0.0013413", \
-            "0.001312, 0.0013151, 0.0013205, 0.0013283, 0.001337, 0.0013421, 0.0013424", \
-            "0.0012954, 0.0012986, 0.0013039, 0.0013116, 0.0013201, 0.0013255, 0.0013255", \
-            "0.0012854, 0.0012885, 0.0012939, 0.0013014, 0.0013097, 0.0013151, 0.0013145", \
-            "0.0012695, 0.0012726, 0.0012777, 0.0012851, 0.0012932, 0.0012985, 0.0012977", \
-            "0.0012515, 0.0012545, 0.0012595, 0.0012665, 0.0012743, 0.0012796, 0.0012793", \
-            "0.0012275, 0.0012303, 0.001235, 0.0012417, 0.0012494, 0.0012559, 0.0012581" \
+            "0.0013777, 0.001381, 0.0013866, 0.0013943, 0.0014018, 0.0014047, 0.0014045", \
+            "0.0013483, 0.0013517, 0.0013573, 0.0013653, 0.0013731, 0.0013764, 0.001376", \
+            "0.0013377, 0.0013409, 0.0013464, 0.0013542, 0.0013619, 0.0013652, 0.001364", \
+            "0.0013247, 0.001328, 0.0013334, 0.001341, 0.0013485, 0.0013517, 0.0013495", \
+            "0.0013075, 0.0013107, 0.0013159, 0.0013231, 0.0013304, 0.0013336, 0.0013308", \
+            "0.001287, 0.0012901, 0.001295, 0.0013018, 0.0013088, 0.0013126, 0.001311", \
+            "0.0012635, 0.0012664, 0.001271, 0.0012777, 0.0012852, 0.001291, 0.0012924" \
           ) ;
         }
       }
@@ -265,46 +265,46 @@ library ("detenta_tt_0p50") {
         timing_sense : non_unate ;
         cell_rise ("dftspc_1_delay") {
           values ( \
-            "153.84, 158.34, 167.23, 185.19, 221.83, 299.78, 466.33", \
-            "163.54, 168.02, 176.93, 194.93, 231.68, 309.73, 476.27", \
-            "182.19, 186.67, 195.56, 213.55, 250.37, 328.58, 495.21", \
-            "221.18, 225.65, 234.5, 252.49, 289.34, 367.68, 534.49", \
-            "305.72, 310.18, 319.03, 337.05, 373.93, 452.36, 619.35", \
-            "489.93, 494.43, 503.35, 521.36, 558.23, 636.67, 803.72", \
-            "849.97, 856.1, 867.32, 887.42, 924.8, 1002.5, 1168.7" \
+            "153.82, 158.31, 167.21, 185.16, 221.81, 299.76, 466.31", \
+            "163.53, 168, 176.93, 194.91, 231.66, 309.71, 476.25", \
+            "182.18, 186.66, 195.55, 213.54, 250.36, 328.56, 495.19", \
+            "221.21, 225.67, 234.54, 252.52, 289.37, 367.7, 534.51", \
+            "305.72, 310.18, 319.04, 337.05, 373.93, 452.36, 619.33", \
+            "489.87, 494.38, 503.3, 521.31, 558.17, 636.61, 803.66", \
+            "849.96, 856.09, 867.3, 887.38, 924.77, 1002.5, 1168.6" \
           ) ;
         }
         rise_transition ("dftspc_1_delay") {
           values ( \
-            "80.421, 88.553, 106.58, 147.34, 237.28, 435.02, 859.69", \
-            "80.475, 88.597, 106.59, 147.33, 237.27, 435.02, 859.68", \
-            "80.518, 88.643, 106.64, 147.36, 237.27, 435.02, 859.69", \
-            "80.662, 88.778, 106.76, 147.43, 237.29, 435.02, 859.7", \
-            "81.082, 89.139, 106.99, 147.55, 237.32, 435.02, 859.7", \
-            "83.716, 91.298, 108.45, 148.25, 237.52, 435.03, 859.65", \
-            "127.84, 132.06, 142.86, 172.32, 249.58, 438.24, 860.19" \
+            "80.422, 88.552, 106.58, 147.34, 237.28, 435.02, 859.68", \
+            "80.413, 88.582, 106.58, 147.33, 237.29, 435.04, 859.64", \
+            "80.485, 88.632, 106.64, 147.36, 237.27, 435.02, 859.68", \
+            "80.667, 88.797, 106.76, 147.42, 237.29, 435.02, 859.68", \
+            "81.102, 89.149, 106.99, 147.53, 237.33, 435.03, 859.67", \
+            "83.723, 91.304, 108.46, 148.25, 237.51, 435.03, 859.64", \
+            "127.75, 131.94, 142.78, 172.24, 249.51, 438.23, 860.2" \
           ) ;
         }
         cell_fall ("dftspc_1_delay") {
           values ( \
-            "283.15, 286.94, 294.71, 311.1, 345.21, 417.67, 571.69", \
-            "294.94, 298.74, 306.5, 322.91, 357.04, 429.52, 583.55", \
-            "319.49, 323.26, 331.06, 347.45, 381.6, 454.09, 608.11", \
-            "369.93, 373.69, 381.48, 397.89, 432.03, 504.54, 658.55", \
-            "469.85, 473.64, 481.42, 497.82, 531.97, 604.49, 758.5", \
-            "671.24, 675.05, 682.82, 699.21, 733.34, 805.88, 959.92", \
-            "1074.6, 1078.4, 1086.1, 1102.6, 1136.7, 1209.3, 1363.5" \
+            "231.36, 235.14, 242.91, 259.35, 293.47, 365.88, 519.92", \
+            "242.48, 246.23, 254.05, 270.47, 304.61, 377.05, 531.08", \
+            "266.22, 270.01, 277.8, 294.23, 328.38, 400.83, 554.84", \
+            "315.23, 319.01, 326.8, 343.23, 377.38, 449.85, 603.82", \
+            "413.09, 416.88, 424.65, 441.08, 475.23, 547.71, 701.67", \
+            "609.73, 613.47, 621.27, 637.68, 671.83, 744.36, 898.39", \
+            "991.54, 995.31, 1003, 1019.4, 1053.6, 1126.2, 1280.4" \
           ) ;
         }
         fall_transition ("dftspc_1_delay") {
           values ( \
-            "60.834, 68.902, 86.089, 123.56, 203.19, 374.04, 738.18", \
-            "60.944, 68.987, 86.231, 123.7, 203.35, 374.17, 738.32", \
-            "60.991, 69.099, 86.322, 123.83, 203.47, 374.32, 738.43", \
-            "61.069, 69.187, 86.435, 123.94, 203.59, 374.43, 738.54", \
-            "61.196, 69.251, 86.494, 124.03, 203.67, 374.51, 738.6", \
-            "61.24, 69.345, 86.601, 124.11, 203.76, 374.59, 738.69", \
-            "61.415, 69.439, 86.691, 124.18, 203.8, 374.62, 738.71" \
+            "60.541, 68.656, 85.973, 123.54, 203.24, 374.12, 738.21", \
+            "60.666, 68.792, 86.097, 123.71, 203.41, 374.29, 738.37", \
+            "60.725, 68.876, 86.229, 123.83, 203.56, 374.42, 738.48", \
+            "60.878, 68.958, 86.319, 123.94, 203.66, 374.54, 738.61", \
+            "60.947, 69.016, 86.4, 124.04, 203.77, 374.63, 738.65", \
+            "61.004, 69.113, 86.46, 124.12, 203.84, 374.71, 738.76", \
+            "61.176, 69.304, 86.619, 124.24, 203.96, 374.81, 738.87" \
           ) ;
         }
       }
