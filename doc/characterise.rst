@@ -155,26 +155,26 @@ and energies are at the middle entry of each table (200 ns input transition,
      - 3.8 / 3.5 fJ
      - 3.7 / 3.6 fJ
    * - dftspc_1 CLK to Q, rise / fall
-     - 252 / 398 ns
-     - 1004 / 1705 ns
+     - 253 / 343 ns
+     - 1004 / 1193 ns
    * - dftspc_1 setup, D rise / fall
-     - -11 / 319 ns
-     - -23 / 589 ns
+     - 2 / 330 ns
+     - 112 / 614 ns
    * - dftspc_1 hold, D rise / fall
-     - 18 / -283 ns
-     - 64 / -531 ns
+     - 6 / -298 ns
+     - -29 / -573 ns
    * - dftspc_1 minimum CLK high / low
-     - 325 / 297 ns
-     - 1251 / 562 ns
+     - 276 / 309 ns
+     - 755 / 587 ns
    * - dftspc_1 capacitance, D / CLK
-     - 1.78 / 4.38 fF
-     - 1.75 / 4.23 fF
+     - 1.82 / 4.55 fF
+     - 1.78 / 4.51 fF
    * - dftspc_1 leakage, mean of eight states
-     - 9.2 pW
+     - 9.3 pW
      - 1.1 pW
    * - dftspc_1 energy, CLK to Q rise / fall
-     - 0.48 / 1.30 fJ
-     - 0.50 / 1.25 fJ
+     - 0.48 / 1.34 fJ
+     - 0.50 / 1.29 fJ
 
 Checks
 ======
@@ -189,10 +189,11 @@ its first run failed the hold of D falling at tt (CLK 20 ns, D 200 ns): our
 table gave -257 ns, and the cell still failed at -244.5 ns. Our hold run
 dropped CLK one delay after the deadline, and a capture near the limit can
 leave x half risen, which the keepers settle later. At tt that took 2.1 us
-and turned Q back. The characteriser now keeps CLK high for 20 nominal
+and turned Q back. The characteriser now keeps CLK high for 12 nominal
 delays after each constraint's edge, and a hold's 15.26 us rest comes before
-D returns to the old value. The table then gave -221.4 ns for that entry, and
-every dftspc_1 item of arcs passes at both corners.
+D returns to the old value. The table then gave -221.4 ns for that entry,
+and -236.6 ns once Mn2 and Mn3 were widened, and every dftspc_1 item of arcs
+passed at both corners.
 
 The sign-off cannot judge pgen_1's logic or arcs once a Liberty exists. Its
 step between vectors then comes from the Liberty's slowest edges (4.65 us at
@@ -210,8 +211,11 @@ the new value, and 10 % later, where it must not. The sign-off re-simulates
 no minimum pulse width, so the same command holds dlp_1's GATE width the same
 way (the table's width writes both values, and a pulse 10 % shorter fails to
 write one of them), and it holds pgen_1's energy per pulse within 10 % of the
-energy drawn from VPWR in a plain transient. In the run of 2026-12-21 every
-delay and transition agreed within 0.9 %:
+energy drawn from VPWR in a plain transient. dftspc_1 gets the same checks of
+its CLK to Q, its setup of D rising, its hold of D falling and its CLK high
+width, each run after both rests, where 10 % short must miss after at least
+one of them. In the runs of 2026-12-21 every delay and transition agreed
+within 0.9 %:
 
 .. list-table::
    :header-rows: 1
@@ -241,6 +245,21 @@ delay and transition agreed within 0.9 %:
    * - pgen_1 energy per pulse
      - 7.312 / 7.308 fJ
      - 7.236 / 7.239 fJ
+   * - dftspc_1 CLK to Q, rise
+     - 252.52 / 252.48 ns
+     - 1004.30 / 1004.37 ns
+   * - dftspc_1 CLK to Q, fall
+     - 343.23 / 343.21 ns
+     - 1193.10 / 1195.15 ns
+   * - dftspc_1 setup of D rising at the table, and 10 % short
+     - 2.23 ns takes 1, 2.01 ns misses after the short rest
+     - 112.16 ns takes 1, 100.94 ns misses after the short rest
+   * - dftspc_1 hold of D falling at the table, and 10 % short
+     - -297.89 ns keeps 1, -327.68 ns does not
+     - -573.24 ns keeps 1, -630.56 ns does not
+   * - dftspc_1 CLK high at the table, and 10 % short
+     - 275.61 ns takes both, 248.05 ns misses 0
+     - 755.29 ns takes both, 679.76 ns misses 1
 
 The Verilog specify blocks are written from lib/ss_0p50/detenta.lib, each
 number being the middle entry of its table, and a test repeats the transform

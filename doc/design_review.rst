@@ -64,11 +64,12 @@ First review
        ran it at ff_0p50, sf_0p50 (the kit's fs section, fast pMOS) and
        fs_0p50 (TSPC flip-flop, section Sizing). The plain TSPC of
        studies/held_time loses Q in 4.1 us at sf_0p50 and 4.7 us at ff_0p50,
-       and dftspc_1 without x's low keeper in 16.8 us at sf_0p50. A cut inner
-       node (the fault cut_tspc_node) fails lvs. Samples that fail the row
-       stand on the pending list (``detenta:spec:dynamic_hold``,
-       ``release:corners:dynamic_hold:sf_0p50``), and the corners run as a
-       make target is not built (``release:make_corners``).
+       and dftspc_1 without x's low keeper in 14.9 us at sf_0p50. dftspc_1
+       keeps both values in all 30 samples at each of the five corners. A
+       cut inner node (the fault cut_tspc_node) fails lvs. The minimum-supply
+       row misses 0.40 V by one search step in one sample at ss
+       (``detenta:spec:min_supply_dftspc_1``), and the corners run as a make
+       target is not built (``release:make_corners``).
    * - R4
      - The CI budget does not close on 2 cores. The figures of the plan gave
        128 minutes there, and each ngspice process spends about 6 s loading

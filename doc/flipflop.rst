@@ -154,7 +154,8 @@ at 0.50 V. The plain TSPC (studies/held_time/plain_tspc.spice, the nine
 transistors and the output inverter without keepers) ran as a schematic
 without mismatch, from ``studies/held_time/hand_check.py --plain``. dftspc_1
 ran on its extracted netlist with 30 mismatch samples, from ``signoff sim
-signoff/corners.toml dynamic_hold --corner C --samples 30`` on 2026-12-21.
+signoff/corners.toml dynamic_hold --corner C --samples 30`` on 2026-12-21,
+with Mn2 and Mn3 at 0.63 um.
 
 .. list-table::
    :header-rows: 1
@@ -165,29 +166,32 @@ signoff/corners.toml dynamic_hold --corner C --samples 30`` on 2026-12-21.
      - dftspc_1, 30 samples
    * - tt_0p50
      - 30.52 us
-     - 30.52 us in all 30 (CI run)
+     - 30.52 us in all 30 (CI run, see Results)
    * - ss_0p50
      - 30.52 us
-     - 30.52 us in 27, 0 in three (CI run, see Results)
+     - 30.52 us in all 30 (CI run, see Results)
    * - ff_0p50
      - 4.7 us after a 1, 12.4 us after a 0
-     - 30.52 us in all 30, Q at least 0.94 of the supply on its side
+     - 30.52 us in all 30, Q at least 0.941 of the supply on its side
    * - sf_0p50 (kit fs, fast pMOS)
      - 6.8 us after a 1, 4.1 us after a 0
-     - 30.52 us in 23, 0 in seven
+     - 30.52 us in all 30, Q at least 0.909 of the supply on its side
    * - fs_0p50 (kit sf, fast nMOS)
      - 30.52 us
-     - 30.52 us in all 30, Q at least 0.94 of the supply on its side
+     - 30.52 us in all 30, Q at least 0.937 of the supply on its side
 
-A held time of 0 is a capture that failed at the edge, not a value lost
-later. At sf_0p50 the nMOS stack of Mn2 and Mn3 sinks only 1.2 nA from y
-(18 nA at tt), so y takes about 1.5 us to fall, and D rising 200 ns after
-the edge discharges x through Mn1 and Mns before Mns has opened. Without
-mismatch the cell captures with D moving 50 ns after the edge, and in a
-16-sample run of our own at the kit's fs section, the two samples that failed
-with D moving at 200 ns captured and held with D moving at 2 us. The hold
-time of dftspc_1 therefore spreads widely under mismatch where the nMOS are
-slow. Wider Mn2 and Mn3 would speed y up, and they are the next step.
+The first drawing had Mn2 and Mn3 at 0.42 um, and at sf_0p50 it kept
+30.52 us in 23 samples, while seven lost the capture of a 0 at the edge (a
+held time of 0). The nMOS stack of Mn2 and Mn3 sank only 1.2 nA from y there
+(18 nA at tt), so y took about 1.5 us to fall, and D rising 200 ns after the
+edge discharged x through Mn1 and Mns before Mns had opened. Without mismatch
+the cell captured with D moving 50 ns after the edge, and in a 16-sample run
+of our own at the kit's fs section, the two samples that failed with D moving
+at 200 ns captured and held with D moving at 2 us. The hold time of dftspc_1
+therefore spreads widely under mismatch where the nMOS are slow. In a
+30-sample run of our own at ss, widening Mn2 and Mn3 to 0.63 um took the
+failures from two to none, and with that width all 30 samples keep both
+values at every corner above.
 
 Hand check of the held time
 ---------------------------
@@ -211,19 +215,19 @@ that level over the current. On 2026-12-21:
      - By hand
      - Bench
    * - sf_0p50 (kit fs)
-     - 5.25 fF
+     - 5.46 fF
      - 230 pA
-     - 0.416 V
-     - 9.75 us
-     - 16.78 us
+     - 0.389 V
+     - 9.49 us
+     - 14.93 us
    * - ff_0p50
-     - 5.14 fF
+     - 5.31 fF
      - 116 pA
-     - 0.276 V
-     - 12.54 us
-     - 22.03 us
+     - 0.269 V
+     - 12.62 us
+     - 21.23 us
 
-The bench holds 1.7 to 1.8 times as long as the hand figure. The hand figure
+The bench holds 1.6 to 1.7 times as long as the hand figure. The hand figure
 stops when x reaches the DC trip level, while y still has to be discharged
 through Mn2, whose gate is only just above that level, before Q falls. Both
 are well short of 30.52 us, so x needs its keeper.
@@ -232,8 +236,8 @@ Results
 =======
 
 The sign-off runs both rows on the extracted netlist at tt_0p50 and ss_0p50
-with 30 samples each. The figures are from ``signoff sim signoff/detenta.toml
-dynamic_hold`` and ``min_supply`` on 2026-12-21.
+with 30 samples each. The figures are from ``signoff run
+signoff/detenta.toml`` on 2026-12-21, with Mn2 and Mn3 at 0.63 um.
 
 .. list-table::
    :header-rows: 1
@@ -245,19 +249,21 @@ dynamic_hold`` and ``min_supply`` on 2026-12-21.
    * - dynamic_hold
      - at least 30.52 us
      - 30.52 us in all 30
-     - 30.52 us in 27, 0 in three
+     - 30.52 us in all 30
    * - min_supply_dftspc_1
      - at most 0.40 V
-     - 0.269 to 0.313 V
-     - 0.363 to 0.456 V, 15 above 0.40 V
+     - 0.263 to 0.306 V
+     - 0.356 to 0.406 V, one above 0.40 V
    * - min_supply_dftspc_1_stretch
      - at most 0.30 V
-     - 9 above 0.30 V
+     - one above 0.30 V
      - all above 0.30 V
 
-Both rows stay on the pending list. The three dynamic_hold samples at ss fail
-as the seven at sf_0p50 do, with a capture lost at the edge. The failing
-min_supply samples were not examined further.
+With Mn2 and Mn3 at 0.42 um, the same run lost the capture of a 0 in three
+samples of dynamic_hold at ss, and 15 samples of min_supply_dftspc_1 at ss
+lay above 0.40 V, up to 0.456 V (with D moving e-fold later for every 60 mV
+then). The one sample above 0.40 V is a single search step over, and it
+stays on the pending list. It was not examined further.
 
 The Liberty figures of dftspc_1 are in the document Characterisation. Its
 area is 24.40 um², 1.22 times the kit's sky130_fd_sc_hd__dfxtp_1 (20.02 um²),

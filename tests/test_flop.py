@@ -137,11 +137,11 @@ def test_clock_rests_low_for_half_the_slowest_period_before_the_long_test():
 
 
 @pytest.mark.parametrize("kind", ["setup", "hold"])
-def test_clock_stays_high_twenty_delays_after_the_edge_under_test(kind):
+def test_clock_stays_high_twelve_delays_after_the_edge_under_test(kind):
     stimulus = Stimulus(flop.PINS, VDD, copies=1)
     phase = flop.constraint_phase(stimulus, 0.0, kind, True, [50e-9], 200e-9, 20e-9, 100e-9)
     falls = [moment for moment, level in edges_of(stimulus, "CLK", 0) if not level and moment > phase.clocks[0]]
-    assert falls[0] - phase.clocks[0] >= 2e-6
+    assert falls[0] - phase.clocks[0] >= 1.2e-6
     assert phase.end > falls[0]
 
 

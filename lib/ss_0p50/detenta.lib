@@ -221,7 +221,7 @@ library ("detenta_ss_0p50") {
         }
         fall_constraint ("dftspc_1_constraint") {
           values ( \
-            "-471.77, -508.39, -1038.1", \
+            "-474.73, -508.39, -1038.1", \
             "-538.79, -573.24, -1102.6", \
             "-1144.9, -1178.3, -1689.2" \
           ) ;

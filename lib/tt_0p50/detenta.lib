@@ -221,9 +221,9 @@ library ("detenta_tt_0p50") {
         }
         fall_constraint ("dftspc_1_constraint") {
           values ( \
-            "-193.44, -235.41, -665.91", \
-            "-255.44, -296.41, -725.65", \
-            "-786.14, -813.23, -1120.9" \
+            "-194.67, -236.58, -665.91", \
+            "-257.31, -297.89, -725.65", \
+            "-790.25, -813.23, -1120.9" \
           ) ;
         }
       }

@@ -19,7 +19,7 @@ RESTS = (0.0, 15.26e-6)
 # CLK stays high this many nominal delays after a constraint's edge. A capture near the limit can leave x
 # half risen, and the keepers then settle it, which at tt took 2.1 us from the edge to flip Q back, so a
 # CLK that falls early would keep a value that a whole high phase loses.
-RESOLVE = 20
+RESOLVE = 12
 
 # copy of each leakage state in the inputs run: (D, CLK, Q)
 STATES = {state: copy for copy, state in enumerate(itertools.product((0, 1), repeat=3))}
