@@ -51,7 +51,7 @@ libs: extract
 		$(call characterise,$$corner) || exit 1; \
 	done
 
-# one point of each of pgen_1's and dlp_1's tables against plain transients, both corners before failing
+# one point of each table kind of pgen_1, dlp_1 and dftspc_1 against plain transients, both corners before failing
 crosscheck: libs
 	status=0; for corner in $(CORNERS); do \
 		$(DETENTA) crosscheck --corner $$corner || status=1; \

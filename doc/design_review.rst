@@ -68,8 +68,9 @@ First review
        keeps both values in all 30 samples at each of the five corners. A
        cut inner node (the fault cut_tspc_node) fails lvs. The minimum-supply
        row misses 0.40 V by one search step in one sample at ss
-       (``detenta:spec:min_supply_dftspc_1``), and the corners run as a make
-       target is not built (``release:make_corners``).
+       (``detenta:spec:min_supply_dftspc_1``) and in 25 of 30 samples at
+       sf_0p50 (``release:corners:min_supply_dftspc_1:sf_0p50``), and the
+       corners run as a make target is not built (``release:make_corners``).
    * - R4
      - The CI budget does not close on 2 cores. The figures of the plan gave
        128 minutes there, and each ngspice process spends about 6 s loading

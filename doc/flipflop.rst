@@ -193,6 +193,13 @@ therefore spreads widely under mismatch where the nMOS are slow. In a
 failures from two to none, and with that width all 30 samples keep both
 values at every corner above.
 
+The minimum-supply row was run at the two fast corners in the same way
+(``signoff sim signoff/corners.toml min_supply``). At ff_0p50 dftspc_1
+works down to 0.200 to 0.225 V, and at sf_0p50 it needs 0.388 to 0.456 V,
+with 25 of 30 samples above 0.40 V. That stands on the pending list. The
+failing samples were not examined, and the slow nMOS stack of y is the first
+suspect.
+
 Hand check of the held time
 ---------------------------
 

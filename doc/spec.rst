@@ -246,9 +246,9 @@ Results
 
 Each sampled row's worst figure per corner, from ``signoff run
 signoff/detenta.toml`` on 2026-12-21 (30 samples per corner, extracted
-netlists, pgen_1 with three stage pairs). The document Pulsed register gives
-the range of every row and the reason for each miss, and each miss stands on
-signoff/pending.
+netlists, pgen_1 with three stage pairs). The documents Pulsed register and
+TSPC flip-flop give the range of every row and the reason for each miss, and
+each miss stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -274,8 +274,19 @@ signoff/pending.
      - at most 0.30 V
      - 0.375 V (sample 21), missed
      - 0.469 V (sample 14), missed
-   * - dynamic_hold, min_supply_dftspc_1, min_supply_dfsp_1 and their
-       stretch rows
+   * - dynamic_hold
+     - at least 30.52 us
+     - 30.52 us in every sample, met
+     - 30.52 us in every sample, met
+   * - min_supply_dftspc_1
+     - at most 0.40 V
+     - 0.306 V, met
+     - 0.406 V (sample 17), missed
+   * - min_supply_dftspc_1_stretch
+     - at most 0.30 V
+     - 0.306 V, missed
+     - 0.406 V (sample 17), missed
+   * - min_supply_dfsp_1 and its stretch row
      -
      - not built
      - not built
@@ -284,11 +295,11 @@ CI run time
 ===========
 
 .ci/run makes the venv and runs ``make test``. The stages below were timed
-on 2026-12-21 as ``make STAGE`` under ``taskset -c 0,1`` in a clean clone
-with an empty HOME, while a second clean clone ran .ci/run on the other six
-cores. That run took 1350 s from start to end. The budget is 60 minutes on
-2 cores, and a change that would take the sum past 45 minutes must be made
-cheaper before it lands.
+on 2026-12-21, at commit b32019f, as ``make STAGE`` under ``taskset -c 0,1``
+in a clean clone with an empty HOME, while a second clean clone ran .ci/run
+on the other six cores. That run took 1370 s from start to end. The budget
+is 60 minutes on 2 cores, and a change that would take the sum past 45
+minutes must be made cheaper before it lands.
 
 .. list-table::
    :header-rows: 1
@@ -297,26 +308,29 @@ cheaper before it lands.
    * - Stage
      - 2 cores
    * - setup (venv and package)
-     - 94 s
+     - 65 s
    * - pytest
-     - 151 s
+     - 132 s
    * - check (views and the template check)
      - 8 s
    * - mc-check (300-trial Monte-Carlo)
-     - 128 s
+     - 143 s
    * - crosscheck (extraction, ``make libs`` at both corners and
        ``detenta crosscheck``)
-     - 334 s
+     - 718 s
    * - signoff (whole run, planted faults included)
-     - 1175 s
+     - 1308 s
    * - Sum
-     - 31.5 min
+     - 39.6 min
 
-Within the crosscheck stage, the characteriser took 99 s at tt_0p50 and
-123 s at ss_0p50, and ``detenta crosscheck`` 42 s and 44 s. Within the
-sign-off, the spec rows took 668 s (pulse_write, race_through and
-min_supply, 30 samples at each of two corners) and the planted faults 500 s,
-nearly all of it short_chain, which runs pulse_write again on a patched copy
-with one worker. Liberty, logic and arcs took 74 s together. The sign-off runs
-some checks side by side, so these add up to more than the stage.
+Within the crosscheck stage, the characteriser took 330 s at tt_0p50 and
+276 s at ss_0p50, and ``detenta crosscheck`` 43 s and 50 s. dftspc_1 takes
+most of the characterisation, because each of its constraints and widths is
+the worse of two CLK rests and keeps CLK high for 12 delays after the edge
+(Characterisation, section Method). Within the sign-off, the spec rows took
+772 s (pulse_write, race_through, dynamic_hold and min_supply, 30 samples at
+each of two corners) and the planted faults 530 s, nearly all of it
+short_chain, which runs pulse_write again on a patched copy with one worker.
+Liberty, logic and arcs took 98 s together. The sign-off runs some checks
+side by side, so these add up to more than the stage.
 
