@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 from detenta.characterise import result, search
 from detenta.characterise.bench import BenchError, Pins
-from detenta.characterise.measure import charge, energy, internal_energy, leakage_run, output_edge, settled_run
+from detenta.characterise.measure import arc_samples, charge, energy, leakage_run, settled_run
 from detenta.characterise.plan import FIRST_SETTLE, LOAD_LEAST, QUICK_SLEW, Timeline, at_slew
 
 DATA, CLOCK, OUTPUT = "D", "CLK", "Q"
@@ -150,14 +150,7 @@ def delays(bench, plan, index: int) -> dict:
         if what == "quiet":
             quiet[pin][direction].append(energy(waves, 0, edge.start, edge.end))
             continue
-        rising = direction == "rise"
-        samples = {"delay": [], "transition": [], "energy": []}
-        for copy in loaded:
-            delay, transition = output_edge(waves, OUTPUT, copy, edge, rising)
-            joules = internal_energy(energy(waves, copy, edge.start, edge.end), plan.loads[copy], waves.vdd, rising)
-            samples["delay"].append(delay)
-            samples["transition"].append(transition)
-            samples["energy"].append(joules)
+        samples = arc_samples(waves, OUTPUT, loaded, edge, direction == "rise", plan.loads)
         arcs.setdefault(pin, {}).setdefault(direction, {})[state[0]] = samples
     return {"arcs": arcs, "quiet": {pin: {direction: max(values) for direction, values in edges_of.items()}
                                     for pin, edges_of in quiet.items()}}

@@ -132,3 +132,15 @@ def leakage_run(bench, build, settle: float, copies, rests=None, dwell: float = 
             return waves, extra, {copy: last for copy, (last, _) in currents.items()}
         dwell *= 2
     raise BenchError(f"the supply current had not settled after a dwell of {dwell / 2:.4g} s")
+
+
+def arc_samples(waves, output: str, copies, edge, rising: bool, loads) -> dict:
+    """Delay, transition and internal energy of one output edge on each loaded copy."""
+    samples = {"delay": [], "transition": [], "energy": []}
+    for copy in copies:
+        delay, transition = output_edge(waves, output, copy, edge, rising)
+        samples["delay"].append(delay)
+        samples["transition"].append(transition)
+        samples["energy"].append(internal_energy(energy(waves, copy, edge.start, edge.end), loads[copy], waves.vdd,
+                                                 rising))
+    return samples
