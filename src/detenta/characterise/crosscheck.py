@@ -461,7 +461,7 @@ def flop_run(corner, netlist, arc: Arc) -> Run:
 
 
 def rest_text(rest: float) -> str:
-    return f"after CLK low for {rest * 1e6:g} us" if rest else "after CLK low for the settling time"
+    return f"after CLK low for {flop.rest_text(rest)}"
 
 
 def moment_text(kind: str, value: float) -> str:

@@ -304,7 +304,7 @@ def _direction(rising: bool) -> str:
     return "rise" if rising else "fall"
 
 
-def _text(rest: float) -> str:
+def rest_text(rest: float) -> str:
     return f"{rest * 1e6:g} us" if rest else "the settling time"
 
 
@@ -325,7 +325,7 @@ def constraints(bench, plan, data_index: int, clock_index: int, nominal: dict) -
             found = search.Search(-reach, reach, bench.copies,
                                   name=f"{kind} of D {'rising' if rising else 'falling'} at D slew "
                                        f"{data_slew * 1e9:g} ns, CLK slew {clock_slew * 1e9:g} ns, "
-                                       f"CLK low {_text(rest)}")
+                                       f"CLK low {rest_text(rest)}")
             searches.append(found)
             plans[id(found)] = (kind, rising, delay)
 
@@ -349,7 +349,7 @@ def pulse_width(bench, plan, nominal: dict, slew: float, high: bool) -> float:
             delay = nominal[_direction(rising)]
             found = search.Search(slew, 4 * delay + slew, bench.copies, least=slew,
                                   name=f"CLK {'high' if high else 'low'} time taking {int(rising)} "
-                                       f"after {_text(rest)}")
+                                       f"after {rest_text(rest)}")
             searches.append(found)
             directions[id(found)] = rising
 
