@@ -145,6 +145,21 @@ of ``signoff extract``) while the
 copy drives it. The first transient holds CLK high for 99 us, so the deck
 also runs at 0.40 V and ss, where the pulse lasts 32.5 us.
 
+own_pulse
+---------
+
+The pulse write row asks pgen_1's own pulse to write both values into all
+eight latches in every sample, and pulse_write judges that on its 30 samples
+only. own_pulse judges the same clause on more samples, and costs about a
+tenth of a pulse_write run. pgen_1 drives eight dlp_1 from the slowest clock,
+a 30.52 us period with 100 ns edges. Rising edges at 2, 32.52 and 63.04 us
+capture 0, 1 and 0. D moves a quarter period before each capturing edge, so
+it is steady from 7.63 us before the edge until 22.89 us after it. Every
+latch is read just before the next rising edge. The figure missed counts the
+reads, of 24, that do not hold the captured value within 10 % of a rail. The
+row own_pulse_write asks for none in 100 samples at ss_0p50, where the write
+margin is least. That is as many as CI's time allows.
+
 race_through
 ------------
 
@@ -173,15 +188,16 @@ because every delay grows about that fast.
 Tests
 -----
 
-tests/test_benches.py runs the decks of pulse_write, race_through and
-min_supply on behavioural stand-ins for pgen_1 and dlp_1
+tests/test_benches.py runs the decks of pulse_write, own_pulse, race_through
+and min_supply on behavioural stand-ins for pgen_1 and dlp_1
 (tests/cases/benches/standins.spice), whose pulse, shortest writing pulse
 and lowest working supply are set by parameters. The tests take a ratio just
-inside and just past each limit of pulse_write, a pulse that writes only one
-value, a supply just above and just below 0.40 V and 0.30 V, and a slow
-latch in the first and in the last place. tests/test_count_toggles.py holds
-the toggle count against made-up waveforms with known counts, and against
-missing and garbled files, which must fail.
+inside and just past each limit of pulse_write, a pulse 5 % either side of
+the stand-in latch's write time for own_pulse, a pulse that writes only one
+value, a pulse that never comes, a supply just above and just below 0.40 V
+and 0.30 V, and a slow latch in the first and in the last place.
+tests/test_count_toggles.py holds the toggle count against made-up waveforms
+with known counts, and against missing and garbled files, which must fail.
 
 Results
 =======

@@ -130,9 +130,10 @@ below serve only as a cross-check.
 Registers and block
 ===================
 
-Each sampled row runs 30 mismatch samples at every corner it names. In CI the
-rows are judged at tt_0p50 and ss_0p50, and ``make corners`` repeats them at the
-other five corners. Each target below includes the rule that its bench must
+Each sampled row runs 30 mismatch samples at every corner it names, except
+own_pulse_write, which runs 100 at ss_0p50. In CI the rows are judged at
+tt_0p50 and ss_0p50, and ``make corners`` repeats them at the other five
+corners. Each target below includes the rule that its bench must
 keep.
 
 .. list-table::
@@ -153,7 +154,8 @@ keep.
        from a source of variable width, and both widths are measured at the
        same level. The pulse of pgen_1 itself must also write both values into
        all eight latches.
-     - pulse_write
+     - pulse_write, and own_pulse_write for the pulse of pgen_1 itself on
+       100 samples at ss_0p50
    * - Race-through
      - pgen_1 driving dlp_1, with an inverter from Q back to D, gives one
        toggle per rising CLK edge, with no missed and no extra toggle. The

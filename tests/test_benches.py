@@ -220,3 +220,38 @@ def test_the_copy_is_pgen_1s_pulse_gate_and_output_stage():
                 for name, device in cell.items() if name in copy}
     assert set(copy) == {"XMgp1", "XMgp2", "XMgn1", "XMgn2", "XMop", "XMon"}
     assert copy == expected
+
+
+# own_pulse
+
+def test_the_own_pulse_writes_every_latch(tmp_path):
+    figures = run_bench("own_pulse", tmp_path)
+    assert figures["missed"] == 0
+    assert figures["pulse_width"] == pytest.approx(2e-6 * 0.693, rel=0.05)
+
+
+@pytest.mark.parametrize("ratio", [0.95, 1.05])
+def test_the_own_pulse_on_either_side_of_the_write_time(tmp_path, ratio):
+    """The stand-in latch writes when GATE stays high for latch_rc*ln(2), here 1u*ln(2)."""
+    figures = run_bench("own_pulse", tmp_path, pgen_rc=f"{ratio}u")
+    assert (figures["missed"] == 0) == (ratio > 1)
+
+
+@pytest.mark.parametrize("latch_rc, factor", [("1u", 2), ("2u", 0.5)])
+def test_the_own_pulse_must_write_both_values(tmp_path, latch_rc, factor):
+    """pgen_1's pulse writes a 1 and not a 0 into every latch, or the other way round."""
+    figures = run_bench("own_pulse", tmp_path, pgen_rc="1.4u", latch_rc=latch_rc, zero_factor=factor)
+    assert figures["missed"] >= 8
+
+
+@pytest.mark.parametrize("slow_latch", [0, 7])
+def test_one_slow_latch_is_a_miss(tmp_path, slow_latch):
+    figures = run_bench("own_pulse", tmp_path, slow_latch=slow_latch, slow_rc="2.5u")
+    assert figures["missed"] >= 1
+
+
+def test_no_pulse_is_a_miss_of_every_latch_and_no_width(tmp_path):
+    run_bench("own_pulse", tmp_path, pgen_rc="1p")
+    log = (tmp_path / "run.log").read_text()
+    assert int(re.search(r"^missed = (\d+)$", log, re.MULTILINE).group(1)) >= 8
+    assert re.search(r"^pulse_width =\s*$", log, re.MULTILINE)
