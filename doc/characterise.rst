@@ -102,11 +102,10 @@ one after 15.26 us, half the slowest clock period.
 Results
 =======
 
-The figures below are from ``make libs`` on 2026-12-21 (dftspc_1 from the
-last run of that day, after the hold change described under Checks). Delays, transitions
-and energies are at the middle entry of each table (200 ns input transition,
-4.8 fF load at ss_0p50 and 4.85 fF at tt_0p50), and setup and hold at
-200 ns on both pins.
+The figures below are from ``make libs`` on 2026-12-22, with pgen_1 drawn
+with four stage pairs. Delays, transitions and energies are at the middle
+entry of each table (200 ns input transition, 4.95 fF load at both corners),
+and setup and hold at 200 ns on both pins.
 
 .. list-table::
    :header-rows: 1
@@ -116,11 +115,11 @@ and energies are at the middle entry of each table (200 ns input transition,
      - tt_0p50
      - ss_0p50
    * - dlp_1 GATE to Q, rise / fall
-     - 273 / 355 ns
-     - 1198 / 1077 ns
+     - 274 / 356 ns
+     - 1203 / 1083 ns
    * - dlp_1 D to Q, rise / fall
-     - 300 / 311 ns
-     - 1312 / 807 ns
+     - 301 / 311 ns
+     - 1317 / 814 ns
    * - dlp_1 setup, D rise / fall
      - 288 / 170 ns
      - 1018 / 376 ns
@@ -129,7 +128,7 @@ and energies are at the middle entry of each table (200 ns input transition,
      - -963 / -344 ns
    * - dlp_1 minimum GATE high
      - 265 ns
-     - 929 ns
+     - 930 ns
    * - dlp_1 capacitance, D / GATE
      - 1.78 / 3.58 fF
      - 1.70 / 3.46 fF
@@ -140,32 +139,32 @@ and energies are at the middle entry of each table (200 ns input transition,
      - 1.5 / 1.5 fJ
      - 1.5 / 1.5 fJ
    * - pgen_1 CLK to PCLK, pulse start / end
-     - 235 / 1172 ns
-     - 781 / 4755 ns
+     - 235 / 1473 ns
+     - 781 / 6060 ns
    * - pgen_1 minimum CLK high / low
-     - 989 / 454 ns
-     - 4217 / 1744 ns
+     - 1261 / 581 ns
+     - 5393 / 2256 ns
    * - pgen_1 capacitance, CLK
-     - 5.91 fF
-     - 5.81 fF
+     - 6.15 fF
+     - 6.07 fF
    * - pgen_1 leakage, mean of two states
-     - 26.8 pW
-     - 3.6 pW
+     - 29.4 pW
+     - 3.9 pW
    * - pgen_1 energy, pulse start / end
-     - 3.8 / 3.5 fJ
-     - 3.7 / 3.6 fJ
+     - 4.5 / 4.1 fJ
+     - 4.2 / 4.3 fJ
    * - dftspc_1 CLK to Q, rise / fall
-     - 253 / 343 ns
-     - 1004 / 1193 ns
+     - 253 / 344 ns
+     - 1007 / 1200 ns
    * - dftspc_1 setup, D rise / fall
      - 2 / 330 ns
-     - 112 / 614 ns
+     - 112 / 615 ns
    * - dftspc_1 hold, D rise / fall
      - 6 / -298 ns
      - -29 / -573 ns
    * - dftspc_1 minimum CLK high / low
      - 276 / 309 ns
-     - 755 / 587 ns
+     - 756 / 587 ns
    * - dftspc_1 capacitance, D / CLK
      - 1.82 / 4.55 fF
      - 1.78 / 4.51 fF
@@ -214,8 +213,8 @@ write one of them), and it holds pgen_1's energy per pulse within 10 % of the
 energy drawn from VPWR in a plain transient. dftspc_1 gets the same checks of
 its CLK to Q, its setup of D rising, its hold of D falling and its CLK high
 width, each run after both rests, where 10 % short must miss after at least
-one of them. In the runs of 2026-12-21 every delay and transition agreed
-within 0.9 %:
+one of them. In the runs of 2026-12-22 every delay and transition agreed
+within 0.7 %:
 
 .. list-table::
    :header-rows: 1
@@ -225,41 +224,41 @@ within 0.9 %:
      - tt_0p50
      - ss_0p50
    * - pgen_1 pulse start
-     - 234.85 / 234.86 ns
-     - 781.30 / 781.66 ns
+     - 234.80 / 234.81 ns
+     - 781.48 / 781.89 ns
    * - pgen_1 pulse end
-     - 1172.00 / 1171.89 ns
-     - 4755.00 / 4755.28 ns
+     - 1473.10 / 1473.01 ns
+     - 6060.20 / 6060.12 ns
    * - dlp_1 D to Q, rise
-     - 300.09 / 300.16 ns
-     - 1311.80 / 1312.61 ns
+     - 300.88 / 300.96 ns
+     - 1316.70 / 1317.60 ns
    * - dlp_1 D to Q, fall
-     - 310.63 / 310.59 ns
-     - 807.24 / 806.84 ns
+     - 311.44 / 311.41 ns
+     - 813.56 / 813.18 ns
    * - dlp_1 setup at the table, and 10 % short
      - stores 1, keeps 0
      - stores 1, keeps 0
    * - dlp_1 GATE width at the table, and 10 % short
      - 265.06 ns writes both, 238.55 ns does not write 1
-     - 929.42 ns writes both, 836.48 ns does not write 1
+     - 929.53 ns writes both, 836.58 ns does not write 1
    * - pgen_1 energy per pulse
-     - 7.312 / 7.308 fJ
-     - 7.236 / 7.239 fJ
+     - 8.628 / 8.624 fJ
+     - 8.527 / 8.529 fJ
    * - dftspc_1 CLK to Q, rise
-     - 252.52 / 252.48 ns
-     - 1004.30 / 1004.37 ns
+     - 253.19 / 253.17 ns
+     - 1007.40 / 1007.52 ns
    * - dftspc_1 CLK to Q, fall
-     - 343.23 / 343.21 ns
-     - 1193.10 / 1195.15 ns
+     - 343.85 / 343.86 ns
+     - 1199.50 / 1201.07 ns
    * - dftspc_1 setup of D rising at the table, and 10 % short
      - 2.23 ns takes 1, 2.01 ns misses after the short rest
-     - 112.16 ns takes 1, 100.94 ns misses after the short rest
+     - 112.15 ns takes 1, 100.94 ns misses after the short rest
    * - dftspc_1 hold of D falling at the table, and 10 % short
      - -297.89 ns keeps 1, -327.68 ns does not
-     - -573.24 ns keeps 1, -630.56 ns does not
+     - -573.18 ns keeps 1, -630.50 ns does not
    * - dftspc_1 CLK high at the table, and 10 % short
      - 275.61 ns takes both, 248.05 ns misses 0
-     - 755.29 ns takes both, 679.76 ns misses 1
+     - 755.57 ns takes both, 680.01 ns misses 1
 
 The Verilog specify blocks are written from lib/ss_0p50/detenta.lib, each
 number being the middle entry of its table, and a test repeats the transform

@@ -140,7 +140,7 @@ First review
        The row misses at both corners from mismatch spread
        (``detenta:spec:pulse_write``), so the sign-off cannot count the fault
        as caught (``detenta:faults:short_chain``). With one pair less the
-       row falls to 1.19 at tt and 0.97 at ss.
+       row falls to 1.16 at ss and stays at 1.47 at tt.
    * - R10
      - For two equal inverters, exchanging H with L (and H' with L') in
        Eq. (26) leaves the yield unchanged, so a test on a symmetric case
@@ -301,7 +301,8 @@ the part must keep and the pending key that holds it.
      - Built. The copy in the pulse_write deck is pgen_1's pulse gate and
        output stage, and it drives the same eight latches as pgen_1, whose
        own pulse must write both values into all eight. Both widths are
-       measured at half supply on the GATE net.
+       measured at half supply on the GATE net. own_pulse_write judges the
+       own pulse on 100 samples at ss_0p50.
    * - 4
      - The retention VDD of a trial is the worse of its two values. In a
        balanced latch, mismatch that hurts one value helps the other, so the
@@ -586,3 +587,9 @@ review.
        accuracy goes).
      - ``tests/test_vtc.py`` at 0.20 V and at 0.3 V, and the steps of
        ``make study``.
+   * - pgen_1's pulse and each latch's write time spread independently under
+       mismatch, so a group outside the 30 samples left one dlp_1 unwritten
+       at ss_0p50.
+     - high
+     - A fourth stage pair.
+     - own_pulse_write, 100 samples at ss_0p50.

@@ -244,7 +244,7 @@ Results
 
 The sign-off runs both rows on the extracted netlist at tt_0p50 and ss_0p50
 with 30 samples each. The figures are from ``signoff run
-signoff/detenta.toml`` on 2026-12-21, with Mn2 and Mn3 at 0.63 um.
+signoff/detenta.toml`` on 2026-12-22, with Mn2 and Mn3 at 0.63 um.
 
 .. list-table::
    :header-rows: 1
@@ -259,18 +259,20 @@ signoff/detenta.toml`` on 2026-12-21, with Mn2 and Mn3 at 0.63 um.
      - 30.52 us in all 30
    * - min_supply_dftspc_1
      - at most 0.40 V
-     - 0.263 to 0.306 V
-     - 0.356 to 0.406 V, one above 0.40 V
+     - 0.269 to 0.306 V
+     - 0.356 to 0.400 V
    * - min_supply_dftspc_1_stretch
      - at most 0.30 V
      - one above 0.30 V
      - all above 0.30 V
 
-With Mn2 and Mn3 at 0.42 um, the same run lost the capture of a 0 in three
-samples of dynamic_hold at ss, and 15 samples of min_supply_dftspc_1 at ss
-lay above 0.40 V, up to 0.456 V (with D moving e-fold later for every 60 mV
-then). The one sample above 0.40 V is a single search step over, and it
-stays on the pending list. It was not examined further.
+With Mn2 and Mn3 at 0.42 um, dynamic_hold lost the capture of a 0 in three
+samples at ss, and 15 samples of min_supply_dftspc_1 at ss lay above 0.40 V,
+up to 0.456 V (with D moving e-fold later for every 60 mV then). The
+min_supply deck draws pgen_1's mismatch before the flip-flop's, so the
+flip-flop's 30 samples change whenever pgen_1 changes. One sample of an
+earlier draw reached 0.406 V at ss, a single search step over 0.40 V. It was
+not examined, and it stays on the pending list.
 
 The Liberty figures of dftspc_1 are in the document Characterisation. Its
 area is 24.40 um², 1.22 times the kit's sky130_fd_sc_hd__dfxtp_1 (20.02 um²),

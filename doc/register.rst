@@ -47,18 +47,33 @@ the same 2.52 um of gate as the latch's storage node. The opposite edges,
 which only return the chain to rest after CLK falls, go through single
 devices, so the chain returns to rest faster than it delays. With the
 30.52 us clock it is back at rest before the next rising edge down to
-0.35 V at tt (min_supply, section Results).
+0.36 V at tt (min_supply, section Results).
+
+The chain has four pairs. Mismatch spreads pgen_1's pulse and each latch's
+write time independently, so the pulse must cover the slowest of eight
+latches in the low tail of their ratio. At ss_0p50 the four-pair pulse has a
+median of 5.96 us and a sigma of its natural log of 0.172 (100 samples of
+pulse_write), and the shortest writing pulse of eight latches a median of
+1.82 us and a sigma of 0.173 (300 samples). Taken as independent normal
+logs, a pulse shorter than the writing pulse lies 4.9 sigma out, against 3.3
+with three pairs. The latches' slow tail is heavier than such a fit. In
+3,000 groups of own_pulse at ss with three pairs, three sets of eight were
+left unwritten, and on the same draws a variable pulse needed 3.86 to
+4.14 us to write them, where the fit expects about 7 sets in a million. The
+four-pair pulse falls below 4.14 us in about 2 % of samples by its own fit. In 300 samples at each
+corner of the Specification's corner table no four-pair pulse left a latch
+unwritten (section Results).
 
 Removing a pair never flips the pulse's polarity. A chain one pair shorter
-than pgen_1's leaves margins below 1.2 at both corners (planted fault
-short_chain, section Results).
+than pgen_1's leaves margins below 1.2 at ss (planted fault short_chain,
+section Results).
 
 The output stage is sized for eight GATE loads and their wiring: a pMOS of
 4.2 um and an nMOS of 1.68 um, drawn as four fingers.
 
 The Verilog model (cells/pgen_1/pgen_1.v) raises PCLK on each rising CLK and
 drops it WIDTH ns later or when CLK falls, whichever comes first. WIDTH is
-the pulse of the extracted cell at ss_0p50 without mismatch, 3.96 us
+the pulse of the extracted cell at ss_0p50 without mismatch, 5.29 us
 (section Results).
 
 Should the latches lose their GATE inverter?
@@ -139,11 +154,14 @@ The figure margin is pgen_1's width over the shortest writing pulse. It is 0
 when pgen_1's own pulse fails to write both values into all eight latches,
 or when the copy does not write even at 1.25 times that width. The search
 resolution is 0.74 % of pgen_1's width, so the printed margin lies at most
-2 % below the true one at the upper limit of 2.5. The copy is a schematic
-without wiring, and the GATE net lacks PCLK's 1.14 fF of wiring (the netlist
+2 % below the true one at the upper limit of 2.5. When every trial writes,
+the search ends at its floor and the printed margin is a lower bound. In
+the run of section Results the least margin printed from the floor is 3.43,
+well past the upper limit. The copy is a schematic
+without wiring, and the GATE net lacks PCLK's 1.12 fF of wiring (the netlist
 of ``signoff extract``) while the
 copy drives it. The first transient holds CLK high for 99 us, so the deck
-also runs at 0.40 V and ss, where the pulse lasts 32.5 us.
+also runs at 0.40 V and ss, where the pulse lasts 42.7 us.
 
 own_pulse
 ---------
@@ -202,9 +220,10 @@ with known counts, and against missing and garbled files, which must fail.
 Results
 =======
 
-The sign-off judges the three rows on the 30 mismatch samples of each
-corner. The figures below are from ``signoff run signoff/detenta.toml`` on
-2026-12-21, with pgen_1 drawn with three stage pairs.
+The sign-off judges the rows on the mismatch samples of each corner, 30 per
+corner and 100 at ss_0p50 for own_pulse_write. The figures below are from
+``signoff run signoff/detenta.toml`` on 2026-12-22, with pgen_1 drawn with
+four stage pairs.
 
 .. list-table::
    :header-rows: 1
@@ -215,31 +234,62 @@ corner. The figures below are from ``signoff run signoff/detenta.toml`` on
      - ss_0p50
    * - pulse_write
      - 1.2 to 2.5
-     - 1.47 to 3.22, 11 samples above
-     - 1.16 to 4.10, 1 below and 11 above
+     - 2.33 to 3.93, 26 samples above
+     - 1.73 to 4.29, 21 samples above
+   * - own_pulse_write
+     - no read missed
+     - not judged in CI
+     - none missed in 100 samples
    * - race_through
      - exactly 1
-     - 3 to 7 toggles
-     - 3 to 8 toggles
+     - 4 to 8 toggles
+     - 6 to 10 toggles
    * - min_supply_dlp_1
      - at most 0.40 V
-     - 0.350 to 0.375 V, every sample passes
-     - 0.4375 to 0.469 V
+     - 0.356 to 0.388 V
+     - 0.444 to 0.475 V
    * - min_supply_dlp_1_stretch
      - at most 0.30 V
-     - 0.350 to 0.375 V
-     - 0.4375 to 0.469 V
+     - 0.356 to 0.388 V
+     - 0.444 to 0.475 V
 
 pgen_1's own pulse writes 0, 1 and 0 into all eight latches in every sample
-at both corners. All three rows miss, and the misses stand on the pending
-list with these figures.
+of both rows at both corners. pulse_write, race_through and
+min_supply_dlp_1 miss, and the misses stand on the pending list with these
+figures.
+
+own_pulse with ``signoff sim signoff/corners.toml own_pulse --corner CORNER
+--samples 300`` on 2026-12-22 missed no read at any of the seven corners of
+the Specification's corner table:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pgen_1's pulse in 300 samples
+   * - tt_0p50
+     - 0.96 to 1.76 us
+   * - ss_0p50
+     - 3.53 to 9.10 us
+   * - ff_0p50
+     - 0.32 to 0.49 us
+   * - sf_0p50 (the kit's fs section)
+     - 4.20 to 11.32 us
+   * - fs_0p50 (the kit's sf section)
+     - 1.96 to 2.84 us
+   * - tt_0p45
+     - 2.03 to 4.42 us
+   * - ss_0p45
+     - 9.27 to 15.60 us, ended by CLK falling in the longest
 
 Pulse write
 -----------
 
 Without mismatch (``signoff sim signoff/detenta.toml pulse_write --samples
-0``) the pulse is 0.92 us at tt and 3.96 us at ss, the shortest writing pulse
-0.31 and 1.18 us, and the margin 2.98 and 3.35. The 30 samples
+0``) the pulse is 1.21 us at tt and 5.29 us at ss, and the shortest writing
+pulse 0.31 us at tt. At ss every trial wrote, so the printed 1.24 us is the
+search's floor and the true figure lies below it; the margin is 3.89 at tt
+and at least 4.26 at ss. The 30 samples
 (``signoff sim signoff/detenta.toml pulse_write --corner CORNER``, which
 prints the range of every figure) spread much further:
 
@@ -250,14 +300,17 @@ prints the range of every figure) spread much further:
      - tt_0p50
      - ss_0p50
    * - pgen_1's pulse
-     - 0.78 to 1.22 us (1.56 times)
-     - 3.06 to 6.32 us (2.07 times)
+     - 0.94 to 1.59 us (1.68 times)
+     - 3.55 to 7.87 us (2.22 times)
    * - shortest writing pulse, worst of eight latches
-     - 0.34 to 0.59 us (1.72 times)
-     - 1.39 to 3.53 us (2.53 times)
+     - 0.35 to 0.51 us (1.47 times)
+     - 1.31 to 2.83 us (2.16 times)
+
+In 5 samples at tt and 4 at ss every trial wrote, and their margins, 3.43
+and above, are lower bounds.
 
 The row asks every sample to lie between 1.2 and 2.5, a window 2.08 times
-wide. At ss the shortest writing pulse alone spreads 2.53 times, so even a
+wide. At ss the shortest writing pulse alone spreads 2.16 times, so even a
 pulse of fixed width would leave samples outside, and pgen_1's own devices
 spread the pulse as much again. At 0.5 V both devices work near threshold,
 where a threshold shift of one sigma (21.7 mV for a 0.42 um nfet_01v8_lvt)
@@ -268,22 +321,20 @@ two 0.42 um nMOS of the input stack for one value and the GATE inverter's 0.42
 um nMOS with the pMOS stack for the other, so every latch draws its own write
 time and the slowest of eight sets the shortest writing pulse.
 
-The pair count was chosen on the side of writing. With one pair less (the
-planted fault short_chain, run with ``signoff sim`` on a copy with the patch
-applied) the row reads 1.19 to 2.51 at tt and 0.97 to 3.63 at ss, 2 and 8
-samples outside against 11 and 12 with three pairs. But the samples outside
-are then those in which the pulse barely writes, where three pairs leaves
-the pulse longer than it needs to be, which costs hold time and no function.
-Two pairs is also the fault that the row must catch, and the sign-off cannot
-count it as caught while the row fails without it.
+The pair count is chosen on the side of writing (section pgen_1). Every
+sample outside the row lies above 2.5, where the pulse is longer than it
+needs to be, which costs hold time and no function. With one pair less (the
+planted fault short_chain, in the sign-off's faults check) the row reads 1.47
+to 3.22 at tt and 1.16 to 4.10 at ss, with one sample below 1.2 at ss. The
+sign-off cannot count the fault as caught while the row fails without it.
 
 Race-through
 ------------
 
 While GATE is high a dlp_1 passes D to Q, and the inverter returns the new Q
-to D, so the latch oscillates for as long as the pulse lasts. Three to eight
-toggles within pulses of 0.78 to 6.32 us mean that each pass round the loop
-takes between an eighth and a third of the pulse, while every pulse that
+to D, so the latch oscillates for as long as the pulse lasts. Four to ten
+toggles within pulses of 0.94 to 7.87 us mean that each pass round the loop
+takes between a tenth and a quarter of the pulse, while every pulse that
 writes all eight latches must be longer than the slowest latch's shortest
 writing pulse. No pulse width meets both rows. A latch fed from its own output
 through a single inverter needs a delay in its data path longer than the
@@ -293,11 +344,12 @@ is a change to the plan that needs its own review.
 Minimum supply
 --------------
 
-At tt the register captures and holds both values down to 0.350 to 0.375 V
-with the 30.52 us clock. At ss it stops between 0.4375 and 0.469 V. At
-0.40 V and ss, without mismatch, pgen_1's pulse would last 32.5 us and the
-latches need 9.0 us (``signoff sim signoff/detenta.toml pulse_write --corner
-ss_0p50 --at vdd=0.4 --samples 0``). CLK is high for only 15.26 us, and the
-pulse ends when CLK falls. At 0.50 V the slowest of the 30 samples needs 3.0
-times the latches' nominal pulse (3.53 against 1.18 us), and the same factor
-at 0.40 V would ask for about 27 us, beyond the clock's high phase.
+At tt the register captures and holds both values down to 0.356 to 0.388 V
+with the 30.52 us clock. At ss it stops between 0.444 and 0.475 V. At
+0.40 V and ss, without mismatch, pgen_1's pulse would last 42.7 us and the
+latches need at most 9.2 us, the search's floor (``signoff sim
+signoff/detenta.toml pulse_write --corner ss_0p50 --at vdd=0.4 --samples
+0``). CLK is high for only 15.26 us, and the pulse ends when CLK falls. At
+0.50 V the slowest of the 30 samples needs 2.83 us, 2.3 times the 1.24 us
+floor of the run without mismatch, and the same factor applied to 9.2 us
+gives about 21 us, beyond the clock's high phase.

@@ -247,10 +247,11 @@ Results
 =======
 
 Each sampled row's worst figure per corner, from ``signoff run
-signoff/detenta.toml`` on 2026-12-21 (30 samples per corner, extracted
-netlists, pgen_1 with three stage pairs). The documents Pulsed register and
-TSPC flip-flop give the range of every row and the reason for each miss, and
-each miss stands on signoff/pending.
+signoff/detenta.toml`` on 2026-12-22 (30 samples per corner and 100 at
+ss_0p50 for own_pulse_write, extracted netlists, pgen_1 with four stage
+pairs). The documents Pulsed register and TSPC flip-flop give the range of
+every row and the reason for each miss, and each miss stands on
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -262,32 +263,36 @@ each miss stands on signoff/pending.
      - Worst at ss_0p50
    * - pulse_write
      - 1.2 to 2.5
-     - 3.22 (sample 8), missed
-     - 4.10 (sample 14) and 1.16 (sample 23), missed
+     - 3.93 (sample 2), missed
+     - 4.29 (sample 8), missed
+   * - own_pulse_write
+     - no read missed
+     - not judged
+     - none missed in 100 samples, met
    * - race_through
      - exactly 1
-     - 7 (sample 19), missed
-     - 8 (sample 23), missed
+     - 8 (sample 18), missed
+     - 10 (sample 4), missed
    * - min_supply_dlp_1
      - at most 0.40 V
-     - 0.375 V (sample 21), met
-     - 0.469 V (sample 14), missed
+     - 0.388 V (sample 9), met
+     - 0.475 V (sample 8), missed
    * - min_supply_dlp_1_stretch
      - at most 0.30 V
-     - 0.375 V (sample 21), missed
-     - 0.469 V (sample 14), missed
+     - 0.388 V (sample 9), missed
+     - 0.475 V (sample 8), missed
    * - dynamic_hold
      - at least 30.52 us
      - 30.52 us in every sample, met
      - 30.52 us in every sample, met
    * - min_supply_dftspc_1
      - at most 0.40 V
-     - 0.306 V, met
-     - 0.406 V (sample 17), missed
+     - 0.306 V (sample 11), met
+     - 0.400 V (sample 14), met
    * - min_supply_dftspc_1_stretch
      - at most 0.30 V
-     - 0.306 V, missed
-     - 0.406 V (sample 17), missed
+     - 0.306 V (sample 11), missed
+     - 0.400 V (sample 14), missed
    * - min_supply_dfsp_1 and its stretch row
      -
      - not built

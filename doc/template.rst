@@ -175,9 +175,9 @@ Cells
      - 15.01 um²
      - 0.2183 / 0.2386 V
    * - pgen_1
-     - 20
-     - 9.20 by 4.08 um
-     - 37.54 um²
+     - 24
+     - 11.04 by 4.08 um
+     - 45.04 um²
      -
      -
      -
@@ -196,7 +196,7 @@ LEF. dlp_1 takes 1.25 times the area of the kit's latch, in ten sites where
 the kit's uses twelve of a site two thirds as tall.
 
 pgen_1's area is the figure pgen_1.area_um2 that the whole ``signoff run
-signoff/detenta.toml`` reported on 2026-12-21 for the layout with three stage
+signoff/detenta.toml`` reported on 2026-12-22 for the layout with four stage
 pairs described below. The kit has no pulse generator to set beside it.
 dftspc_1's is the figure dftspc_1.area_um2 of ``signoff run signoff/detenta.toml
 --only drc,abutment,lvs,pex,lef,original`` on 2026-12-21, 1.22 times the kit's
@@ -289,7 +289,7 @@ pgen_1
 ======
 
 pgen_1 gives one high pulse on PCLK for each rising edge of CLK, for the GATE
-pins of up to eight dlp_1. CLK runs through three pairs of inverting delay
+pins of up to eight dlp_1. CLK runs through four pairs of inverting delay
 stages. The first stage of a pair pulls its output down through two 0.42 um
 nMOS in series and up through one 1.05 um pMOS, and the second stage pulls up
 through two 1.05 um pMOS in series and down through one 0.42 um nMOS. The
@@ -358,7 +358,7 @@ the second pad row, under an li bar on the second track that holds the pin and
 the mcon of CLK's met1.
 
 late_n's inverter, the output fingers and the NAND share one strip in each
-row, and the last stage's output (d5) reaches the inverter through the same
+row, and the last stage's output (d7) reaches the inverter through the same
 kind of pad. The supply contacts alternate with PCLK's, and the nMOS diffusion
 steps up from the 0.42 um of the last finger to the NAND's 0.63 um at their
 shared VGND contact, with the gates 0.475 um apart as in dlp_1. The first PCLK
@@ -374,14 +374,14 @@ NAND at the far end, and late_n along the third from its strap to the NAND,
 over PCLK's strap. Both stay clear of the pins' access crossings.
 
 Two stages can share only a supply contact, so each pair and the rest of the
-cell are strips of their own, four in all, and the cell is 20 sites wide.
+cell are strips of their own, five in all, and the cell is 24 sites wide.
 
 The chain is drawn in a loop over PAIRS in cells/pgen_1/layout.py. With fewer
 pairs, the last pairs are removed from the schematic and late_n's inverter is
 driven by the last remaining output. The rows below come from ``signoff run
 signoff/detenta.toml --only drc,abutment,lvs,pex,lef,original``, each on a copy
 of the cell with PAIRS and the schematic changed, before the pair count was
-chosen. Every run passed all six checks. pgen_1 is drawn with three pairs.
+chosen. Every run passed all six checks. pgen_1 is drawn with four pairs.
 
 .. list-table::
    :header-rows: 1

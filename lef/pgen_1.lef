@@ -5,7 +5,7 @@ MACRO pgen_1
   CLASS CORE ;
   FOREIGN pgen_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 9.200 BY 4.080 ;
+  SIZE 11.040 BY 4.080 ;
   SYMMETRY X Y ;
   SITE detenta_12t ;
   PIN CLK
@@ -15,10 +15,10 @@ MACRO pgen_1
     PORT
       LAYER met1 ;
         RECT 0.575 1.600 0.805 1.675 ;
-        RECT 8.205 1.600 8.435 1.675 ;
-        RECT 0.575 1.460 8.435 1.600 ;
+        RECT 9.945 1.600 10.175 1.675 ;
+        RECT 0.575 1.460 10.175 1.600 ;
         RECT 0.575 1.385 0.805 1.460 ;
-        RECT 8.205 1.385 8.435 1.460 ;
+        RECT 9.945 1.385 10.175 1.460 ;
     END
   END CLK
   PIN VGND
@@ -27,7 +27,7 @@ MACRO pgen_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 9.200 0.240 ;
+        RECT 0.000 -0.240 11.040 0.240 ;
     END
   END VGND
   PIN VNB
@@ -35,8 +35,8 @@ MACRO pgen_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 7.435 0.790 8.915 1.000 ;
-        RECT 0.005 0.110 8.915 0.790 ;
+        RECT 9.175 0.790 10.655 1.000 ;
+        RECT 0.005 0.110 10.655 0.790 ;
     END
   END VNB
   PIN VPB
@@ -44,7 +44,7 @@ MACRO pgen_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.700 9.390 4.270 ;
+        RECT -0.190 1.700 11.230 4.270 ;
     END
   END VPB
   PIN VPWR
@@ -53,7 +53,7 @@ MACRO pgen_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 3.840 9.200 4.320 ;
+        RECT 0.000 3.840 11.040 4.320 ;
     END
   END VPWR
   PIN PCLK
@@ -62,18 +62,18 @@ MACRO pgen_1
     ANTENNADIFFAREA 0.823200 ;
     PORT
       LAYER li1 ;
-        RECT 6.255 2.635 6.425 3.820 ;
-        RECT 7.115 2.635 7.285 3.820 ;
-        RECT 6.055 2.465 7.285 2.635 ;
-        RECT 6.255 0.955 6.425 2.465 ;
-        RECT 6.255 0.785 7.285 0.955 ;
-        RECT 6.255 0.285 6.425 0.785 ;
-        RECT 7.115 0.285 7.285 0.785 ;
+        RECT 7.995 2.635 8.165 3.820 ;
+        RECT 8.855 2.635 9.025 3.820 ;
+        RECT 7.995 2.465 9.025 2.635 ;
+        RECT 7.995 0.955 8.165 2.465 ;
+        RECT 7.995 0.785 9.025 0.955 ;
+        RECT 7.995 0.285 8.165 0.785 ;
+        RECT 8.855 0.285 9.025 0.785 ;
     END
   END PCLK
   OBS
       LAYER li1 ;
-        RECT 0.000 3.995 9.200 4.165 ;
+        RECT 0.000 3.995 11.040 4.165 ;
         RECT 0.175 0.935 0.345 3.820 ;
         RECT 0.605 3.740 0.775 3.995 ;
         RECT 0.525 2.890 0.855 3.740 ;
@@ -108,33 +108,44 @@ MACRO pgen_1
         RECT 4.365 0.365 4.695 0.535 ;
         RECT 4.445 0.085 4.615 0.365 ;
         RECT 4.875 0.285 5.045 1.365 ;
-        RECT 5.395 0.285 5.565 3.820 ;
+        RECT 5.395 0.935 5.565 3.820 ;
         RECT 5.825 3.740 5.995 3.995 ;
-        RECT 6.685 3.740 6.855 3.995 ;
-        RECT 7.545 3.740 7.715 3.995 ;
         RECT 5.745 2.890 6.075 3.740 ;
-        RECT 6.605 2.890 6.935 3.740 ;
-        RECT 7.465 2.890 7.795 3.740 ;
-        RECT 8.020 2.295 8.190 3.820 ;
-        RECT 8.575 3.740 8.745 3.995 ;
-        RECT 8.495 2.890 8.825 3.740 ;
-        RECT 6.605 2.125 8.745 2.295 ;
-        RECT 7.725 1.785 8.055 1.955 ;
-        RECT 8.235 1.025 8.405 1.615 ;
-        RECT 5.745 0.365 6.075 0.535 ;
-        RECT 6.605 0.365 6.935 0.535 ;
-        RECT 7.465 0.365 7.795 0.535 ;
-        RECT 8.575 0.390 8.745 2.125 ;
-        RECT 5.825 0.085 5.995 0.365 ;
-        RECT 6.685 0.085 6.855 0.365 ;
-        RECT 7.545 0.085 7.715 0.365 ;
-        RECT 0.000 -0.085 9.200 0.085 ;
+        RECT 6.220 0.935 6.390 2.375 ;
+        RECT 5.395 0.765 6.390 0.935 ;
+        RECT 6.615 1.695 6.785 3.820 ;
+        RECT 6.615 1.365 6.965 1.695 ;
+        RECT 5.395 0.285 5.565 0.765 ;
+        RECT 6.105 0.365 6.435 0.535 ;
+        RECT 6.185 0.085 6.355 0.365 ;
+        RECT 6.615 0.285 6.785 1.365 ;
+        RECT 7.135 0.285 7.305 3.820 ;
+        RECT 7.565 3.740 7.735 3.995 ;
+        RECT 8.425 3.740 8.595 3.995 ;
+        RECT 9.285 3.740 9.455 3.995 ;
+        RECT 7.485 2.890 7.815 3.740 ;
+        RECT 8.345 2.890 8.675 3.740 ;
+        RECT 9.205 2.890 9.535 3.740 ;
+        RECT 9.760 2.295 9.930 3.820 ;
+        RECT 10.315 3.740 10.485 3.995 ;
+        RECT 10.235 2.890 10.565 3.740 ;
+        RECT 8.345 2.125 10.485 2.295 ;
+        RECT 9.465 1.785 9.795 1.955 ;
+        RECT 9.975 1.025 10.145 1.615 ;
+        RECT 7.485 0.365 7.815 0.535 ;
+        RECT 8.345 0.365 8.675 0.535 ;
+        RECT 9.205 0.365 9.535 0.535 ;
+        RECT 10.315 0.390 10.485 2.125 ;
+        RECT 7.565 0.085 7.735 0.365 ;
+        RECT 8.425 0.085 8.595 0.365 ;
+        RECT 9.285 0.085 9.455 0.365 ;
+        RECT 0.000 -0.085 11.040 0.085 ;
       LAYER met1 ;
-        RECT 5.335 1.940 5.625 1.985 ;
-        RECT 7.745 1.940 8.035 1.985 ;
-        RECT 5.335 1.800 8.035 1.940 ;
-        RECT 5.335 1.755 5.625 1.800 ;
-        RECT 7.745 1.755 8.035 1.800 ;
+        RECT 7.075 1.940 7.365 1.985 ;
+        RECT 9.485 1.940 9.775 1.985 ;
+        RECT 7.075 1.800 9.775 1.940 ;
+        RECT 7.075 1.755 7.365 1.800 ;
+        RECT 9.485 1.755 9.775 1.800 ;
   END
 END pgen_1
 END LIBRARY

@@ -85,7 +85,7 @@ def test_gates_one_grid_step_too_close_for_a_diffusion_step_fail(wide, narrow):
 
 
 # cell widths from the document Template, in um
-CELL_WIDTHS = {"tap_1": 0.46, "dlp_1": 4.60, "pgen_1": 9.20}
+CELL_WIDTHS = {"tap_1": 0.46, "dlp_1": 4.60, "pgen_1": 11.04}
 
 
 def _document_boxes(name):

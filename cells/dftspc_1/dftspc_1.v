@@ -16,13 +16,13 @@ module dftspc_1 (
     // specify: written by detenta specify from lib/ss_0p50/detenta.lib, not to be edited
     // each delay, setup and hold is the middle entry of its Liberty table
     specify
-        // at input_net_transition 200 ns, total_output_net_capacitance 0.0048 pF
-        (posedge CLK => (Q +: D)) = (1004.300, 1193.100);
+        // at input_net_transition 200 ns, total_output_net_capacitance 0.00495 pF
+        (posedge CLK => (Q +: D)) = (1007.400, 1199.500);
         // at constrained_pin_transition 200 ns, related_pin_transition 200 ns
-        $setuphold(posedge CLK, posedge D, 112.160, -29.460);
-        $setuphold(posedge CLK, negedge D, 614.360, -573.240);
-        $width(posedge CLK, 755.290);
-        $width(negedge CLK, 587.020);
+        $setuphold(posedge CLK, posedge D, 112.150, -29.473);
+        $setuphold(posedge CLK, negedge D, 614.610, -573.180);
+        $width(posedge CLK, 755.570);
+        $width(negedge CLK, 587.220);
     endspecify
     // end of specify
 endmodule

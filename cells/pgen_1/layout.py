@@ -32,7 +32,7 @@ from detenta.template import (
 )
 
 # delay stage pairs
-PAIRS = 3
+PAIRS = 4
 
 # device widths (nMOS, pMOS), as in pgen_1.spice, with the output stage in FINGERS fingers
 STAGE = (0.42, 1.05)

@@ -28,9 +28,17 @@ XMs5p1 s5p d4 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.05 l=0.15
 XMs5p2 d5 d4 s5p VPB sky130_fd_pr__pfet_01v8 w=1.05 l=0.15
 XMs5n d5 d4 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 
+* delay pair 3
+XMs6p d6 d5 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.05 l=0.15
+XMs6n2 d6 d5 s6n VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XMs6n1 s6n d5 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XMs7p1 s7p d6 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.05 l=0.15
+XMs7p2 d7 d6 s7p VPB sky130_fd_pr__pfet_01v8 w=1.05 l=0.15
+XMs7n d7 d6 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+
 * delayed CLK, inverted for the pulse gate
-XMdp late_n d5 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.05 l=0.15
-XMdn late_n d5 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XMdp late_n d7 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.05 l=0.15
+XMdn late_n d7 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 
 * pulse gate: pulse_n is low while CLK is high and the delayed CLK is still low
 XMgp1 pulse_n CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=1.05 l=0.15

@@ -13,7 +13,7 @@ module pgen_1 (
     // The extracted cell's pulse at ss_0p50, in ns. A simulation that applies the specify
     // delays (iverilog -gspecify) delays the pulse's end by the specify fall delay as well,
     // which Liberty measures from CLK rising, so the timed pulse ends WIDTH late.
-    parameter WIDTH = 3960;
+    parameter WIDTH = 5285;
 
     // CLK through a transport delay, as the chain passes every edge
     reg late = 1'b0;
@@ -24,10 +24,10 @@ module pgen_1 (
     // specify: written by detenta specify from lib/ss_0p50/detenta.lib, not to be edited
     // each delay, setup and hold is the middle entry of its Liberty table
     specify
-        // at input_net_transition 200 ns, total_output_net_capacitance 0.0048 pF
-        (CLK => PCLK) = (781.300, 4755.000);
-        $width(posedge CLK, 4216.800);
-        $width(negedge CLK, 1743.700);
+        // at input_net_transition 200 ns, total_output_net_capacitance 0.00495 pF
+        (CLK => PCLK) = (781.480, 6060.200);
+        $width(posedge CLK, 5393.200);
+        $width(negedge CLK, 2256.100);
     endspecify
     // end of specify
 endmodule

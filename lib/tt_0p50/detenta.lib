@@ -42,7 +42,7 @@ library ("detenta_tt_0p50") {
     variable_1 : input_net_transition ;
     variable_2 : total_output_net_capacitance ;
     index_1 ("20, 43.1, 92.8, 200, 431, 928, 2000") ;
-    index_2 ("0.0005, 0.00107, 0.00227, 0.00485, 0.0103, 0.022, 0.047") ;
+    index_2 ("0.0005, 0.00107, 0.00231, 0.00495, 0.0106, 0.0228, 0.049") ;
   }
   lu_table_template ("dftspc_1_constraint") {
     variable_1 : constrained_pin_transition ;
@@ -54,7 +54,7 @@ library ("detenta_tt_0p50") {
     variable_1 : input_transition_time ;
     variable_2 : total_output_net_capacitance ;
     index_1 ("20, 43.1, 92.8, 200, 431, 928, 2000") ;
-    index_2 ("0.0005, 0.00107, 0.00227, 0.00485, 0.0103, 0.022, 0.047") ;
+    index_2 ("0.0005, 0.00107, 0.00231, 0.00495, 0.0106, 0.0228, 0.049") ;
   }
   power_lut_template ("dftspc_1_input_energy") {
     variable_1 : input_transition_time ;
@@ -64,7 +64,7 @@ library ("detenta_tt_0p50") {
     variable_1 : input_net_transition ;
     variable_2 : total_output_net_capacitance ;
     index_1 ("20, 43.1, 92.8, 200, 431, 928, 2000") ;
-    index_2 ("0.0005, 0.00107, 0.00227, 0.00485, 0.0103, 0.022, 0.047") ;
+    index_2 ("0.0005, 0.00107, 0.00231, 0.00495, 0.0106, 0.0228, 0.049") ;
   }
   lu_table_template ("dlp_1_constraint") {
     variable_1 : constrained_pin_transition ;
@@ -76,7 +76,7 @@ library ("detenta_tt_0p50") {
     variable_1 : input_transition_time ;
     variable_2 : total_output_net_capacitance ;
     index_1 ("20, 43.1, 92.8, 200, 431, 928, 2000") ;
-    index_2 ("0.0005, 0.00107, 0.00227, 0.00485, 0.0103, 0.022, 0.047") ;
+    index_2 ("0.0005, 0.00107, 0.00231, 0.00495, 0.0106, 0.0228, 0.049") ;
   }
   power_lut_template ("dlp_1_input_energy") {
     variable_1 : input_transition_time ;
@@ -86,13 +86,13 @@ library ("detenta_tt_0p50") {
     variable_1 : input_net_transition ;
     variable_2 : total_output_net_capacitance ;
     index_1 ("20, 43.1, 92.8, 200, 431, 928, 2000") ;
-    index_2 ("0.0005, 0.00107, 0.00227, 0.00485, 0.0103, 0.022, 0.047") ;
+    index_2 ("0.0005, 0.00107, 0.00231, 0.00495, 0.0106, 0.0228, 0.049") ;
   }
   power_lut_template ("pgen_1_energy") {
     variable_1 : input_transition_time ;
     variable_2 : total_output_net_capacitance ;
     index_1 ("20, 43.1, 92.8, 200, 431, 928, 2000") ;
-    index_2 ("0.0005, 0.00107, 0.00227, 0.00485, 0.0103, 0.022, 0.047") ;
+    index_2 ("0.0005, 0.00107, 0.00231, 0.00495, 0.0106, 0.0228, 0.049") ;
   }
   power_lut_template ("pgen_1_input_energy") {
     variable_1 : input_transition_time ;
@@ -166,13 +166,13 @@ library ("detenta_tt_0p50") {
       fall_capacitance : 0.0045459 ;
       clock : true ;
       min_pulse_width_high : 275.61 ;
-      min_pulse_width_low : 308.97 ;
+      min_pulse_width_low : 308.96 ;
       internal_power () {
         rise_power ("dftspc_1_input_energy") {
-          values ("0.0006586, 0.00065069, 0.0006587, 0.0006651, 0.00069404, 0.0007379, 0.00079479") ;
+          values ("0.00065385, 0.0006644, 0.00065843, 0.00066523, 0.00069487, 0.0007379, 0.00079522") ;
         }
         fall_power ("dftspc_1_input_energy") {
-          values ("0.0015314, 0.0015325, 0.0015331, 0.0015255, 0.0015198, 0.0015217, 0.0015397") ;
+          values ("0.0015312, 0.0015324, 0.0015308, 0.001525, 0.00152, 0.0015217, 0.0015393") ;
         }
       }
     }
@@ -185,10 +185,10 @@ library ("detenta_tt_0p50") {
       fall_capacitance : 0.0018248 ;
       internal_power () {
         rise_power ("dftspc_1_input_energy") {
-          values ("0.0012592, 0.0012483, 0.0012393, 0.0012286, 0.0012193, 0.0012089, 0.0012069") ;
+          values ("0.0012592, 0.0012422, 0.0012371, 0.0012284, 0.0012193, 0.0012089, 0.0012068") ;
         }
         fall_power ("dftspc_1_input_energy") {
-          values ("0.0015094, 0.0015033, 0.0015079, 0.0015055, 0.0015011, 0.0014868, 0.0014708") ;
+          values ("0.0015094, 0.0015108, 0.0015078, 0.0015064, 0.0015013, 0.0014868, 0.001471") ;
         }
       }
       timing () {
@@ -196,16 +196,16 @@ library ("detenta_tt_0p50") {
         timing_type : setup_rising ;
         rise_constraint ("dftspc_1_constraint") {
           values ( \
-            "6.4378, -68.085, -547.09", \
-            "78.634, 2.2286, -487.97", \
-            "597.3, 514.97, -28.111" \
+            "6.4381, -68.085, -547.09", \
+            "78.637, 2.2286, -487.97", \
+            "597.31, 514.97, -28.111" \
           ) ;
         }
         fall_constraint ("dftspc_1_constraint") {
           values ( \
-            "215, 267.74, 693.85", \
-            "277.54, 329.85, 756.2", \
-            "829.76, 871.1, 1166" \
+            "215.01, 267.72, 693.86", \
+            "277.55, 329.84, 756.21", \
+            "829.77, 871.09, 1166" \
           ) ;
         }
       }
@@ -214,14 +214,14 @@ library ("detenta_tt_0p50") {
         timing_type : hold_rising ;
         rise_constraint ("dftspc_1_constraint") {
           values ( \
-            "2.2165, 74.079, 560.5", \
-            "-69.101, 5.5531, 501.27", \
-            "-549.52, -484.5, 45.27" \
+            "2.2166, 74.076, 560.5", \
+            "-69.103, 5.5529, 501.27", \
+            "-549.53, -484.49, 45.271" \
           ) ;
         }
         fall_constraint ("dftspc_1_constraint") {
           values ( \
-            "-194.67, -236.58, -665.91", \
+            "-194.68, -236.58, -665.92", \
             "-257.31, -297.89, -725.65", \
             "-790.25, -813.23, -1120.9" \
           ) ;
@@ -233,29 +233,29 @@ library ("detenta_tt_0p50") {
       related_power_pin : VPWR ;
       related_ground_pin : VGND ;
       function : "IQ" ;
-      max_capacitance : 0.047 ;
+      max_capacitance : 0.049 ;
       internal_power () {
         related_pin : "CLK" ;
         rise_power ("dftspc_1_energy") {
           values ( \
-            "0.00051705, 0.00051976, 0.00052339, 0.00052648, 0.00052436, 0.00051628, 0.00050389", \
-            "0.00049693, 0.00049956, 0.00050331, 0.0005075, 0.00050844, 0.00050258, 0.00048938", \
-            "0.00048412, 0.00048646, 0.00048974, 0.00049373, 0.00049596, 0.0004939, 0.00048341", \
-            "0.00047202, 0.0004739, 0.00047656, 0.00048017, 0.00048325, 0.00048443, 0.00047824", \
-            "0.00045818, 0.00045978, 0.0004624, 0.00046625, 0.0004706, 0.00047382, 0.00047158", \
-            "0.00044711, 0.00044871, 0.00045128, 0.00045537, 0.00046001, 0.00046491, 0.00046465", \
-            "0.00045062, 0.00045214, 0.0004545, 0.0004586, 0.00046234, 0.00046543, 0.00046671" \
+            "0.00051711, 0.00051969, 0.00052346, 0.00052647, 0.00052461, 0.00051603, 0.0005002", \
+            "0.00048594, 0.00048854, 0.00049242, 0.00049644, 0.00049725, 0.00049098, 0.00047647", \
+            "0.00048159, 0.00048393, 0.00048728, 0.00049123, 0.00049416, 0.00049113, 0.0004808", \
+            "0.00047016, 0.00047198, 0.00047479, 0.00047842, 0.00048196, 0.00048271, 0.00047443", \
+            "0.00045804, 0.00045978, 0.00046247, 0.00046638, 0.00047022, 0.00047511, 0.00047195", \
+            "0.00044768, 0.00044924, 0.00045194, 0.0004559, 0.00046084, 0.00046515, 0.00046448", \
+            "0.00045069, 0.00045222, 0.00045465, 0.00045897, 0.00046269, 0.00046705, 0.00046794" \
           ) ;
         }
         fall_power ("dftspc_1_energy") {
           values ( \
-            "0.0013777, 0.001381, 0.0013866, 0.0013943, 0.0014018, 0.0014047, 0.0014045", \
-            "0.0013483, 0.0013517, 0.0013573, 0.0013653, 0.0013731, 0.0013764, 0.001376", \
-            "0.0013377, 0.0013409, 0.0013464, 0.0013542, 0.0013619, 0.0013652, 0.001364", \
-            "0.0013247, 0.001328, 0.0013334, 0.001341, 0.0013485, 0.0013517, 0.0013495", \
-            "0.0013075, 0.0013107, 0.0013159, 0.0013231, 0.0013304, 0.0013336, 0.0013308", \
-            "0.001287, 0.0012901, 0.001295, 0.0013018, 0.0013088, 0.0013126, 0.001311", \
-            "0.0012635, 0.0012664, 0.001271, 0.0012777, 0.0012852, 0.001291, 0.0012924" \
+            "0.0013726, 0.0013759, 0.0013817, 0.0013895, 0.001397, 0.0013998, 0.0013998", \
+            "0.0013485, 0.0013519, 0.0013577, 0.0013657, 0.0013735, 0.0013766, 0.0013761", \
+            "0.0013382, 0.0013415, 0.0013471, 0.0013549, 0.0013626, 0.0013657, 0.0013644", \
+            "0.001326, 0.0013293, 0.0013349, 0.0013424, 0.00135, 0.001353, 0.0013506", \
+            "0.0013068, 0.00131, 0.0013154, 0.0013227, 0.00133, 0.001333, 0.0013299", \
+            "0.0012874, 0.0012904, 0.0012956, 0.0013025, 0.0013094, 0.0013131, 0.0013112", \
+            "0.0012637, 0.0012666, 0.0012714, 0.0012781, 0.0012856, 0.0012914, 0.0012925" \
           ) ;
         }
       }
@@ -265,46 +265,46 @@ library ("detenta_tt_0p50") {
         timing_sense : non_unate ;
         cell_rise ("dftspc_1_delay") {
           values ( \
-            "153.82, 158.31, 167.21, 185.16, 221.81, 299.76, 466.31", \
-            "163.53, 168, 176.93, 194.91, 231.66, 309.71, 476.25", \
-            "182.18, 186.66, 195.55, 213.54, 250.36, 328.56, 495.19", \
-            "221.21, 225.67, 234.54, 252.52, 289.37, 367.7, 534.51", \
-            "305.72, 310.18, 319.04, 337.05, 373.93, 452.36, 619.33", \
-            "489.87, 494.38, 503.3, 521.31, 558.17, 636.61, 803.66", \
-            "849.96, 856.09, 867.3, 887.38, 924.77, 1002.5, 1168.6" \
+            "153.83, 158.32, 167.48, 185.85, 223.81, 305.08, 479.63", \
+            "163.51, 167.98, 177.19, 195.57, 233.64, 315, 489.55", \
+            "182.17, 186.65, 195.82, 214.21, 252.36, 333.88, 508.5", \
+            "221.21, 225.65, 234.82, 253.19, 291.37, 373.03, 547.84", \
+            "305.72, 310.17, 319.35, 337.73, 375.95, 457.7, 632.66", \
+            "489.91, 494.42, 503.62, 522.03, 560.23, 641.99, 817.06", \
+            "849.97, 856.08, 867.65, 888.12, 926.79, 1007.8, 1182" \
           ) ;
         }
         rise_transition ("dftspc_1_delay") {
           values ( \
-            "80.422, 88.552, 106.58, 147.34, 237.28, 435.02, 859.68", \
-            "80.413, 88.582, 106.58, 147.33, 237.29, 435.04, 859.64", \
-            "80.485, 88.632, 106.64, 147.36, 237.27, 435.02, 859.68", \
-            "80.667, 88.797, 106.76, 147.42, 237.29, 435.02, 859.68", \
-            "81.102, 89.149, 106.99, 147.53, 237.33, 435.03, 859.67", \
-            "83.723, 91.304, 108.46, 148.25, 237.51, 435.03, 859.64", \
-            "127.75, 131.94, 142.78, 172.24, 249.51, 438.23, 860.2" \
+            "80.499, 88.583, 107.18, 148.95, 242.33, 448.55, 893.69", \
+            "80.373, 88.558, 107.15, 148.95, 242.32, 448.54, 893.61", \
+            "80.526, 88.645, 107.26, 148.96, 242.32, 448.62, 893.8", \
+            "80.552, 88.756, 107.33, 149.04, 242.33, 448.54, 893.63", \
+            "80.984, 89.117, 107.62, 149.16, 242.35, 448.6, 893.79", \
+            "83.719, 91.299, 109.03, 149.84, 242.52, 448.54, 893.68", \
+            "127.85, 132.08, 143.22, 173.54, 254.13, 451.49, 894.15" \
           ) ;
         }
         cell_fall ("dftspc_1_delay") {
           values ( \
-            "231.36, 235.14, 242.91, 259.35, 293.47, 365.88, 519.92", \
-            "242.48, 246.23, 254.05, 270.47, 304.61, 377.05, 531.08", \
-            "266.22, 270.01, 277.8, 294.23, 328.38, 400.83, 554.84", \
-            "315.23, 319.01, 326.8, 343.23, 377.38, 449.85, 603.82", \
-            "413.09, 416.88, 424.65, 441.08, 475.23, 547.71, 701.67", \
-            "609.73, 613.47, 621.27, 637.68, 671.83, 744.36, 898.39", \
-            "991.54, 995.31, 1003, 1019.4, 1053.6, 1126.2, 1280.4" \
+            "231.37, 235.13, 243.17, 259.98, 295.33, 370.82, 532.23", \
+            "242.41, 246.15, 254.23, 271.03, 306.41, 381.91, 543.32", \
+            "266.25, 270.02, 278.08, 294.87, 330.26, 405.78, 567.15", \
+            "315.21, 318.99, 327.05, 343.85, 379.24, 454.77, 616.11", \
+            "413.11, 416.9, 424.94, 441.74, 477.13, 552.67, 714", \
+            "609.72, 613.48, 621.53, 638.3, 673.69, 749.29, 910.67", \
+            "991.57, 995.34, 1003.3, 1020.1, 1055.5, 1131.2, 1292.7" \
           ) ;
         }
         fall_transition ("dftspc_1_delay") {
           values ( \
-            "60.541, 68.656, 85.973, 123.54, 203.24, 374.12, 738.21", \
-            "60.666, 68.792, 86.097, 123.71, 203.41, 374.29, 738.37", \
-            "60.725, 68.876, 86.229, 123.83, 203.56, 374.42, 738.48", \
-            "60.878, 68.958, 86.319, 123.94, 203.66, 374.54, 738.61", \
-            "60.947, 69.016, 86.4, 124.04, 203.77, 374.63, 738.65", \
-            "61.004, 69.113, 86.46, 124.12, 203.84, 374.71, 738.76", \
-            "61.176, 69.304, 86.619, 124.24, 203.96, 374.81, 738.87" \
+            "60.565, 68.644, 86.557, 125, 207.62, 385.79, 767.32", \
+            "60.713, 68.776, 86.683, 125.17, 207.8, 385.95, 767.47", \
+            "60.696, 68.899, 86.805, 125.29, 207.96, 386.1, 767.6", \
+            "60.927, 68.974, 86.901, 125.4, 208.06, 386.19, 767.7", \
+            "60.948, 69.015, 86.971, 125.51, 208.15, 386.28, 767.81", \
+            "60.932, 69.122, 87.068, 125.57, 208.26, 386.38, 767.88", \
+            "61.201, 69.283, 87.195, 125.7, 208.35, 386.46, 767.97" \
           ) ;
         }
       }
@@ -370,10 +370,10 @@ library ("detenta_tt_0p50") {
       fall_capacitance : 0.0017176 ;
       internal_power () {
         rise_power ("dlp_1_input_energy") {
-          values ("-0.00021006, -0.00021621, -0.00021646, -0.00022001, -0.00022205, -0.000223, -0.00022144") ;
+          values ("-0.00020119, -0.00021201, -0.00021943, -0.00021992, -0.00022261, -0.00022273, -0.00022167") ;
         }
         fall_power ("dlp_1_input_energy") {
-          values ("0.00024325, 0.00025315, 0.00025141, 0.00025236, 0.00025154, 0.00025005, 0.00024904") ;
+          values ("0.00024965, 0.00025261, 0.00025196, 0.00025152, 0.00025144, 0.00025002, 0.0002491") ;
         }
       }
       timing () {
@@ -382,15 +382,15 @@ library ("detenta_tt_0p50") {
         rise_constraint ("dlp_1_constraint") {
           values ( \
             "158.84, 216.03, 853.68", \
-            "231.64, 288.31, 902.87", \
-            "921.89, 964.28, 1512.9" \
+            "231.64, 288.3, 902.87", \
+            "921.89, 964.27, 1512.9" \
           ) ;
         }
         fall_constraint ("dlp_1_constraint") {
           values ( \
             "148, 105.52, 56.007", \
             "210.5, 169.53, 118.84", \
-            "729.38, 685.48, 568.17" \
+            "729.46, 685.55, 568.21" \
           ) ;
         }
       }
@@ -408,7 +408,7 @@ library ("detenta_tt_0p50") {
           values ( \
             "-147.2, -97.959, -49.334", \
             "-203.82, -160.16, -113.47", \
-            "-723.01, -678.79, -567.08" \
+            "-723.09, -678.86, -567.11" \
           ) ;
         }
       }
@@ -424,10 +424,10 @@ library ("detenta_tt_0p50") {
       min_pulse_width_high : 265.06 ;
       internal_power () {
         rise_power ("dlp_1_input_energy") {
-          values ("0.00013213, 0.00011723, 0.000098959, 0.000084387, 0.00007358, 0.000069272, 0.000077355") ;
+          values ("0.00013123, 0.00011609, 0.00010028, 0.000084706, 0.000073379, 0.000069076, 0.000077084") ;
         }
         fall_power ("dlp_1_input_energy") {
-          values ("0.00095951, 0.0009573, 0.00095419, 0.00094666, 0.00094325, 0.00094718, 0.00096957") ;
+          values ("0.0009664, 0.00096022, 0.00095407, 0.00094799, 0.00094337, 0.00094727, 0.00096934") ;
         }
       }
     }
@@ -436,29 +436,29 @@ library ("detenta_tt_0p50") {
       related_power_pin : VPWR ;
       related_ground_pin : VGND ;
       function : "IQ" ;
-      max_capacitance : 0.047 ;
+      max_capacitance : 0.049 ;
       internal_power () {
         related_pin : "GATE" ;
         rise_power ("dlp_1_energy") {
           values ( \
-            "0.001501, 0.0015033, 0.0015054, 0.0015091, 0.0015111, 0.0015122, 0.0015054", \
-            "0.0014855, 0.001488, 0.00149, 0.0014937, 0.0014961, 0.0014947, 0.0014901", \
-            "0.0014622, 0.0014644, 0.0014665, 0.0014701, 0.0014726, 0.0014712, 0.0014665", \
-            "0.0014439, 0.0014461, 0.0014478, 0.0014507, 0.0014528, 0.0014522, 0.0014471", \
-            "0.0014231, 0.0014249, 0.0014261, 0.0014286, 0.0014309, 0.0014297, 0.0014269", \
-            "0.0014124, 0.0014137, 0.0014143, 0.0014166, 0.0014175, 0.0014188, 0.0014142", \
-            "0.0014296, 0.0014299, 0.001429, 0.0014294, 0.0014293, 0.0014272, 0.0014242" \
+            "0.0015023, 0.0015047, 0.0015069, 0.0015107, 0.0015132, 0.0015136, 0.0015063", \
+            "0.0014787, 0.0014812, 0.0014833, 0.001487, 0.0014896, 0.0014892, 0.0014829", \
+            "0.0014623, 0.0014646, 0.0014667, 0.0014704, 0.0014722, 0.0014716, 0.0014653", \
+            "0.001445, 0.0014471, 0.0014488, 0.001452, 0.0014537, 0.0014534, 0.001449", \
+            "0.0014238, 0.0014257, 0.0014269, 0.0014295, 0.0014315, 0.0014303, 0.0014257", \
+            "0.0014121, 0.0014134, 0.001414, 0.0014162, 0.0014176, 0.0014176, 0.0014134", \
+            "0.0014303, 0.0014306, 0.0014296, 0.0014299, 0.0014302, 0.0014292, 0.0014245" \
           ) ;
         }
         fall_power ("dlp_1_energy") {
           values ( \
-            "0.001502, 0.0015045, 0.0015088, 0.001515, 0.0015217, 0.0015271, 0.0015298", \
-            "0.0014936, 0.0014961, 0.0015004, 0.0015065, 0.0015133, 0.0015186, 0.0015214", \
-            "0.0014737, 0.0014763, 0.0014805, 0.0014867, 0.0014934, 0.0014988, 0.0015015", \
-            "0.0014527, 0.0014552, 0.0014594, 0.0014656, 0.0014722, 0.0014776, 0.0014803", \
-            "0.0014305, 0.0014331, 0.0014373, 0.0014433, 0.0014499, 0.0014552, 0.001458", \
-            "0.0014135, 0.0014161, 0.0014201, 0.0014258, 0.001432, 0.0014372, 0.0014403", \
-            "0.0014103, 0.0014126, 0.0014162, 0.0014212, 0.0014268, 0.001432, 0.0014357" \
+            "0.0015077, 0.0015103, 0.0015146, 0.0015208, 0.0015276, 0.0015329, 0.0015355", \
+            "0.0014943, 0.0014969, 0.0015012, 0.0015074, 0.0015142, 0.0015196, 0.0015222", \
+            "0.0014771, 0.0014797, 0.001484, 0.0014902, 0.001497, 0.0015023, 0.0015049", \
+            "0.0014533, 0.0014559, 0.0014602, 0.0014664, 0.0014731, 0.0014784, 0.001481", \
+            "0.0014307, 0.0014333, 0.0014376, 0.0014437, 0.0014503, 0.0014555, 0.0014583", \
+            "0.0014132, 0.0014157, 0.0014199, 0.0014257, 0.0014319, 0.0014371, 0.0014402", \
+            "0.0014103, 0.0014125, 0.0014162, 0.0014213, 0.001427, 0.0014322, 0.0014358" \
           ) ;
         }
       }
@@ -466,24 +466,24 @@ library ("detenta_tt_0p50") {
         related_pin : "D" ;
         rise_power ("dlp_1_energy") {
           values ( \
-            "0.0012176, 0.0012196, 0.0012212, 0.0012248, 0.0012265, 0.0012277, 0.0012219", \
-            "0.0012109, 0.0012129, 0.0012145, 0.0012181, 0.0012199, 0.001221, 0.0012154", \
-            "0.0012055, 0.0012075, 0.0012091, 0.0012128, 0.0012149, 0.0012145, 0.0012097", \
-            "0.0012009, 0.0012029, 0.0012045, 0.0012081, 0.0012102, 0.0012099, 0.0012052", \
-            "0.0011965, 0.0011985, 0.0011998, 0.001203, 0.0012043, 0.0012056, 0.0012005", \
-            "0.0011912, 0.0011927, 0.0011935, 0.0011962, 0.0011985, 0.0011975, 0.0011938", \
-            "0.0011935, 0.0011942, 0.0011939, 0.0011953, 0.0011957, 0.0011943, 0.0011914" \
+            "0.0012176, 0.0012196, 0.0012213, 0.0012247, 0.0012271, 0.001227, 0.0012211", \
+            "0.0012109, 0.0012129, 0.0012146, 0.0012179, 0.0012204, 0.0012202, 0.0012146", \
+            "0.0012056, 0.0012076, 0.0012093, 0.0012129, 0.0012148, 0.0012143, 0.0012095", \
+            "0.0012009, 0.0012029, 0.0012045, 0.0012079, 0.0012103, 0.001211, 0.0012046", \
+            "0.0011967, 0.0011986, 0.0012, 0.0012028, 0.0012049, 0.0012049, 0.0011999", \
+            "0.0011912, 0.0011927, 0.0011936, 0.0011959, 0.0011975, 0.0011985, 0.0011936", \
+            "0.0011935, 0.0011942, 0.001194, 0.0011951, 0.0011959, 0.0011954, 0.0011912" \
           ) ;
         }
         fall_power ("dlp_1_energy") {
           values ( \
-            "0.0016054, 0.0016078, 0.0016121, 0.0016183, 0.0016251, 0.0016306, 0.0016333", \
-            "0.0016097, 0.0016121, 0.0016164, 0.0016226, 0.0016294, 0.0016349, 0.0016376", \
-            "0.001612, 0.0016144, 0.0016187, 0.0016249, 0.0016317, 0.0016372, 0.0016401", \
-            "0.0016095, 0.001612, 0.0016162, 0.0016222, 0.0016287, 0.0016342, 0.0016373", \
-            "0.0016053, 0.0016075, 0.0016112, 0.0016164, 0.0016221, 0.0016276, 0.0016314", \
-            "0.0015927, 0.0015943, 0.0015973, 0.0016016, 0.0016068, 0.0016124, 0.0016172", \
-            "0.0015795, 0.0015805, 0.0015826, 0.0015859, 0.0015904, 0.0015955, 0.0016006" \
+            "0.0016053, 0.0016078, 0.0016122, 0.0016185, 0.0016254, 0.0016307, 0.0016334", \
+            "0.0016114, 0.0016139, 0.0016183, 0.0016245, 0.0016314, 0.0016368, 0.0016395", \
+            "0.0016119, 0.0016144, 0.0016188, 0.001625, 0.0016319, 0.0016374, 0.0016402", \
+            "0.0016095, 0.0016119, 0.0016163, 0.0016223, 0.0016289, 0.0016344, 0.0016374", \
+            "0.0016053, 0.0016075, 0.0016113, 0.0016165, 0.0016224, 0.0016278, 0.0016316", \
+            "0.0015927, 0.0015943, 0.0015974, 0.0016018, 0.0016071, 0.0016127, 0.0016175", \
+            "0.0015798, 0.0015807, 0.0015829, 0.0015862, 0.0015908, 0.001596, 0.0016011" \
           ) ;
         }
       }
@@ -493,46 +493,46 @@ library ("detenta_tt_0p50") {
         timing_sense : non_unate ;
         cell_rise ("dlp_1_delay") {
           values ( \
-            "165.95, 173.34, 186.09, 208.36, 248.65, 327.94, 495.5", \
-            "174.09, 181.49, 194.28, 216.54, 256.84, 336.14, 503.74", \
-            "191.83, 199.23, 212.02, 234.28, 274.59, 353.92, 521.52", \
-            "230.55, 237.94, 250.73, 272.99, 313.31, 392.65, 560.29", \
-            "315.1, 322.54, 335.36, 357.66, 398.01, 477.37, 645.06", \
-            "499.63, 507.28, 520.37, 542.83, 583.21, 662.58, 830.26", \
-            "865.67, 878.34, 898.15, 927.08, 970.65, 1050.1, 1217.5" \
+            "165.93, 173.32, 186.49, 209.16, 250.76, 333.34, 508.92", \
+            "174.14, 181.52, 194.67, 217.34, 258.94, 341.54, 517.04", \
+            "191.83, 199.23, 212.41, 235.08, 276.69, 359.28, 534.9", \
+            "230.56, 237.96, 251.11, 273.79, 315.41, 398.02, 573.65", \
+            "315.11, 322.53, 335.73, 358.45, 400.1, 482.76, 658.44", \
+            "499.63, 507.28, 520.75, 543.62, 585.31, 667.97, 843.62", \
+            "865.66, 878.34, 898.69, 928.01, 972.78, 1055.5, 1230.8" \
           ) ;
         }
         rise_transition ("dlp_1_delay") {
           values ( \
-            "75.875, 83.27, 99.313, 136.04, 218.31, 408.87, 830.89", \
-            "75.869, 83.226, 99.339, 136.05, 218.34, 408.86, 830.86", \
-            "75.877, 83.316, 99.358, 136.01, 218.41, 408.89, 830.78", \
-            "76.146, 83.492, 99.633, 136.33, 218.53, 409.02, 830.92", \
-            "76.882, 84.243, 100.16, 136.66, 218.71, 409.11, 830.7", \
-            "81.624, 87.922, 102.68, 137.91, 219.17, 409.18, 830.98", \
-            "144.76, 147.33, 153.46, 173.39, 235.89, 412.8, 830.93" \
+            "75.886, 83.19, 99.885, 137.49, 223.05, 422.16, 864.8", \
+            "75.899, 83.272, 99.912, 137.51, 223.06, 422.3, 864.71", \
+            "75.905, 83.305, 99.916, 137.51, 223.11, 422.28, 864.89", \
+            "76.153, 83.546, 100.17, 137.76, 223.25, 422.38, 864.93", \
+            "76.895, 84.232, 100.77, 138.18, 223.47, 422.4, 864.79", \
+            "81.623, 87.949, 103.16, 139.4, 223.9, 422.61, 864.97", \
+            "144.78, 147.32, 153.64, 174.25, 239.91, 425.89, 864.76" \
           ) ;
         }
         cell_fall ("dlp_1_delay") {
           values ( \
-            "241.08, 247.82, 260.15, 282.8, 321.52, 395, 549.33", \
-            "250.44, 257.18, 269.51, 292.16, 330.88, 404.36, 558.68", \
-            "270.35, 277.08, 289.42, 312.06, 350.78, 424.26, 578.57", \
-            "313.54, 320.28, 332.61, 355.25, 393.97, 467.45, 621.76", \
-            "407.23, 413.97, 426.3, 448.95, 487.65, 561.14, 715.46", \
-            "596.86, 603.59, 615.91, 638.54, 677.23, 750.71, 905.03", \
-            "946.5, 953.23, 965.53, 988.11, 1026.8, 1100.4, 1254.9" \
+            "241.08, 247.82, 260.54, 283.62, 323.47, 399.97, 561.64", \
+            "250.46, 257.2, 269.92, 293, 332.85, 409.35, 571.02", \
+            "270.34, 277.08, 289.8, 312.88, 352.73, 429.22, 590.9", \
+            "313.55, 320.28, 333, 356.07, 395.92, 472.42, 634.1", \
+            "407.27, 414.01, 426.72, 449.8, 489.64, 566.13, 727.82", \
+            "596.82, 603.56, 616.27, 639.33, 679.16, 755.65, 917.34", \
+            "946.5, 953.23, 965.92, 988.93, 1028.8, 1105.4, 1267.2" \
           ) ;
         }
         fall_transition ("dlp_1_delay") {
           values ( \
-            "63.999, 72.917, 91.354, 126.07, 195.96, 355.03, 715.68", \
-            "63.995, 72.913, 91.353, 126.06, 195.96, 355.05, 715.67", \
-            "63.989, 72.909, 91.354, 126.06, 195.96, 355.05, 715.66", \
-            "64.002, 72.918, 91.353, 126.07, 195.96, 355.05, 715.67", \
-            "63.997, 72.914, 91.369, 126.06, 195.97, 355.06, 715.67", \
-            "64.085, 72.955, 91.337, 126.12, 195.99, 355.07, 715.68", \
-            "64.195, 73.051, 91.468, 126.18, 196.25, 355.5, 716.05" \
+            "63.973, 72.899, 91.944, 127.31, 199.89, 366.34, 744.7", \
+            "63.994, 72.911, 91.954, 127.31, 199.89, 366.34, 744.7", \
+            "63.993, 72.911, 91.954, 127.31, 199.89, 366.34, 744.7", \
+            "64.006, 72.919, 91.953, 127.32, 199.9, 366.33, 744.75", \
+            "64.014, 72.824, 91.929, 127.34, 199.89, 366.34, 744.7", \
+            "63.985, 72.93, 91.98, 127.36, 199.92, 366.36, 744.73", \
+            "64.163, 73.06, 92.061, 127.45, 200.19, 366.8, 745.11" \
           ) ;
         }
       }
@@ -542,61 +542,61 @@ library ("detenta_tt_0p50") {
         timing_sense : positive_unate ;
         cell_rise ("dlp_1_delay") {
           values ( \
-            "185.16, 192.49, 205.19, 227.38, 267.73, 346.95, 514.52", \
-            "194.54, 201.87, 214.56, 236.75, 277.11, 356.33, 523.91", \
-            "214.9, 222.22, 234.93, 257.12, 297.47, 376.71, 544.29", \
-            "257.9, 265.2, 277.9, 300.09, 340.44, 419.68, 587.26", \
-            "348.95, 356.27, 368.94, 391.11, 431.45, 510.68, 678.28", \
-            "543.4, 550.72, 563.39, 585.55, 625.87, 705.1, 872.73", \
-            "947.73, 956.74, 971.53, 995.36, 1036, 1115.1, 1282.6" \
+            "185.16, 192.49, 205.57, 228.17, 269.82, 352.34, 527.84", \
+            "194.54, 201.87, 214.94, 237.55, 279.19, 361.72, 537.24", \
+            "214.91, 222.23, 235.32, 257.92, 299.56, 382.08, 557.68", \
+            "257.9, 265.2, 278.29, 300.88, 342.52, 425.06, 600.66", \
+            "348.95, 356.26, 369.33, 391.91, 433.54, 516.08, 691.63", \
+            "543.4, 550.72, 563.77, 586.35, 627.96, 710.49, 886.13", \
+            "947.73, 956.74, 971.97, 996.19, 1038.1, 1120.5, 1295.9" \
           ) ;
         }
         rise_transition ("dlp_1_delay") {
           values ( \
-            "75.522, 82.865, 99.054, 135.87, 218.2, 408.74, 830.74", \
-            "75.512, 82.893, 99.026, 135.83, 218.2, 408.73, 830.67", \
-            "75.551, 82.915, 99.086, 135.92, 218.24, 408.84, 830.83", \
-            "75.573, 82.978, 99.074, 135.95, 218.25, 408.85, 830.83", \
-            "75.618, 83.03, 99.156, 136.02, 218.24, 408.74, 830.67", \
-            "76.042, 83.368, 99.4, 136.06, 218.25, 408.81, 830.8", \
-            "100.33, 104.91, 116.1, 146.11, 221.71, 408.85, 830.48" \
+            "75.519, 82.864, 99.59, 137.29, 222.95, 422.15, 864.61", \
+            "75.505, 82.895, 99.555, 137.31, 222.95, 422.16, 864.65", \
+            "75.587, 82.962, 99.659, 137.42, 222.96, 422.13, 864.83", \
+            "75.568, 82.975, 99.635, 137.4, 222.96, 422.02, 864.66", \
+            "75.643, 83.043, 99.725, 137.49, 222.97, 422.16, 864.68", \
+            "76.042, 83.367, 99.931, 137.53, 222.97, 421.94, 864.35", \
+            "100.33, 104.9, 116.47, 147.35, 226.24, 422.21, 864.42" \
           ) ;
         }
         cell_fall ("dlp_1_delay") {
           values ( \
-            "206.18, 212.92, 225.26, 247.91, 286.65, 360.13, 514.45", \
-            "214.46, 221.19, 233.53, 256.18, 294.92, 368.41, 522.71", \
-            "232.08, 238.81, 251.15, 273.81, 312.55, 386.04, 540.34", \
-            "268.91, 275.65, 287.98, 310.63, 349.36, 422.84, 577.17", \
-            "345.99, 352.71, 365.02, 387.63, 426.34, 499.82, 654.18", \
-            "507.01, 513.75, 526.05, 548.64, 587.33, 660.81, 815.2", \
-            "795.94, 805.59, 822.01, 849.58, 892.12, 966.73, 1120.9" \
+            "206.18, 212.92, 225.64, 248.73, 288.6, 365.1, 526.77", \
+            "214.43, 221.17, 233.89, 256.98, 296.85, 373.35, 535.02", \
+            "232.08, 238.82, 251.54, 274.62, 314.5, 391, 552.68", \
+            "268.91, 275.65, 288.36, 311.44, 351.31, 427.8, 589.5", \
+            "345.99, 352.72, 365.4, 388.44, 428.29, 504.78, 666.52", \
+            "507.02, 513.76, 526.43, 549.46, 589.29, 665.78, 827.54", \
+            "796.12, 805.69, 822.62, 850.64, 894.26, 971.8, 1133.3" \
           ) ;
         }
         fall_transition ("dlp_1_delay") {
           values ( \
-            "64.029, 72.95, 91.38, 126.11, 196, 355.05, 715.66", \
-            "64.047, 72.956, 91.371, 126.12, 195.99, 355.06, 715.68", \
-            "64.069, 72.944, 91.359, 126.12, 195.99, 355.05, 715.67", \
-            "63.987, 72.914, 91.386, 126.11, 196.02, 355.06, 715.68", \
-            "64.158, 72.997, 91.396, 126.22, 196.08, 355.08, 715.65", \
-            "64.955, 73.593, 91.756, 126.43, 196.13, 355.05, 715.63", \
-            "98.347, 106.7, 122.84, 152.55, 212.87, 361.21, 716.54" \
+            "64.029, 72.949, 91.979, 127.37, 199.93, 366.34, 744.7", \
+            "64.025, 72.95, 91.981, 127.37, 199.93, 366.35, 744.74", \
+            "64.029, 72.915, 91.984, 127.37, 199.94, 366.34, 744.75", \
+            "63.991, 72.914, 91.983, 127.39, 199.94, 366.33, 744.76", \
+            "64.159, 72.996, 91.997, 127.49, 200, 366.35, 744.76", \
+            "64.932, 73.588, 92.35, 127.69, 200.05, 366.34, 744.7", \
+            "98.454, 106.39, 123.49, 153.66, 216.38, 372.11, 745.47" \
           ) ;
         }
       }
     }
   }
   cell ("pgen_1") {
-    area : 37.536 ;
-    cell_leakage_power : 0.02681 ;
+    area : 45.0432 ;
+    cell_leakage_power : 0.029386 ;
     leakage_power () {
       when : "!CLK" ;
-      value : 0.019593 ;
+      value : 0.020441 ;
     }
     leakage_power () {
       when : "CLK" ;
-      value : 0.034026 ;
+      value : 0.038331 ;
     }
     pg_pin ("VPWR") {
       pg_type : primary_power ;
@@ -622,18 +622,18 @@ library ("detenta_tt_0p50") {
       direction : input ;
       related_power_pin : VPWR ;
       related_ground_pin : VGND ;
-      capacitance : 0.005911 ;
-      rise_capacitance : 0.005911 ;
-      fall_capacitance : 0.0057812 ;
+      capacitance : 0.0061484 ;
+      rise_capacitance : 0.0061484 ;
+      fall_capacitance : 0.0060873 ;
       clock : true ;
-      min_pulse_width_high : 989.13 ;
-      min_pulse_width_low : 453.5 ;
+      min_pulse_width_high : 1260.9 ;
+      min_pulse_width_low : 581.09 ;
       internal_power () {
         rise_power ("pgen_1_input_energy") {
           values ("0, 0, 0, 0, 0, 0, 0") ;
         }
         fall_power ("pgen_1_input_energy") {
-          values ("0.0047018, 0.0047237, 0.0047121, 0.0046978, 0.0046735, 0.004649, 0.004643") ;
+          values ("0.0059039, 0.0059158, 0.0059112, 0.0058965, 0.005874, 0.0058506, 0.0058425") ;
         }
       }
     }
@@ -641,30 +641,30 @@ library ("detenta_tt_0p50") {
       direction : output ;
       related_power_pin : VPWR ;
       related_ground_pin : VGND ;
-      max_capacitance : 0.047 ;
+      max_capacitance : 0.049 ;
       pulse_clock : rise_triggered_high_pulse ;
       internal_power () {
         related_pin : "CLK" ;
         rise_power ("pgen_1_energy") {
           values ( \
-            "0.0037995, 0.0038155, 0.0038455, 0.0038972, 0.003979, 0.0041119, 0.0043453", \
-            "0.003773, 0.0037892, 0.0038191, 0.0038708, 0.0039523, 0.0040855, 0.0043188", \
-            "0.0037419, 0.003758, 0.0037879, 0.0038395, 0.0039206, 0.0040543, 0.0042863", \
-            "0.0037007, 0.0037168, 0.0037464, 0.0037973, 0.003877, 0.0040102, 0.0042399", \
-            "0.0036422, 0.0036575, 0.0036859, 0.0037349, 0.0038121, 0.0039457, 0.0041712", \
-            "0.0035571, 0.0035709, 0.0035971, 0.0036433, 0.0037177, 0.0038504, 0.0040713", \
-            "0.0033958, 0.0034069, 0.0034278, 0.0034667, 0.00354, 0.0036699, 0.0038999" \
+            "0.0045474, 0.0045614, 0.0045875, 0.0046296, 0.0046921, 0.0047847, 0.0049388", \
+            "0.0045206, 0.0045346, 0.0045606, 0.0046026, 0.0046649, 0.0047563, 0.0049126", \
+            "0.0044896, 0.0045036, 0.0045298, 0.0045719, 0.004634, 0.004726, 0.0048806", \
+            "0.0044494, 0.0044636, 0.0044899, 0.0045321, 0.0045933, 0.0046862, 0.0048381", \
+            "0.004393, 0.0044071, 0.0044332, 0.0044751, 0.004536, 0.0046312, 0.0047795", \
+            "0.004308, 0.0043221, 0.0043486, 0.0043917, 0.0044551, 0.0045545, 0.0046985", \
+            "0.0040958, 0.0041137, 0.0041472, 0.0042033, 0.0042898, 0.0044106, 0.004575" \
           ) ;
         }
         fall_power ("pgen_1_energy") {
           values ( \
-            "0.0035533, 0.0035449, 0.0035293, 0.0035017, 0.003454, 0.0033622, 0.0031688", \
-            "0.0035527, 0.0035441, 0.0035286, 0.0035011, 0.0034534, 0.0033616, 0.0031682", \
-            "0.0035555, 0.003547, 0.0035314, 0.003504, 0.0034563, 0.0033645, 0.003171", \
-            "0.0035661, 0.0035577, 0.0035422, 0.0035147, 0.003467, 0.003375, 0.0031811", \
-            "0.0035909, 0.0035827, 0.0035675, 0.0035404, 0.0034929, 0.0034007, 0.0032054", \
-            "0.0036438, 0.0036361, 0.0036214, 0.0035948, 0.0035476, 0.0034548, 0.0032569", \
-            "0.003801, 0.003794, 0.0037812, 0.0037567, 0.0037054, 0.0036037, 0.0033963" \
+            "0.0041221, 0.0041157, 0.0041043, 0.0040865, 0.0040586, 0.0040067, 0.0038922", \
+            "0.0041215, 0.0041151, 0.0041037, 0.0040859, 0.0040581, 0.0040062, 0.0038918", \
+            "0.004124, 0.0041176, 0.0041061, 0.0040882, 0.0040602, 0.0040081, 0.0038937", \
+            "0.0041328, 0.0041261, 0.0041143, 0.0040958, 0.0040671, 0.0040144, 0.0038996", \
+            "0.0041553, 0.0041482, 0.0041356, 0.0041158, 0.0040853, 0.0040307, 0.0039148", \
+            "0.0042072, 0.0041992, 0.0041844, 0.0041609, 0.0041252, 0.0040655, 0.003946", \
+            "0.0044114, 0.0043976, 0.0043722, 0.0043308, 0.0042659, 0.0041713, 0.0040303" \
           ) ;
         }
       }
@@ -674,46 +674,46 @@ library ("detenta_tt_0p50") {
         timing_sense : non_unate ;
         cell_rise ("pgen_1_delay") {
           values ( \
-            "152.52, 155.26, 160.34, 169.1, 182.9, 205.76, 248.63", \
-            "161.36, 164.16, 169.23, 177.94, 191.75, 214.61, 257.49", \
-            "179.43, 182.19, 187.29, 196.01, 209.83, 232.68, 275.55", \
-            "218.27, 221.05, 226.11, 234.85, 248.64, 271.47, 314.33", \
-            "302.83, 305.58, 310.65, 319.37, 333.17, 356, 398.85", \
-            "486.64, 489.47, 494.71, 503.66, 517.64, 540.56, 583.42", \
-            "843.42, 848.52, 857.63, 872.36, 893.41, 921.95, 966.77" \
+            "152.12, 154.89, 160.15, 169.04, 183.24, 206.87, 251.65", \
+            "160.99, 163.75, 169, 177.91, 192.09, 215.72, 260.52", \
+            "179.05, 181.81, 187.07, 195.97, 210.15, 233.77, 278.57", \
+            "217.88, 220.66, 225.92, 234.8, 248.98, 272.58, 317.36", \
+            "302.42, 305.2, 310.44, 319.32, 333.49, 357.1, 401.87", \
+            "486.24, 489.1, 494.52, 503.62, 517.98, 541.68, 586.46", \
+            "842.71, 847.83, 857.27, 872.28, 893.82, 923.1, 969.69" \
           ) ;
         }
         rise_transition ("pgen_1_delay") {
           values ( \
-            "66.02, 67.85, 71.36, 78.549, 94.394, 133.7, 231", \
-            "66.043, 67.777, 71.31, 78.535, 94.372, 133.69, 230.99", \
-            "66.087, 67.87, 71.393, 78.504, 94.331, 133.7, 230.98", \
-            "66.045, 67.815, 71.327, 78.598, 94.49, 133.67, 231.01", \
-            "66.255, 68.08, 71.629, 78.773, 94.575, 133.87, 231.03", \
-            "71.607, 72.881, 75.68, 81.857, 96.471, 134.79, 231.27", \
-            "134.72, 135.5, 136.43, 138.21, 143.3, 165.66, 244.69" \
+            "65.848, 67.626, 71.267, 78.548, 95.006, 136.32, 238.85", \
+            "65.785, 67.616, 71.231, 78.592, 95.087, 136.24, 238.82", \
+            "65.826, 67.625, 71.259, 78.566, 95.053, 136.31, 238.82", \
+            "65.854, 67.63, 71.276, 78.568, 95.045, 136.38, 238.87", \
+            "66.052, 67.852, 71.515, 78.835, 95.217, 136.49, 238.88", \
+            "71.429, 72.708, 75.567, 81.894, 97.121, 137.33, 239.1", \
+            "134.58, 135.35, 136.31, 138.12, 143.53, 167.55, 251.71" \
           ) ;
         }
         cell_fall ("pgen_1_delay") {
           values ( \
-            "1088.7, 1090.8, 1094.7, 1101.6, 1113.1, 1133.7, 1173.8", \
-            "1097.3, 1099.4, 1103.2, 1110.1, 1121.7, 1142.3, 1182.3", \
-            "1116.4, 1118.5, 1122.4, 1129.3, 1140.8, 1161.4, 1201.5", \
-            "1159.2, 1161.2, 1165.1, 1172, 1183.6, 1204.2, 1244.2", \
-            "1253.1, 1255.2, 1259.1, 1266, 1277.5, 1298.2, 1338.2", \
-            "1457.7, 1459.8, 1463.6, 1470.5, 1482.1, 1502.7, 1542.7", \
-            "1893.7, 1895.8, 1899.7, 1906.5, 1918.1, 1938.7, 1978.7" \
+            "1389.6, 1391.6, 1395.6, 1402.6, 1414.5, 1435.9, 1477.7", \
+            "1398.1, 1400.2, 1404.2, 1411.2, 1423.1, 1444.4, 1486.3", \
+            "1417.3, 1419.4, 1423.4, 1430.4, 1442.3, 1463.7, 1505.5", \
+            "1460, 1462.1, 1466.1, 1473.1, 1485, 1506.3, 1548.2", \
+            "1554.1, 1556.2, 1560.2, 1567.2, 1579.1, 1600.4, 1642.2", \
+            "1758.7, 1760.8, 1764.8, 1771.8, 1783.7, 1805, 1846.8", \
+            "2194.6, 2196.7, 2200.7, 2207.7, 2219.6, 2241, 2282.8" \
           ) ;
         }
         fall_transition ("pgen_1_delay") {
           values ( \
-            "50.782, 52.547, 55.906, 63.38, 79.695, 117.73, 205.05", \
-            "50.873, 52.447, 56.023, 63.429, 79.792, 117.72, 205.05", \
-            "50.872, 52.458, 56.017, 63.427, 79.79, 117.72, 205.05", \
-            "50.811, 52.579, 55.918, 63.376, 79.718, 117.75, 205.05", \
-            "50.871, 52.455, 56.018, 63.427, 79.791, 117.72, 205.05", \
-            "50.831, 52.406, 56.019, 63.414, 79.791, 117.72, 205.05", \
-            "50.872, 52.459, 56.017, 63.427, 79.79, 117.72, 205.05" \
+            "50.445, 52.25, 55.718, 63.38, 80.306, 120.09, 211.85", \
+            "50.54, 52.33, 55.738, 63.367, 80.357, 120.11, 211.84", \
+            "50.511, 52.283, 55.745, 63.388, 80.313, 120.09, 211.85", \
+            "50.601, 52.17, 55.866, 63.425, 80.42, 120.1, 211.84", \
+            "50.415, 52.236, 55.732, 63.373, 80.316, 120.1, 211.85", \
+            "50.424, 52.241, 55.728, 63.376, 80.314, 120.1, 211.85", \
+            "50.549, 52.157, 55.847, 63.397, 80.407, 120.1, 211.84" \
           ) ;
         }
       }
