@@ -195,8 +195,8 @@ and -236.6 ns once Mn2 and Mn3 were widened, and every dftspc_1 item of arcs
 passed at both corners.
 
 The sign-off cannot judge pgen_1's logic or arcs once a Liberty exists. Its
-step between vectors then comes from the Liberty's slowest edges (4.65 us at
-tt_0p50 and 19.6 us at ss_0p50), so it reads PCLK only after each pulse has
+step between vectors then comes from the Liberty's slowest edges (5.85 us at
+tt_0p50 and 24.8 us at ss_0p50), so it reads PCLK only after each pulse has
 ended and finds no input sequence that shows an arc. Both items stand on the
 pending list with a reason that starts with "tool:".
 

@@ -51,18 +51,21 @@ devices, so the chain returns to rest faster than it delays. With the
 
 The chain has four pairs. Mismatch spreads pgen_1's pulse and each latch's
 write time independently, so the pulse must cover the slowest of eight
-latches in the low tail of their ratio. At ss_0p50 the four-pair pulse has a
-median of 5.96 us and a sigma of its natural log of 0.172 (100 samples of
-pulse_write), and the shortest writing pulse of eight latches a median of
-1.82 us and a sigma of 0.173 (300 samples). Taken as independent normal
-logs, a pulse shorter than the writing pulse lies 4.9 sigma out, against 3.3
-with three pairs. The latches' slow tail is heavier than such a fit. In
-3,000 groups of own_pulse at ss with three pairs, three sets of eight were
-left unwritten, and on the same draws a variable pulse needed 3.86 to
-4.14 us to write them, where the fit expects about 7 sets in a million. The
-four-pair pulse falls below 4.14 us in about 2 % of samples by its own fit. In 300 samples at each
-corner of the Specification's corner table no four-pair pulse left a latch
-unwritten (section Results).
+latches in the low tail of their ratio. At ss_0p50 the pulse has a median of
+5.96 us and a sigma of its natural log of 0.172 (100 samples of
+pulse_write). The shortest writing pulse of eight latches has a median of
+1.82 us and a sigma of 0.173 (300 samples of pulse_write, run when pgen_1
+had three pairs on the same latches; the search reached its floor in 2).
+Taken as independent normal logs, a pulse shorter than the writing pulse
+lies ln(5.96 / 1.82) / sqrt(0.172^2 + 0.173^2) = 4.9 sigma out. The latches'
+slow tail is heavier than such a fit. In 3,000 groups of own_pulse at ss
+(run with three pairs), three sets of eight needed 3.86 to 4.14 us, found
+with a variable pulse on the same draws, where the fit puts 3.86 us at
+ln(3.86 / 1.82) / 0.173 = 4.3 sigma, about 7 sets in a million. The pulse
+falls below 4.14 us at ln(5.96 / 4.14) / 0.172 = 2.1 sigma, in about 2 % of
+samples. No pulse left a latch unwritten, in 300 samples at each corner of
+the Specification's corner table (section Results) and in 3,000 more at
+ss_0p50 (``--seed`` 5 to 14).
 
 Removing a pair never flips the pulse's polarity. A chain one pair shorter
 than pgen_1's leaves margins below 1.2 at ss (planted fault short_chain,
