@@ -302,11 +302,11 @@ CI run time
 ===========
 
 .ci/run makes the venv and runs ``make test``. The stages below were timed
-on 2026-12-21, at commit b32019f, as ``make STAGE`` under ``taskset -c 0,1``
-in a clean clone with an empty HOME, while a second clean clone ran .ci/run
-on the other six cores. That run took 1370 s from start to end. The budget
-is 60 minutes on 2 cores, and a change that would take the sum past 45
-minutes must be made cheaper before it lands.
+on 2026-12-22, at commit 7fc134f, as ``make STAGE`` under ``taskset -c 0,1``
+in a clean clone with an empty HOME, while own_pulse runs and then a second
+clean clone's .ci/run used the other six cores. That run took 1271 s from
+start to end. The budget is 60 minutes on 2 cores, and a change that would
+take the sum past 45 minutes must be made cheaper before it lands.
 
 .. list-table::
    :header-rows: 1
@@ -315,29 +315,29 @@ minutes must be made cheaper before it lands.
    * - Stage
      - 2 cores
    * - setup (venv and package)
-     - 65 s
+     - 48 s
    * - pytest
-     - 132 s
+     - 100 s
    * - check (views and the template check)
-     - 8 s
+     - 5 s
    * - mc-check (300-trial Monte-Carlo)
-     - 143 s
+     - 86 s
    * - crosscheck (extraction, ``make libs`` at both corners and
        ``detenta crosscheck``)
-     - 718 s
+     - 586 s
    * - signoff (whole run, planted faults included)
-     - 1308 s
+     - 1275 s
    * - Sum
-     - 39.6 min
+     - 35.0 min
 
-Within the crosscheck stage, the characteriser took 330 s at tt_0p50 and
-276 s at ss_0p50, and ``detenta crosscheck`` 43 s and 50 s. dftspc_1 takes
+Within the crosscheck stage, the characteriser took 252 s at tt_0p50 and
+250 s at ss_0p50, and ``detenta crosscheck`` 33 s and 35 s. dftspc_1 takes
 most of the characterisation, because each of its constraints and widths is
 the worse of two CLK rests and keeps CLK high for 12 delays after the edge
 (Characterisation, section Method). Within the sign-off, the spec rows took
-772 s (pulse_write, race_through, dynamic_hold and min_supply, 30 samples at
-each of two corners) and the planted faults 530 s, nearly all of it
-short_chain, which runs pulse_write again on a patched copy with one worker.
-Liberty, logic and arcs took 98 s together. The sign-off runs some checks
-side by side, so these add up to more than the stage.
-
+826 s (pulse_write, race_through, dynamic_hold and min_supply, 30 samples at
+each of two corners, and own_pulse_write, 100 samples at ss_0p50) and the
+planted faults 444 s, nearly all of it short_chain, which runs pulse_write
+again on a patched copy with one worker. Liberty, logic and arcs took 61 s
+together. The sign-off runs some checks side by side, so these add up to
+more than the stage.
