@@ -257,7 +257,7 @@ four stage pairs.
      - 0.444 to 0.475 V
 
 pgen_1's own pulse writes 0, 1 and 0 into all eight latches in every sample
-of both rows at both corners. pulse_write, race_through and
+of pulse_write at both corners and of own_pulse_write. pulse_write, race_through and
 min_supply_dlp_1 miss, and the misses stand on the pending list with these
 figures.
 
