@@ -271,7 +271,8 @@ samples at ss, and 15 samples of min_supply_dftspc_1 at ss lay above 0.40 V,
 up to 0.456 V (with D moving e-fold later for every 60 mV then). The
 min_supply deck draws pgen_1's mismatch before the flip-flop's, so the
 flip-flop's 30 samples change whenever pgen_1 changes. One sample of an
-earlier draw reached 0.406 V at ss, a single search step over 0.40 V. It was
+earlier draw (``signoff run signoff/detenta.toml``, 2026-12-21) reached
+0.406 V at ss, a single search step over 0.40 V. It was
 not examined, and it stays on the pending list.
 
 The Liberty figures of dftspc_1 are in the document Characterisation. Its

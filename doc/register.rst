@@ -51,21 +51,22 @@ devices, so the chain returns to rest faster than it delays. With the
 
 The chain has four pairs. Mismatch spreads pgen_1's pulse and each latch's
 write time independently, so the pulse must cover the slowest of eight
-latches in the low tail of their ratio. At ss_0p50 the pulse has a median of
-5.96 us and a sigma of its natural log of 0.172 (100 samples of
-pulse_write). The shortest writing pulse of eight latches has a median of
-1.82 us and a sigma of 0.173 (300 samples of pulse_write, run when pgen_1
-had three pairs on the same latches; the search reached its floor in 2).
-Taken as independent normal logs, a pulse shorter than the writing pulse
-lies ln(5.96 / 1.82) / sqrt(0.172^2 + 0.173^2) = 4.9 sigma out. The latches'
-slow tail is heavier than such a fit. In 3,000 groups of own_pulse at ss
-(run with three pairs), three sets of eight needed 3.86 to 4.14 us, found
-with a variable pulse on the same draws, where the fit puts 3.86 us at
-ln(3.86 / 1.82) / 0.173 = 4.3 sigma, about 7 sets in a million. The pulse
-falls below 4.14 us at ln(5.96 / 4.14) / 0.172 = 2.1 sigma, in about 2 % of
-samples. No pulse left a latch unwritten, in 300 samples at each corner of
-the Specification's corner table (section Results) and in 3,000 more at
-ss_0p50 (``--seed`` 5 to 14).
+latches in the low tail of their ratio. At ss_0p50 the natural logs of the
+pulse have a median of ln(5.96 us) and a sigma of 0.172 (``signoff sim
+signoff/detenta.toml pulse_write --corner ss_0p50 --samples 100``,
+2026-12-22). The logs of the shortest writing pulse of eight latches have a
+median of ln(1.82 us) and a sigma of 0.173 (the same command with
+``--samples 300`` on the same day, when pgen_1 had three pairs; the latches
+are the same, and the search reached its floor in 2 samples). Taken as
+independent normal logs, a pulse shorter than the writing pulse lies
+ln(5.96 / 1.82) / sqrt(0.172^2 + 0.173^2) = 4.9 sigma out. This is a model
+fitted on a few hundred samples, and it says little about the far tail. The
+simulations that bound it share none of its samples: own_pulse missed no
+read in 3,000 groups at ss_0p50 (``signoff sim signoff/detenta.toml
+own_pulse --corner ss_0p50 --samples 300 --seed S`` for S from 5 to 14,
+2026-12-22). Nor did it miss one in 300 samples at each corner of the
+Specification's corner table (section Results); at ss_0p50 those samples
+draw pgen_1's mismatch as the fit's first 100 do.
 
 Removing a pair never flips the pulse's polarity. A chain one pair shorter
 than pgen_1's leaves margins below 1.2 at ss (planted fault short_chain,
@@ -162,9 +163,9 @@ the search ends at its floor and the printed margin is a lower bound. In
 the run of section Results the least margin printed from the floor is 3.43,
 well past the upper limit. The copy is a schematic
 without wiring, and the GATE net lacks PCLK's 1.12 fF of wiring (the netlist
-of ``signoff extract``) while the
-copy drives it. The first transient holds CLK high for 99 us, so the deck
-also runs at 0.40 V and ss, where the pulse lasts 42.7 us.
+of ``signoff extract``, 2026-12-22) while the copy drives it. The first
+transient holds CLK high for 99 us, so the deck also runs at 0.40 V and ss,
+where the pulse lasts 42.7 us (section Minimum supply).
 
 own_pulse
 ---------
@@ -289,12 +290,11 @@ Pulse write
 -----------
 
 Without mismatch (``signoff sim signoff/detenta.toml pulse_write --samples
-0``) the pulse is 1.21 us at tt and 5.29 us at ss, and the shortest writing
+0``, 2026-12-22) the pulse is 1.21 us at tt and 5.29 us at ss, and the shortest writing
 pulse 0.31 us at tt. At ss every trial wrote, so the printed 1.24 us is the
 search's floor and the true figure lies below it; the margin is 3.89 at tt
-and at least 4.26 at ss. The 30 samples
-(``signoff sim signoff/detenta.toml pulse_write --corner CORNER``, which
-prints the range of every figure) spread much further:
+and at least 4.26 at ss. The 30 samples of the sign-off run of section
+Results (read from its run logs) spread much further:
 
 .. list-table::
    :header-rows: 1
@@ -352,7 +352,7 @@ with the 30.52 us clock. At ss it stops between 0.444 and 0.475 V. At
 0.40 V and ss, without mismatch, pgen_1's pulse would last 42.7 us and the
 latches need at most 9.2 us, the search's floor (``signoff sim
 signoff/detenta.toml pulse_write --corner ss_0p50 --at vdd=0.4 --samples
-0``). CLK is high for only 15.26 us, and the pulse ends when CLK falls. At
+0``, 2026-12-22). CLK is high for only 15.26 us, and the pulse ends when CLK falls. At
 0.50 V the slowest of the 30 samples needs 2.83 us, 2.3 times the 1.24 us
 floor of the run without mismatch, and the same factor applied to 9.2 us
 gives about 21 us, beyond the clock's high phase.

@@ -9,7 +9,7 @@ from detenta import kit
 from conftest import CASES, ROOT
 
 STANDINS = CASES / "benches" / "standins.spice"
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)", re.MULTILINE)
+FIGURE = re.compile(r"^(\w+)[ \t]*=[ \t]*(\S+)", re.MULTILINE)
 
 # defaults: pgen_1's pulse twice as wide as the shortest writing pulse, and latches that write at any supply
 DEFAULTS = {"pgen_rc": "2u", "latch_rc": "1u", "latch_floor": "0", "zero_factor": "1", "regen_speed": "20", "transparent": "0",
@@ -251,7 +251,6 @@ def test_one_slow_latch_is_a_miss(tmp_path, slow_latch):
 
 
 def test_no_pulse_is_a_miss_of_every_latch_and_no_width(tmp_path):
-    run_bench("own_pulse", tmp_path, pgen_rc="1p")
-    log = (tmp_path / "run.log").read_text()
-    assert int(re.search(r"^missed = (\d+)$", log, re.MULTILINE).group(1)) >= 8
-    assert re.search(r"^pulse_width =\s*$", log, re.MULTILINE)
+    figures = run_bench("own_pulse", tmp_path, pgen_rc="1p")
+    assert figures["missed"] >= 8
+    assert "pulse_width" not in figures
