@@ -51,10 +51,11 @@ libs: extract
 		$(call characterise,$$corner) || exit 1; \
 	done
 
-# one point of each table kind of pgen_1, dlp_1 and dftspc_1 against plain transients, both corners before failing
+# one point of each table kind of pgen_1, dlp_1 and dftspc_1 against plain transients, both corners before failing;
+# a miss that signoff/pending lists as release:crosscheck:LISTING:CORNER is printed and does not fail
 crosscheck: libs
 	status=0; for corner in $(CORNERS); do \
-		$(DETENTA) crosscheck --corner $$corner || status=1; \
+		$(DETENTA) crosscheck --corner $$corner --pending signoff/pending || status=1; \
 	done; exit $$status
 
 # build, copy into lib/, then write the specify blocks from lib/ss_0p50

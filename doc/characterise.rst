@@ -213,8 +213,12 @@ write one of them), and it holds pgen_1's energy per pulse within 10 % of the
 energy drawn from VPWR in a plain transient. dftspc_1 gets the same checks of
 its CLK to Q, its setup of D rising, its hold of D falling and its CLK high
 width, each run after both rests, where 10 % short must miss after at least
-one of them. In the runs of 2026-12-22 every delay and transition agreed
-within 0.7 %:
+one of them. The CLK high width must also take both values with Q on the
+middle load of the table and on max_capacitance, since the Liberty gives one
+width for every load. A miss that signoff/pending lists under
+release:crosscheck:LISTING:CORNER is printed with its key and does not fail
+the command, and a listed row under which every check passes does. In the
+runs of 2026-12-22 every delay and transition agreed within 0.7 %:
 
 .. list-table::
    :header-rows: 1
@@ -256,9 +260,12 @@ within 0.7 %:
    * - dftspc_1 hold of D falling at the table, and 10 % short
      - -297.89 ns keeps 1, -327.68 ns does not
      - -573.18 ns keeps 1, -630.50 ns does not
-   * - dftspc_1 CLK high at the table, and 10 % short
+   * - dftspc_1 CLK high at the table, and 10 % short, on 0.5 fF
      - 275.61 ns takes both, 248.05 ns misses 0
      - 755.57 ns takes both, 680.01 ns misses 1
+   * - dftspc_1 CLK high at the table on 4.95 fF and on 49 fF
+     - misses 0 after the long rest; misses both (listed)
+     - misses both; misses both (listed)
 
 The Verilog specify blocks are written from lib/ss_0p50/detenta.lib, each
 number being the middle entry of its table, and a test repeats the transform

@@ -24,8 +24,13 @@ RISE_POWER, FALL_POWER = 0.0037973, 0.0035147
 # dftspc_1: CLK to Q, the setup of D rising, the hold of D falling and CLK's min_pulse_width_high, in ns
 CLOCK = {"cell_rise": 176.15, "cell_fall": 255.07, "rise_transition": 108.3, "fall_transition": 93.117}
 FLOP_SETUP, FLOP_HOLD, FLOP_WIDTH = -25.9, -192.93, 233.58
-# CLK to Q's delay on the light load at 200 ns, the first column of table()
+# CLK to Q's delay at 200 ns on the light load, the middle load and max_capacitance, columns 0, 3 and 6 of table()
 LIGHT = {True: 176.15e-9 / 1.2 ** 3, False: 255.07e-9 / 1.2 ** 3}
+MIDDLE = {True: 176.15e-9, False: 255.07e-9}
+HEAVY = {True: 176.15e-9 * 1.2 ** 3, False: 255.07e-9 * 1.2 ** 3}
+# the checks of one corner: 12 delay figures, 2 setups, 3 GATE pulses, 1 energy, 4 flop setup and hold groups,
+# and 7 CLK high groups (both values at the table's width on three loads, and 10 % short on the light load)
+CHECKS = 29
 
 
 def table(middle, digits=4):
@@ -48,6 +53,7 @@ def characterisation(cell, corner="tt_0p50"):
         return found | {"kind": "pulse", "arcs": [arc("PCLK", "CLK", PULSE) | energies], "constraints": []}
     if cell == "dftspc_1":
         return found | {"kind": "flop", "inputs": {"CLK": {"clock": True, "min_pulse_width_high_ns": FLOP_WIDTH}},
+                        "outputs": {"Q": {"function": "IQ", "max_capacitance_pf": LOADS[-1]}},
                         "arcs": [arc("Q", "CLK", CLOCK) | {"timing_type": "rising_edge", "timing_sense": "non_unate"}],
                         "constraints": [
             {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising",
@@ -74,6 +80,9 @@ ENERGY_RUN = "pgen_1 pulse energy"
 SETUP_RUN, HOLD_RUN, HIGH_RUN = "dftspc_1 setup of D rising", "dftspc_1 hold of D falling", "dftspc_1 CLK high"
 # Q at the deadline, at its worst after it and at the end, as shares of VDD
 TAKES_1, MISSES_1, TAKES_0, MISSES_0 = (0.99, 0.98, 1.0), (0.01, 0.0, 0.0), (0.01, 0.02, 0.0), (0.99, 1.0, 1.0)
+
+
+HIGH_PASSES = (TAKES_1, TAKES_1, TAKES_0, TAKES_0) * 3 + (TAKES_1, TAKES_1, TAKES_0, MISSES_0)
 
 
 def trial_figures(*trials):
@@ -109,9 +118,9 @@ class FakeNgspice:
                         # at the table after each rest, then 10 % short after each rest
                         SETUP_RUN: trial_figures(TAKES_1, TAKES_1, MISSES_1, TAKES_1),
                         HOLD_RUN: trial_figures(TAKES_1, TAKES_1, TAKES_1, MISSES_1),
-                        # taking 1 after each rest, then 0, at the table and then 10 % short
-                        HIGH_RUN: trial_figures(TAKES_1, TAKES_1, TAKES_0, TAKES_0,
-                                                TAKES_1, TAKES_1, TAKES_0, MISSES_0)}
+                        # taking 1 after each rest, then 0, at the table on the light load, the middle
+                        # load and max_capacitance, and then 10 % short on the light load
+                        HIGH_RUN: trial_figures(*HIGH_PASSES)}
         # the pulse's energy in J, from which the supply's figures are made
         self.energy = (RISE_POWER + FALL_POWER) * 1e-12
         self.failing = {}
@@ -319,7 +328,7 @@ def test_the_drawn_energy_leaves_out_the_standing_current_and_the_load_once():
 def test_figures_at_the_tables_pass_with_one_line_each(project, ngspice, capsys):
     assert crosscheck_main() == 0
     lines = capsys.readouterr().out.splitlines()
-    assert len(lines) == 26
+    assert len(lines) == 30
     assert lines[1].startswith("pgen_1 CLK to PCLK at 200 ns, 4.85 fF, cell_fall: table 1172.00 ns, "
                                "ngspice 1172.00 ns, difference +0.00 ns")
     assert lines[7].startswith("dlp_1 D to Q at 200 ns, 4.85 fF, fall_transition: table 126.11 ns, "
@@ -337,10 +346,13 @@ def test_figures_at_the_tables_pass_with_one_line_each(project, ngspice, capsys)
                          "taken, wanted taken in each, pass")
     assert "10 % short of it, D 28.49 ns after CLK: after CLK low for the settling time Q 0.010, 0.000, 0.000" in lines[19]
     assert "10 % short of it, D 212.22 ns before CLK: " in lines[21]
-    assert lines[22].startswith("dftspc_1 CLK high at 200 ns, 0.5 fF (table 233.58 ns), at the table's width, taking 1: ")
-    assert lines[24].startswith("dftspc_1 CLK high at 200 ns, 0.5 fF (table 233.58 ns), 210.22 ns: taking 1 after")
-    assert all(line.endswith("pass") for line in lines[:25])
-    assert lines[25].startswith("tt_0p50: 0 of 25 checks fail")
+    high = "dftspc_1 CLK high at 200 ns (table 233.58 ns), "
+    assert lines[22].startswith(high + "at the table's width on 0.5 fF, taking 1: ")
+    assert lines[25].startswith(high + "at the table's width on 4.85 fF, taking 0: ")
+    assert lines[27].startswith(high + "at the table's width on 47 fF, taking 0: ")
+    assert lines[28].startswith(high + "210.22 ns on 0.5 fF: taking 1 after")
+    assert all(line.endswith("pass") for line in lines[:29])
+    assert lines[29].startswith(f"tt_0p50: 0 of {CHECKS} checks fail")
     assert not list((project / "build" / "lib" / "tt_0p50" / "work").iterdir())
 
 
@@ -356,7 +368,7 @@ def test_a_figure_past_the_bar_fails_the_command(project, ngspice, capsys, run, 
     ngspice.figures[run][name] *= scale
     assert crosscheck_main() == (0 if passes else 1)
     out = capsys.readouterr().out
-    assert out.splitlines()[-1].startswith(f"tt_0p50: {0 if passes else 1} of 25 checks fail")
+    assert out.splitlines()[-1].startswith(f"tt_0p50: {0 if passes else 1} of {CHECKS} checks fail")
     assert f"{name}: table" in out
 
 
@@ -372,7 +384,7 @@ def test_setup_needs_q_stored_at_the_table_and_kept_ten_percent_short(project, n
     ngspice.figures["dlp_1 setup at the table's setup"]["q_end"] = at_table * VDD
     ngspice.figures["dlp_1 setup 10 % short of it"]["q_end"] = short * VDD
     assert crosscheck_main() == (1 if failures else 0)
-    assert capsys.readouterr().out.splitlines()[-1].startswith(f"tt_0p50: {failures} of 25 checks fail")
+    assert capsys.readouterr().out.splitlines()[-1].startswith(f"tt_0p50: {failures} of {CHECKS} checks fail")
 
 
 @pytest.mark.parametrize("failing, figures", [
@@ -388,7 +400,7 @@ def test_a_failed_simulation_fails_its_figures(project, ngspice, capsys, failing
         ngspice.figures["pgen_1 CLK to PCLK"] = figures
     assert crosscheck_main() == 1
     captured = capsys.readouterr()
-    assert captured.out.splitlines()[-1].startswith("tt_0p50: 4 of 25 checks fail")
+    assert captured.out.splitlines()[-1].startswith(f"tt_0p50: 4 of {CHECKS} checks fail")
     assert captured.out.count("ngspice failed, FAIL") == 4
     error = captured.err.splitlines()
     assert len(error) == 1 and error[0].startswith("detenta crosscheck: pgen_1 CLK to PCLK: ")
@@ -412,7 +424,7 @@ def test_gate_pulse_must_write_both_values_at_the_table_and_miss_one_ten_percent
         ngspice.figures[f"dlp_1 GATE pulse writing {new} 10 % short of it"]["q_end"] = shorter * VDD
     assert crosscheck_main() == (1 if failures else 0)
     lines = capsys.readouterr().out.splitlines()
-    assert lines[-1].startswith(f"tt_0p50: {failures} of 25 checks fail")
+    assert lines[-1].startswith(f"tt_0p50: {failures} of {CHECKS} checks fail")
     assert sum(line.endswith("FAIL") for line in lines[10:13]) == failures
 
 
@@ -423,7 +435,7 @@ def test_a_pulse_energy_past_ten_percent_fails_the_command(project, ngspice, cap
     assert crosscheck_main() == (0 if passes else 1)
     lines = capsys.readouterr().out.splitlines()
     assert lines[13].startswith("pgen_1 pulse energy") and lines[13].endswith("pass" if passes else "FAIL")
-    assert lines[-1].startswith(f"tt_0p50: {0 if passes else 1} of 25 checks fail")
+    assert lines[-1].startswith(f"tt_0p50: {0 if passes else 1} of {CHECKS} checks fail")
 
 
 @pytest.mark.parametrize("run, figures, failures", [
@@ -436,7 +448,7 @@ def test_a_width_or_energy_figure_that_ngspice_leaves_out_fails(project, ngspice
     ngspice.figures[run] = figures
     assert crosscheck_main() == 1
     captured = capsys.readouterr()
-    assert captured.out.splitlines()[-1].startswith(f"tt_0p50: {failures} of 25 checks fail")
+    assert captured.out.splitlines()[-1].startswith(f"tt_0p50: {failures} of {CHECKS} checks fail")
     assert captured.out.count("ngspice failed, FAIL") == failures
     assert captured.err.startswith(f"detenta crosscheck: {run}: ngspice gave no ")
 
@@ -444,13 +456,13 @@ def test_a_width_or_energy_figure_that_ngspice_leaves_out_fails(project, ngspice
 def test_a_failed_energy_run_is_no_pass(project, ngspice, capsys):
     ngspice.failing[ENERGY_RUN] = spice.SpiceError("ngspice is not on PATH")
     assert crosscheck_main() == 1
-    assert capsys.readouterr().out.splitlines()[-1].startswith("tt_0p50: 1 of 25 checks fail")
+    assert capsys.readouterr().out.splitlines()[-1].startswith(f"tt_0p50: 1 of {CHECKS} checks fail")
 
 
 def test_a_failed_setup_run_is_no_pass(project, ngspice, capsys):
     ngspice.failing["dlp_1 setup 10 % short of it"] = spice.SpiceError("ngspice is not on PATH")
     assert crosscheck_main() == 1
-    assert capsys.readouterr().out.splitlines()[-1].startswith("tt_0p50: 1 of 25 checks fail")
+    assert capsys.readouterr().out.splitlines()[-1].startswith(f"tt_0p50: 1 of {CHECKS} checks fail")
 
 
 def write_input(project, relative, text):
@@ -576,16 +588,23 @@ def test_the_flop_setup_and_hold_decks_move_d_as_the_characteriser_does(project,
         assert worst.group(1) == ("min" if rising else "max")
 
 
-def test_the_flop_high_width_deck_pulses_clk_for_the_table_and_ten_percent_less(project, ngspice):
+# the table's width on the light load, the middle load and max_capacitance, then 10 % short on the light load
+HIGH_CASES = [(1.0, 5e-16, LIGHT), (1.0, 4.85e-15, MIDDLE), (1.0, 4.7e-14, HEAVY), (0.9, 5e-16, LIGHT)]
+
+
+def test_the_flop_high_width_deck_pulses_clk_for_the_table_on_each_load_and_ten_percent_less(project, ngspice):
     assert crosscheck_main() == 0
     deck = ngspice.deck(HIGH_RUN)
-    for index in range(8):
+    assert not re.search(r"^x16 ", deck, re.MULTILINE)
+    for index in range(16):
+        share, load, nominal = HIGH_CASES[index // 4]
         clock = edges(deck, f"clk_{index}")
-        assert clock[-1][0] - clock[-2][0] == pytest.approx(FLOP_WIDTH * 1e-9 * (1 if index < 4 else 0.9), rel=1e-9)
+        assert clock[-1][0] - clock[-2][0] == pytest.approx(FLOP_WIDTH * 1e-9 * share, rel=1e-9)
         taking = 1 if index % 4 < 2 else 0
-        nominal = LIGHT[bool(taking)]
-        assert deck_measure(deck, f"q_deadline_{index}") == pytest.approx(clock[-2][0] + 3 * nominal, rel=1e-9)
+        assert deck_measure(deck, f"q_deadline_{index}") == pytest.approx(clock[-2][0] + 3 * nominal[bool(taking)],
+                                                                          rel=1e-9)
         assert re.search(rf"^meas tran q_worst_{index} {'min' if taking else 'max'} ", deck, re.MULTILINE)
+        assert re.search(rf"^cq_{index} q_{index} 0 {load:g}$", deck, re.MULTILINE)
         assert edges(deck, f"d_{index}")[-1][1] == pytest.approx(20e-9)
 
 
@@ -610,26 +629,30 @@ def test_q_takes_the_new_value_past_half_from_the_deadline_and_near_its_rail_at_
     (SETUP_RUN, (TAKES_1, TAKES_1, TAKES_1, TAKES_1), 1),
     (SETUP_RUN, (TAKES_1, TAKES_1, (0.3, 0.3, 1.0), TAKES_1), 0),
     (HOLD_RUN, (TAKES_1, (0.99, 0.49, 1.0), TAKES_1, TAKES_1), 2),
-    (HIGH_RUN, (TAKES_1, TAKES_1, TAKES_0, MISSES_0, TAKES_1, TAKES_1, TAKES_0, MISSES_0), 1),
-    (HIGH_RUN, (TAKES_1, TAKES_1, TAKES_0, TAKES_0, TAKES_1, TAKES_1, TAKES_0, TAKES_0), 1),
-    (HIGH_RUN, (TAKES_1, TAKES_1, TAKES_0, TAKES_0, MISSES_1, TAKES_1, TAKES_0, TAKES_0), 0),
-    (HIGH_RUN, (MISSES_1, TAKES_1, TAKES_0, MISSES_0, TAKES_1, TAKES_1, TAKES_0, TAKES_0), 3),
+    (HIGH_RUN, (TAKES_1, TAKES_1, TAKES_0, MISSES_0) + HIGH_PASSES[4:], 1),
+    (HIGH_RUN, HIGH_PASSES[:12] + (TAKES_1, TAKES_1, TAKES_0, TAKES_0), 1),
+    (HIGH_RUN, HIGH_PASSES[:12] + (MISSES_1, TAKES_1, TAKES_0, TAKES_0), 0),
+    (HIGH_RUN, (MISSES_1, TAKES_1, TAKES_0, MISSES_0) + HIGH_PASSES[4:12] + (TAKES_1, TAKES_1, TAKES_0, TAKES_0), 3),
+    # a miss on the middle load, or on max_capacitance, in either value
+    (HIGH_RUN, HIGH_PASSES[:4] + (TAKES_1, MISSES_1, TAKES_0, TAKES_0) + HIGH_PASSES[8:], 1),
+    (HIGH_RUN, HIGH_PASSES[:8] + (TAKES_1, TAKES_1, TAKES_0, MISSES_0) + HIGH_PASSES[12:], 1),
+    (HIGH_RUN, HIGH_PASSES[:8] + (MISSES_1, TAKES_1, MISSES_0, TAKES_0) + HIGH_PASSES[12:], 2),
 ])
 def test_the_flop_takes_the_value_at_the_table_after_each_rest_and_misses_it_ten_percent_short(
         project, ngspice, capsys, run, trials, failures):
     ngspice.figures[run] = trial_figures(*trials)
     assert crosscheck_main() == (1 if failures else 0)
     lines = capsys.readouterr().out.splitlines()
-    assert lines[-1].startswith(f"tt_0p50: {failures} of 25 checks fail")
-    assert sum(line.endswith("FAIL") for line in lines[18:25]) == failures
+    assert lines[-1].startswith(f"tt_0p50: {failures} of {CHECKS} checks fail")
+    assert sum(line.endswith("FAIL") for line in lines[18:29]) == failures
 
 
-@pytest.mark.parametrize("run, failures", [("dftspc_1 CLK to Q", 4), (SETUP_RUN, 2), (HIGH_RUN, 3)])
+@pytest.mark.parametrize("run, failures", [("dftspc_1 CLK to Q", 4), (SETUP_RUN, 2), (HIGH_RUN, 7)])
 def test_a_failed_flop_run_fails_each_of_its_checks(project, ngspice, capsys, run, failures):
     ngspice.failing[run] = spice.SpiceError("ngspice reported errors on deck.sp (exit 1):\n  Error: no such vector")
     assert crosscheck_main() == 1
     captured = capsys.readouterr()
-    assert captured.out.splitlines()[-1].startswith(f"tt_0p50: {failures} of 25 checks fail")
+    assert captured.out.splitlines()[-1].startswith(f"tt_0p50: {failures} of {CHECKS} checks fail")
     assert captured.out.count("ngspice failed, FAIL") == failures
     assert captured.err == f"detenta crosscheck: {run}: ngspice reported errors on deck.sp (exit 1): Error: no such vector\n"
 
@@ -640,7 +663,7 @@ def test_a_flop_figure_that_ngspice_leaves_out_fails(project, ngspice, capsys):
     ngspice.figures[HOLD_RUN] = figures
     assert crosscheck_main() == 1
     captured = capsys.readouterr()
-    assert captured.out.splitlines()[-1].startswith("tt_0p50: 2 of 25 checks fail")
+    assert captured.out.splitlines()[-1].startswith(f"tt_0p50: 2 of {CHECKS} checks fail")
     assert captured.err.startswith(f"detenta crosscheck: {HOLD_RUN}: ngspice gave no q_worst_2 ")
 
 
@@ -651,6 +674,8 @@ NO_CLOCK_WIDTH = characterisation("dftspc_1") | {"inputs": {"CLK": {"clock": Tru
 SHORT_SETUP = characterisation("dftspc_1")
 SHORT_SETUP["constraints"][0]["rise_constraint"] = SHORT_SETUP["constraints"][0]["rise_constraint"][:2]
 NO_CLOCK_ARC = characterisation("dftspc_1") | {"arcs": []}
+NO_MAX_LOAD = characterisation("dftspc_1") | {"outputs": {"Q": {"function": "IQ"}}}
+OFF_AXIS_MAX_LOAD = characterisation("dftspc_1") | {"outputs": {"Q": {"function": "IQ", "max_capacitance_pf": 0.0471}}}
 
 
 @pytest.mark.parametrize("relative, text, message", [
@@ -661,6 +686,9 @@ NO_CLOCK_ARC = characterisation("dftspc_1") | {"arcs": []}
     (FLOP, json.dumps(SHORT_SETUP), "dftspc_1 setup_rising rise_constraint is not a 3 x 3 table"),
     (FLOP, json.dumps(NO_CLOCK_WIDTH), "dftspc_1: inputs.CLK.min_pulse_width_high_ns is None, not a width"),
     (FLOP, json.dumps(NO_CLOCK_ARC), "dftspc_1 has 0 arcs from CLK to Q, not one"),
+    (FLOP, json.dumps(NO_MAX_LOAD), "dftspc_1: outputs.Q.max_capacitance_pf is None, not a load"),
+    (FLOP, json.dumps(OFF_AXIS_MAX_LOAD),
+     "dftspc_1: max_capacitance of 0.0471 pF is not the delay table's last load, 0.047 pF"),
     ("build/extracted/dftspc_1.spice", None, "build/extracted/dftspc_1.spice is missing"),
 ])
 def test_a_bad_flop_input_stops_with_exit_2_before_any_simulation(project, ngspice, capsys, relative, text, message):
@@ -670,3 +698,75 @@ def test_a_bad_flop_input_stops_with_exit_2_before_any_simulation(project, ngspi
     assert captured.out == ""
     assert captured.err.count("\n") == 1 and message in captured.err
     assert ngspice.runs == []
+
+
+# known misses that signoff/pending lists
+
+MAX_KEY = "release:crosscheck:dftspc_1_clk_high_max_capacitance:tt_0p50"
+MIDDLE_KEY = "release:crosscheck:dftspc_1_clk_high_middle_load:tt_0p50"
+# Q misses 1 on max_capacitance after the long rest, or 0 on the middle load after the short one
+HEAVY_MISS = HIGH_PASSES[:8] + (TAKES_1, MISSES_1, TAKES_0, TAKES_0) + HIGH_PASSES[12:]
+MIDDLE_MISS = HIGH_PASSES[:4] + (TAKES_1, TAKES_1, MISSES_0, TAKES_0) + HIGH_PASSES[8:]
+
+
+def write_pending(project, *rows):
+    text = "# what is not met\n\n" + "".join(f"{row}\n" for row in rows)
+    (project / "pending").write_text(text)
+    return ["--pending", "pending"]
+
+
+@pytest.mark.parametrize("rows, trials, status, marked, summary", [
+    ([f"{MAX_KEY}  misses 1"], HEAVY_MISS, 0, 1, "0 of 29 checks fail (1 more fails as listed in pending)"),
+    ([f"{MAX_KEY}  misses 1", f"{MIDDLE_KEY} misses 0"], HEAVY_MISS, 1, 1,
+     "1 of 29 checks fail (1 more fails as listed in pending)"),
+    ([f"{MIDDLE_KEY} misses 0", f"{MAX_KEY} misses 1"], MIDDLE_MISS, 1, 1,
+     "1 of 29 checks fail (1 more fails as listed in pending)"),
+    ([f"{MAX_KEY} misses 1", f"{MIDDLE_KEY} misses 0"], HIGH_PASSES[:4] + (TAKES_1, TAKES_1, MISSES_0, TAKES_0)
+     + (TAKES_1, MISSES_1, TAKES_0, TAKES_0) + HIGH_PASSES[12:], 0, 2,
+     "0 of 29 checks fail (2 more fail as listed in pending)"),
+    ([MAX_KEY.replace("tt_0p50", "ss_0p50") + " misses 1"], HEAVY_MISS, 1, 0, "1 of 29 checks fail"),
+    ([f"{MAX_KEY} misses 1"], HIGH_PASSES, 1, 0, "1 of 29 checks fail"),
+    ([], HEAVY_MISS, 1, 0, "1 of 29 checks fail"),
+])
+def test_a_listed_miss_is_printed_but_does_not_fail_and_a_listed_pass_does(project, ngspice, capsys, rows, trials,
+                                                                          status, marked, summary):
+    ngspice.figures[HIGH_RUN] = trial_figures(*trials)
+    assert crosscheck_main(*write_pending(project, *rows)) == status
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-1].startswith(f"tt_0p50: {summary}, in ")
+    assert sum(", FAIL, listed as release:crosscheck:" in line for line in lines) == marked
+    if trials == HIGH_PASSES:
+        assert lines[-2] == f"{MAX_KEY}: listed in pending, yet every check under it passes, FAIL"
+
+
+def test_a_listing_with_one_of_its_groups_failing_stands(project, ngspice, capsys):
+    # on max_capacitance Q takes 1 after both rests, and misses 0 after the long one
+    ngspice.figures[HIGH_RUN] = trial_figures(*HIGH_PASSES[:8], TAKES_1, TAKES_1, TAKES_0, MISSES_0, *HIGH_PASSES[12:])
+    assert crosscheck_main(*write_pending(project, f"{MAX_KEY} misses 0")) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[26].endswith("taking 1 after CLK low for 15.26 us Q 0.990, 0.980, 1.000 of VDD, taken, "
+                              "wanted taken in each, pass")
+    assert lines[27].endswith(f"FAIL, listed as {MAX_KEY}")
+
+
+@pytest.mark.parametrize("rows, message", [
+    (["release:crosscheck:dftspc_1_clk_high_light:tt_0p50 misses"], "names no check of detenta crosscheck"),
+    (["release:crosscheck:dftspc_1_clk_high_max_capacitance misses"], "is not release:crosscheck:LISTING:CORNER"),
+    (["release:crosscheck:dftspc_1_clk_high_max_capacitance:tt_0p50:x misses"],
+     "is not release:crosscheck:LISTING:CORNER"),
+    ([MAX_KEY], "is not release:crosscheck:LISTING:CORNER with a reason"),
+    (None, "pending is missing"),
+])
+def test_a_garbled_or_missing_pending_list_stops_before_any_simulation(project, ngspice, capsys, rows, message):
+    words = write_pending(project, *(rows or []))
+    if rows is None:
+        (project / "pending").unlink()
+    assert crosscheck_main(*words) == 2
+    captured = capsys.readouterr()
+    assert message in captured.err and captured.out == ""
+    assert ngspice.runs == []
+
+
+def test_rows_of_other_keys_are_not_the_crosschecks(project, ngspice, capsys):
+    rows = ["detenta:spec:pulse_write  margin", "release:cell:inv_1 not built yet", "release:crosscheckx:a:b c"]
+    assert crosscheck_main(*write_pending(project, *rows)) == 0

@@ -18,6 +18,8 @@ from detenta.characterise.measure import DELAY_LEVEL, SLEW_DERATE, SLEW_LEVELS
 from detenta.characterise.plan import QUICK_SLEW, at_slew
 from detenta.mc import workers_here
 
+# signoff/pending lists a known miss of this command as release:crosscheck:LISTING:CORNER
+LISTED = "release:crosscheck:"
 # the Liberty row of the specification (Registers and block): within 5 % of ngspice, or 2 ps
 RELATIVE = 0.05
 ABSOLUTE = 2e-12
@@ -93,17 +95,28 @@ class Constraint:
 
 
 @dataclass(frozen=True)
+class Load:
+    """A load on Q, its name in the check's lines and in signoff/pending, and CLK to Q's delay there keyed by Q rising."""
+    name: str
+    value: float
+    nominal: dict
+
+
+@dataclass(frozen=True)
 class Trial:
-    """One copy of the flip-flop in a deck, driven through one of the characteriser's phases.
+    """One copy of the flip-flop in a deck, driven through one of the characteriser's phases, with its load on Q.
 
     Trials of one group make one check: every one must take the new value,
-    or, if not wanted, at least one must miss it.
+    or, if not wanted, at least one must miss it. A group's listing is the
+    name under which signoff/pending may list its miss, or empty.
     """
     group: str
     detail: str
     stimulus: bench.Stimulus
     phase: flop.Phase
     wanted: bool
+    load: float
+    listing: str = ""
 
 
 # comparison rule and setup verdict
@@ -245,19 +258,34 @@ def constraint_point(found: dict, cell: str, kind: str, rising: bool) -> Constra
                       light_delays(found, cell, flop.CLOCK, flop.OUTPUT, slew))
 
 
-def light_delays(found: dict, cell: str, clock: str, output: str, slew: float) -> dict:
-    """Clock to output's delay on the light load at a slew, in s, keyed by the output rising."""
+def light_delays(found: dict, cell: str, clock: str, output: str, slew: float, column: int = 0) -> dict:
+    """Clock to output's delay at a slew on one load of the table (the light load unless given), in s,
+    keyed by the output rising."""
     slews = axis(found, cell, "delay", "index_1_ns")
     loads = axis(found, cell, "delay", "index_2_pf")
     arc = find_arc(found, cell, clock, output)
     nominal = {}
     for rising, name in ((True, "cell_rise"), (False, "cell_fall")):
         middle(f"{cell} {clock} to {output} {name}", arc.get(name), slews, loads)
-        light = [row[0] for row in arc[name]]
-        if not all(isinstance(delay, (int, float)) and math.isfinite(delay) for delay in light):
-            raise library.InputError(f"{cell} {clock} to {output} {name} has no delay on the light load")
-        nominal[rising] = at_slew([value * 1e-9 for value in slews], light, slew) * 1e-9
+        delays = [row[column] for row in arc[name]]
+        if not all(isinstance(delay, (int, float)) and math.isfinite(delay) for delay in delays):
+            raise library.InputError(f"{cell} {clock} to {output} {name} has no delay on the load of "
+                                     f"{loads[column]:g} pF")
+        nominal[rising] = at_slew([value * 1e-9 for value in slews], delays, slew) * 1e-9
     return nominal
+
+
+def width_loads(found: dict, cell: str, clock: str, output: str, slew: float) -> list[Load]:
+    """The light load, the middle of the delay table and max_capacitance, which must be the table's last load."""
+    loads = axis(found, cell, "delay", "index_2_pf")
+    most = found.get("outputs", {}).get(output, {}).get("max_capacitance_pf")
+    if not isinstance(most, (int, float)) or not math.isfinite(most) or most <= 0:
+        raise library.InputError(f"{cell}: outputs.{output}.max_capacitance_pf is {most!r}, not a load")
+    if not math.isclose(most, loads[-1], rel_tol=1e-3):
+        raise library.InputError(f"{cell}: max_capacitance of {most:g} pF is not the delay table's last load, "
+                                 f"{loads[-1]:g} pF")
+    return [Load(name, loads[column] * 1e-12, light_delays(found, cell, clock, output, slew, column))
+            for name, column in (("light", 0), ("middle_load", len(loads) // 2), ("max_capacitance", len(loads) - 1))]
 
 
 def width_point(found: dict, cell: str, clock: str = latch.ENABLE, output: str = latch.OUTPUT) -> Width:
@@ -301,11 +329,11 @@ def nodes(netlist: library.Netlist, pins: bench.Pins, suffix: str = "") -> list[
             for port in netlist.ports]
 
 
-def copies_deck(title: str, corner: library.Corner, netlist: library.Netlist, stimuli: list, load: float,
+def copies_deck(title: str, corner: library.Corner, netlist: library.Netlist, stimuli: list, loads: list,
                 stop: float, step: float, measures: list[str]) -> str:
-    """One copy of the cell for each stimulus, with its nodes named PIN_INDEX."""
+    """One copy of the cell for each stimulus and its load, with its nodes named PIN_INDEX."""
     lines = header(title, corner, netlist)
-    for index, stimulus in enumerate(stimuli):
+    for index, (stimulus, load) in enumerate(zip(stimuli, loads, strict=True)):
         for pin in stimulus.pins.inputs:
             points = stimulus.points(pin, 0)
             pairs = " ".join(f"{moment:.12g} {volts:.9g}" for moment, volts in points)
@@ -480,26 +508,35 @@ def constraint_trials(corner, constraint: Constraint) -> list[Trial]:
             phase = flop.constraint_phase(stimulus, LEAD, constraint.kind, constraint.rising, [value],
                                           constraint.slew_data, constraint.slew_clock, delay, rest)
             trials.append(Trial(f"{label}, {moment_text(constraint.kind, value)}", rest_text(rest), stimulus, phase,
-                                wanted))
+                                wanted, constraint.load))
     return trials
 
 
-def width_trials(corner, width: Width) -> list[Trial]:
-    """The characteriser's own CLK high phase for each value, at the table's width and 10 % short of it."""
+def width_trials(corner, width: Width, loads: list[Load]) -> list[Trial]:
+    """The characteriser's own CLK high phase for each value: at the table's width on each load, and 10 % short
+    of it on the light load.
+
+    The table's width must take both values on every load up to
+    max_capacitance; the characteriser found it on the light load.
+    """
     trials = []
-    for pulse_width, wanted, label in ((width.value, True, "at the table's width"),
-                                       (shortened(width.value), False, f"{shortened(width.value) * 1e9:.2f} ns")):
+    cases = [(width.value, True, load) for load in loads] + [(shortened(width.value), False, loads[0])]
+    for pulse_width, wanted, load in cases:
+        label = (f"at the table's width on {load.value * 1e15:.3g} fF" if wanted
+                 else f"{pulse_width * 1e9:.2f} ns on {load.value * 1e15:.3g} fF")
         for rising in (True, False):
             for rest in flop.RESTS:
                 stimulus = bench.Stimulus(flop.PINS, corner.vdd, copies=1)
                 phase = flop.width_phase(stimulus, LEAD, True, rising, [pulse_width], QUICK_SLEW, width.slew,
-                                         width.nominal[rising], rest)
+                                         load.nominal[rising], rest)
                 group = f"{label}, taking {int(rising)}" if wanted else label
-                trials.append(Trial(group, f"taking {int(rising)} {rest_text(rest)}", stimulus, phase, wanted))
+                listing = f"dftspc_1_clk_high_{load.name}" if wanted and load is not loads[0] else ""
+                trials.append(Trial(group, f"taking {int(rising)} {rest_text(rest)}", stimulus, phase, wanted,
+                                    load.value, listing))
     return trials
 
 
-def trials_run(name: str, corner, netlist, trials: list[Trial], load: float, slew: float) -> Run:
+def trials_run(name: str, corner, netlist, trials: list[Trial], slew: float) -> Run:
     """Each trial on its own copy of the cell in one transient; Q at the deadline, at its worst after, and at the end."""
     stimuli = [trial.stimulus for trial in trials]
     stop = max(trial.phase.end for trial in trials)
@@ -513,8 +550,8 @@ def trials_run(name: str, corner, netlist, trials: list[Trial], load: float, sle
                      f"meas tran q_end_{index} find {output} at={phase.end:.12g}"]
         wanted += [f"q_{figure}_{index}" for figure in ("deadline", "worst", "end")]
     # the transient runs a step past the last reading, which ngspice can't take at the very last point
-    text = copies_deck(f"detenta crosscheck: {name} at {corner.name}", corner, netlist, stimuli, load,
-                       stop + step, step, measures)
+    text = copies_deck(f"detenta crosscheck: {name} at {corner.name}", corner, netlist, stimuli,
+                       [trial.load for trial in trials], stop + step, step, measures)
     return Run(name, text, tuple(wanted))
 
 
@@ -625,17 +662,23 @@ def report_energy(energy: Energy, found: dict, reason: str | None, vdd: float) -
     return int(not passed)
 
 
-def report_trials(where: str, trials: list[Trial], found: dict, reason: str | None, vdd: float) -> int:
-    """One line for each group of trials; returns the count that fail."""
+def report_trials(where: str, trials: list[Trial], found: dict, reason: str | None, vdd: float,
+                  listed: dict) -> list[tuple[str, bool]]:
+    """One line for each group of trials; returns each group's listing and whether it passed.
+
+    listed maps a listing to its key in signoff/pending, and a failing
+    group whose listing is there says so on its line.
+    """
     groups = {}
     for index, trial in enumerate(trials):
         groups.setdefault(trial.group, []).append((index, trial))
-    failures = 0
+    outcomes = []
     for group, members in groups.items():
-        wanted = members[0][1].wanted
+        wanted, listing = members[0][1].wanted, members[0][1].listing
+        failed = f"FAIL, listed as {listed[listing]}" if listing in listed else "FAIL"
         if reason:
-            failures += 1
-            print(f"{where}, {group}: ngspice failed, FAIL")
+            outcomes.append((listing, False))
+            print(f"{where}, {group}: ngspice failed, {failed}")
             continue
         shown, taken = [], []
         for index, trial in members:
@@ -644,10 +687,36 @@ def report_trials(where: str, trials: list[Trial], found: dict, reason: str | No
             shown.append(f"{trial.detail} Q {', '.join(f'{share:.3f}' for share in shares)} of VDD, "
                          f"{'taken' if taken[-1] else 'missed'}")
         passed = all(taken) if wanted else not all(taken)
-        failures += not passed
+        outcomes.append((listing, passed))
         print(f"{where}, {group}: {'; '.join(shown)}, wanted {'taken in each' if wanted else 'missed in one'}, "
-              f"{'pass' if passed else 'FAIL'}")
-    return failures
+              f"{'pass' if passed else failed}")
+    return outcomes
+
+
+def read_listed(path: Path, corner: str, listings: set[str]) -> dict:
+    """The listings that signoff/pending holds for this corner, each with its key.
+
+    A key of this command that is not LISTING:CORNER, or whose listing names
+    no check, is an error.
+    """
+    if not path.is_file():
+        raise library.InputError(f"{path} is missing")
+    listed = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("#") or not words[0].startswith(LISTED):
+            continue
+        key = words[0]
+        parts = key[len(LISTED):].split(":")
+        if len(parts) != 2 or not all(parts) or len(words) < 2:
+            raise library.InputError(f"{path}:{number}: {key} is not {LISTED}LISTING:CORNER with a reason")
+        listing, where = parts
+        if listing not in listings:
+            raise library.InputError(f"{path}:{number}: {key} names no check of detenta crosscheck "
+                                     f"(listings: {', '.join(sorted(listings))})")
+        if where == corner:
+            listed[listing] = key
+    return listed
 
 
 def main(argv=None) -> int:
@@ -657,6 +726,8 @@ def main(argv=None) -> int:
     parser.add_argument("--lib-dir", default="build/lib", help="where detenta lib writes CORNER/cells/CELL.json")
     parser.add_argument("--workers", type=int, default=workers_here())
     parser.add_argument("--config", default=CONFIG)
+    parser.add_argument("--pending", type=Path,
+                        help="signoff/pending, whose release:crosscheck:LISTING:CORNER rows list known misses")
     try:
         args = parser.parse_args(argv)
         if args.workers <= 0:
@@ -677,15 +748,18 @@ def main(argv=None) -> int:
         register_checks = [constraint_point(register, "dftspc_1", "setup", True),
                            constraint_point(register, "dftspc_1", "hold", False)]
         register_width = width_point(register, "dftspc_1", flop.CLOCK, flop.OUTPUT)
+        register_loads = width_loads(register, "dftspc_1", flop.CLOCK, flop.OUTPUT, register_width.slew)
         register_netlist = read_netlist(register, "dftspc_1")
         # (run name, where its lines say it was taken, trials)
         register_runs = [(f"dftspc_1 {check.kind} of D {'rising' if check.rising else 'falling'}",
                           f"against CLK rising at D {check.slew_data * 1e9:g} ns, CLK {check.slew_clock * 1e9:g} ns "
                           f"(table {check.value * 1e9:.2f} ns)", constraint_trials(corner, check))
                          for check in register_checks]
-        register_runs.append(("dftspc_1 CLK high", f"at {register_width.slew * 1e9:g} ns, "
-                              f"{register_width.load * 1e15:.3g} fF (table {register_width.value * 1e9:.2f} ns)",
-                              width_trials(corner, register_width)))
+        register_runs.append(("dftspc_1 CLK high", f"at {register_width.slew * 1e9:g} ns "
+                              f"(table {register_width.value * 1e9:.2f} ns)",
+                              width_trials(corner, register_width, register_loads)))
+        listings = {trial.listing for _, _, trials in register_runs for trial in trials if trial.listing}
+        listed = read_listed(args.pending, corner.name, listings) if args.pending else {}
         leads = [(setup.value, "stores 1", "at the table's setup"),
                  (shortened(setup.value), "keeps 0", "10 % short of it")]
         runs = [pulse_run(corner, generator_netlist, pulse_arc), latch_run(corner, storage_netlist, data_arc),
@@ -696,7 +770,7 @@ def main(argv=None) -> int:
                   for new in (1, 0)),
                 energy_run(corner, generator_netlist, energy),
                 flop_run(corner, register_netlist, register_arc),
-                *(trials_run(name, corner, register_netlist, trials, register_width.load, register_width.slew)
+                *(trials_run(name, corner, register_netlist, trials, register_width.slew)
                   for name, _, trials in register_runs)]
     except (library.InputError, kit.KitError, bench.BenchError) as error:
         print(f"detenta crosscheck: {error}", file=sys.stderr)
@@ -718,14 +792,23 @@ def main(argv=None) -> int:
     failures += report_width(width, outcomes[4:6], outcomes[6:8], corner.vdd)
     failures += report_energy(energy, *outcomes[8], corner.vdd)
     failures += report_arc(register_arc, *outcomes[9])
+    grouped = []
     for (name, where, trials), outcome in zip(register_runs, outcomes[10:]):
-        failures += report_trials(f"{name} {where}", trials, *outcome, corner.vdd)
-    checks = (3 * len(FIGURES) + len(leads) + 3 + 1
-              + sum(len({trial.group for trial in trials}) for _, _, trials in register_runs))
+        grouped += report_trials(f"{name} {where}", trials, *outcome, corner.vdd, listed)
+    failures += sum(not passed and listing not in listed for listing, passed in grouped)
+    misses = sum(not passed and listing in listed for listing, passed in grouped)
+    # a row of signoff/pending under which every check passes must go
+    for listing, key in sorted(listed.items()):
+        if all(passed for named, passed in grouped if named == listing):
+            failures += 1
+            print(f"{key}: listed in {args.pending}, yet every check under it passes, FAIL")
+    checks = 3 * len(FIGURES) + len(leads) + 3 + 1 + len(grouped)
     seconds = time.perf_counter() - start
+    shown = f" ({misses} more {'fails' if misses == 1 else 'fail'} as listed in {args.pending})" if misses else ""
     if failures:
-        print(f"{corner.name}: {failures} of {checks} checks fail, in {seconds:.0f} s (decks and logs in {folder})")
+        print(f"{corner.name}: {failures} of {checks} checks fail{shown}, in {seconds:.0f} s "
+              f"(decks and logs in {folder})")
         return 1
     shutil.rmtree(folder)
-    print(f"{corner.name}: 0 of {checks} checks fail, in {seconds:.0f} s")
+    print(f"{corner.name}: 0 of {checks} checks fail{shown}, in {seconds:.0f} s")
     return 0
