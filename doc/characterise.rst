@@ -56,7 +56,8 @@ with 20 % and 80 % slew thresholds and a slew derate of 0.6.
      - bisection of the shortest GATE pulse that writes either value
        (dlp_1), of the CLK high and low times that keep 95 % of the
        output pulse (pgen_1), and of the shortest CLK high and low times
-       that still capture and keep either value (dftspc_1)
+       that still capture and keep either value, on the light load and on
+       max_capacitance, the longer of the two (dftspc_1)
    * - Pin capacitance
      - charge over swing on a ramped input, rise and fall, with the larger
        of the two as the pin's capacitance
@@ -97,7 +98,12 @@ through Mn2 while CLK is low, and that moves the constraints by a few ns. At
 tt the setup of D rising moves from -25 ns to -31 ns as CLK's low time grows
 from 0.5 to 15 us. Each constraint and pulse width of dftspc_1 is therefore
 the worse of two runs, one after CLK has been low for six nominal delays and
-one after 15.26 us, half the slowest clock period.
+one after 15.26 us, half the slowest clock period. Once CLK falls, qn's
+keepers are chosen by Q, so while a loaded Q has not yet switched, the keeper
+of the old value pulls qn back, and the shortest CLK high time grows with the
+load on Q. Each pulse width of dftspc_1 is therefore found on the light load
+and on max_capacitance, and the Liberty gives the longer, which holds on every
+load of the table (Checks below).
 
 Results
 =======
@@ -163,8 +169,8 @@ and setup and hold at 200 ns on both pins.
      - 6 / -298 ns
      - -29 / -573 ns
    * - dftspc_1 minimum CLK high / low
-     - 276 / 309 ns
-     - 756 / 587 ns
+     - 314 / 309 ns
+     - 1115 / 587 ns
    * - dftspc_1 capacitance, D / CLK
      - 1.82 / 4.55 fF
      - 1.78 / 4.51 fF
@@ -213,9 +219,11 @@ write one of them), and it holds pgen_1's energy per pulse within 10 % of the
 energy drawn from VPWR in a plain transient. dftspc_1 gets the same checks of
 its CLK to Q, its setup of D rising, its hold of D falling and its CLK high
 width, each run after both rests, where 10 % short must miss after at least
-one of them. The CLK high width must also take both values with Q on the
-middle load of the table and on max_capacitance, since the Liberty gives one
-width for every load. A miss that signoff/pending lists under
+one of them. The Liberty gives one CLK high width for every load, so the
+table's width must take both values with Q on the light load, on the middle
+load of the table and on max_capacitance, and 10 % short must miss a value
+on the light load or on max_capacitance, where the characteriser searches. A
+miss that signoff/pending lists under
 release:crosscheck:LISTING:CORNER is printed with its key and does not fail
 the command, and a listed row under which every check passes does. In the
 runs of 2026-12-22 every delay and transition agreed within 0.7 %:
@@ -260,12 +268,9 @@ runs of 2026-12-22 every delay and transition agreed within 0.7 %:
    * - dftspc_1 hold of D falling at the table, and 10 % short
      - -297.89 ns keeps 1, -327.68 ns does not
      - -573.18 ns keeps 1, -630.50 ns does not
-   * - dftspc_1 CLK high at the table, and 10 % short, on 0.5 fF
-     - 275.61 ns takes both, 248.05 ns misses 0
-     - 755.57 ns takes both, 680.01 ns misses 1
-   * - dftspc_1 CLK high at the table on 4.95 fF and on 49 fF
-     - misses 0 after the long rest; misses both (listed)
-     - misses both; misses both (listed)
+   * - dftspc_1 CLK high at the table on 0.5, 4.95 and 49 fF, and 10 % short
+     - 313.80 ns takes both on each, 282.42 ns misses both on 49 fF
+     - 1115.00 ns takes both on each, 1003.50 ns misses 1 on 49 fF
 
 The Verilog specify blocks are written from lib/ss_0p50/detenta.lib, each
 number being the middle entry of its table, and a test repeats the transform

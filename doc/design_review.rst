@@ -593,3 +593,8 @@ review.
      - high
      - A fourth stage pair.
      - own_pulse_write, 100 samples at ss_0p50.
+   * - dftspc_1's CLK high width, found on 0.5 fF, failed on a loaded Q,
+       whose keepers pull qn back.
+     - high
+     - The longer of the widths on the light load and max_capacitance.
+     - ``detenta crosscheck`` on three loads.

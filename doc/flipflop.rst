@@ -276,5 +276,8 @@ earlier draw (``signoff run signoff/detenta.toml``, 2026-12-21) reached
 not examined, and it stays on the pending list.
 
 The Liberty figures of dftspc_1 are in the document Characterisation. Its
+minimum CLK high time grows with the load on Q, because Q switches qn's
+keepers, so the Liberty gives the width that max_capacitance needs
+(Characterisation, section Method). Its
 area is 24.40 um², 1.22 times the kit's sky130_fd_sc_hd__dfxtp_1 (20.02 um²),
 which has 24 devices to our 20 in a row two thirds as tall.

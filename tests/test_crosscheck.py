@@ -29,7 +29,7 @@ LIGHT = {True: 176.15e-9 / 1.2 ** 3, False: 255.07e-9 / 1.2 ** 3}
 MIDDLE = {True: 176.15e-9, False: 255.07e-9}
 HEAVY = {True: 176.15e-9 * 1.2 ** 3, False: 255.07e-9 * 1.2 ** 3}
 # the checks of one corner: 12 delay figures, 2 setups, 3 GATE pulses, 1 energy, 4 flop setup and hold groups,
-# and 7 CLK high groups (both values at the table's width on three loads, and 10 % short on the light load)
+# and 7 CLK high groups (both values at the table's width on three loads, and 10 % short)
 CHECKS = 29
 
 
@@ -82,7 +82,9 @@ SETUP_RUN, HOLD_RUN, HIGH_RUN = "dftspc_1 setup of D rising", "dftspc_1 hold of 
 TAKES_1, MISSES_1, TAKES_0, MISSES_0 = (0.99, 0.98, 1.0), (0.01, 0.0, 0.0), (0.01, 0.02, 0.0), (0.99, 1.0, 1.0)
 
 
-HIGH_PASSES = (TAKES_1, TAKES_1, TAKES_0, TAKES_0) * 3 + (TAKES_1, TAKES_1, TAKES_0, MISSES_0)
+HIGH_PASSES = (TAKES_1, TAKES_1, TAKES_0, TAKES_0) * 4 + (TAKES_1, MISSES_1, TAKES_0, TAKES_0)
+# 10 % short of the table's width, on the light load and then on max_capacitance, where nothing misses
+NO_SHORT_MISS = (TAKES_1, TAKES_1, TAKES_0, TAKES_0) * 2
 
 
 def trial_figures(*trials):
@@ -119,7 +121,7 @@ class FakeNgspice:
                         SETUP_RUN: trial_figures(TAKES_1, TAKES_1, MISSES_1, TAKES_1),
                         HOLD_RUN: trial_figures(TAKES_1, TAKES_1, TAKES_1, MISSES_1),
                         # taking 1 after each rest, then 0, at the table on the light load, the middle
-                        # load and max_capacitance, and then 10 % short on the light load
+                        # load and max_capacitance, and then 10 % short on the light load and on max_capacitance
                         HIGH_RUN: trial_figures(*HIGH_PASSES)}
         # the pulse's energy in J, from which the supply's figures are made
         self.energy = (RISE_POWER + FALL_POWER) * 1e-12
@@ -350,7 +352,8 @@ def test_figures_at_the_tables_pass_with_one_line_each(project, ngspice, capsys)
     assert lines[22].startswith(high + "at the table's width on 0.5 fF, taking 1: ")
     assert lines[25].startswith(high + "at the table's width on 4.85 fF, taking 0: ")
     assert lines[27].startswith(high + "at the table's width on 47 fF, taking 0: ")
-    assert lines[28].startswith(high + "210.22 ns on 0.5 fF: taking 1 after")
+    assert lines[28].startswith(high + "210.22 ns: taking 1 on 0.5 fF after")
+    assert "; taking 1 on 47 fF after CLK low for 15.26 us Q 0.010, 0.000, 0.000 of VDD, missed;" in lines[28]
     assert all(line.endswith("pass") for line in lines[:29])
     assert lines[29].startswith(f"tt_0p50: 0 of {CHECKS} checks fail")
     assert not list((project / "build" / "lib" / "tt_0p50" / "work").iterdir())
@@ -589,14 +592,16 @@ def test_the_flop_setup_and_hold_decks_move_d_as_the_characteriser_does(project,
 
 
 # the table's width on the light load, the middle load and max_capacitance, then 10 % short on the light load
-HIGH_CASES = [(1.0, 5e-16, LIGHT), (1.0, 4.85e-15, MIDDLE), (1.0, 4.7e-14, HEAVY), (0.9, 5e-16, LIGHT)]
+# and on max_capacitance
+HIGH_CASES = [(1.0, 5e-16, LIGHT), (1.0, 4.85e-15, MIDDLE), (1.0, 4.7e-14, HEAVY), (0.9, 5e-16, LIGHT),
+              (0.9, 4.7e-14, HEAVY)]
 
 
 def test_the_flop_high_width_deck_pulses_clk_for_the_table_on_each_load_and_ten_percent_less(project, ngspice):
     assert crosscheck_main() == 0
     deck = ngspice.deck(HIGH_RUN)
-    assert not re.search(r"^x16 ", deck, re.MULTILINE)
-    for index in range(16):
+    assert not re.search(r"^x20 ", deck, re.MULTILINE)
+    for index in range(20):
         share, load, nominal = HIGH_CASES[index // 4]
         clock = edges(deck, f"clk_{index}")
         assert clock[-1][0] - clock[-2][0] == pytest.approx(FLOP_WIDTH * 1e-9 * share, rel=1e-9)
@@ -630,9 +635,10 @@ def test_q_takes_the_new_value_past_half_from_the_deadline_and_near_its_rail_at_
     (SETUP_RUN, (TAKES_1, TAKES_1, (0.3, 0.3, 1.0), TAKES_1), 0),
     (HOLD_RUN, (TAKES_1, (0.99, 0.49, 1.0), TAKES_1, TAKES_1), 2),
     (HIGH_RUN, (TAKES_1, TAKES_1, TAKES_0, MISSES_0) + HIGH_PASSES[4:], 1),
-    (HIGH_RUN, HIGH_PASSES[:12] + (TAKES_1, TAKES_1, TAKES_0, TAKES_0), 1),
-    (HIGH_RUN, HIGH_PASSES[:12] + (MISSES_1, TAKES_1, TAKES_0, TAKES_0), 0),
-    (HIGH_RUN, (MISSES_1, TAKES_1, TAKES_0, MISSES_0) + HIGH_PASSES[4:12] + (TAKES_1, TAKES_1, TAKES_0, TAKES_0), 3),
+    (HIGH_RUN, HIGH_PASSES[:12] + NO_SHORT_MISS, 1),
+    (HIGH_RUN, HIGH_PASSES[:12] + (MISSES_1, TAKES_1, TAKES_0, TAKES_0) + NO_SHORT_MISS[4:], 0),
+    (HIGH_RUN, HIGH_PASSES[:12] + NO_SHORT_MISS[:4] + (TAKES_1, TAKES_1, TAKES_0, MISSES_0), 0),
+    (HIGH_RUN, (MISSES_1, TAKES_1, TAKES_0, MISSES_0) + HIGH_PASSES[4:12] + NO_SHORT_MISS, 3),
     # a miss on the middle load, or on max_capacitance, in either value
     (HIGH_RUN, HIGH_PASSES[:4] + (TAKES_1, MISSES_1, TAKES_0, TAKES_0) + HIGH_PASSES[8:], 1),
     (HIGH_RUN, HIGH_PASSES[:8] + (TAKES_1, TAKES_1, TAKES_0, MISSES_0) + HIGH_PASSES[12:], 1),

@@ -217,25 +217,37 @@ def test_a_test_that_starts_from_the_wrong_value_is_an_error():
     (False, {1: 250e-9, 0: 350e-9}), (False, {1: 350e-9, 0: 250e-9})])
 def test_the_pulse_width_is_the_greater_of_the_two_values(high, widths):
     model = FlopModel({0: 0.0, 1: 0.0}, {0: 0.0, 1: 0.0}, high=widths if high else None, low=None if high else widths)
-    found = flop.pulse_width(ModelBench(model), flop_plan(), NOMINAL, 200e-9, high)
+    found = flop.pulse_width(ModelBench(model), flop_plan(), NOMINAL, 200e-9, high, 0.5e-15)
     assert near(found, 450e-9 if high else 350e-9)
 
 
 @pytest.mark.parametrize("short, long", [(300e-9, 330e-9), (330e-9, 300e-9)])
 def test_the_high_width_is_the_worse_of_a_short_and_a_long_rest(short, long):
     model = FlopModel({0: 0.0, 1: 0.0}, {0: 0.0, 1: 0.0}, high={1: (short, long), 0: 250e-9})
-    assert near(flop.pulse_width(ModelBench(model), flop_plan(), NOMINAL, 200e-9, True), 330e-9)
+    assert near(flop.pulse_width(ModelBench(model), flop_plan(), NOMINAL, 200e-9, True, 0.5e-15), 330e-9)
 
 
 @pytest.mark.parametrize("short, long", [(300e-9, 330e-9), (330e-9, 300e-9)])
 def test_the_low_width_is_the_worse_after_clk_high_for_a_short_and_a_long_time(short, long):
     model = FlopModel({0: 0.0, 1: 0.0}, {0: 0.0, 1: 0.0}, low={1: 250e-9, 0: (short, long)})
-    assert near(flop.pulse_width(ModelBench(model), flop_plan(), NOMINAL, 200e-9, False), 330e-9)
+    assert near(flop.pulse_width(ModelBench(model), flop_plan(), NOMINAL, 200e-9, False, 0.5e-15), 330e-9)
+
+
+def test_the_pulse_width_runs_with_the_given_load_on_q(monkeypatch):
+    seen = []
+
+    def phases(_bench, searches, place, load, step=None):
+        seen.append(load)
+        return [300e-9, 310e-9]
+
+    monkeypatch.setattr(flop, "_run_phases", phases)
+    assert flop.pulse_width(ModelBench(None), flop_plan(), NOMINAL, 200e-9, True, 4.7e-14) == 310e-9
+    assert seen == [4.7e-14] * len(flop.RESTS)
 
 
 def test_a_low_pulse_as_short_as_the_ramps_that_takes_both_values_gives_the_slew():
     model = FlopModel({0: 0.0, 1: 0.0}, {0: 0.0, 1: 0.0})
-    assert flop.pulse_width(ModelBench(model), flop_plan(), NOMINAL, 200e-9, False) == 200e-9
+    assert flop.pulse_width(ModelBench(model), flop_plan(), NOMINAL, 200e-9, False, 0.5e-15) == 200e-9
 
 
 # delay rows
@@ -300,19 +312,30 @@ def flop_project(tmp_path, monkeypatch):
 
     monkeypatch.setattr(flop, "delays", row)
     monkeypatch.setattr(flop, "constraints", constraints)
-    monkeypatch.setattr(flop, "pulse_width", lambda _b, each, nominal, slew, high: 233.6e-9 if high else 200e-9)
-    return tmp_path, asked
+    widths = []
+
+    def pulse_width(_bench, each, nominal, slew, high, load):
+        widths.append((high, load, nominal))
+        # on the light load, then on max_capacitance
+        return WIDTHS[high][load == each.loads[-1]]
+
+    monkeypatch.setattr(flop, "pulse_width", pulse_width)
+    return tmp_path, asked, widths
+
+
+# the high and low widths that the flop's pulse width runs find on the light load and on max_capacitance
+WIDTHS = {True: (233.6e-9, 250.1e-9), False: (200e-9, 190e-9)}
 
 
 def test_the_command_writes_the_flop_in_the_schemas_units(flop_project):
-    project, asked = flop_project
+    project, asked, widths = flop_project
     assert lib_main("--cells", "dftspc_1") == 0
     found = json.loads((project / "build" / "lib" / "tt_0p50" / "cells" / "dftspc_1.json").read_text())
     assert found["kind"] == "flop" and found["ff"] == {"clocked_on": "CLK", "next_state": "D"}
     assert found["area_um2"] == pytest.approx(5.98 * 4.08)
     assert found["inputs"]["CLK"] == {"capacitance_pf": 0.00238, "rise_capacitance_pf": 0.00237,
                                       "fall_capacitance_pf": 0.00238, "clock": True,
-                                      "min_pulse_width_high_ns": 233.6, "min_pulse_width_low_ns": 200.0}
+                                      "min_pulse_width_high_ns": 250.1, "min_pulse_width_low_ns": 200.0}
     assert found["inputs"]["D"]["clock"] is False and found["inputs"]["D"]["capacitance_pf"] == 0.00123
     assert found["outputs"]["Q"] == {"function": "IQ", "max_capacitance_pf": 0.047}
     assert [state["when"] for state in found["leakage"]][:2] == ["!D & !CLK & !Q", "!D & !CLK & Q"]
@@ -331,19 +354,40 @@ def test_the_command_writes_the_flop_in_the_schemas_units(flop_project):
     nominal = {j: each for i, j, each in asked}
     assert nominal[0]["rise"] < nominal[1]["rise"] < nominal[2]["rise"]
     assert nominal[1]["fall"] == pytest.approx(240e-9 + 100e-9 + 0.5e-15 * 1e7, rel=1e-6)
+    # each width is found on the light load and on max_capacitance, with CLK to Q's delay on that load
+    assert sorted((high, load) for high, load, _ in widths) == [(False, 0.5e-15), (False, 0.047e-12),
+                                                                (True, 0.5e-15), (True, 0.047e-12)]
+    for _, load, each in widths:
+        assert each["fall"] == pytest.approx(240e-9 + 100e-9 + load * 1e7, rel=1e-6)
+
+
+@pytest.mark.parametrize("high, low, written", [
+    ((233.6e-9, 250.1e-9), (200e-9, 190e-9), (250.1, 200.0)),
+    ((250.1e-9, 233.6e-9), (190e-9, 200e-9), (250.1, 200.0)),
+])
+def test_each_width_is_the_longer_of_the_light_load_and_max_capacitance(flop_project, monkeypatch, high, low, written):
+    project, _, _ = flop_project
+    monkeypatch.setitem(WIDTHS, True, high)
+    monkeypatch.setitem(WIDTHS, False, low)
+    assert lib_main("--cells", "dftspc_1") == 0
+    found = json.loads((project / "build" / "lib" / "tt_0p50" / "cells" / "dftspc_1.json").read_text())
+    clock = found["inputs"]["CLK"]
+    assert (clock["min_pulse_width_high_ns"], clock["min_pulse_width_low_ns"]) == written
 
 
 def test_a_flop_table_is_labelled_by_d_and_clk():
     assert command.label(flop_plan(), ("constraints", 0, 2), ()) == "setup and hold at D 20 ns, CLK 2000 ns"
-    assert command.label(flop_plan(), ("width", "low"), (NOMINAL, 200e-9, False)) == "pulse width low at 200 ns"
+    assert (command.label(flop_plan(), ("width", "low", "on 47 fF"), (NOMINAL, 200e-9, False, 4.7e-14))
+            == "pulse width low on 47 fF at 200 ns")
 
 
 def test_a_flop_search_without_a_result_stops_the_command_with_exit_1(flop_project, capsys, monkeypatch):
-    project, _ = flop_project
+    project, _, _ = flop_project
 
-    # only the high width fails, so that the first error does not depend on which job the pool ends first
-    def failing(_bench, each, nominal, slew, high):
-        if not high:
+    # only the high width on the light load fails, so that the first error does not depend on which job the
+    # pool ends first
+    def failing(_bench, each, nominal, slew, high, load):
+        if not high or load != each.loads[0]:
             return 300e-9
         raise search.SearchError("CLK high time taking 0 after the settling time: no result within 6 transients "
                                  "(bracket 2e-07 to 1.2e-06)")
@@ -351,6 +395,7 @@ def test_a_flop_search_without_a_result_stops_the_command_with_exit_1(flop_proje
     monkeypatch.setattr(flop, "pulse_width", failing)
     assert lib_main("--cells", "dftspc_1") == 1
     error = capsys.readouterr().err.splitlines()[-1]
-    assert error.startswith("detenta lib: dftspc_1 pulse width high at 200 ns: CLK high time taking 0 after the "
+    assert error.startswith("detenta lib: dftspc_1 pulse width high on 0.5 fF at 200 ns: CLK high time taking 0 "
+                            "after the "
                             "settling time: no result within 6 transients")
     assert not (project / "build" / "lib" / "tt_0p50" / "cells").exists()

@@ -21,7 +21,7 @@ module dftspc_1 (
         // at constrained_pin_transition 200 ns, related_pin_transition 200 ns
         $setuphold(posedge CLK, posedge D, 112.150, -29.473);
         $setuphold(posedge CLK, negedge D, 614.610, -573.180);
-        $width(posedge CLK, 755.570);
+        $width(posedge CLK, 1115.000);
         $width(negedge CLK, 587.220);
     endspecify
     // end of specify

@@ -165,7 +165,7 @@ library ("detenta_ss_0p50") {
       rise_capacitance : 0.0045108 ;
       fall_capacitance : 0.0043463 ;
       clock : true ;
-      min_pulse_width_high : 755.57 ;
+      min_pulse_width_high : 1115 ;
       min_pulse_width_low : 587.22 ;
       internal_power () {
         rise_power ("dftspc_1_input_energy") {

@@ -165,7 +165,7 @@ library ("detenta_tt_0p50") {
       rise_capacitance : 0.0044531 ;
       fall_capacitance : 0.0045459 ;
       clock : true ;
-      min_pulse_width_high : 275.61 ;
+      min_pulse_width_high : 313.8 ;
       min_pulse_width_low : 308.96 ;
       internal_power () {
         rise_power ("dftspc_1_input_energy") {

@@ -514,25 +514,33 @@ def constraint_trials(corner, constraint: Constraint) -> list[Trial]:
 
 def width_trials(corner, width: Width, loads: list[Load]) -> list[Trial]:
     """The characteriser's own CLK high phase for each value: at the table's width on each load, and 10 % short
-    of it on the light load.
+    of it on the light load and on max_capacitance.
 
-    The table's width must take both values on every load up to
-    max_capacitance; the characteriser found it on the light load.
+    The Liberty gives one width for every load up to max_capacitance, so
+    the table's width must take both values on each. The characteriser
+    takes the longer of the widths that it finds on the light load and on
+    max_capacitance, so 10 % short must miss a value on one of those two.
     """
+    def trial(pulse_width, wanted, load, rising, rest, group, detail):
+        stimulus = bench.Stimulus(flop.PINS, corner.vdd, copies=1)
+        phase = flop.width_phase(stimulus, LEAD, True, rising, [pulse_width], QUICK_SLEW, width.slew,
+                                 load.nominal[rising], rest)
+        listing = f"dftspc_1_clk_high_{load.name}" if wanted and load is not loads[0] else ""
+        return Trial(group, detail, stimulus, phase, wanted, load.value, listing)
+
     trials = []
-    cases = [(width.value, True, load) for load in loads] + [(shortened(width.value), False, loads[0])]
-    for pulse_width, wanted, load in cases:
-        label = (f"at the table's width on {load.value * 1e15:.3g} fF" if wanted
-                 else f"{pulse_width * 1e9:.2f} ns on {load.value * 1e15:.3g} fF")
+    for load in loads:
         for rising in (True, False):
             for rest in flop.RESTS:
-                stimulus = bench.Stimulus(flop.PINS, corner.vdd, copies=1)
-                phase = flop.width_phase(stimulus, LEAD, True, rising, [pulse_width], QUICK_SLEW, width.slew,
-                                         load.nominal[rising], rest)
-                group = f"{label}, taking {int(rising)}" if wanted else label
-                listing = f"dftspc_1_clk_high_{load.name}" if wanted and load is not loads[0] else ""
-                trials.append(Trial(group, f"taking {int(rising)} {rest_text(rest)}", stimulus, phase, wanted,
-                                    load.value, listing))
+                trials.append(trial(width.value, True, load, rising, rest,
+                                    f"at the table's width on {load.value * 1e15:.3g} fF, taking {int(rising)}",
+                                    f"taking {int(rising)} {rest_text(rest)}"))
+    shorter = shortened(width.value)
+    for load in (loads[0], loads[-1]):
+        for rising in (True, False):
+            for rest in flop.RESTS:
+                trials.append(trial(shorter, False, load, rising, rest, f"{shorter * 1e9:.2f} ns",
+                                    f"taking {int(rising)} on {load.value * 1e15:.3g} fF {rest_text(rest)}"))
     return trials
 
 

@@ -340,8 +340,9 @@ def constraints(bench, plan, data_index: int, clock_index: int, nominal: dict) -
     return {f"{kind}_{_direction(rising)}": worst[kind, rising] for kind, rising in keys}
 
 
-def pulse_width(bench, plan, nominal: dict, slew: float, high: bool) -> float:
-    """The shortest CLK high (or low) time that takes either value; nominal holds CLK to Q's delay by Q's direction."""
+def pulse_width(bench, plan, nominal: dict, slew: float, high: bool, load: float) -> float:
+    """The shortest CLK high (or low) time that takes either value with load on Q; nominal holds CLK to Q's delay
+    on that load by Q's direction."""
     widths = []
     for rest in RESTS:
         searches, directions = [], {}
@@ -360,14 +361,18 @@ def pulse_width(bench, plan, nominal: dict, slew: float, high: bool) -> float:
 
         # At the shortest high time after a long rest, Q crosses half the supply slowly, and a step of a
         # hundredth of the phase moved the width by about 1 %, so the step follows the clock's slew instead.
-        widths += _run_phases(bench, searches, place, plan.loads[0], step=slew / 20)
+        widths += _run_phases(bench, searches, place, load, step=slew / 20)
     return max(widths)
 
 
-def nominal_delays(tables: dict, plan, slew: float) -> dict:
-    """CLK to Q's delay on the light load at any slew, by Q's direction."""
-    return {direction: at_slew(plan.slews, [row[0] for row in tables[direction]["delay"]], slew)
+def nominal_delays(tables: dict, plan, slew: float, column: int = 0) -> dict:
+    """CLK to Q's delay at any slew on one load of the table, the light load unless given, by Q's direction."""
+    return {direction: at_slew(plan.slews, [row[column] for row in tables[direction]["delay"]], slew)
             for direction in ("rise", "fall")}
+
+
+def load_text(load: float) -> str:
+    return f"on {load * 1e15:.3g} fF"
 
 
 # jobs after the delay tables, and the cell's result
@@ -377,10 +382,12 @@ def later(plan, rows) -> list:
     clock = result.arc_tables(rows, CLOCK)
     count = len(plan.constraint_slews)
     slew = plan.constraint_slews[count // 2]
-    nominal = nominal_delays(clock, plan, slew)
-    # the pulse widths go first, since they are the longest jobs at a slow corner
-    jobs = [(("width", "high"), "pulse_width", (nominal, slew, True)),
-            (("width", "low"), "pulse_width", (nominal, slew, False))]
+    # The pulse widths go first, since they are the longest jobs at a slow corner. Each is found on the light
+    # load and on max_capacitance, because once CLK falls qn's keepers are chosen by Q, and a loaded Q that has
+    # not yet switched lets them pull qn back; the Liberty's one width is the longer of the two.
+    jobs = [(("width", level, load_text(plan.loads[column])), "pulse_width",
+             (nominal_delays(clock, plan, slew, column), slew, level == "high", plan.loads[column]))
+            for level in ("high", "low") for column in (0, len(plan.loads) - 1)]
     return jobs + [(("constraints", i, j), "constraints", (i, j, nominal_delays(clock, plan, plan.constraint_slews[j])))
                    for i in range(count) for j in range(count)]
 
@@ -388,9 +395,11 @@ def later(plan, rows) -> list:
 def assemble(plan, data: dict, found: dict) -> dict:
     pins = result.capacitances(found["inputs"]["capacitance"])
     pins[DATA]["clock"] = False
+    widths = {level: max(value for key, value in found["later"].items() if key[:2] == ("width", level))
+              for level in ("high", "low")}
     pins[CLOCK] |= {"clock": True,
-                    "min_pulse_width_high_ns": result.rounded(found["later"][("width", "high")], result.NS),
-                    "min_pulse_width_low_ns": result.rounded(found["later"][("width", "low")], result.NS)}
+                    "min_pulse_width_high_ns": result.rounded(widths["high"], result.NS),
+                    "min_pulse_width_low_ns": result.rounded(widths["low"], result.NS)}
     states, mean = result.leakage(found["inputs"]["leakage"])
     rows = found["rows"]
     count = len(plan.constraint_slews)
