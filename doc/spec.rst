@@ -302,10 +302,12 @@ CI run time
 ===========
 
 .ci/run makes the venv and runs ``make test``. The stages below were timed
-on 2026-12-22, at commit 7fc134f, as ``make STAGE`` under ``taskset -c 0,1``
-in a clean clone with an empty HOME, while own_pulse runs and then a second
-clean clone's .ci/run used the other six cores. That run took 1271 s from
-start to end. The budget is 60 minutes on 2 cores, and a change that would
+on 2026-12-22 as ``make STAGE`` under ``taskset -c 0,1`` in a clean clone with
+an empty HOME, while a second clean clone's .ci/run used the other six cores:
+setup, pytest, check and crosscheck at commit 55be69d, and mc-check and
+signoff at commit 7fc134f, since the later commits change neither the
+circuits nor the benches that those two stages run. The .ci/run beside the
+first four took 1227 s from start to end. The budget is 60 minutes on 2 cores, and a change that would
 take the sum past 45 minutes must be made cheaper before it lands.
 
 .. list-table::
@@ -315,26 +317,26 @@ take the sum past 45 minutes must be made cheaper before it lands.
    * - Stage
      - 2 cores
    * - setup (venv and package)
-     - 48 s
+     - 52 s
    * - pytest
-     - 100 s
+     - 116 s
    * - check (views and the template check)
-     - 5 s
+     - 6 s
    * - mc-check (300-trial Monte-Carlo)
      - 86 s
    * - crosscheck (extraction, ``make libs`` at both corners and
        ``detenta crosscheck``)
-     - 586 s
+     - 749 s
    * - signoff (whole run, planted faults included)
      - 1275 s
    * - Sum
-     - 35.0 min
+     - 38.1 min
 
-Within the crosscheck stage, the characteriser took 252 s at tt_0p50 and
-250 s at ss_0p50, and ``detenta crosscheck`` 33 s and 35 s. dftspc_1 takes
+Within the crosscheck stage, the characteriser took 295 s at tt_0p50 and
+343 s at ss_0p50, and ``detenta crosscheck`` 45 s and 50 s. dftspc_1 takes
 most of the characterisation, because each of its constraints and widths is
-the worse of two CLK rests and keeps CLK high for 12 delays after the edge
-(Characterisation, section Method). Within the sign-off, the spec rows took
+the worse of two CLK rests and keeps CLK high for 12 delays after the edge,
+and each width is searched on two loads (Characterisation, section Method). Within the sign-off, the spec rows took
 826 s (pulse_write, race_through, dynamic_hold and min_supply, 30 samples at
 each of two corners, and own_pulse_write, 100 samples at ss_0p50) and the
 planted faults 444 s, nearly all of it short_chain, which runs pulse_write
