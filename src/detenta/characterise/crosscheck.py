@@ -96,7 +96,7 @@ class Constraint:
 
 @dataclass(frozen=True)
 class Load:
-    """A load on Q, its name in the check's lines and in signoff/pending, and CLK to Q's delay there keyed by Q rising."""
+    """A load on Q, its name in the listings of signoff/pending, and CLK to Q's delay there keyed by Q rising."""
     name: str
     value: float
     nominal: dict
