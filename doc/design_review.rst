@@ -279,9 +279,11 @@ the part must keep and the pending key that holds it.
        lets its output drive eight dlp_1. All eight must capture and hold
        both values. The stretch row at 0.30 V shares the bench.
      - Built. min_supply clocks one pgen_1 driving eight dlp_1 and judges
-       all eight. It meets 0.40 V at tt (0.350 to 0.375 V) and misses at ss
-       (0.4375 to 0.469 V), where the slowest latch needs more than the
-       clock's 15.26 us high phase (``detenta:spec:min_supply_dlp_1``).
+       all eight. On the 30 samples of the sign-off run of 2026-12-22 it
+       meets 0.40 V at tt (0.356 to 0.388 V), where a group outside them has
+       been seen failing, and misses at ss (0.444 to 0.475 V), where the
+       slowest latch needs more than the clock's 15.26 us high phase
+       (``detenta:spec:min_supply_dlp_1``).
    * - 3
      - pulse_write compares the pulse of pgen_1 with the shortest writing
        pulse, which the simple bench finds with an ideal source of full swing
@@ -598,3 +600,8 @@ review.
      - high
      - The longer of the widths on the light load and max_capacitance.
      - ``detenta crosscheck`` on three loads.
+   * - The pending list named no miss of min_supply_dlp_1 at sf_0p50, where
+       the row fails.
+     - medium
+     - Listed as ``release:corners:min_supply_dlp_1:sf_0p50``.
+     - ``signoff sim`` at sf_0p50, outside CI.

@@ -348,7 +348,12 @@ Minimum supply
 --------------
 
 At tt the register captures and holds both values down to 0.356 to 0.388 V
-with the 30.52 us clock. At ss it stops between 0.444 and 0.475 V. At
+with the 30.52 us clock in the 30 samples of ``signoff run
+signoff/detenta.toml`` on 2026-12-22, so the row is met on those samples
+only. It has been seen failing at 0.40 V and tt_0p50 in a group outside the
+30, run before pgen_1 had its fourth stage pair, where pgen_1's own pulse
+left one latch unwritten (section pgen_1). No group outside the 30 has been
+run at 0.40 V and tt_0p50 since. At ss it stops between 0.444 and 0.475 V. At
 0.40 V and ss, without mismatch, pgen_1's pulse would last 42.7 us and the
 latches need at most 9.2 us, the search's floor (``signoff sim
 signoff/detenta.toml pulse_write --corner ss_0p50 --at vdd=0.4 --samples
@@ -356,3 +361,8 @@ signoff/detenta.toml pulse_write --corner ss_0p50 --at vdd=0.4 --samples
 0.50 V the slowest of the 30 samples needs 2.83 us, 2.3 times the 1.24 us
 floor of the run without mismatch, and the same factor applied to 9.2 us
 gives about 21 us, beyond the clock's high phase.
+
+At sf_0p50 (the kit's fs section) the row fails, with 0.456 to 0.481 V in
+10 samples (``signoff sim signoff/corners.toml min_supply --corner
+sf_0p50 --samples 10``, 2026-12-22), because there the off current of the
+pMOS beats the on current of the nMOS that holds the storage loop's low node.

@@ -103,13 +103,14 @@ section and print them with its test.
      -
 
 Gates are balanced with the pMOS about 2.5 times as wide as the nMOS. In the
-kit section sf (our fs_0p50) the on currents are 769 nA for the nMOS and 20 nA
-for the pMOS. In the kit section fs (our sf_0p50) an off pfet_01v8 of
-W = 0.42 um leaks about 107 pA, and we take this as the worst case for a
-floating node that an off pMOS pulls on. The off current of the nfet_01v8_lvt
-in the table was taken with ngspice's default gmin, which adds a current of
-about the same size, so the device itself leaks less (Retention model, section
-Device fit).
+kit section sf (our fs_0p50), ``detenta fit`` gives on currents of 743 nA for
+the nMOS and 10.8 nA for the pMOS at 25 C, the temperature of our corners, with
+the size and voltages above. In the kit section fs (our sf_0p50) it gives 107
+pA for an off pfet_01v8 of W = 0.42 um at 25 C, and we take this as the worst
+case for a floating node that an off pMOS pulls on (``detenta fit``,
+2026-12-22). The off current of the nfet_01v8_lvt in the table was taken with
+ngspice's default gmin, which adds a current of about the same size, so the
+device itself leaks less (Retention model, section Device fit).
 
 Mismatch is a threshold shift on each device instance, drawn in the \*_mm
 sections of the combined library, with sigma(dVth) = A / sqrt(W L mult). The
@@ -298,6 +299,11 @@ signoff/pending.
      - not built
      - not built
 
+min_supply_dlp_1 is met at tt_0p50 on these 30 samples only. A group outside
+them has been seen failing at 0.40 V and tt_0p50, with one latch left
+unwritten by pgen_1's own pulse, before pgen_1 had its fourth stage pair
+(Pulsed register, section Minimum supply).
+
 CI run time
 ===========
 
@@ -307,8 +313,9 @@ an empty HOME, while a second clean clone's .ci/run used the other six cores:
 setup, pytest, check and crosscheck at commit 55be69d, and mc-check and
 signoff at commit 7fc134f, since the later commits change neither the
 circuits nor the benches that those two stages run. The .ci/run beside the
-first four took 1227 s from start to end. The budget is 60 minutes on 2 cores, and a change that would
-take the sum past 45 minutes must be made cheaper before it lands.
+first four took 1227 s from start to end. The budget is 60 minutes on 2
+cores, and a change that would take the sum past 45 minutes must be made
+cheaper before it lands.
 
 .. list-table::
    :header-rows: 1
