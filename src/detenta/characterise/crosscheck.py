@@ -255,10 +255,10 @@ def constraint_point(found: dict, cell: str, kind: str, rising: bool) -> Constra
     value = middle(f"{cell} {timing_type} {table}", entries[0].get(table), data, clock)
     slew = clock[len(clock) // 2] * 1e-9
     return Constraint(kind, rising, value * 1e-9, data[len(data) // 2] * 1e-9, slew, loads[0] * 1e-12,
-                      light_delays(found, cell, flop.CLOCK, flop.OUTPUT, slew))
+                      load_delays(found, cell, flop.CLOCK, flop.OUTPUT, slew))
 
 
-def light_delays(found: dict, cell: str, clock: str, output: str, slew: float, column: int = 0) -> dict:
+def load_delays(found: dict, cell: str, clock: str, output: str, slew: float, column: int = 0) -> dict:
     """Clock to output's delay at a slew on one load of the table (the light load unless given), in s,
     keyed by the output rising."""
     slews = axis(found, cell, "delay", "index_1_ns")
@@ -284,7 +284,7 @@ def width_loads(found: dict, cell: str, clock: str, output: str, slew: float) ->
     if not math.isclose(most, loads[-1], rel_tol=1e-3):
         raise library.InputError(f"{cell}: max_capacitance of {most:g} pF is not the delay table's last load, "
                                  f"{loads[-1]:g} pF")
-    return [Load(name, loads[column] * 1e-12, light_delays(found, cell, clock, output, slew, column))
+    return [Load(name, loads[column] * 1e-12, load_delays(found, cell, clock, output, slew, column))
             for name, column in (("light", 0), ("middle_load", len(loads) // 2), ("max_capacitance", len(loads) - 1))]
 
 
@@ -296,7 +296,7 @@ def width_point(found: dict, cell: str, clock: str = latch.ENABLE, output: str =
     constraint = axis(found, cell, "constraint", "index_2_ns")
     loads = axis(found, cell, "delay", "index_2_pf")
     slew = constraint[len(constraint) // 2] * 1e-9
-    return Width(value * 1e-9, slew, loads[0] * 1e-12, light_delays(found, cell, clock, output, slew))
+    return Width(value * 1e-9, slew, loads[0] * 1e-12, load_delays(found, cell, clock, output, slew))
 
 
 def energy_point(found: dict, cell: str, arc: Arc) -> Energy:
@@ -533,14 +533,14 @@ def width_trials(corner, width: Width, loads: list[Load]) -> list[Trial]:
         for rising in (True, False):
             for rest in flop.RESTS:
                 trials.append(trial(width.value, True, load, rising, rest,
-                                    f"at the table's width on {load.value * 1e15:.3g} fF, taking {int(rising)}",
+                                    f"at the table's width {flop.load_text(load.value)}, taking {int(rising)}",
                                     f"taking {int(rising)} {rest_text(rest)}"))
     shorter = shortened(width.value)
     for load in (loads[0], loads[-1]):
         for rising in (True, False):
             for rest in flop.RESTS:
                 trials.append(trial(shorter, False, load, rising, rest, f"{shorter * 1e9:.2f} ns",
-                                    f"taking {int(rising)} on {load.value * 1e15:.3g} fF {rest_text(rest)}"))
+                                    f"taking {int(rising)} {flop.load_text(load.value)} {rest_text(rest)}"))
     return trials
 
 
